@@ -1,0 +1,41 @@
+SPEC := designs/lna_uwb/spec.tcl
+LYSQ := bin/lysq
+SOURCES := $(LYSQ) $(wildcard lib/lysq/*.tcl)
+CELLS := lna_core lna_feedback
+
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: all sizes schematics layout signoff test schematic-update clean
+
+all: signoff
+
+sizes: build/lna_uwb/sizes.json
+
+build/lna_uwb/sizes.json: $(SPEC) $(SOURCES)
+	$(LYSQ) size $(SPEC) --out build/lna_uwb
+
+schematics: build/netlist/lna_core.spice
+
+build/netlist/lna_core.spice: $(SPEC) $(SOURCES)
+	$(LYSQ) netlist $(SPEC) --out build/netlist
+
+layout: $(CELLS:%=build/gds/%.gds)
+
+$(CELLS:%=build/gds/%.gds) &: build/lna_uwb/sizes.json $(wildcard layout/*.py)
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	klayout -zz -r layout/lna_uwb.py -rd sizes=build/lna_uwb/sizes.json -rd out=build/gds
+
+signoff: sizes schematics layout
+	signoff run signoff/lna_uwb.toml
+
+# The committed schematics and sizes are generated; this renews them.
+schematic-update:
+	$(LYSQ) size $(SPEC) --out designs/lna_uwb
+	$(LYSQ) netlist $(SPEC) --out netlist
+
+test:
+	tclsh tests/all.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,13 @@
+package require Tcl 8.6
+package require json::write
+
+namespace eval lysq {
+    variable library [file dirname [file normalize [info script]]]
+    variable root [file dirname [file dirname $library]]
+}
+
+foreach part {check paper spec cells netlist report} {
+    source [file join $lysq::library $part.tcl]
+}
+
+package provide lysq 0.1

@@ -1,0 +1,1 @@
+package ifneeded lysq 0.1 [list source [file join $dir lysq.tcl]]

@@ -1,0 +1,29 @@
+# Each variant edits designs/lna_uwb/spec.tcl. "set NAME VALUE" gives an
+# entry a new value, "drop NAME" removes it and "append LINE" adds a line.
+set variants {
+    garbled               {append "spec band_high \{5e9"}
+    unknown_command       {append "exec ls"}
+    text_value            {set band_low three}
+    empty_value           {set supply {""}}
+    missing_entry         {drop m2_width}
+    missing_two           {drop band_low drop supply}
+    unknown_entry         {append "designer m3_width 1e-6"}
+    given_twice           {append "designer m1_width 340e-6"}
+    zero_width            {set m1_width 0}
+    negative_current      {set core_current -8e-3}
+    band_inverted         {set band_low 5.0e9 set band_high 3.1e9}
+    fingers_not_whole     {set m1_width 341e-6}
+    finger_too_wide       {set m1_finger_width 5.005e-6 set m1_width 340.34e-6 set mirror_ratio 34}
+    finger_at_limit       {set m1_finger_width 5e-6 set mirror_ratio 34}
+    finger_too_narrow     {set m1_finger_width 0.145e-6 set m1_width 11.6e-6 set mirror_ratio 40}
+    off_grid              {set m1_finger_width 4.252e-6 set m1_width 340.16e-6}
+    mirror_not_whole      {set mirror_ratio 41}
+    mirror_fraction       {set mirror_ratio 40.5}
+    resistor_too_narrow   {set feedback_resistor_width 0.495e-6}
+    resistor_at_limit     {set feedback_resistor_width 0.5e-6}
+    resistor_too_short    {set feedback_resistor_length 0.495e-6}
+    bends_negative        {set feedback_resistor_bends -1}
+    capacitor_too_large   {set feedback_capacitor_width 75.005e-6 set feedback_capacitor_length 75e-6}
+    capacitor_at_limit    {set feedback_capacitor_width 75e-6 set feedback_capacitor_length 75e-6}
+    capacitor_too_small   {set feedback_capacitor_length 1.135e-6}
+}

@@ -1,0 +1,110 @@
+namespace eval netlist {
+    namespace import ::tcltest::*
+
+    set root [file dirname [testsDirectory]]
+    set default [file join $root designs lna_uwb spec.tcl]
+    set lysq [file join $root bin lysq]
+
+    proc lysq {args} {
+        variable lysq
+        set code [catch {exec [info nameofexecutable] $lysq {*}$args 2>@1} output options]
+        if {$code && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+            regsub {\nchild process exited abnormally$} $output {} output
+            return [list [lindex [dict get $options -errorcode] 2] $output]
+        }
+        list $code $output
+    }
+
+    proc fresh {} {
+        variable made
+        file join [temporaryDirectory] out[incr made]
+    }
+
+    proc slurp {path} {
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        return $text
+    }
+
+    test core-lines {the core's schematic lists each device with its nets and sizes} -body {
+        set sizes [lysq::cells::size [lysq::spec::read $default]]
+        lrange [split [lysq::netlist::subcircuit lna_core $sizes designs/lna_uwb/spec.tcl] \n] 1 end-1
+    } -result {{.subckt lna_core gate src out vb2 bias vss} {XM1 mid gate src vss sg13_lv_nmos w=340u l=0.13u ng=80} {XM2 out vb2 mid vss sg13_lv_nmos w=240u l=0.13u ng=48} {XMB bias_mid bias vss vss sg13_lv_nmos w=8.5u l=0.13u ng=2} {XMC bias vb2 bias_mid vss sg13_lv_nmos w=6u l=0.13u ng=2} {XMD1 vss vss vss vss sg13_lv_nmos w=8.5u l=0.13u ng=2} {XMD2 vss vss vss vss sg13_lv_nmos w=8.5u l=0.13u ng=2} {.ends lna_core}}
+    test feedback-lines {the feedback's MIM names its top plate first} -body {
+        set sizes [lysq::cells::size [lysq::spec::read $default]]
+        lrange [split [lysq::netlist::subcircuit lna_feedback $sizes designs/lna_uwb/spec.tcl] \n] 1 end-1
+    } -result {{.subckt lna_feedback out gate vss} {XRF out feedback vss rppd w=1u l=3.6u b=0} {XCF gate feedback cap_cmim w=36.5u l=36.5u} {.ends lna_feedback}}
+    test first-line {each schematic says that Lysq wrote it} -body {
+        set sizes [lysq::cells::size [lysq::spec::read $default]]
+        lindex [split [lysq::netlist::subcircuit lna_core $sizes designs/lna_uwb/spec.tcl] \n] 0
+    } -result {* lna_core, written by bin/lysq netlist from designs/lna_uwb/spec.tcl}
+    test no-multiplier {no instance carries m=} -body {
+        set sizes [lysq::cells::size [lysq::spec::read $default]]
+        regexp {\sm=} [lysq::netlist::subcircuit lna_core $sizes x][lysq::netlist::subcircuit lna_feedback $sizes x][lysq::netlist::block x]
+    } -result 0
+
+    test help {lysq help prints the commands} -body {
+        lassign [lysq help] code output
+        list $code [string match "Usage: lysq COMMAND*size SPEC*netlist SPEC*" $output]
+    } -result {0 1}
+    test no-command {lysq alone prints the usage and fails} -body {
+        lassign [lysq] code output
+        list $code [string match "Usage:*" $output]
+    } -result {2 1}
+    test unknown-command {an unknown command fails with a clear message} -body {
+        lysq shape $default
+    } -result {1 {lysq: unknown command 'shape'; 'lysq help' lists the commands}}
+    test out-without-folder {--out without a folder fails} -body {
+        lysq size $default --out
+    } -result {1 {lysq: --out needs a folder}}
+    test no-spec {size without a spec fails} -body {
+        lysq size
+    } -result {1 {lysq: a SPEC file is needed}}
+
+    test size-writes-committed {size writes the committed sizes.json} -body {
+        set out [fresh]
+        lysq size designs/lna_uwb/spec.tcl --out $out
+        expr {[slurp [file join $out sizes.json]] eq [slurp [file join $root designs lna_uwb sizes.json]]}
+    } -setup {
+        set here [pwd]
+        cd $root
+    } -cleanup {
+        cd $here
+        file delete -force $out
+    } -result 1
+    test netlist-writes-committed {netlist writes the committed schematics} -body {
+        set out [fresh]
+        lysq netlist designs/lna_uwb/spec.tcl --out $out
+        lmap cell {lna_core lna_feedback lna_uwb} {
+            expr {[slurp [file join $out $cell.spice]] eq [slurp [file join $root netlist $cell.spice]]}
+        }
+    } -setup {
+        set here [pwd]
+        cd $root
+    } -cleanup {
+        cd $here
+        file delete -force $out
+    } -result {1 1 1}
+
+    foreach {name variant message} {
+        garbled garbled {lysq: spec: *garbled.tcl line *: missing close-brace}
+        zero zero_width {lysq: spec: *line *: designer: m1_width must be above zero, not 0}
+        negative negative_current {lysq: spec: *line *: spec: core_current must be above zero, not -8e-3}
+        missing missing_entry {lysq: spec: * lacks the designer entry m2_width}
+    } {
+        foreach command {size netlist} {
+            test $command-$name-writes-nothing "$command stops on a $name input and writes nothing" -body {
+                set out [fresh]
+                lassign [lysq $command [::variant $variant] --out $out] code output
+                list $code [string match $message $output] [file exists $out]
+            } -result {1 1 0}
+        }
+    }
+    test size-missing-file {size on a missing file writes nothing} -body {
+        set out [fresh]
+        lassign [lysq size [file join [temporaryDirectory] nowhere.tcl] --out $out] code output
+        list $code [string match {lysq: spec: no file *nowhere.tcl} $output] [file exists $out]
+    } -result {1 1 0}
+}
+namespace delete netlist

@@ -1,0 +1,52 @@
+# Lysq
+
+Lysq is a Tcl sizing tool for the resistive shunt-feedback cascode low-noise amplifier of "An Ultra-Wideband CMOS Low Noise Amplifier for 3–5-GHz UWB System" (Kim et al.), retargeted to IHP SG13G2. From a design specification it sizes each device, realises every resistor and capacitor in the kit's devices, writes the schematic as SPICE subcircuits, and drives the KLayout generator that draws the layout from the same sizes. The first release is one LNA, `lna_uwb`, for 3.1 to 5 GHz at 1.2 V that passes `signoff run` after extraction.
+
+The block is being built cell by cell. The gain core (`lna_core`, the cascode M1 and M2 with the bias replica of M1 and its cascode) and the feedback network (`lna_feedback`, R_f in rppd and C_f in cap_cmim) are drawn and pass drc, lvs and pex. Every other part and every row of the specification stands in signoff/pending with its reason.
+
+## Set-up
+
+| need | where it comes from |
+|---|---|
+| Tcl 8.6 and tcllib | Debian packages tcl and tcllib; .ci/run installs them when they are missing |
+| GNU make | Debian package make |
+| KLayout, Magic, Netgen, ngspice | the machine image |
+| IHP SG13G2 PDK | the machine image, under PDK_ROOT |
+| `signoff` | the machine's sign-off command, which the project needs and does not ship |
+
+Two commands build and check everything:
+
+| command | what it does |
+|---|---|
+| `make` | sizes the cells, writes the schematics and layouts into build/, and runs `signoff run signoff/lna_uwb.toml` on them |
+| `make test` | runs the tcltest suite, which ends with the line `N passed, N failed` |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every item that failed stands in signoff/pending, and `SIGNOFF FAIL` means that something failed that is not on that list. The Makefile sets PDK=ihp-sg13g2 and KLAYOUT_PATH for the kit's PCells itself.
+
+Lysq uses tcllib's json::write for sizes.json. The plan also names tcllib's cmdline and math, which this slice does not need yet.
+
+## Using Lysq
+
+| command | result |
+|---|---|
+| `bin/lysq size designs/lna_uwb/spec.tcl` | prints the size table and writes build/lna_uwb/sizes.json |
+| `bin/lysq netlist designs/lna_uwb/spec.tcl` | writes one SPICE subcircuit a cell into netlist/ |
+| `bin/lysq help` | lists the commands |
+
+The specification is a Tcl file of `spec` entries (band edges in Hz, source resistance in ohm, supply in V, core current budget in A) and `designer` entries, which give the widths and finger counts that the gm/ID sizing will later choose. It is run in a safe interpreter. A missing, garbled, zero or negative entry stops Lysq with a message that names the file, the line and the entry, and nothing is written.
+
+The committed schematics under netlist/ and designs/lna_uwb/sizes.json are generated. `make schematic-update` renews them, and sign-off compares them with the ones that `make` has just built.
+
+## Repository
+
+| path | contents |
+|---|---|
+| bin/lysq | command-line entry |
+| lib/lysq/ | the Tcl package: the paper's equations, the specification reader, cell sizing, the netlist writer and reports |
+| designs/lna_uwb/ | spec.tcl (inputs) and sizes.json (generated) |
+| netlist/ | the schematic of each cell (generated) |
+| layout/ | the KLayout generator of the cells |
+| signoff/ | lna_uwb.toml, the locked limits lna_uwb.limits.toml and the open items in pending |
+| tests/ | all.tcl, the *.test files, cases/ (inputs written here), fixtures/ (taken from elsewhere) and misses (cases known to fail) |
+| doc/ | design_review.rst |
+| .ci/run | CI |
