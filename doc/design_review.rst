@@ -85,3 +85,33 @@ Findings of the first review
      - low
      - Resistance is extracted only outside the inductor's IND marker.
      - A Lysq test that compares the extracted inductor branch with the lumped model alone. It comes with the extraction of the whole block, which is not filed yet.
+
+Cases of the second review
+--------------------------
+
+A second reading of the plan and the specification raised three cases without simulation. Each was run on stand-in circuits built from the kit's models, and all three hold for the plan. The decks and the run that gives each figure below are in studies/second_review, whose README holds the full tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - id
+     - failing case
+     - severity
+     - rule adopted
+     - test or run
+   * - S1
+     - The package model has no bond wire on src, so the benches would pass with an L_s that the assembled chip cannot have. On a stand-in input stage at tt (M1 340 um at 6.5 to 6.7 mA, R_f 1.5 kohm, L_g retuned to 4 GHz, run.sh of case1_src_bond_wire), one 1 nH wire in series with the 0.35 nH L_s moved S11 at 4 GHz from -34.7 dB to -12.0 dB and its band edges to -7.4 and -9.2 dB. A 1 nH wire cost 3.2 dB of gain with feedback and 4.6 dB without. The review's series formula overstates the loss at 5.8 dB, but the case holds. The rf_in bond wire is missing from the model too.
+     - high
+     - The package model carries n parallel src wires as L_wire/n and R_wire/n, states their coupled inductance, and carries the rf_in wire. The layout gives src at least four parallel wires or down-bonds. Lysq treats L_s as the whole inductance from the src pad to ground, gives the off-chip part as L_s less the wires, and stops when that is negative.
+     - The package model and a Lysq test of an L_s below the wires come with "Kit passives, the derived inductor2 model and the package model" and the input sizing of "gm/ID tables and Lysq's input-network sizing with predicted Q and S11". The s11, s21 and nf rows in signoff/pending name the case.
+   * - S2
+     - The Vb2 branch of the plan, a saturated M1 replica under a diode-connected M2 replica fed by a current, does not define Vb2. On the stand-in of run.sh of case2_vb2_branch, with the feed equal to I_B, it put Vb2 at 0.67 V and M1's V_DS at 59 mV. Tuned for 0.3 V at tt, 30 mismatch samples spread Vb2 over 808 to 1082 mV, put M1 in triode on 2 of 30 samples at tt and 3 of 30 at ss_hot, and lost up to 2.4 dB of gain. M2 kept its margin, because the feed runs out of headroom first, so only the M1 half of the case holds.
+     - high
+     - No bias branch puts two saturated devices in series under a current feed. Vb2 comes from a diode-connected M2 replica at M2's current density over an NMOS whose gate is tied to Vb2, so that it works in triode, sized for 0.3 V across M1. On the same stand-in this held Vb2 within a sigma of 12 mV and M1's V_DS within 276 to 326 mV. The headroom budget takes the load drop at I1 plus three sigma.
+     - The project's own rows s21_mismatch, m1_saturation and m2_saturation, each over 20 mismatch samples, in signoff/lna_uwb.toml. They come with the bias issue and stand in signoff/pending until then.
+   * - S3
+     - Code 15 raises I1 by 37/34 and the trim_max_current row reads it without mismatch. The plan's own figures give 7.4 to 7.9 mA at code 15 before mismatch. In run.sh of case3_trim_current, a stand-in binary mirror at L 0.13 um gave a sigma of 7.3 % on I1, not the 4 % of MB alone, and put 5 of 40 samples over 8 mA. Legs at L 0.5 um gave 4.8 %. A sigma of 1.5 % would need MB at 8.6 times its area and an I_B of 1.4 mA, which breaks the reference-branch budget. The plan's arithmetic also disagrees with its target, since 50 uA times G = 4 times N = 40 is 8.0 mA at code 12.
+     - high
+     - The mirror legs and the PMOS mirror use L of at least 0.5 um, and their drains sit at the diode's V_DS. Lysq sizes I1 so that the nominal code-15 core current is at most 8 mA/(1 + 3 sigma), which with a sigma of 4.4 % puts I1 at code 12 at most near 6.2 mA, and the gain cost of that current is checked in the gain budget.
+     - The project's own row trim_max_current_mismatch over 20 mismatch samples in signoff/lna_uwb.toml, with the trim bench of the bias issue.

@@ -1,0 +1,445 @@
+import json
+import math
+import os
+import sys
+import time
+
+import pya
+
+# no bytecode cache beside the sources
+sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import devices
+from devices import Canvas, snap
+
+
+class SizesError(Exception):
+    pass
+
+
+KINDS = {str: "a string", int: "an integer", list: "a list", dict: "an object", (int, float): "a number"}
+
+
+def field(record, key, where, kind=None):
+    if not isinstance(record, dict) or key not in record:
+        raise SizesError(f"sizes.json: {where} has no field '{key}'")
+    value = record[key]
+    if kind is not None and (not isinstance(value, kind) or isinstance(value, bool)):
+        raise SizesError(f"sizes.json: {where}.{key} is {value!r}, not {KINDS[kind]}")
+    return value
+
+
+def transistor(devices_, name, cell, count=False):
+    where = f"cells.{cell}.devices.{name}"
+    record = field(devices_, name, f"cells.{cell}.devices", dict)
+    spec = {
+        "model": field(record, "model", where, str),
+        "w": float(field(record, "w", where, (int, float))),
+        "l": float(field(record, "l", where, (int, float))),
+        "ng": field(record, "ng", where, int),
+        "finger_width": float(field(record, "finger_width", where, (int, float))),
+        "nets": {terminal: field(record, terminal, where, str) for terminal in ("d", "g", "s", "b")},
+        "count": field(record, "count", where, int) if count else 1,
+    }
+    if spec["model"] != "sg13_lv_nmos":
+        raise SizesError(f"sizes.json: {where}.model is {spec['model']}; the layout draws sg13_lv_nmos only")
+    if spec["ng"] < 1:
+        raise SizesError(f"sizes.json: {where}.ng is {spec['ng']}")
+    if spec["finger_width"] > 5.0 + 1e-9:
+        raise SizesError(f"sizes.json: {where}.finger_width {spec['finger_width']} um is over 5 um")
+    if abs(spec["ng"] * spec["finger_width"] - spec["w"]) > 1e-6 * spec["w"] + 1e-9:
+        raise SizesError(f"sizes.json: {where}: ng {spec['ng']} x finger_width {spec['finger_width']} is not w {spec['w']}")
+    return spec
+
+
+def even(value):
+    return max(2, 2 * int(round(value / 2)))
+
+
+def split_input(fingers, replicas):
+    """Sizes of the input device's segments around single replica fingers, placed so that the replica
+    fingers share the input device's centroid and spread (mean and variance of position)."""
+    total = fingers + replicas
+    if replicas == 1:
+        positions = [total / 2]
+    else:
+        spacing = total / math.sqrt(replicas * replicas - 1)
+        positions = [total / 2 + (i - (replicas - 1) / 2) * spacing for i in range(replicas)]
+    before = []
+    for index, position in enumerate(positions):
+        mirror = replicas - 1 - index
+        if index < mirror:
+            before.append(2 * round((position - 0.5 - index) / 2))
+        elif index == mirror:
+            before.append(fingers // 2)
+        else:
+            before.append(fingers - before[mirror])
+    bounds = [0] + before + [fingers]
+    segments = [b - a for a, b in zip(bounds, bounds[1:])]
+    if any(size < 2 or size % 2 for size in segments):
+        raise SizesError(f"cannot split {fingers} input fingers into even segments around {replicas} replica fingers")
+    return segments
+
+
+def split_like(fingers, pattern):
+    share = sum(pattern)
+    segments = [even(fingers * size / share) for size in pattern]
+    middle = len(segments) // 2
+    segments[middle] += fingers - sum(segments)
+    if segments[middle] < 2:
+        raise SizesError(f"cannot split {fingers} cascode fingers like {pattern}")
+    return segments
+
+
+def draw_core(layout, spec):
+    cell_name = "lna_core"
+    where = f"cells.{cell_name}"
+    ports = field(spec, "ports", where, list)
+    group = field(spec, "devices", where, dict)
+    m1 = transistor(group, "m1", cell_name)
+    m2 = transistor(group, "m2", cell_name)
+    mb = transistor(group, "mb", cell_name)
+    mc = transistor(group, "mb_cascode", cell_name)
+    dummy = transistor(group, "dummy", cell_name, count=True)
+    if mc["ng"] != mb["ng"]:
+        raise SizesError(f"sizes.json: {where}: mb_cascode has {mc['ng']} fingers and mb {mb['ng']}; "
+                         "each replica finger carries its own cascode finger")
+    if dummy["count"] != 2:
+        raise SizesError(f"sizes.json: {where}.devices.dummy.count is {dummy['count']}; the row has two ends")
+    if m1["nets"]["d"] != m2["nets"]["s"] or mb["nets"]["d"] != mc["nets"]["s"] or mc["nets"]["d"] != mb["nets"]["g"]:
+        raise SizesError(f"sizes.json: {where}: the nets do not form the cascode and its replica")
+    net = {
+        "gate": m1["nets"]["g"], "src": m1["nets"]["s"], "mid": m1["nets"]["d"], "out": m2["nets"]["d"],
+        "vb2": m2["nets"]["g"], "bias": mb["nets"]["g"], "bias_mid": mb["nets"]["d"], "vss": mb["nets"]["s"],
+    }
+    for key in ("gate", "src", "out", "vb2", "bias", "vss"):
+        if net[key] not in ports:
+            raise SizesError(f"sizes.json: {where}.ports lacks {net[key]}")
+    for record, name in ((m1, "m1"), (m2, "m2"), (mb, "mb"), (mc, "mb_cascode"), (dummy, "dummy")):
+        if record["nets"]["b"] != net["vss"]:
+            raise SizesError(f"sizes.json: {where}.devices.{name}.b is not {net['vss']}")
+    if mc["nets"]["g"] != net["vb2"] or set(dummy["nets"].values()) != {net["vss"]}:
+        raise SizesError(f"sizes.json: {where}: mb_cascode's gate or the dummies' terminals are not as drawn")
+
+    cell = layout.create_cell(cell_name)
+    canvas = Canvas(layout, cell)
+
+    segments1 = split_input(m1["ng"], mb["ng"])
+    segments2 = split_like(m2["ng"], segments1)
+
+    def item(tag, record, fingers, mirror=False):
+        return (tag, record["model"], fingers, record["finger_width"], record["l"], mirror)
+
+    # input row: dummy, M1 segments with single MB fingers between them, dummy
+    items = [item("dummy", dummy, dummy["ng"])]
+    for index, size in enumerate(segments1):
+        items.append(item("m1", m1, size))
+        if index < mb["ng"]:
+            # the left replicas are mirrored so that the row is symmetric
+            items.append(item("mb", mb, 1, index < mb["ng"] / 2))
+    items.append(item("dummy", dummy, dummy["ng"]))
+    row1 = devices.row(canvas, items, 0.0)
+    top1 = max(finger.top for finger in row1)
+    inputs = [finger for finger in row1 if finger.tag == "m1"]
+    replicas = [finger for finger in row1 if finger.tag == "mb"]
+    dummies = [finger for finger in row1 if finger.tag == "dummy"]
+
+    # levels between the rows, from the input row's top; Metal3 lanes carry bias and bias_mid
+    src_top = snap(top1 - 0.05)
+    src_strap_bottom = 0.3
+    bias_lane = snap(top1 + 0.41)
+    mid_lane = snap(top1 + 1.03)
+    band_bottom = snap(top1 + 1.49)
+    y2 = snap(top1 + 2.10)
+    mid_metal = (snap(top1 + 0.21), snap(y2 - 0.19))
+    bar = (snap(top1 + 0.22), snap(y2 - 0.22))
+    lane_half = 0.18
+    pad_half = 0.2
+
+    # cascode row: M2 segments over the M1 segments, their mid stripes right over M1's drains
+    row2 = []
+    for segment, size in zip(inputs, segments2):
+        sources, drains = devices.stripe_centres(canvas, devices.nmos_pcell(canvas, m2["model"], size, m2["finger_width"], m2["l"]))
+        mids = sources if len(sources) % 2 == len(segment.drains) % 2 else drains
+        offset = snap(sum(segment.drains) / len(segment.drains) - sum(mids) / len(mids))
+        placed = devices.nmos(canvas, m2["model"], size, m2["finger_width"], m2["l"], offset, y2, False, "m2")
+        placed.mids, placed.outs = (placed.sources, placed.drains) if mids is sources else (placed.drains, placed.sources)
+        if any(min(abs(c - d) for d in segment.drains) > 1e-6 for c in placed.mids):
+            raise RuntimeError("M2's mid stripes do not line up with M1's drains")
+        if placed.activ[0] < segment.activ[0] or placed.activ[2] > segment.activ[2]:
+            raise RuntimeError(f"an M2 segment of {size} fingers overhangs the M1 segment under it")
+        row2.append(placed)
+
+    # each replica finger carries its cascode finger, whose source stripe stands on the replica's drain
+    cascodes = []
+    for replica in replicas:
+        sources, _ = devices.stripe_centres(canvas, devices.nmos_pcell(canvas, mc["model"], 1, mc["finger_width"], mc["l"]))
+        mirror = replica.drains[0] > replica.poly_centres[0]
+        x = replica.drains[0] + sources[0] if mirror else replica.drains[0] - sources[0]
+        cascodes.append(devices.nmos(canvas, mc["model"], 1, mc["finger_width"], mc["l"], x, y2, mirror, "mc"))
+    top2 = max(finger.top for finger in row2 + cascodes)
+    out_bottom, out_top = snap(y2 + 0.07), snap(top2 - 0.075)
+
+    # input gate: a poly bar under each M1 segment, Via1 onto the gate strap
+    gate_bars = [devices.gate_bar(canvas, segment.poly_centres, 0.0, -1) for segment in inputs]
+    gate_strap_top = snap(gate_bars[0][3] + 0.015)
+    gate_strap_bottom = snap(gate_strap_top - 1.5)
+
+    # dummies: gates, sources and drains on one Metal1 comb, tied to the ring below
+    dummy_bars = []
+    for finger in dummies:
+        devices.gate_bar(canvas, finger.poly_centres, 0.0, -1, via=False)
+        stripes = finger.sources + finger.drains
+        bar_box = canvas.box("Metal1", min(stripes) - 0.08, -0.46, max(stripes) + 0.08, -0.2)
+        for centre in stripes:
+            canvas.box("Metal1", centre - 0.08, bar_box[3] - 0.01, centre + 0.08, finger.bottom + 0.05)
+        dummy_bars.append(bar_box)
+
+    # src: M1's sources through Metal2 strips, which stay off the drains, onto the Metal3/Metal4 strap
+    via1_src = 0
+    for segment in inputs:
+        via1_src += devices.strapped_stripes(canvas, segment.sources, segment.bottom, segment.top,
+                                             0.07, src_top, src_strap_bottom, src_top)
+
+    # out: M2's drains the same way onto the strap above
+    via1_out = 0
+    for cascode in row2:
+        via1_out += devices.strapped_stripes(canvas, cascode.outs, cascode.bottom, cascode.top,
+                                             out_bottom, out_top, out_bottom, out_top)
+
+    # mid: M1's drains and M2's mid stripes run straight into a Metal1 bar between the rows;
+    # a Metal2 band over the bars joins the segments
+    mid_boxes = []
+    for segment, cascode in zip(inputs, row2):
+        for centre in segment.drains:
+            canvas.box("Metal1", centre - 0.08, segment.bottom, centre + 0.08, bar[0] + 0.1)
+        for centre in cascode.mids:
+            canvas.box("Metal1", centre - 0.08, bar[1] - 0.1, centre + 0.08, cascode.top)
+        x0, x1 = segment.drains[0] - 0.14, segment.drains[-1] + 0.14
+        canvas.box("Metal1", x0, bar[0], x1, bar[1])
+        canvas.box("Metal2", x0, mid_metal[0], x1, mid_metal[1])
+        devices.vias(canvas, "Via1", x0, bar[0], x1, bar[1])
+        mid_boxes.append((x0, x1))
+    canvas.box("Metal2", mid_boxes[0][0], band_bottom, mid_boxes[-1][1], mid_metal[1])
+
+    # cascode gates: poly bars over M2 and the replica cascodes, one Metal1 bar, Via1 onto the vb2 strap
+    for cascode in cascodes:
+        centre = cascode.poly_centres[0]
+        canvas.box("GatPoly", centre - 0.065, cascode.top, centre + 0.065, top2 + devices.GATE_ENDCAP)
+    vb2_bars = [devices.gate_bar(canvas, finger.poly_centres, top2, +1)
+                for finger in sorted(row2 + cascodes, key=lambda f: f.activ[0])]
+    canvas.box("Metal1", vb2_bars[0][0], vb2_bars[0][1], vb2_bars[-1][2], vb2_bars[0][3])
+    vb2_bottom = snap(vb2_bars[0][1] - 0.015)
+    vb2_top = snap(vb2_bottom + 1.0)
+
+    # replica columns: MB's gate pad above its finger, bias and bias_mid on Metal1, Via1 and Via2 onto the lanes
+    bias_pads, mid_pads, vss_lines = [], [], []
+    for replica, cascode in zip(replicas, cascodes):
+        centre = replica.poly_centres[0]
+        source, drain = replica.sources[0], replica.drains[0]
+        side = 1 if source > centre else -1
+        contact = snap(centre + side * 0.145)
+        canvas.box("GatPoly", centre - 0.065, replica.top, centre + 0.065, replica.top + 0.48)
+        canvas.box("GatPoly", contact - 0.15, replica.top + 0.18, contact + 0.15, replica.top + 0.48)
+        canvas.box("Cont", contact - 0.08, replica.top + 0.25, contact + 0.08, replica.top + 0.41)
+        bias_x = cascode.drains[0]
+        canvas.box("Metal1", contact - side * 0.08, replica.top + 0.20, bias_x + side * 0.105, replica.top + 0.46)
+        canvas.box("Metal1", bias_x - 0.105, replica.top + 0.20, bias_x + 0.105, cascode.bottom + 0.1)
+        canvas.box("Metal1", drain - 0.08, replica.top - 0.1, drain + 0.08, cascode.bottom + 0.1)
+        canvas.box("Metal1", drain - 0.105, mid_lane - 0.145, drain + 0.105, mid_lane + 0.145)
+        for x, y, pads in ((bias_x, bias_lane, bias_pads), (drain, mid_lane, mid_pads)):
+            canvas.box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            canvas.box("Metal2", x - pad_half, y - pad_half, x + pad_half, y + pad_half)
+            canvas.box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            pads.append(x)
+        vss_lines.append(source)
+
+    # ring, clear of the straps, the gate bars and the dummies
+    left = snap(dummies[0].activ[0] - 1.0)
+    right = snap(dummies[-1].activ[2] + 1.0)
+    bottom = snap(gate_strap_bottom - 0.4)
+    top = snap(vb2_top + 0.4)
+    ox0, oy0, ox1, oy1 = devices.ptap_ring(canvas, left, bottom, right, top, 0.62)
+
+    # vss ties to the ring
+    canvas.box("Metal1", left - 0.01, dummy_bars[0][1], dummy_bars[0][2], dummy_bars[0][3])
+    canvas.box("Metal1", dummy_bars[-1][0], dummy_bars[-1][1], right + 0.01, dummy_bars[-1][3])
+    for x in vss_lines:
+        canvas.box("Metal1", x - 0.08, bottom - 0.01, x + 0.08, 0.05)
+
+    # straps and exits: gate, vb2 and bias to the left edge, src to the right, out to the top
+    gate_right = max(b[2] for b in gate_bars)
+    canvas.box("Metal2", ox0, gate_strap_bottom, gate_right, gate_strap_top)
+    devices.strap(canvas, "Metal2", "Metal3", ox0, gate_strap_bottom, gate_right, gate_strap_top - 0.45)
+    src_left = inputs[0].sources[0] - 0.2
+    devices.strap(canvas, "Metal3", "Metal4", src_left, src_strap_bottom, ox1, src_top)
+    out_left = min(c.outs[0] for c in row2) - 0.2
+    out_right = max(c.outs[-1] for c in row2) + 0.2
+    devices.strap(canvas, "Metal3", "Metal4", out_left, out_bottom, out_right, out_top)
+    middle = row2[len(row2) // 2]
+    exit_left, exit_right = middle.activ[0], middle.activ[2]
+    canvas.box("Metal3", exit_left, out_top - 0.1, exit_right, oy1)
+    canvas.box("Metal4", exit_left, out_top - 0.1, exit_right, oy1)
+    devices.vias(canvas, "Via3", exit_left, out_top + 0.3, exit_right, oy1)
+    canvas.box("Metal2", ox0, vb2_bottom, vb2_bars[-1][2], vb2_top)
+    canvas.box("Metal3", ox0, bias_lane - lane_half, max(bias_pads) + pad_half, bias_lane + lane_half)
+    canvas.box("Metal3", min(mid_pads) - pad_half, mid_lane - lane_half, max(mid_pads) + pad_half, mid_lane + lane_half)
+
+    # port labels at the edges
+    labels = {
+        net["gate"]: ("Metal2", ox0 + 0.1, (gate_strap_bottom + gate_strap_top) / 2),
+        net["src"]: ("Metal3", ox1 - 0.1, (src_strap_bottom + src_top) / 2),
+        net["out"]: ("Metal3", (exit_left + exit_right) / 2, oy1 - 0.1),
+        net["vb2"]: ("Metal2", ox0 + 0.1, (vb2_bottom + vb2_top) / 2),
+        net["bias"]: ("Metal3", ox0 + 0.1, bias_lane),
+        net["vss"]: ("Metal1", ox0 + 0.31, oy0 + 0.31),
+    }
+    for name in ports:
+        if name not in labels:
+            raise SizesError(f"sizes.json: {where}.ports names {name}, which lna_core does not have")
+        devices.port(canvas, *labels[name], name)
+
+    return cell, {
+        "segments_m1": segments1, "segments_m2": segments2,
+        "via1_src": via1_src, "via1_out": via1_out,
+        "bbox": (ox0, oy0, ox1, oy1),
+    }
+
+
+def draw_feedback(layout, spec):
+    cell_name = "lna_feedback"
+    where = f"cells.{cell_name}"
+    ports = field(spec, "ports", where, list)
+    group = field(spec, "devices", where, dict)
+    resistor = field(group, "r_f", f"{where}.devices", dict)
+    capacitor = field(group, "c_f", f"{where}.devices", dict)
+    rw = f"{where}.devices.r_f"
+    cw = f"{where}.devices.c_f"
+    if field(resistor, "model", rw, str) != "rppd":
+        raise SizesError(f"sizes.json: {rw}.model is not rppd")
+    if field(capacitor, "model", cw, str) != "cap_cmim":
+        raise SizesError(f"sizes.json: {cw}.model is not cap_cmim")
+    r_w = float(field(resistor, "w", rw, (int, float)))
+    r_l = float(field(resistor, "l", rw, (int, float)))
+    r_b = field(resistor, "b", rw, int)
+    c_w = float(field(capacitor, "w", cw, (int, float)))
+    c_l = float(field(capacitor, "l", cw, (int, float)))
+    out_net = field(resistor, "plus", rw, str)
+    feedback_net = field(resistor, "minus", rw, str)
+    vss_net = field(resistor, "bulk", rw, str)
+    gate_net = field(capacitor, "top", cw, str)
+    if field(capacitor, "bottom", cw, str) != feedback_net:
+        raise SizesError(f"sizes.json: {cw}.bottom is not r_f's minus ({feedback_net})")
+    if r_b != 0:
+        raise SizesError(f"sizes.json: {rw}.b is {r_b}; only a straight resistor (b 0) is drawn")
+
+    cell = layout.create_cell(cell_name)
+    canvas = Canvas(layout, cell)
+
+    # C_f at the origin: MIM from (0, 0), Metal5 bottom plate 0.6 um around it
+    cap = canvas.pcell("cmim", w=devices.um(c_w), l=devices.um(c_l))
+    canvas.place(cap, 0.0, 0.0)
+    plate = canvas.shapes_of(cap, "Metal5")[0]
+    top_plate = canvas.shapes_of(cap, "TopMetal1")[0]
+
+    # R_f upright beside the cap, its lower head toward feedback
+    res = canvas.pcell("rppd", w=devices.um(r_w), l=devices.um(r_l), b=r_b)
+    heads = canvas.shapes_of(res, "Metal1")
+    extent = res.dbbox()
+    rx = snap(plate[0] - 3.0 - extent.right)
+    ry = snap((c_l - r_l) / 2)
+    canvas.place(res, rx, ry)
+    lower = [snap(v) for v in (heads[0][0] + rx, heads[0][1] + ry, heads[0][2] + rx, heads[0][3] + ry)]
+    upper = [snap(v) for v in (heads[-1][0] + rx, heads[-1][1] + ry, heads[-1][2] + rx, heads[-1][3] + ry)]
+
+    # feedback: lower head to a Metal1..Metal5 stack, Metal5 into the bottom plate
+    stack_x = snap(plate[0] - 1.2)
+    stack_y = snap((lower[1] + lower[3]) / 2)
+    stack = devices.via_stack(canvas, stack_x, stack_y, "Metal1", "Metal5", 2, 2)
+    stack_box = canvas.shapes_of(stack, "Metal1")[0]
+    canvas.box("Metal1", lower[0], lower[1], stack_x + stack_box[2], lower[3])
+    metal5 = canvas.shapes_of(stack, "Metal5")[0]
+    canvas.box("Metal5", stack_x + metal5[0], stack_y + metal5[1], plate[0] + 0.5, stack_y + metal5[3])
+
+    # substrate tie for the resistor's bulk, clear of its EXTBlock
+    tie = canvas.pcell("ptap1", w=devices.um(1.0), l=devices.um(1.0))
+    tie_x = snap(rx + extent.left - 0.6 - 1.0)
+    tie_y = snap(ry + r_l / 2 - 0.5)
+    canvas.place(tie, tie_x, tie_y)
+
+    # out: upper head to a Metal2 strap at the left edge
+    edge = snap(tie_x - 1.0)
+    out_stack_x = snap((upper[0] + upper[2]) / 2)
+    out_stack_y = snap(upper[3] + 0.6)
+    canvas.box("Metal1", upper[0], upper[1], upper[2], out_stack_y + 0.3)
+    devices.via_stack(canvas, out_stack_x, out_stack_y, "Metal1", "Metal2", 2, 1)
+    canvas.box("Metal2", edge, out_stack_y - 0.3, out_stack_x + 0.4, out_stack_y + 0.3)
+
+    # vss: the tie's Metal1 to the left edge
+    canvas.box("Metal1", edge, tie_y + 0.1, tie_x + 0.9, tie_y + 0.9)
+
+    # gate: the top plate's TopMetal1 out to the right edge
+    right = snap(plate[2] + 1.0)
+    gate_y = snap(c_l / 2)
+    canvas.box("TopMetal1", top_plate[2] - 1.0, gate_y - 1.0, right, gate_y + 1.0)
+
+    labels = {
+        out_net: ("Metal2", edge + 0.1, out_stack_y),
+        gate_net: ("TopMetal1", right - 0.2, gate_y),
+        vss_net: ("Metal1", edge + 0.1, tie_y + 0.5),
+    }
+    for name in ports:
+        if name not in labels:
+            raise SizesError(f"sizes.json: {where}.ports names {name}, which lna_feedback does not have")
+        devices.port(canvas, *labels[name], name)
+    return cell, {"bbox": (edge, plate[1], right, plate[3])}
+
+
+DRAWERS = {"lna_core": draw_core, "lna_feedback": draw_feedback}
+
+
+def main():
+    started = time.time()
+    sizes_path = globals().get("sizes")
+    out_dir = globals().get("out")
+    if not sizes_path or not out_dir:
+        raise SizesError("give -rd sizes=PATH/sizes.json -rd out=FOLDER")
+    if not os.path.isfile(sizes_path):
+        raise SizesError(f"sizes.json not found: {sizes_path}")
+    try:
+        with open(sizes_path) as handle:
+            sizes_data = json.load(handle)
+    except json.JSONDecodeError as error:
+        raise SizesError(f"{sizes_path} is not JSON: {error}")
+    cells = field(sizes_data, "cells", "the top level", dict)
+    known = [name for name in DRAWERS if name in cells]
+    if not known:
+        raise SizesError(f"{sizes_path} holds none of the cells {', '.join(DRAWERS)}")
+    # draw every cell before writing any, so that a bad entry leaves no partial set behind
+    drawn = []
+    for name in known:
+        layout = pya.Layout()
+        layout.dbu = 0.001
+        layout.technology_name = "sg13g2"
+        top, report = DRAWERS[name](layout, cells[name])
+        # keep only the top cell and what it calls; PCell variants made while sizing rows are dropped
+        for other in list(layout.each_cell()):
+            if other.cell_index() != top.cell_index() and other.cell_index() not in top.called_cells():
+                layout.delete_cell(other.cell_index())
+        drawn.append((name, layout, report))
+    os.makedirs(out_dir, exist_ok=True)
+    for name, layout, report in drawn:
+        path = os.path.join(out_dir, f"{name}.gds")
+        layout.write(path)
+        x0, y0, x1, y1 = report["bbox"]
+        print(f"{name}: {path}, {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2"
+              + "".join(f", {k} {v}" for k, v in report.items() if k != "bbox"))
+    print(f"done in {time.time() - started:.1f} s")
+
+
+try:
+    main()
+except (SizesError, RuntimeError) as error:
+    print(f"lna_uwb.py: {error}", file=sys.stderr)
+    sys.exit(1)

@@ -1,0 +1,1 @@
+.param wfeed=18.6u wlow=2u

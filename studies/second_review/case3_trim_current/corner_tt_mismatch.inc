@@ -1,0 +1,1 @@
+.lib cornerMOSlv.lib mos_tt_mismatch
