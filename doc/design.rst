@@ -1,0 +1,143 @@
+lna_uwb design
+==============
+
+lna_uwb is the resistive shunt-feedback cascode LNA of the plan, for 3.1 to 5 GHz at 1.2 V on IHP SG13G2. It is built cell by cell. This page describes the cells that are drawn so far, the gain core lna_core and the feedback network lna_feedback. Both pass drc, lvs and pex in `signoff run signoff/lna_uwb.toml`, and every other part of the block stands in signoff/pending.
+
+Sizes
+-----
+
+The sizes come from designs/lna_uwb/spec.tcl through ``bin/lysq size``. Until the gm/ID sizing lands, the widths are designer entries of that file. Lysq splits them into fingers of at most 5 um and derives the bias replicas from the mirror ratio N = 40.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - role
+     - W (um)
+     - fingers
+     - finger (um)
+     - L (um)
+   * - M1
+     - input transistor
+     - 340
+     - 80
+     - 4.25
+     - 0.13
+   * - M2
+     - cascode
+     - 240
+     - 48
+     - 5
+     - 0.13
+   * - MB
+     - bias replica of M1 at 1:40
+     - 8.5
+     - 2
+     - 4.25
+     - 0.13
+   * - MC
+     - cascode replica of M2 over MB, at 1:40
+     - 6
+     - 2
+     - 3
+     - 0.13
+   * - MD1, MD2
+     - dummies at the ends of M1's row
+     - 8.5 each
+     - 2 each
+     - 4.25
+     - 0.13
+   * - R_f
+     - feedback resistor, rppd
+     - 1
+     - 
+     - 
+     - 3.6
+   * - C_f
+     - feedback capacitor, cap_cmim
+     - 36.5
+     - 
+     - 
+     - 36.5
+
+R_f and C_f are sized for about 1 kohm and 2 pF, the values of the paper's Section III. Lysq's models of the kit's passives, which will print their values, come with the issue on kit passives.
+
+lna_core
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - net
+     - label
+   * - gate
+     - gate of M1, reached from rf_in through C1 in the block
+     - Metal2, left edge
+   * - src
+     - source of M1, to the off-chip L_s
+     - Metal3, right edge
+   * - out
+     - drain of M2, to the load and the feedback
+     - Metal3, top edge
+   * - vb2
+     - gates of M2 and MC
+     - Metal2, left edge
+   * - bias
+     - gate of MB and drain of MC, fed with I_B
+     - Metal3, left edge
+   * - vss
+     - substrate, sources of MB and the dummies
+     - Metal1 on the ptap1 ring
+
+M1 and MB share one row between the two dummies, in the order dummy, M1 (16 fingers), MB, M1 (48), MB, M1 (16), dummy. The two MB fingers sit symmetrically at 0.29 of the row length from its centre, so that they share M1's centroid and spread. M2 stands in a second row above, split so that its source stripes lie straight over M1's drains, and each MC finger stands over its MB finger. The mid node is a Metal1 bar between the rows, joined by a Metal2 band. M1's gate is a poly bar with a contact on every finger under a Metal2 strap. The src and out straps are Metal3 and Metal4, fed by Metal2 strips that stay off the opposite stripes. A ptap1 ring surrounds both rows.
+
+lna_feedback
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - net
+     - label
+   * - out
+     - R_f's far end, to the drain of M2 in the block
+     - Metal2, left edge
+   * - gate
+     - C_f's top plate, to the gate of M1 in the block
+     - TopMetal1, right edge
+   * - vss
+     - the resistor's bulk, through a ptap1
+     - Metal1, left edge
+
+R_f runs from out to the internal node feedback, which is C_f's Metal5 bottom plate, and C_f's TopMetal1 top plate is the gate port. The bottom plate's capacitance to the substrate thus hangs behind R_f and not on the gate.
+
+Layout figures
+--------------
+
+The sizes are printed by the layout script. The areas and capacitances are from `signoff run signoff/lna_uwb.toml` in .ci/run on a clean clone, whose extraction by Magic holds capacitance only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - size (um)
+     - area (um2)
+     - wiring capacitance (fF)
+     - largest couplings (fF)
+   * - lna_core
+     - 50.5 x 16.3
+     - 824
+     - 181
+     - mid to src 47, mid to out 35, gate to vss 18, gate to src 12
+   * - lna_feedback
+     - 45.7 x 37.7
+     - 1723
+     - 25
+     - feedback to vss 15, gate to vss 5
+
+Known weaknesses
+----------------
+
+Each MB finger is a diffusion island of its own, while M1's fingers come in runs of 16 and 48, so the diffusion-edge stress of MB differs from M1's and the 1:40 ratio carries a systematic offset that this layout cannot remove. MB's source is tied to vss at the ring while M1's current flows through the src strap, whose drop is estimated at about 2 mV at its far end, which lowers I1 by about 1 %. The op bench of the bias issue will measure both. The extraction holds no wire resistance, so the gate resistance (estimated at 0.6 ohm of strap and about 1 ohm of poly fingers contacted at one end) is not in the extracted netlist. M2's source stripes carry up to an estimated 0.29 mA at their root, 81 % of the process specification's limit for 0.16 um Metal1.

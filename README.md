@@ -48,5 +48,6 @@ The committed schematics under netlist/ and designs/lna_uwb/sizes.json are gener
 | layout/ | the KLayout generator of the cells |
 | signoff/ | lna_uwb.toml, the locked limits lna_uwb.limits.toml and the open items in pending |
 | tests/ | all.tcl, the *.test files, cases/ (inputs written here), fixtures/ (taken from elsewhere) and misses (cases known to fail) |
-| doc/ | design_review.rst |
+| doc/ | design.rst (the cells as built) and design_review.rst (the review findings and the rules they set) |
+| studies/ | stand-in testbenches behind the second review's cases |
 | .ci/run | CI |
