@@ -10,7 +10,7 @@ Read the plan (architecture.md) and the design review (design-review.md) in the 
 - Every IHP flow and bench sets PDK=ihp-sg13g2 itself and copies the kit's ngspice .spiceinit beside its deck. KLayout PCells need KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout.
 - One run folder a worker, one thread a ngspice run, fixed seeds, and limits by count, not by seconds.
 - Ask a package registry only for packages that the project imports, never for another project's source or test data. What was refused is not asked for again by another name, route or site.
-- Only the person landing an issue commits. Helpers write the files they were given and report.
+- Helpers write the files they were given and report, and the developer who lands the issue commits.
 
 ## Checks and tests
 
