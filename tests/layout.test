@@ -7,16 +7,8 @@ namespace eval layout {
 
     proc klayout {sizes out} {
         variable root
-        set environment [array get ::env]
-        set ::env(KLAYOUT_PATH) [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
-        set code [catch {exec klayout -zz -r [file join $root layout lna_uwb.py] -rd sizes=$sizes -rd out=$out 2>@1} output options]
-        array unset ::env
-        array set ::env $environment
-        if {$code && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
-            regsub {\nchild process exited abnormally$} $output {} output
-            return [list [lindex [dict get $options -errorcode] 2] $output]
-        }
-        list $code $output
+        ::run env KLAYOUT_PATH=[file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout] \
+            klayout -zz -r [file join $root layout lna_uwb.py] -rd sizes=$sizes -rd out=$out
     }
 
     proc variant {name} {

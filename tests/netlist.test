@@ -7,12 +7,7 @@ namespace eval netlist {
 
     proc lysq {args} {
         variable lysq
-        set code [catch {exec [info nameofexecutable] $lysq {*}$args 2>@1} output options]
-        if {$code && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
-            regsub {\nchild process exited abnormally$} $output {} output
-            return [list [lindex [dict get $options -errorcode] 2] $output]
-        }
-        list $code $output
+        ::run [info nameofexecutable] $lysq {*}$args
     }
 
     proc fresh {} {

@@ -28,3 +28,13 @@ proc variant {name} {
     makeFile [join $lines \n] $name.tcl
 }
 
+
+# exit status and output of a command, without Tcl's own trailer
+proc run {args} {
+    set code [catch {exec {*}$args 2>@1} output options]
+    if {$code && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
+        regsub {\nchild process exited abnormally$} $output {} output
+        return [list [lindex [dict get $options -errorcode] 2] $output]
+    }
+    list $code $output
+}
