@@ -1,6 +1,6 @@
 SPEC := designs/lna_uwb/spec.tcl
 LYSQ := bin/lysq
-SOURCES := $(LYSQ) $(wildcard lib/lysq/*.tcl)
+SOURCES := $(LYSQ) $(wildcard lib/lysq/*.tcl) $(wildcard data/*.csv)
 CELLS := lna_core lna_feedback
 
 export PDK := ihp-sg13g2

@@ -22,20 +22,60 @@ namespace eval netlist {
         return $text
     }
 
-    test core-lines {the core's schematic lists each device with its nets and sizes} -body {
-        set sizes [lysq::cells::size [lysq::spec::read $default]]
-        lrange [split [lysq::netlist::subcircuit lna_core $sizes designs/lna_uwb/spec.tcl] \n] 1 end-1
-    } -result {{.subckt lna_core gate src out vb2 bias vss} {XM1 mid gate src vss sg13_lv_nmos w=340u l=0.13u ng=80} {XM2 out vb2 mid vss sg13_lv_nmos w=240u l=0.13u ng=48} {XMB bias_mid bias vss vss sg13_lv_nmos w=8.5u l=0.13u ng=2} {XMC bias vb2 bias_mid vss sg13_lv_nmos w=6u l=0.13u ng=2} {XMD1 vss vss vss vss sg13_lv_nmos w=8.5u l=0.13u ng=2} {XMD2 vss vss vss vss sg13_lv_nmos w=8.5u l=0.13u ng=2} {.ends lna_core}}
+    # The default design is sized once for this file and spec.test,
+    # since each sizing costs 2 s.
+    proc sized {} {
+        if {![info exists ::default_design]} {
+            set ::default_design [lysq::sizing::design [lysq::spec::read $::default]]
+        }
+        return $::default_design
+    }
+
+    proc cells {} {
+        lysq::cells::size [sized]
+    }
+
+    # a device's sizes as the schematic gives them
+    proc written {cell name keys} {
+        set device [dict get [cells] $cell devices $name]
+        join [lmap key $keys {
+            format "%s=%s" $key [expr {$key in {ng b} ? [dict get $device $key] : "[format %g [dict get $device $key]]u"}]
+        }]
+    }
+
+    # each written line that is not the wanted one, beside the wanted one
+    proc differing {lines wanted} {
+        lmap line $lines want $wanted {
+            if {$line eq $want} {
+                continue
+            }
+            list $line $want
+        }
+    }
+
+    test core-lines {the core's schematic lists each device with its nets and the sized values} -body {
+        differing [lrange [split [lysq::netlist::subcircuit lna_core [cells] designs/lna_uwb/spec.tcl] \n] 1 end-1] [list \
+            {.subckt lna_core gate src out vb2 bias vss} \
+            "XM1 mid gate src vss sg13_lv_nmos [written lna_core m1 {w l ng}]" \
+            "XM2 out vb2 mid vss sg13_lv_nmos [written lna_core m2 {w l ng}]" \
+            "XMB bias_mid bias vss vss sg13_lv_nmos [written lna_core mb {w l ng}]" \
+            "XMC bias vb2 bias_mid vss sg13_lv_nmos [written lna_core mb_cascode {w l ng}]" \
+            "XMD1 vss vss vss vss sg13_lv_nmos [written lna_core dummy {w l ng}]" \
+            "XMD2 vss vss vss vss sg13_lv_nmos [written lna_core dummy {w l ng}]" \
+            {.ends lna_core}]
+    } -result {}
     test feedback-lines {the feedback's MIM names its top plate first} -body {
-        set sizes [lysq::cells::size [lysq::spec::read $default]]
-        lrange [split [lysq::netlist::subcircuit lna_feedback $sizes designs/lna_uwb/spec.tcl] \n] 1 end-1
-    } -result {{.subckt lna_feedback out gate vss} {XRF out feedback vss rppd w=1u l=3.6u b=0} {XCF gate feedback cap_cmim w=36.5u l=36.5u} {.ends lna_feedback}}
+        differing [lrange [split [lysq::netlist::subcircuit lna_feedback [cells] designs/lna_uwb/spec.tcl] \n] 1 end-1] [list \
+            {.subckt lna_feedback out gate vss} \
+            "XRF out feedback vss rppd [written lna_feedback r_f {w l b}]" \
+            "XCF gate feedback cap_cmim [written lna_feedback c_f {w l}]" \
+            {.ends lna_feedback}]
+    } -result {}
     test first-line {each schematic says that Lysq wrote it} -body {
-        set sizes [lysq::cells::size [lysq::spec::read $default]]
-        lindex [split [lysq::netlist::subcircuit lna_core $sizes designs/lna_uwb/spec.tcl] \n] 0
+        lindex [split [lysq::netlist::subcircuit lna_core [cells] designs/lna_uwb/spec.tcl] \n] 0
     } -result {* lna_core, written by bin/lysq netlist from designs/lna_uwb/spec.tcl}
     test no-multiplier {no instance carries m=} -body {
-        set sizes [lysq::cells::size [lysq::spec::read $default]]
+        set sizes [cells]
         regexp {\sm=} [lysq::netlist::subcircuit lna_core $sizes x][lysq::netlist::subcircuit lna_feedback $sizes x][lysq::netlist::block x]
     } -result 0
 
@@ -56,6 +96,9 @@ namespace eval netlist {
     test no-spec {size without a spec fails} -body {
         lysq size
     } -result {1 {lysq: a SPEC file is needed}}
+    test size-no-corner {size takes no --corner, which only verify takes} -body {
+        lysq size $default --corner tt
+    } -result {1 {lysq: unknown option --corner}}
 
     test size-writes-committed {size writes the committed sizes.json} -body {
         set out [fresh]
@@ -84,9 +127,11 @@ namespace eval netlist {
 
     foreach {name variant message} {
         garbled garbled {lysq: spec: *garbled.tcl line *: missing close-brace}
-        zero zero_width {lysq: spec: *line *: designer: m1_width must be above zero, not 0}
+        zero zero_width {lysq: spec: *line *: designer: m2_width must be above zero, not 0}
         negative negative_current {lysq: spec: *line *: spec: core_current must be above zero, not -8e-3}
         missing missing_entry {lysq: spec: * lacks the designer entry m2_width}
+        wide-finger finger_too_wide {lysq: m1: fingers of 5.005 um are wider than 5.0 um}
+        dc-block dc_block_too_large {lysq: sizing: c1 of 8.45e-12 F is above the largest square cap_cmim, 8.449e-12 F}
     } {
         foreach command {size netlist} {
             test $command-$name-writes-nothing "$command stops on a $name input and writes nothing" -body {

@@ -3,7 +3,7 @@ namespace eval package {
     namespace import ::lysq::package::*
 
     set pi [expr {acos(-1)}]
-    set design [design [lysq::spec::read $::default]]
+    set design [design [lysq::spec::read $::default] 2.07e-9 0.465e-9]
 
     proc nano {value} {
         format %.2f [expr {$value * 1e9}]
@@ -197,7 +197,7 @@ namespace eval package {
             [format %.4g [dict get $design f0]]
     } -result {4 0.5e-3 150e-6 3.937e+09}
     test design-missing {spec entries without a band stop} -body {
-        design [dict remove [lysq::spec::read $::default] spec]
+        design [dict remove [lysq::spec::read $::default] spec] 2.07e-9 0.465e-9
     } -returnCodes error -result {design: the spec entries lack spec band_low}
     test model-values {the rf_in wire, the src and vss bundles and the rf_in coupling} -body {
         set model [model $design]
@@ -407,8 +407,8 @@ namespace eval package {
         file delete -force $out
     } -result 1
     foreach {name variant message} {
-        source-below source_below_wires {lysq: library: source_inductance 0.15e-9 H is not above the src downbonds' 1.58773e-10 H}
-        count-fraction downbonds_fraction {lysq: model: src_downbond_count must be a whole number, not 2.5}
+        count-fraction downbonds_fraction {lysq: designer: src_downbond_count must be a whole number, not 2.5}
+        dc-block dc_block_too_large {lysq: sizing: c1 of 8.45e-12 F is above the largest square cap_cmim, 8.449e-12 F}
         garbled garbled {lysq: spec: *garbled.tcl line *: missing close-brace}
     } {
         test package-$name-writes-nothing "lysq package stops on $name and writes nothing" -body {

@@ -4,14 +4,39 @@ namespace eval spec {
     set root [file dirname [testsDirectory]]
     set default [file join $root designs lna_uwb spec.tcl]
 
-    proc size {name} {
-        lysq::cells::size [lysq::spec::read [::variant $name]]
+    proc entries {name} {
+        lysq::spec::read [::variant $name]
+    }
+
+    # The whole sizing runs on a variant, since one that breaks a limit
+    # stops before the 2 s search.
+    proc design {name} {
+        lysq::sizing::design [entries $name]
+    }
+
+    proc check {name} {
+        lysq::cells::check [entries $name]
+    }
+
+    # M1 as the sizing's bias step gives it, without the search
+    proc input_device {name} {
+        set entries [check $name]
+        lysq::sizing::input_device $entries [lysq::sizing::bias $entries]
+    }
+
+    # The default design is sized once for this file and netlist.test,
+    # since each sizing costs 2 s.
+    proc sized {} {
+        if {![info exists ::default_design]} {
+            set ::default_design [lysq::sizing::design [lysq::spec::read $::default]]
+        }
+        return $::default_design
     }
 
     test default-reads {the design's spec reads and holds its band} -body {
         set entries [lysq::spec::read $default]
-        list [dict get $entries spec band_low] [dict get $entries spec band_high] [dict get $entries designer m1_width]
-    } -result {3.1e9 5.0e9 340e-6}
+        list [dict get $entries spec band_low] [dict get $entries spec band_high] [dict get $entries designer replica_fingers]
+    } -result {3.1e9 5.0e9 2}
     test missing-file {a missing spec stops} -body {
         lysq::spec::read [file join [temporaryDirectory] nowhere.tcl]
     } -returnCodes error -match glob -result {spec: no file */nowhere.tcl}
@@ -38,10 +63,10 @@ namespace eval spec {
     } -returnCodes error -match glob -result {*unknown designer entry 'm3_width'}
     test given-twice {an entry given twice stops} -body {
         lysq::spec::read [::variant given_twice]
-    } -returnCodes error -match glob -result {*designer entry 'm1_width' is given twice}
+    } -returnCodes error -match glob -result {*designer entry 'm1_finger_width' is given twice}
     test zero-width {a width of zero stops} -body {
         lysq::spec::read [::variant zero_width]
-    } -returnCodes error -match glob -result {*designer: m1_width must be above zero, not 0}
+    } -returnCodes error -match glob -result {*designer: m2_width must be above zero, not 0}
     test negative-current {a negative current stops} -body {
         lysq::spec::read [::variant negative_current]
     } -returnCodes error -match glob -result {*spec: core_current must be above zero, not -8e-3}
@@ -49,73 +74,131 @@ namespace eval spec {
         lysq::spec::read [::variant band_inverted]
     } -returnCodes error -match glob -result {spec: * gives band_low 5.0e9 Hz, not below band_high 3.1e9 Hz}
 
-    test default-sizes {the design's entries give 80 and 48 fingers and a 1:40 replica} -body {
-        set cells [lysq::cells::size [lysq::spec::read $default]]
+    test default-sizes {the default design is 98 fingers of 4.25 um at N = 49, MB two of them and R_f 8.295 um long} -body {
+        set design [sized]
+        set cells [lysq::cells::size $design]
         set devices [dict get $cells lna_core devices]
-        lmap name {m1 m2 mb mb_cascode dummy} {
+        list [dict get $design m1 ratio] {*}[lmap name {m1 m2 mb mb_cascode dummy} {
             list $name [dict get $devices $name w] [dict get $devices $name ng] [dict get $devices $name finger_width]
-        }
-    } -result {{m1 340.0 80 4.25} {m2 240.0 48 5.0} {mb 8.5 2 4.25} {mb_cascode 6.0 2 3.0} {dummy 8.5 2 4.25}}
+        }] [lmap key {w l b} {dict get $cells lna_feedback devices r_f $key}]
+    } -result {49 {m1 416.5 98 4.25} {m2 240.0 48 5.0} {mb 8.5 2 4.25} {mb_cascode 4.9 2 2.45} {dummy 8.5 2 4.25} {1.0 8.295 0}}
+    test replica-of-m1 {M1 holds the sizing's fingers, N groups of MB's replica_fingers} -body {
+        set design [sized]
+        set devices [dict get [lysq::cells::size $design] lna_core devices]
+        set replica [dict get $design entries designer replica_fingers]
+        list [expr {[dict get $devices m1 ng] == [dict get $design m1 fingers]}] \
+            [expr {[dict get $devices m1 ng] == [dict get $design m1 ratio] * $replica}] \
+            [expr {[dict get $devices mb ng] == $replica}] \
+            [expr {[dict get $devices mb finger_width] == [dict get $devices m1 finger_width]}] \
+            [::near [dict get $devices m1 w] [expr {[dict get $devices m1 ng] * [dict get $devices m1 finger_width]}] 1e-9]
+    } -result {1 1 1 1 1}
+    test cascode-replica {the cascode's replica is M2 over N, one finger on the 5 nm grid over each of MB's} -body {
+        set design [sized]
+        set devices [dict get [lysq::cells::size $design] lna_core devices]
+        set ratio [dict get $design m1 ratio]
+        set fingers [dict get $devices mb_cascode ng]
+        list [expr {$fingers == [dict get $devices mb ng]}] \
+            [expr {round([dict get $devices mb_cascode finger_width] * 1000) % 5}] \
+            [expr {abs([dict get $devices mb_cascode w] * $ratio - [dict get $devices m2 w]) <= $fingers * $ratio * 0.0025}]
+    } -result {1 0 1}
+    test feedback-from-design {R_f is the sizing's length in the designer's width, and C_f the designer's} -body {
+        set design [sized]
+        set devices [dict get [lysq::cells::size $design] lna_feedback devices]
+        set designer [dict get $design entries designer]
+        list [::near [dict get $devices r_f l] [expr {[dict get $design r_f l] * 1e6}] 1e-9] \
+            [::near [dict get $devices r_f w] [expr {[dict get $designer feedback_resistor_width] * 1e6}] 1e-9] \
+            [expr {[dict get $devices r_f b] == [dict get $designer feedback_resistor_bends]}] \
+            [::near [dict get $devices c_f w] [expr {[dict get $designer feedback_capacitor_width] * 1e6}] 1e-9] \
+            [::near [dict get $devices c_f l] [expr {[dict get $designer feedback_capacitor_length] * 1e6}] 1e-9]
+    } -result {1 1 1 1 1}
+
     test fingers-not-whole {a width that is no whole number of fingers stops} -body {
-        size fingers_not_whole
-    } -returnCodes error -result {m1: 341.0 um is not a whole number of 4.25 um fingers}
+        design fingers_not_whole
+    } -returnCodes error -result {m2: 241.0 um is not a whole number of 5.0 um fingers}
     test finger-too-wide {fingers just over 5 um stop} -body {
-        size finger_too_wide
+        design finger_too_wide
     } -returnCodes error -result {m1: fingers of 5.005 um are wider than 5.0 um}
-    test finger-at-limit {fingers of 5 um are allowed} -body {
-        dict get [size finger_at_limit] lna_core devices m1 ng
-    } -result 68
+    test finger-at-limit {fingers of 5 um are allowed and M1 takes whole pairs of them} -body {
+        set m1 [input_device finger_at_limit]
+        list [dict get $m1 finger] [expr {[dict get $m1 fingers] % 2}]
+    } -result {5e-6 0}
     test finger-too-narrow {fingers just under the kit's minimum stop} -body {
-        size finger_too_narrow
+        design finger_too_narrow
     } -returnCodes error -result {m1: fingers of 0.145 um are narrower than the kit's 0.15 um}
+    test finger-narrow-at-limit {fingers of the kit's 0.15 um are allowed} -body {
+        set m1 [input_device finger_narrow_limit]
+        list [dict get $m1 finger] [expr {[dict get $m1 fingers] % 2}]
+    } -result {0.15e-6 0}
     test off-grid {a finger off the 5 nm grid stops} -body {
-        size off_grid
+        design off_grid
     } -returnCodes error -result {designer: m1_finger_width of 4.252 um is off the 0.005 um grid}
-    test mirror-not-whole {a ratio that leaves MB a part finger stops} -body {
-        size mirror_not_whole
-    } -returnCodes error -match glob -result {mb: m1_width 340.0 um over mirror_ratio 41 is 8.29* um, not a whole number of 4.25 um fingers}
-    test mirror-fraction {a ratio that is no whole number stops} -body {
-        size mirror_fraction
-    } -returnCodes error -result {designer: mirror_ratio must be a whole number, not 40.5}
+    test replica-zero {a replica of no fingers stops} -body {
+        design replica_zero
+    } -returnCodes error -match glob -result {*designer: replica_fingers must be above zero, not 0}
+    test replica-at-limit {a replica of one finger is allowed and N is then M1's fingers} -body {
+        set m1 [input_device replica_one]
+        list [dict get $m1 replica] [expr {[dict get $m1 ratio] == [dict get $m1 fingers]}]
+    } -result {1 1}
+    test replica-whole-groups {M1 is whole groups of a replica of three, so MB is never a part finger} -body {
+        set m1 [input_device replica_three]
+        list [expr {[dict get $m1 fingers] % 3}] [expr {[dict get $m1 ratio] * 3 == [dict get $m1 fingers]}]
+    } -result {0 1}
+    test replica-fraction {a replica that is no whole number of fingers stops} -body {
+        design replica_fraction
+    } -returnCodes error -result {designer: replica_fingers must be a whole number, not 1.5}
     test resistor-too-narrow {rppd just under 0.5 um wide stops} -body {
-        size resistor_too_narrow
+        design resistor_too_narrow
     } -returnCodes error -result {r_f: rppd width 0.495 um is below the kit's 0.5 um}
     test resistor-at-limit {rppd of 0.5 um is allowed} -body {
-        dict get [size resistor_at_limit] lna_feedback devices r_f w
-    } -result 0.5
-    test resistor-too-short {rppd just under 0.5 um long stops} -body {
-        size resistor_too_short
-    } -returnCodes error -result {r_f: rppd length 0.495 um is below the kit's 0.5 um}
-    test resistor-short-at-limit {rppd of 0.5 um length is allowed} -body {
-        dict get [size resistor_short_limit] lna_feedback devices r_f l
+        dict get [lysq::cells::size [design resistor_at_limit]] lna_feedback devices r_f w
     } -result 0.5
     test bends-negative {a negative bend count stops} -body {
-        size bends_negative
+        design bends_negative
     } -returnCodes error -match glob -result {*designer: feedback_resistor_bends must not be negative, not -1}
     test bends-too-many {101 bends, one over the kit's rppd maximum, stop} -body {
-        size bends_too_many
+        design bends_too_many
     } -returnCodes error -result {r_f: rppd bend count 101 is above the kit's 100}
-    test bends-at-limit {100 bends are allowed} -body {
-        dict get [size bends_at_limit] lna_feedback devices r_f b
-    } -result 100
+    test bends-at-limit {100 bends pass, but no rppd with 100 bends is as low as the sized R_f} -body {
+        design bends_at_limit
+    } -returnCodes error -match glob -result {sizing: r_f of * ohm cannot be made in rppd 1 um wide with 100 bends, whose bends and contacts alone give * ohm}
+
+    # C_f's limits are checked before the search, so the cases at a limit
+    # run that check alone. A whole sizing costs 2 s, and a C_f of 1.14 um
+    # leaves the feedback open so that no match is found.
+    proc feedback_capacitor {name} {
+        set designer [dict get [check $name] designer]
+        set width [dict get $designer feedback_capacitor_width]
+        lysq::kit::check_capacitor c_f cap_cmim $width [dict get $designer feedback_capacitor_length]
+        return $width
+    }
+
     test capacitor-too-large {a MIM just over 5625 um2 stops} -body {
-        size capacitor_too_large
+        design capacitor_too_large
     } -returnCodes error -result {c_f: cap_cmim area 5625.375 um2 is above the kit's 5625.0 um2}
     test capacitor-at-limit {a MIM of 75 x 75 um is allowed} -body {
-        dict get [size capacitor_at_limit] lna_feedback devices c_f w
-    } -result 75.0
+        feedback_capacitor capacitor_at_limit
+    } -result 75e-6
     test capacitor-too-small {a MIM side just under 1.14 um stops} -body {
-        size capacitor_too_small
+        design capacitor_too_small
     } -returnCodes error -result {c_f: cap_cmim length 1.135 um is below the kit's 1.14 um}
     test capacitor-too-narrow {a MIM width just under 1.14 um stops} -body {
-        size capacitor_too_narrow
+        design capacitor_too_narrow
     } -returnCodes error -result {c_f: cap_cmim width 1.135 um is below the kit's 1.14 um}
     test capacitor-area-too-small {a MIM of 1.14 x 1.14 um, under the kit's 1.3 um2, stops} -body {
-        size capacitor_area_small
+        design capacitor_area_small
     } -returnCodes error -result {c_f: cap_cmim area 1.2996 um2 is below the kit's 1.3 um2}
     test capacitor-side-at-limit {a MIM of 1.14 x 1.145 um is allowed} -body {
-        dict get [size capacitor_side_limit] lna_feedback devices c_f w
-    } -result 1.14
+        feedback_capacitor capacitor_side_limit
+    } -result 1.14e-6
 
+    test dc-block-too-large {a C1 just over the largest square cap_cmim stops} -body {
+        design dc_block_too_large
+    } -returnCodes error -result {sizing: c1 of 8.45e-12 F is above the largest square cap_cmim, 8.449e-12 F}
+    test dc-block-at-limit {a C1 of the largest square cap_cmim is one of 75 x 75 um} -body {
+        set value [dict get [check dc_block_at_limit] designer dc_block_capacitance]
+        set largest [lysq::kit::capacitance cap_cmim 75e-6 75e-6 typ 27]
+        set c1 [lysq::sizing::capacitor c1 $value]
+        list [::near $value $largest 1e-12] [format %.3f [expr {[dict get $c1 w] * 1e6}]] [format %.3f [expr {[dict get $c1 l] * 1e6}]]
+    } -result {1 75.000 75.000}
 }
 namespace delete spec

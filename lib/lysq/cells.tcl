@@ -38,58 +38,64 @@ namespace eval lysq::cells {
         dict create model sg13_lv_nmos w $width l $length ng $fingers finger_width $finger_width {*}$terminals
     }
 
-    # The fewest fingers of at most the largest width, each snapped to the grid.
-    proc fingers_for {width} {
-        variable limit
-        set grid [dict get $limit grid]
-        set fingers [expr {int(ceil($width / [dict get $limit mos_finger_max] - 1e-9))}]
-        set finger [expr {round($width / $fingers / $grid) * round($grid * 1000) / 1000.0}]
-        list $fingers $finger [expr {round($fingers * $finger * 1000) / 1000.0}]
+    # The designer's geometric entries, checked before the sizing runs.
+    proc check {entries} {
+        set designer [dict get $entries designer]
+        foreach name {dummy_fingers replica_fingers feedback_resistor_bends src_downbond_count} {
+            whole designer $name [dict get $designer $name]
+        }
+        foreach name {m1_finger_width m2_width m2_finger_width gate_length feedback_resistor_width} {
+            micrometres designer $name [dict get $designer $name]
+        }
+        set finger [micrometres designer m1_finger_width [dict get $designer m1_finger_width]]
+        transistor m1 $finger $finger [micrometres designer gate_length [dict get $designer gate_length]] {}
+        set m2 [micrometres designer m2_width [dict get $designer m2_width]]
+        transistor m2 $m2 [micrometres designer m2_finger_width [dict get $designer m2_finger_width]] \
+            [micrometres designer gate_length [dict get $designer gate_length]] {}
+        return $entries
     }
 
-    proc size {entries} {
+    # The cells from the sizing's DESIGN: M1 of the chosen fingers with MB
+    # as its replica fingers, the cascodes, and R_f of the chosen length.
+    proc size {design} {
         variable limit
+        set entries [dict get $design entries]
         set designer [dict get $entries designer]
-        foreach name {mirror_ratio dummy_fingers feedback_resistor_bends} {
-            set $name [whole designer $name [dict get $designer $name]]
-        }
-        foreach name {
-            m1_width m1_finger_width m2_width m2_finger_width gate_length
-            feedback_resistor_width feedback_resistor_length
-            feedback_capacitor_width feedback_capacitor_length
-        } {
-            set $name [micrometres designer $name [dict get $designer $name]]
-        }
-        if {$mirror_ratio < 1} {
-            fail "designer: mirror_ratio must be at least 1, not $mirror_ratio"
-        }
+        set dummy_fingers [whole designer dummy_fingers [dict get $designer dummy_fingers]]
         if {$dummy_fingers < 1} {
             fail "designer: dummy_fingers must be at least 1, not $dummy_fingers"
         }
+        foreach name {m1_finger_width m2_width m2_finger_width gate_length} {
+            set $name [micrometres designer $name [dict get $designer $name]]
+        }
+        set m1_design [dict get $design m1]
+        set ratio [dict get $m1_design ratio]
+        set m1_width [expr {round([dict get $m1_design fingers] * $m1_finger_width * 1000) / 1000.0}]
 
         # input pair and its bias replica
         set m1 [transistor m1 $m1_width $m1_finger_width $gate_length {d mid g gate s src b vss}]
-        set replica_width [expr {$m1_width / $mirror_ratio}]
-        if {abs($replica_width / $m1_finger_width - round($replica_width / $m1_finger_width)) > 1e-6} {
-            fail "mb: m1_width $m1_width um over mirror_ratio $mirror_ratio is $replica_width um, not a whole number of $m1_finger_width um fingers"
-        }
+        set replica_width [expr {round([dict get $m1_design replica] * $m1_finger_width * 1000) / 1000.0}]
         set mb [transistor mb $replica_width $m1_finger_width $gate_length {d bias_mid g bias s vss b vss}]
         set dummy [transistor dummy [expr {$dummy_fingers * $m1_finger_width}] $m1_finger_width $gate_length {d vss g vss s vss b vss}]
         dict set dummy count 2
 
-        # cascode and its replica
+        # The cascode's replica has one finger over each of MB's, each of
+        # M2's width over N spread across them, on the grid.
         set m2 [transistor m2 $m2_width $m2_finger_width $gate_length {d out g vb2 s mid b vss}]
-        lassign [fingers_for [expr {$m2_width / $mirror_ratio}]] fingers finger cascode_width
+        set replica [dict get $m1_design replica]
+        set finger [expr {round($m2_width / $ratio / $replica / [dict get $limit grid]) * round([dict get $limit grid] * 1000) / 1000.0}]
+        set cascode_width [expr {round($replica * $finger * 1000) / 1000.0}]
         set mb_cascode [transistor mb_cascode $cascode_width $finger $gate_length {d bias g vb2 s bias_mid b vss}]
 
         # feedback network
-        lysq::kit::check_resistor r_f rppd [dict get $designer feedback_resistor_width] \
-            [dict get $designer feedback_resistor_length] $feedback_resistor_bends
-        lysq::kit::check_capacitor c_f cap_cmim [dict get $designer feedback_capacitor_width] \
-            [dict get $designer feedback_capacitor_length]
-        set r_f [dict create model rppd w $feedback_resistor_width l $feedback_resistor_length b $feedback_resistor_bends \
-            plus out minus feedback bulk vss]
-        set c_f [dict create model cap_cmim w $feedback_capacitor_width l $feedback_capacitor_length top gate bottom feedback]
+        set resistor [dict get $design r_f]
+        set capacitor [dict get $design c_f]
+        lysq::kit::check_resistor r_f rppd [dict get $resistor w] [dict get $resistor l] [dict get $resistor b]
+        lysq::kit::check_capacitor c_f cap_cmim [dict get $capacitor w] [dict get $capacitor l]
+        set r_f [dict create model rppd w [micrometres r_f w [dict get $resistor w]] l [micrometres r_f l [dict get $resistor l]] \
+            b [dict get $resistor b] plus out minus feedback bulk vss]
+        set c_f [dict create model cap_cmim w [micrometres c_f w [dict get $capacitor w]] l [micrometres c_f l [dict get $capacitor l]] \
+            top gate bottom feedback]
 
         dict create \
             lna_core [dict create \

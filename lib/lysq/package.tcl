@@ -1,5 +1,5 @@
 namespace eval lysq::package {
-    namespace export self_inductance mutual mutual_unequal matrix parallel resistance coupling model library design
+    namespace export self_inductance mutual mutual_unequal matrix rates parallel share circulation resistance coupling model library design
     namespace import ::lysq::check::*
 
     variable pi [expr {acos(-1)}]
@@ -16,6 +16,16 @@ namespace eval lysq::package {
         vss_downbond_pitch 150e-6
         pad_capacitance 50e-15
         inductor_q 30
+    }
+
+    proc pad_capacitance {} {
+        variable geometry
+        dict get $geometry pad_capacitance
+    }
+
+    proc inductor_q {} {
+        variable geometry
+        dict get $geometry inductor_q
     }
 
     # Grover's formulas for round wires at low frequency, in free space.
@@ -86,8 +96,9 @@ namespace eval lysq::package {
     }
 
     # With one volt across wires in parallel, their currents rise at the
-    # rates x of M x = 1, so the bundle is 1/sum(x).
-    proc parallel {matrix} {
+    # rates x of M x = 1, so the bundle is 1/sum(x). With a volt on one wire
+    # alone, RIGHT holds a one at that wire and zeros elsewhere.
+    proc rates {matrix {right {}}} {
         set size [llength $matrix]
         if {$size == 0} {
             fail "parallel: the matrix is empty"
@@ -118,7 +129,7 @@ namespace eval lysq::package {
 
         # elimination
         set a $matrix
-        set b [lrepeat $size 1.0]
+        set b [expr {[llength $right] ? $right : [lrepeat $size 1.0]}]
         for {set k 0} {$k < $size} {incr k} {
             set pivot [lindex $a $k $k]
             # A pivot within rounding of zero is taken as zero, so that a
@@ -144,7 +155,30 @@ namespace eval lysq::package {
             }
             lset x $i [expr {$sum / [lindex $a $i $i]}]
         }
-        expr {1.0 / [tcl::mathop::+ {*}$x]}
+        return $x
+    }
+
+    proc parallel {matrix} {
+        expr {1.0 / [tcl::mathop::+ {*}[rates $matrix]]}
+    }
+
+    # The change of a coupled wire's inductance when a bundle that it
+    # couples to by MUTUAL at wire INDEX is in the loop: the voltage it
+    # induces in that wire drives a current that circulates among the
+    # bundle's wires and does not reach the bundle's ends.
+    proc circulation {matrix index mutual} {
+        set size [llength $matrix]
+        set unit [lrepeat $size 0.0]
+        lset unit $index 1.0
+        set rates [rates $matrix]
+        set own [lindex [rates $matrix $unit] $index]
+        expr {$mutual ** 2 * ([lindex $rates $index] ** 2 / [tcl::mathop::+ {*}$rates] - $own)}
+    }
+
+    # the share of the bundle's current that wire INDEX carries
+    proc share {matrix index} {
+        set rates [rates $matrix]
+        expr {[lindex $rates $index] / [tcl::mathop::+ {*}$rates]}
     }
 
     # gold wire with the skin effect
@@ -172,12 +206,13 @@ namespace eval lysq::package {
         expr {$mutual / sqrt($self1 * $self2)}
     }
 
-    # the writer's entries from a design spec, f0 at the band's geometric centre
-    proc design {entries} {
-        set result [dict create]
+    # the writer's entries from a design spec and the sized totals of L_g
+    # and L_s, f0 at the band's geometric centre
+    proc design {entries gate_inductance source_inductance} {
+        set result [dict create gate_inductance $gate_inductance source_inductance $source_inductance]
         foreach {kind name} {
             designer src_downbond_count designer src_downbond_length designer src_downbond_pitch
-            designer gate_inductance designer source_inductance spec band_low spec band_high
+            spec band_low spec band_high
         } {
             if {![dict exists $entries $kind $name]} {
                 fail "design: the spec entries lack $kind $name"

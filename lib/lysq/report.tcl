@@ -19,7 +19,40 @@ namespace eval lysq::report {
         json::write object {*}$pairs
     }
 
-    proc sizes_json {sizes source} {
+    proc Number {value} {
+        format %.6g $value
+    }
+
+    # the input network, the paper's figures and the predictions
+    proc input_json {design} {
+        set c1 [dict get $design c1]
+        set paper [dict get $design paper]
+        set predicted {}
+        dict for {corner prediction} [dict get $design predictions] {
+            set q [dict get $prediction q]
+            lappend predicted $corner [json::write object \
+                q [Number [dict get $q q]] \
+                q_f0_hz [Number [dict get $q f0]] \
+                density_a_per_m [Number [dict get $prediction density]] \
+                s11_db [json::write array {*}[lmap point [dict get $prediction band] {format %.3f [dict get $point s11]}]]]
+        }
+        json::write object \
+            f0_hz [Number [dict get $design f0]] \
+            i1_a [Number [dict get $design i1]] \
+            density_a_per_m [Number [dict get $design bias density]] \
+            mirror_ratio [dict get $design m1 ratio] \
+            gate_inductance_h [Number [dict get $design lg]] \
+            source_inductance_h [Number [dict get $design ls]] \
+            c1 [json::write object model [json::write string cap_cmim] w [Number [expr {[dict get $c1 w] * 1e6}]] \
+                l [Number [expr {[dict get $c1 l] * 1e6}]]] \
+            paper [json::write object \
+                omega_t [Number [dict get $paper omega_t]] a_v [Number [dict get $paper a_v]] \
+                r_fm_ohm [Number [dict get $paper r_fm]] q_nb [Number [dict get $paper q_nb]] q_wb [Number [dict get $paper q_wb]]] \
+            band_hz [json::write array {*}[lmap point [dict get [lindex [dict values [dict get $design predictions]] 0] band] {Number [dict get $point f]}]] \
+            predicted [json::write object {*}$predicted]
+    }
+
+    proc sizes_json {sizes source {design {}}} {
         set cells {}
         dict for {cell body} $sizes {
             set devices {}
@@ -36,7 +69,8 @@ namespace eval lysq::report {
             design [json::write string lna_uwb] \
             generator [json::write string "bin/lysq size $source"] \
             units $units \
-            cells [json::write object {*}$cells]]\n"
+            cells [json::write object {*}$cells] \
+            {*}[expr {$design eq "" ? {} : [list input [input_json $design]]}]]\n"
     }
 
     # a kit passive's value at the typical corner and 27 C
@@ -77,6 +111,83 @@ namespace eval lysq::report {
             }
         }
         lappend lines "" "Values of the kit's resistors and capacitors are at the typical corner and 27 C."
+        join $lines \n
+    }
+
+    # the input network and its predictions beside the size table
+    proc input {design} {
+        set package [dict get $design package]
+        set paper [dict get $design paper]
+        set c1 [dict get $design c1]
+        set bias [dict get $design bias]
+        set nulls [dict get $bias nulls]
+        set least [lindex [lsort -real -stride 2 -index 1 $nulls] 0]
+        set lines [list "Input network" \
+            [format "  %-30s %9.4f GHz" f0 [expr {[dict get $design f0] / 1e9}]] \
+            [format "  %-30s %9.3f mA" "I1 at code 12" [expr {[dict get $design i1] * 1e3}]] \
+            [format "  %-30s %9.2f A/m, 0.7 of the g3 null at %s (%.2f A/m) at code 15" "M1 current density" \
+                [dict get $bias density] $least [dict get $nulls $least]] \
+            [format "  %-30s %9d" "N, M1 over MB" [dict get $design m1 ratio]] \
+            [format "  %-30s %9.4f nH, the rf_in wire's %.4f nH included" "L_g total" [expr {[dict get $design lg] * 1e9}] \
+                [expr {[dict get $package wire] * 1e9}]] \
+            [format "  %-30s %9.4f nH, the src downbonds' %.4f nH included" "L_s total" [expr {[dict get $design ls] * 1e9}] \
+                [expr {[dict get $package bundle] * 1e9}]] \
+            [format "  %-30s %9.3f pF, cap_cmim %g x %g um" C1 \
+                [expr {[lysq::kit::capacitance cap_cmim [dict get $c1 w] [dict get $c1 l] typ 27] * 1e12}] \
+                [expr {[dict get $c1 w] * 1e6}] [expr {[dict get $c1 l] * 1e6}]] \
+            "" \
+            "The paper's figures at f0, tt" \
+            [format "  %-30s %9.2f GHz" "omega_T/2 pi = g_m/(2 pi C_gs)" [expr {[dict get $paper omega_t] / (2 * acos(-1)) / 1e9}]] \
+            [format "  %-30s %9.2f" "A_v, open loop" [dict get $paper a_v]] \
+            [format "  %-30s %9.1f ohm" "R_fM = R_f/(1 - A_v)" [dict get $paper r_fm]] \
+            [format "  %-30s %9.3f" "Q_NB, equation (1)" [dict get $paper q_nb]] \
+            [format "  %-30s %9.3f" "Q_WB, equation (2)" [dict get $paper q_wb]] \
+            ""]
+        set corners [dict keys [dict get $design predictions]]
+        set header [format "%-30s" "Predicted by Lysq's model"]
+        foreach corner $corners {
+            append header [format " %9s" $corner]
+        }
+        lappend lines $header
+        set row [format "  %-28s" "input Q"]
+        foreach corner $corners {
+            append row [format " %9.3f" [dict get $design predictions $corner q q]]
+        }
+        lappend lines $row
+        set row [format "  %-28s" "at (GHz)"]
+        foreach corner $corners {
+            append row [format " %9.3f" [expr {[dict get $design predictions $corner q f0] / 1e9}]]
+        }
+        lappend lines $row
+        set first [lindex $corners 0]
+        set count [llength [dict get $design predictions $first band]]
+        for {set index 0} {$index < $count} {incr index} {
+            set f [dict get [lindex [dict get $design predictions $first band] $index] f]
+            set row [format "  %-28s" [format "S11 at %.2f GHz (dB)" [expr {$f / 1e9}]]]
+            foreach corner $corners {
+                append row [format " %9.2f" [dict get [lindex [dict get $design predictions $corner band] $index] s11]]
+            }
+            lappend lines $row
+        }
+        join $lines \n
+    }
+
+    # Lysq's prediction beside ngspice for each corner
+    proc tracking {results} {
+        set lines {}
+        foreach result $results {
+            lappend lines "Input network at [dict get $result corner]" \
+                [format "  %-10s %14s %14s %10s" "f (GHz)" "S11 Lysq (dB)" "ngspice (dB)" "error (dB)"]
+            foreach row [dict get $result rows] {
+                lappend lines [format "  %-10.3f %14.2f %14.2f %10.2f" [expr {[dict get $row f] / 1e9}] \
+                    [dict get $row predicted] [dict get $row simulated] [dict get $row error]]
+            }
+            set predicted [dict get $result predicted_q]
+            set simulated [dict get $result simulated_q]
+            lappend lines [format "  input Q: Lysq %.3f at %.3f GHz, ngspice %.3f at %.3f GHz, error %.1f %%" \
+                [dict get $predicted q] [expr {[dict get $predicted f0] / 1e9}] \
+                [dict get $simulated q] [expr {[dict get $simulated f0] / 1e9}] [dict get $result q_error]] ""
+        }
         join $lines \n
     }
 

@@ -4,11 +4,11 @@ namespace eval lysq::spec {
     variable required {
         spec {band_low band_high source_resistance supply core_current}
         designer {
-            m1_width m1_finger_width m2_width m2_finger_width gate_length
-            mirror_ratio dummy_fingers
-            feedback_resistor_width feedback_resistor_length feedback_resistor_bends
+            m1_finger_width m2_width m2_finger_width gate_length
+            replica_fingers dummy_fingers
+            feedback_resistor_width feedback_resistor_bends
             feedback_capacitor_width feedback_capacitor_length
-            gate_inductance source_inductance
+            dc_block_capacitance load_resistance load_inductance
             src_downbond_count src_downbond_length src_downbond_pitch
         }
     }
@@ -76,5 +76,92 @@ namespace eval lysq::spec {
         }
         dict set collected $kind $name $value
         return
+    }
+}
+
+namespace eval lysq::spec {
+    variable processes {tt ss ff}
+    variable passive_corners {typ wcs bcs}
+
+    # The [[corner]] tables of the specification's limits file. Only the
+    # keys that Lysq needs are read, and a line it cannot read stops it.
+    proc corners {path} {
+        variable processes
+        variable passive_corners
+        if {![file isfile $path]} {
+            fail "limits: no file $path"
+        }
+        set channel [open $path r]
+        set lines [split [::read $channel] \n]
+        close $channel
+
+        set corners {}
+        set current {}
+        set inside 0
+        set number 0
+        foreach line $lines {
+            incr number
+            # a comment outside quotes
+            regexp {^((?:[^"#]|"[^"]*")*)} $line -> line
+            set line [string trim $line]
+            if {$line eq ""} {
+                continue
+            }
+            if {[string index $line 0] eq "\["} {
+                if {$inside} {
+                    lappend corners $current
+                }
+                set inside [expr {[string map {" " ""} $line] eq "\[\[corner\]\]"}]
+                set current [dict create line $number keys {} res typ cap typ]
+                continue
+            }
+            if {!$inside} {
+                continue
+            }
+            if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(?:"([^"]*)"|([^"\s]+))$} $line -> key text value]} {
+                fail "limits: $path line $number: cannot read '$line'"
+            }
+            if {$key in [dict get $current keys]} {
+                fail "limits: $path line $number: $key is given twice in one corner"
+            }
+            if {$key in {line keys}} {
+                continue
+            }
+            dict lappend current keys $key
+            dict set current $key [expr {$text ne "" ? $text : $value}]
+        }
+        if {$inside} {
+            lappend corners $current
+        }
+
+        set names {}
+        foreach corner $corners {
+            set where "limits: $path line [dict get $corner line]"
+            foreach key {name process temp} {
+                if {![dict exists $corner $key]} {
+                    fail "$where: the corner has no $key"
+                }
+            }
+            if {[dict get $corner process] ni $processes} {
+                fail "$where: process '[dict get $corner process]' is not one of [join $processes {, }]"
+            }
+            foreach key {res cap} {
+                if {[dict get $corner $key] ni $passive_corners} {
+                    fail "$where: $key '[dict get $corner $key]' is not one of [join $passive_corners {, }]"
+                }
+            }
+            number $where temp [dict get $corner temp]
+            if {![regexp {^[A-Za-z0-9_]+$} [dict get $corner name]]} {
+                fail "$where: corner name '[dict get $corner name]' is not a word"
+            }
+            if {[dict get $corner name] in $names} {
+                fail "$where: corner [dict get $corner name] is given twice"
+            }
+            lappend names [dict get $corner name]
+        }
+        if {![llength $corners]} {
+            fail "limits: $path has no \[\[corner\]\] table"
+        }
+        return $corners
     }
 }

@@ -8,21 +8,22 @@ set variants {
     missing_entry         {drop m2_width}
     missing_two           {drop band_low drop supply}
     unknown_entry         {append "designer m3_width 1e-6"}
-    given_twice           {append "designer m1_width 340e-6"}
-    zero_width            {set m1_width 0}
+    given_twice           {append "designer m1_finger_width 4.25e-6"}
+    zero_width            {set m2_width 0}
     negative_current      {set core_current -8e-3}
     band_inverted         {set band_low 5.0e9 set band_high 3.1e9}
-    fingers_not_whole     {set m1_width 341e-6}
-    finger_too_wide       {set m1_finger_width 5.005e-6 set m1_width 340.34e-6 set mirror_ratio 34}
-    finger_at_limit       {set m1_finger_width 5e-6 set mirror_ratio 34}
-    finger_too_narrow     {set m1_finger_width 0.145e-6 set m1_width 11.6e-6 set mirror_ratio 40}
-    off_grid              {set m1_finger_width 4.252e-6 set m1_width 340.16e-6}
-    mirror_not_whole      {set mirror_ratio 41}
-    mirror_fraction       {set mirror_ratio 40.5}
+    fingers_not_whole     {set m2_width 241e-6}
+    finger_too_wide       {set m1_finger_width 5.005e-6}
+    finger_at_limit       {set m1_finger_width 5e-6}
+    finger_too_narrow     {set m1_finger_width 0.145e-6}
+    finger_narrow_limit   {set m1_finger_width 0.15e-6}
+    off_grid              {set m1_finger_width 4.252e-6}
+    replica_zero          {set replica_fingers 0}
+    replica_one           {set replica_fingers 1}
+    replica_three         {set replica_fingers 3}
+    replica_fraction      {set replica_fingers 1.5}
     resistor_too_narrow   {set feedback_resistor_width 0.495e-6}
     resistor_at_limit     {set feedback_resistor_width 0.5e-6}
-    resistor_too_short    {set feedback_resistor_length 0.495e-6}
-    resistor_short_limit  {set feedback_resistor_length 0.5e-6}
     bends_negative        {set feedback_resistor_bends -1}
     bends_too_many        {set feedback_resistor_bends 101}
     bends_at_limit        {set feedback_resistor_bends 100}
@@ -32,6 +33,7 @@ set variants {
     capacitor_too_narrow  {set feedback_capacitor_width 1.135e-6}
     capacitor_area_small  {set feedback_capacitor_width 1.14e-6 set feedback_capacitor_length 1.14e-6}
     capacitor_side_limit  {set feedback_capacitor_width 1.14e-6 set feedback_capacitor_length 1.145e-6}
-    source_below_wires    {set source_inductance 0.15e-9}
+    dc_block_too_large    {set dc_block_capacitance 8.45e-12}
+    dc_block_at_limit     {set dc_block_capacitance 8.4495e-12}
     downbonds_fraction    {set src_downbond_count 2.5}
 }

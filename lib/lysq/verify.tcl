@@ -1,0 +1,210 @@
+namespace eval lysq::verify {
+    namespace import ::lysq::check::*
+
+    # the stated error of the prediction
+    variable s11_bound 2.0
+    variable q_bound 20.0
+
+    # The sized input network in ngspice: M1 and the cascode M2 from the
+    # kit's models, C1, R_f and C_f as kit devices, and the package model.
+    # The load is an ideal R_load and L_load from an ideal vdd, which stands
+    # in for the load's gain, and the bias is ideal. The gate voltage is
+    # swept until M1 carries I1 and then Vb2 until M1's drain sits at 0.3 V,
+    # twice, since each moves the other a little.
+    proc deck {design corner package} {
+        set entries [dict get $design entries]
+        set spec [dict get $entries spec]
+        set designer [dict get $entries designer]
+        set prediction [dict get $design predictions [dict get $corner name]]
+        set source [dict get $spec source_resistance]
+        set vdd [expr {[dict exists $corner vdd] ? [dict get $corner vdd] : [dict get $spec supply]}]
+        set i1 [dict get $design i1]
+        set vgs [dict get $prediction vgs]
+        set m1 [dict get $design m1]
+        set length [format %.6gu [expr {[dict get $designer gate_length] * 1e6}]]
+        set input "sg13_lv_nmos w=[Micro [dict get $m1 width]] l=$length ng=[dict get $m1 fingers]"
+        set m2_fingers [expr {int(round([dict get $designer m2_width] / [dict get $designer m2_finger_width]))}]
+        set c1 [dict get $design c1]
+        set r_f [dict get $design r_f]
+        set c_f [dict get $design c_f]
+        set low [dict get $spec band_low]
+        set high [dict get $spec band_high]
+        set sweep [lysq::sizing::sweep $design]
+        set points [llength [dict get $prediction band]]
+
+        set lines [list \
+            "lysq verify of [dict get $entries path] at [dict get $corner name]" \
+            ".lib cornerMOSlv.lib mos_[dict get $corner process]" \
+            ".lib cornerRES.lib res_[dict get $corner res]" \
+            ".lib cornerCAP.lib cap_[dict get $corner cap]" \
+            ".include $package" \
+            ".temp [dict get $corner temp]" \
+            "" \
+            "vemf emf 0 dc 0 ac 1" \
+            "rsource emf source $source" \
+            "xpackage source load supply supply_buf rf_in src rf_out vdd_pad vdd_buf_pad vss package" \
+            "rterminate load 0 50" \
+            "vsupply supply 0 $vdd" \
+            "vsupply_buf supply_buf 0 $vdd" \
+            "" \
+            "xc1 rf_in gate cap_cmim w=[Micro [dict get $c1 w]] l=[Micro [dict get $c1 l]]" \
+            "xm1 mid gate src vss $input" \
+            "xm2 out vb2 mid vss sg13_lv_nmos w=[Micro [dict get $designer m2_width]] l=$length ng=$m2_fingers" \
+            "xrf out feedback vss rppd w=[Micro [dict get $r_f w]] l=[Micro [dict get $r_f l]] b=[dict get $r_f b]" \
+            "xcf gate feedback cap_cmim w=[Micro [dict get $c_f w]] l=[Micro [dict get $c_f l]]" \
+            "" \
+            "rload vdd load_mid [dict get $designer load_resistance]" \
+            "lload load_mid out [dict get $designer load_inductance]" \
+            "vdd vdd 0 $vdd" \
+            "vvb2 vb2 0 dc [format %.4f [expr {$vgs + 0.3}]]" \
+            "vgate gate_bias 0 dc [format %.4f $vgs]" \
+            "rgate gate_bias gate 1e6" \
+            "" \
+            ".control" \
+            "set wr_singlescale"]
+        for {set pass 0} {$pass < 2} {incr pass} {
+            lappend lines \
+                [format "dc vgate %.4f %.4f 0.2m" [expr {$vgs - 0.1}] [expr {$vgs + 0.1}]] \
+                "meas dc gate_voltage when i(vdd)=-$i1" \
+                "set gate = \"\$&gate_voltage\"" \
+                "alter vgate dc = \$gate" \
+                [format "dc vvb2 %.4f %.4f 0.5m" [expr {$vgs}] [expr {min($vgs + 0.7, $vdd)}]] \
+                "meas dc cascode_voltage when v(mid)=0.3" \
+                "set cascode = \"\$&cascode_voltage\"" \
+                "alter vvb2 dc = \$cascode"
+        }
+        lappend lines \
+            "op" \
+            "let drain_current = -i(vdd)" \
+            "let drain_voltage = v(mid)" \
+            "echo \"drain_current = \$&drain_current\"" \
+            "echo \"drain_voltage = \$&drain_voltage\"" \
+            "echo \"gate_voltage = \$gate\"" \
+            "ac lin $points $low $high" \
+            "let zin = v(source)/((v(emf)-v(source))/$source)" \
+            "let resistance = real(zin)" \
+            "let reactance = imag(zin)" \
+            "wrdata band.txt resistance reactance" \
+            [format "ac dec 200 %.6g %.6g" [lindex $sweep 0] [lindex $sweep end]] \
+            "let zin = v(source)/((v(emf)-v(source))/$source)" \
+            "let resistance = real(zin)" \
+            "let reactance = imag(zin)" \
+            "wrdata wide.txt resistance reactance" \
+            ".endc" \
+            ".end"
+        join $lines \n
+    }
+
+    proc Micro {metres} {
+        format %.6gu [expr {$metres * 1e6}]
+    }
+
+    proc Points {path} {
+        if {![file isfile $path]} {
+            fail "verify: ngspice wrote no $path"
+        }
+        set channel [open $path r]
+        set points {}
+        set number 0
+        foreach line [split [read $channel] \n] {
+            incr number
+            if {[string trim $line] eq ""} {
+                continue
+            }
+            if {[llength $line] != 3} {
+                close $channel
+                fail "verify: $path line $number is '$line', not f R X"
+            }
+            lappend points $line
+        }
+        close $channel
+        return $points
+    }
+
+    proc Figure {output name} {
+        if {![regexp -line "^$name = (\\S+)\\s*$" $output -> value]} {
+            fail "verify: ngspice printed no $name"
+        }
+        number verify $name $value
+    }
+
+    # One corner in ngspice beside the prediction, as a dict of the band's
+    # points and the two Q figures.
+    proc corner {design corner folder} {
+        set name [dict get $corner name]
+        set entries [dict get $design entries]
+        set source [dict get $entries spec source_resistance]
+        file mkdir $folder
+        set package [file normalize [lysq::report::save [file join $folder package.lib] \
+            [lysq::package::library [lysq::package::design $entries [dict get $design lg] [dict get $design ls]]]]]
+        set run [file join $folder $name]
+        set output [lysq::spice::run $run [deck $design $corner $package]]
+        set current [Figure $output drain_current]
+        set drain [Figure $output drain_voltage]
+        if {abs($current / [dict get $design i1] - 1) > 0.02 || abs($drain - 0.3) > 0.01} {
+            fail [format "verify: at %s the bias reached %.3f mA and %.3f V at M1's drain, not %.3f mA and 0.3 V" \
+                $name [expr {$current * 1e3}] $drain [expr {[dict get $design i1] * 1e3}]]
+        }
+
+        set prediction [dict get $design predictions $name]
+        set simulated [Points [file join $run band.txt]]
+        if {[llength $simulated] != [llength [dict get $prediction band]]} {
+            fail "verify: ngspice gave [llength $simulated] band points at $name, not [llength [dict get $prediction band]]"
+        }
+        set rows {}
+        set worst 0.0
+        set at {}
+        foreach point [dict get $prediction band] sample $simulated {
+            lassign $sample f r x
+            if {abs($f / [dict get $point f] - 1) > 1e-6} {
+                fail "verify: ngspice's point at $f Hz is not Lysq's at [dict get $point f] Hz"
+            }
+            set measured [lysq::track::s11_db $r $x $source]
+            set error [expr {abs($measured - [dict get $point s11])}]
+            set row [dict create f $f predicted [dict get $point s11] simulated $measured error $error]
+            if {$at eq "" || $error > $worst} {
+                set worst $error
+                set at $row
+            }
+            lappend rows $row
+        }
+        set q [lysq::track::q "ngspice Zin at $name" [Points [file join $run wide.txt]] $source [dict get $design f0]]
+        set predicted [dict get $prediction q]
+        set q_error [expr {100 * abs([dict get $predicted q] / [dict get $q q] - 1)}]
+        dict create corner $name rows $rows s11_error $worst worst_point $at predicted_q $predicted simulated_q $q q_error $q_error \
+            drain_current $current
+    }
+
+    # every corner of the specification, or those named
+    proc run {design folder {names {}}} {
+        set results {}
+        foreach corner [lysq::spec::corners $lysq::sizing::limits] {
+            if {[llength $names] && [dict get $corner name] ni $names} {
+                continue
+            }
+            lappend results [corner $design $corner $folder]
+        }
+        foreach name $names {
+            if {$name ni [lmap result $results {dict get $result corner}]} {
+                fail "verify: no corner $name in $lysq::sizing::limits"
+            }
+        }
+        return $results
+    }
+
+    # the figures of RESULTS that miss the stated error
+    proc misses {results} {
+        variable s11_bound
+        variable q_bound
+        set misses {}
+        foreach result $results {
+            if {[dict get $result s11_error] > $s11_bound} {
+                lappend misses [format "%s S11 off by %.2f dB, more than %.1f dB" [dict get $result corner] [dict get $result s11_error] $s11_bound]
+            }
+            if {[dict get $result q_error] > $q_bound} {
+                lappend misses [format "%s Q off by %.1f %%, more than %.0f %%" [dict get $result corner] [dict get $result q_error] $q_bound]
+            }
+        }
+        return $misses
+    }
+}

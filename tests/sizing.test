@@ -1,0 +1,99 @@
+namespace eval sizing {
+    namespace import ::tcltest::*
+
+    set root [file dirname [testsDirectory]]
+    set design [lysq::sizing::design [lysq::spec::read $::default]]
+    set pi [expr {acos(-1)}]
+
+    # bias and density
+    test bias-hand {I1 is the budget less the 0.4 mA branch over 37/34 and three sigma of 4.8 %} -body {
+        # (8 - 0.4) mA / (1.088235 x 1.144) = 6.1047 mA
+        format %.4f [expr {[dict get $design i1] * 1e3}]
+    } -result 6.1047
+    test density-rule {at code 15, M1 runs at no more than 0.7 of the g3 null at every corner} -body {
+        set scale [expr {37.0 / 34.0}]
+        set density [expr {[dict get $design i1] / [dict get $design m1 width]}]
+        set shares {}
+        foreach corner [lysq::spec::corners [file join $root signoff lna_uwb.limits.toml]] {
+            set null [lysq::table::null [lysq::table::load [file join $root data] $corner] 0.13e-6]
+            lappend shares [expr {$density * $scale / $null <= 0.7 + 1e-9}]
+        }
+        set shares
+    } -result {1 1 1}
+    test density-least-null {the density is set by the least null, at ss_hot near 23 A/m} -body {
+        set nulls [dict get $design bias nulls]
+        list [lindex [lsort -real -stride 2 -index 1 $nulls] 0] \
+            [format %.4f [expr {[dict get $design bias density] / (0.7 * [dict get $nulls ss_hot] * 34 / 37.0)}]]
+    } -result {ss_hot 1.0000}
+    test fingers-round-up {M1's fingers are whole groups of two, rounded up so that the density does not rise} -body {
+        set m1 [dict get $design m1]
+        list [expr {[dict get $m1 fingers] % 2}] [dict get $m1 ratio] \
+            [expr {[dict get $design i1] / [dict get $m1 width] <= [dict get $design bias density]}] \
+            [expr {[dict get $design i1] / ([dict get $m1 width] - 2 * 4.25e-6) > [dict get $design bias density]}]
+    } -result {0 49 1 1}
+
+    # input network
+    test inductances-above-wires {L_s stays above the src downbonds and L_g above the rf_in wire} -body {
+        list [expr {[dict get $design ls] > [dict get $design package bundle]}] \
+            [expr {[dict get $design lg] > [dict get $design package wire]}]
+    } -result {1 1}
+    test target-met {the predicted S11 at tt meets -13 dB at all 11 points} -body {
+        set worst [tcl::mathfunc::max {*}[lmap point [dict get $design predictions tt band] {dict get $point s11}]]
+        list [llength [dict get $design predictions tt band]] [expr {$worst <= -13.0}]
+    } -result {11 1}
+    test paper-figures {Q_NB and R_fM follow by hand from the design's own values} -body {
+        set paper [dict get $design paper]
+        set network [lysq::sizing::network $design [lysq::sizing::corner tt]]
+        set omega0 [expr {2 * $pi * [dict get $design f0]}]
+        set q_nb [expr {1.0 / ((50 + [dict get $paper omega_t] * [dict get $design ls]) * $omega0 * [dict get $network m1 cgs])}]
+        set r_fm [expr {[dict get $network r_f] / (1 - [dict get $paper a_v])}]
+        list [expr {[dict get $paper a_v] < -1}] [::near [dict get $paper q_nb] $q_nb 1e-9] [::near [dict get $paper r_fm] $r_fm 1e-9]
+    } -result {1 1 1}
+
+    # The model with the transistors reduced to one gate capacitance, an
+    # ideal ground and no coupling is a ladder that a hand calculation
+    # follows: Zin = Z_Lg + (pad || (C1 + (C_gg || (Z_f + Z_L)))).
+    test model-hand {the input model of a plain ladder agrees with its hand value at 4 GHz} -body {
+        set device [dict create gm 0.0 gds 0.0 gmb 0.0]
+        foreach pair {gg gd gs dg dd ds sg sd ss} {
+            dict set device c_$pair 0.0
+        }
+        set cascode $device
+        dict set device c_gg 0.5e-12
+        dict set cascode c_ss 0.3e-12
+        set network [dict create source_resistance 50 pad_capacitance 50e-15 c1 6e-12 \
+            load_resistance 65 load_inductance 3.5e-9 r_f 1500 c_f 2e-12 source_pad_capacitance 0.2e-12 \
+            ls 0.5e-9 ls_resistance 0.4 lg 2e-9 lg_resistance 1.2 mutual 0 circulation 0 \
+            vss_inductance 1e-18 vss_resistance 1e-9 m1 $device m2 $cascode]
+        set point [lindex [lysq::sizing::response $network {4e9}] 0]
+
+        # Z_f + Z_L = 1565 - j19.894 + j87.965 = 1565 + j68.071 ohm and C_gg
+        # is -j79.577 ohm, so the gate is 4.0462 - j79.5477 ohm. C1 adds
+        # -j6.6315 to give 4.0462 - j86.1792 ohm, the pad (-j795.77) in
+        # parallel gives 3.2940 - j77.7734 ohm, and L_g adds 1.2 + j50.2655.
+        list [format %.3f [dict get $point r]] [format %.3f [dict get $point x]]
+    } -result {4.494 -27.508}
+
+    # tables
+    test missing-tables {a folder without tables stops the sizing with the command that writes them} -body {
+        set saved $lysq::sizing::tables
+        set lysq::sizing::tables [file join [temporaryDirectory] no_tables]
+        set code [catch {lysq::sizing::design [lysq::spec::read $::default]} message]
+        set lysq::sizing::tables $saved
+        list $code $message
+    } -match glob -result {1 {table: no file */no_tables/*.csv; 'bin/lysq characterize' writes the tables}}
+
+    # the ngspice runner
+    test spice-error {a deck that ngspice rejects stops with its error line} -body {
+        set folder [file join [temporaryDirectory] spice_error]
+        set code [catch {lysq::spice::run $folder "bad deck\nx1 a b nokit_device\n.end"} message]
+        file delete -force $folder
+        list $code $message
+    } -match glob -result {1 {ngspice: '*rror*' in */spice_error}}
+    test spice-missing {without ngspice on the path the runner stops} -body {
+        set script [makeFile [join [list \
+            [list lappend auto_path [file join $root lib]] "package require lysq" \
+            {catch {lysq::spice::run [file join [pwd] unused] "title\n.end"} message} {puts $message}] \n] no_ngspice.tcl]
+        exec env PATH=/nonexistent [info nameofexecutable] $script
+    } -result {ngspice: not installed on this machine}
+}

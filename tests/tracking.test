@@ -1,0 +1,82 @@
+namespace eval tracking {
+    namespace import ::tcltest::*
+
+    set root [file dirname [testsDirectory]]
+    set lysq [file join $root bin lysq]
+    source [file join [testsDirectory] cases tracking.tcl]
+    set work [file join $root build tracking]
+    file delete -force $work
+    file mkdir $work
+    set corners [lmap corner [lysq::spec::corners [file join $root signoff lna_uwb.limits.toml]] {dict get $corner name}]
+
+    # each case sized once and simulated at every corner
+    set results [dict create]
+    set failures [dict create]
+    dict for {name edits} $tracking_cases {
+        if {[catch {
+            set design [lysq::sizing::design [lysq::spec::read [::variant tracking_$name $edits]]]
+            foreach result [lysq::verify::run $design [file join $work $name]] {
+                dict set results $name [dict get $result corner] $result
+            }
+        } message]} {
+            dict set failures $name $message
+        }
+    }
+
+    proc result {name corner} {
+        variable results
+        variable failures
+        if {[dict exists $failures $name]} {
+            error [dict get $failures $name]
+        }
+        dict get $results $name $corner
+    }
+
+    # the table for doc/tracking.rst
+    set lines {}
+    dict for {name corners_of} $results {
+        dict for {corner result} $corners_of {
+            set point [dict get $result worst_point]
+            lappend lines [format "%-13s %-8s %8.2f %8.3f %8.2f %8.2f %8.3f %8.3f %8.1f" $name $corner [dict get $result s11_error] \
+                [expr {[dict get $point f] / 1e9}] [dict get $point predicted] [dict get $point simulated] \
+                [dict get $result predicted_q q] [dict get $result simulated_q q] [dict get $result q_error]]
+        }
+    }
+    set channel [open [file join $work tracking.txt] w]
+    puts $channel [join $lines \n]
+    close $channel
+
+    foreach name [dict keys $tracking_cases] {
+        foreach corner $corners {
+            test tracking-$name-$corner-s11 "Lysq's S11 for $name lies within 2 dB of ngspice's at every point at $corner" -body {
+                set error [dict get [result $name $corner] s11_error]
+                expr {$error <= $lysq::verify::s11_bound ? "within" : [format "off by %.2f dB" $error]}
+            } -result within
+            test tracking-$name-$corner-q "Lysq's input Q for $name lies within 20 % of ngspice's at $corner" -body {
+                set error [dict get [result $name $corner] q_error]
+                expr {$error <= $lysq::verify::q_bound ? "within" : [format "off by %.1f %%" $error]}
+            } -result within
+        }
+    }
+
+    # cases that cannot be matched
+    foreach {name edits} $unmatched_cases {
+        test tracking-$name-stops "$name cannot be matched, so lysq size stops with the best S11 and writes nothing" -body {
+            set out [file join [temporaryDirectory] unmatched_$name]
+            lassign [::run $lysq size [::variant tracking_$name $edits] --out $out] code output
+            list $code [string match {lysq: sizing: no R_f, L_g and L_s meets S11 of -13.0 dB over the band; the best is -* dB with R_f * ohm, L_g * nH, L_s * nH} $output] \
+                [file exists [file join $out sizes.json]]
+        } -result {1 1 0}
+    }
+
+    # the verify command on the default design
+    test verify-command {lysq verify prints both figures at one corner and says whether they hold} -body {
+        lassign [::run $lysq verify $::default --corner tt --out [file join $work verify_command]] code output
+        list [regexp {input Q: Lysq [0-9.]+ at [0-9.]+ GHz, ngspice [0-9.]+ at [0-9.]+ GHz} $output] \
+            [regexp -line {^lysq verify: (every figure is within the stated error|1 of 2 figures miss the stated error)$} $output] \
+            [llength [regexp -all -inline -line {^  [0-9.]+ +-[0-9.]+ +-[0-9.]+ +[0-9.]+$} $output]]
+    } -result {1 1 11}
+    test verify-unknown-corner {lysq verify stops on a corner that the limits lack} -body {
+        ::run $lysq verify $::default --corner nokit --out [file join $work verify_unknown]
+    } -result {1 {lysq: verify: no corner nokit in */signoff/lna_uwb.limits.toml}} -match glob
+}
