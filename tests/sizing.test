@@ -74,6 +74,30 @@ namespace eval sizing {
         list [format %.3f [dict get $point r]] [format %.3f [dict get $point x]]
     } -result {4.494 -27.508}
 
+    # The search keeps the most gain among the points that meet the target,
+    # and the least S11 where none does, whichever order the grid has. At
+    # R_f of 2.2 kohm both L_g meet -10 dB with unequal gain.
+    proc searched {rfs lgs target} {
+        variable design
+        set network [lysq::sizing::network $design [lysq::sizing::corner tt]]
+        lysq::sizing::Grid $network [dict get $design package] {3.1e9 4e9 5e9} $rfs [list [dict get $design ls]] $lgs $target
+    }
+    test search-order-gain {the point of most gain is kept in either order of R_f and L_g} -body {
+        set rfs {1000.0 2200.0}
+        set lgs [list [dict get $design lg] [expr {[dict get $design lg] * 0.97}]]
+        set forward [lindex [searched $rfs $lgs -10.0] 0]
+        set backward [lindex [searched [lreverse $rfs] [lreverse $lgs] -10.0] 0]
+        list [expr {$forward eq $backward}] [dict get $forward r_f] [expr {[dict get $forward lg] == [dict get $design lg]}]
+    } -result {1 2200.0 1}
+    test search-order-closest {with a target that nothing meets, the least S11 is kept in either order} -body {
+        set rfs {300.0 2200.0}
+        set lgs [list [dict get $design lg] [expr {[dict get $design lg] * 1.2}]]
+        set forward [searched $rfs $lgs -60.0]
+        set backward [searched [lreverse $rfs] [lreverse $lgs] -60.0]
+        list [lindex $forward 0] [expr {[lindex $forward 1] eq [lindex $backward 1]}] \
+            [format %.0f [dict get [lindex $forward 1] r_f]] [expr {[dict get [lindex $forward 1] lg] == [dict get $design lg]}]
+    } -result {{} 1 2200 1}
+
     # tables
     test missing-tables {a folder without tables stops the sizing with the command that writes them} -body {
         set saved $lysq::sizing::tables
