@@ -270,7 +270,7 @@ namespace eval package {
     } -result 1
     test library-missing {a design without source_inductance writes nothing} -body {
         library [dict remove $design source_inductance]
-    } -returnCodes error -result {model: the design lacks source_inductance}
+    } -returnCodes error -result {library: the design lacks source_inductance}
     test library-review-s1 {an L_s of 0.15 nH, below four downbonds, stops} -body {
         library [changed source_inductance 0.15e-9]
     } -returnCodes error -match glob -result {library: source_inductance 0.15e-9 H is not above*}
@@ -370,7 +370,7 @@ namespace eval package {
             {echo "changed_imaginary = $&changed_imaginary"} \
             ".endc" \
             ".end"] \n]]
-        lassign [source_side $model 4e9 [dict get $model source_inductance] [dict get $model f0]] input induced
+        lassign [source_side $model 4e9 [dict get $design source_inductance] [dict get $model f0]] input induced
         lassign [source_side $model 4e9 0.7e-9 5e9] changed
         set wrong {}
         foreach {name value} [list \

@@ -206,10 +206,15 @@ namespace eval lysq::package {
         expr {$mutual / sqrt($self1 * $self2)}
     }
 
-    # the writer's entries from a design spec and the sized totals of L_g
-    # and L_s, f0 at the band's geometric centre
-    proc design {entries gate_inductance source_inductance} {
-        set result [dict create gate_inductance $gate_inductance source_inductance $source_inductance]
+    # The writer's entries from a design spec, with the sized totals of L_g
+    # and L_s where the library is to be written, and f0 at the band's
+    # geometric centre.
+    proc design {entries {gate_inductance ""} {source_inductance ""}} {
+        set result [dict create]
+        if {$gate_inductance ne ""} {
+            dict set result gate_inductance $gate_inductance
+            dict set result source_inductance $source_inductance
+        }
         foreach {kind name} {
             designer src_downbond_count designer src_downbond_length designer src_downbond_pitch
             spec band_low spec band_high
@@ -233,7 +238,7 @@ namespace eval lysq::package {
 
     proc model {design} {
         variable geometry
-        foreach name {src_downbond_count src_downbond_length src_downbond_pitch gate_inductance source_inductance f0 source} {
+        foreach name {src_downbond_count src_downbond_length src_downbond_pitch f0 source} {
             if {![dict exists $design $name]} {
                 fail "model: the design lacks $name"
             }
@@ -243,11 +248,7 @@ namespace eval lysq::package {
         set pitch [positive model src_downbond_pitch [dict get $design src_downbond_pitch]]
         set f0 [positive model f0 [dict get $design f0]]
         set diameter [dict get $geometry wire_diameter]
-        set model [dict create \
-            f0 $f0 \
-            gate_inductance [positive model gate_inductance [dict get $design gate_inductance]] \
-            source_inductance [positive model source_inductance [dict get $design source_inductance]] \
-            source [dict get $design source]]
+        set model [dict create f0 $f0 source [dict get $design source]]
 
         # leads
         dict for {name lead} [dict get $geometry lead_length] {
@@ -285,8 +286,12 @@ namespace eval lysq::package {
         variable geometry
         variable pi
         set model [model $design]
-        set source_inductance [dict get $model source_inductance]
-        set gate_inductance [dict get $model gate_inductance]
+        foreach name {gate_inductance source_inductance} {
+            if {![dict exists $design $name]} {
+                fail "library: the design lacks $name"
+            }
+            set $name [positive library $name [dict get $design $name]]
+        }
         if {$source_inductance <= [dict get $model src parallel]} {
             fail "library: source_inductance $source_inductance H is not above the src downbonds' [Number [dict get $model src parallel]] H"
         }

@@ -115,12 +115,8 @@ namespace eval lysq::sizing {
     }
 
     # the package's elements that the input model needs
-    proc package_values {entries f0} {
-        set design [dict create src_downbond_count [dict get $entries designer src_downbond_count] \
-            src_downbond_length [dict get $entries designer src_downbond_length] \
-            src_downbond_pitch [dict get $entries designer src_downbond_pitch] \
-            gate_inductance 1e-9 source_inductance 1e-9 f0 $f0 source [dict get $entries path]]
-        set model [lysq::package::model $design]
+    proc package_values {entries} {
+        set model [lysq::package::model [lysq::package::design $entries]]
         set count [dict get $model src count]
         set share [lysq::package::share [dict get $model src matrix] 0]
         dict create \
@@ -135,7 +131,7 @@ namespace eval lysq::sizing {
             pad [lysq::package::pad_capacitance] \
             source_pads $count \
             q [lysq::package::inductor_q] \
-            f0 $f0
+            f0 [dict get $model f0]
     }
 
     proc lg_resistance {package lg} {
@@ -151,7 +147,7 @@ namespace eval lysq::sizing {
         set entries [dict get $design entries]
         set length [dict get $entries designer gate_length]
         set i1 [dict get $design i1]
-        set m1 [device $corner $length [expr {[dict get $design m1 width]}] $i1]
+        set m1 [device $corner $length [dict get $design m1 width] $i1]
         set m2 [device $corner $length [dict get $entries designer m2_width] $i1 cascode]
         set package [dict get $design package]
         set temperature [dict get $corner temp]
@@ -317,7 +313,7 @@ namespace eval lysq::sizing {
 
         set bias [bias $entries]
         set m1 [input_device $entries $bias]
-        set package [package_values $entries $f0]
+        set package [package_values $entries]
         set design [dict create entries $entries f0 $f0 i1 [dict get $bias i1] bias $bias m1 $m1 package $package \
             r_f [dict create model rppd w [dict get $designer feedback_resistor_width] l 10e-6 b [dict get $designer feedback_resistor_bends]] \
             c1 [capacitor c1 [dict get $designer dc_block_capacitance]] \

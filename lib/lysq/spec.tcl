@@ -96,7 +96,7 @@ namespace eval lysq::spec {
         close $channel
 
         set corners {}
-        set current {}
+        set starts {}
         set inside 0
         set number 0
         foreach line $lines {
@@ -109,10 +109,13 @@ namespace eval lysq::spec {
             }
             if {[string index $line 0] eq "\["} {
                 if {$inside} {
-                    lappend corners $current
+                    lappend corners [dict merge {res typ cap typ} $current]
                 }
                 set inside [expr {[string map {" " ""} $line] eq "\[\[corner\]\]"}]
-                set current [dict create line $number keys {} res typ cap typ]
+                if {$inside} {
+                    lappend starts $number
+                }
+                set current [dict create]
                 continue
             }
             if {!$inside} {
@@ -121,22 +124,18 @@ namespace eval lysq::spec {
             if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(?:"([^"]*)"|([^"\s]+))$} $line -> key text value]} {
                 fail "limits: $path line $number: cannot read '$line'"
             }
-            if {$key in [dict get $current keys]} {
+            if {[dict exists $current $key]} {
                 fail "limits: $path line $number: $key is given twice in one corner"
             }
-            if {$key in {line keys}} {
-                continue
-            }
-            dict lappend current keys $key
             dict set current $key [expr {$text ne "" ? $text : $value}]
         }
         if {$inside} {
-            lappend corners $current
+            lappend corners [dict merge {res typ cap typ} $current]
         }
 
         set names {}
-        foreach corner $corners {
-            set where "limits: $path line [dict get $corner line]"
+        foreach corner $corners start $starts {
+            set where "limits: $path line $start"
             foreach key {name process temp} {
                 if {![dict exists $corner $key]} {
                     fail "$where: the corner has no $key"

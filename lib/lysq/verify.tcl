@@ -21,7 +21,7 @@ namespace eval lysq::verify {
         set i1 [dict get $design i1]
         set vgs [dict get $prediction vgs]
         set m1 [dict get $design m1]
-        set length [format %.6gu [expr {[dict get $designer gate_length] * 1e6}]]
+        set length [Micro [dict get $designer gate_length]]
         set input "sg13_lv_nmos w=[Micro [dict get $m1 width]] l=$length ng=[dict get $m1 fingers]"
         set m2_fingers [expr {int(round([dict get $designer m2_width] / [dict get $designer m2_finger_width]))}]
         set c1 [dict get $design c1]
@@ -96,7 +96,7 @@ namespace eval lysq::verify {
     }
 
     proc Micro {metres} {
-        format %.6gu [expr {$metres * 1e6}]
+        lysq::netlist::micro [expr {$metres * 1e6}]
     }
 
     proc Points {path} {

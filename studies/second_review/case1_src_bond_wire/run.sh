@@ -1,18 +1,7 @@
 #!/bin/sh
 set -eu
-
-export PDK=ihp-sg13g2
-export OMP_NUM_THREADS=1
-: "${PDK_ROOT:?PDK_ROOT is not set}"
-
 study=$(cd "$(dirname "$0")" && pwd)
-run=$(cd "$study/../../.." && pwd)/build/studies/case1_src_bond_wire
-
-# run folder
-rm -rf "$run"
-mkdir -p "$run"
-cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$study/input_stage.cir" "$run/"
-cd "$run"
+. "$study/../study.sh"
 
 # figures of one log
 figures() {

@@ -1,54 +1,13 @@
 #!/bin/sh
 set -eu
-
-export PDK=ihp-sg13g2
-export OMP_NUM_THREADS=1
-: "${PDK_ROOT:?PDK_ROOT is not set}"
-
 samples=30
 target=0.300
 study=$(cd "$(dirname "$0")" && pwd)
-run=$(cd "$study/../../.." && pwd)/build/studies/case2_vb2_branch
-
-# run folder
-rm -rf "$run"
-mkdir -p "$run"
-cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$study"/*.cir "$study"/*.inc "$run/"
-cd "$run"
+. "$study/../study.sh"
 
 # one ngspice run and its result line
 simulate() {
-  deck=$1
-  log=$2
-  if ! ngspice -b "$deck" > "$log" 2>&1 < /dev/null; then
-    echo "ngspice failed on $deck, see $run/$log" >&2
-    exit 1
-  fi
-  awk '
-    $1 == "result" {
-      for (i = 2; i <= NF; i++) {
-        split($i, pair, "=")
-        if (pair[2] !~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/) {
-          print FILENAME " has no " pair[1] > "/dev/stderr"
-          failed = 1
-          exit 1
-        }
-      }
-      if (NF != 12) {
-        print FILENAME " has " NF - 1 " figures, not 11" > "/dev/stderr"
-        failed = 1
-        exit 1
-      }
-      print
-      found = 1
-    }
-    END {
-      if (failed) exit 1
-      if (!found) {
-        print FILENAME " has no result line" > "/dev/stderr"
-        exit 1
-      }
-    }' "$log"
+  result "$1" "$2" 11
 }
 
 # bisection on the width that sets vds1

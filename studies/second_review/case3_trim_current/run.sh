@@ -1,20 +1,9 @@
 #!/bin/sh
 set -eu
-
-export PDK=ihp-sg13g2
-export OMP_NUM_THREADS=1
-: "${PDK_ROOT:?PDK_ROOT is not set}"
-
 samples=40
 target=6.70e-3
 study=$(cd "$(dirname "$0")" && pwd)
-run=$(cd "$study/../../.." && pwd)/build/studies/case3_trim_current
-
-# run folder
-rm -rf "$run"
-mkdir -p "$run"
-cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$study"/*.cir "$study"/*.inc "$run/"
-cd "$run"
+. "$study/../study.sh"
 
 # one ngspice run, its figures in %.6g
 simulate() {
@@ -32,36 +21,7 @@ simulate() {
     cp corner_tt_mismatch.inc corner.inc
     echo ".option seed=$seed" > seed.inc
   fi
-  if ! ngspice -b "$deck" > "$log" 2>&1 < /dev/null; then
-    echo "ngspice failed on $deck, see $run/$log" >&2
-    exit 1
-  fi
-  awk '
-    $1 == "result" {
-      for (i = 2; i <= NF; i++) {
-        split($i, pair, "=")
-        if (pair[2] !~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/) {
-          print FILENAME " has no " pair[1] > "/dev/stderr"
-          failed = 1
-          exit 1
-        }
-        line = line (i > 2 ? " " : "") sprintf("%s=%.6g", pair[1], pair[2])
-      }
-      if (NF != 5) {
-        print FILENAME " has " NF - 1 " figures, not 4" > "/dev/stderr"
-        failed = 1
-        exit 1
-      }
-      print line
-      found = 1
-    }
-    END {
-      if (failed) exit 1
-      if (!found) {
-        print FILENAME " has no result line" > "/dev/stderr"
-        exit 1
-      }
-    }' "$log"
+  result "$deck" "$log" 4 %.6g
 }
 
 # nominal and mismatch samples

@@ -1,0 +1,56 @@
+# Sourced by each study's run.sh, which sets study to its own folder first.
+
+export PDK=ihp-sg13g2
+export OMP_NUM_THREADS=1
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+
+# run folder
+run=$(cd "$study/../../.." && pwd)/build/studies/$(basename "$study")
+rm -rf "$run"
+mkdir -p "$run"
+cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$study"/*.cir "$run/"
+for include in "$study"/*.inc; do
+  if [ -e "$include" ]; then
+    cp "$include" "$run/"
+  fi
+done
+cd "$run"
+
+# One ngspice run of DECK into LOG and its result line, which must hold
+# COUNT figures, each printed as it stands or in FORMAT when one is given.
+result() {
+  deck=$1
+  log=$2
+  count=$3
+  format=${4:-}
+  if ! ngspice -b "$deck" > "$log" 2>&1 < /dev/null; then
+    echo "ngspice failed on $deck, see $run/$log" >&2
+    exit 1
+  fi
+  awk -v count="$count" -v format="$format" '
+    $1 == "result" {
+      for (i = 2; i <= NF; i++) {
+        split($i, pair, "=")
+        if (pair[2] !~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/) {
+          print FILENAME " has no " pair[1] > "/dev/stderr"
+          failed = 1
+          exit 1
+        }
+        line = line (i > 2 ? " " : "") pair[1] "=" (format == "" ? pair[2] : sprintf(format, pair[2]))
+      }
+      if (NF != count + 1) {
+        print FILENAME " has " NF - 1 " figures, not " count > "/dev/stderr"
+        failed = 1
+        exit 1
+      }
+      print (format == "" ? $0 : line)
+      found = 1
+    }
+    END {
+      if (failed) exit 1
+      if (!found) {
+        print FILENAME " has no result line" > "/dev/stderr"
+        exit 1
+      }
+    }' "$log"
+}
