@@ -44,12 +44,12 @@ Findings of the first review
      - Plain MIM decoupling behind the 1 nH supply bond wire forms a tank near 1 GHz with a Q near 70, which drives mu below 1 and puts a false S21 peak below the band.
      - high
      - Damped decoupling, with a second cap_cmim behind a kit resistor of about sqrt(L_bond/C), and an sp sweep of 400 points a decade.
-     - The stability row and the fault undamped_decoupling, which must fail it. They come with "Load, buffer and decoupling sizing, the lna_uwb schematic, and the sp bench".
+     - The stability row, met on the schematic by the sp bench with mu of at least 1.021. tests/faults/undamped_decoupling.patch, applied to a copy, gives mu_min of 0.721 at tt and 0.550 at ff_cold and a false S21 peak near 1 GHz (doc/design.rst, Undamped decoupling). It becomes the fault undamped_decoupling, which must fail the row, once the block is extracted. Lysq checks the Q of every supply tank at every corner, and tests/load.test holds that check to hand values and to the roots of its cubic.
    * - R7
      - A sweep of 40 points a decade misses the 13 to 26 MHz wide stability dip and passes mu wrongly.
      - medium
      - The sp bench sweeps 0.1 to 20 GHz at 400 points a decade.
-     - A measurement test on a known narrow resonance, with the sp bench of "Load, buffer and decoupling sizing, the lna_uwb schematic, and the sp bench".
+     - The tests sp-dip-bench, sp-dip-coarse and sp-dip-sides in tests/sp.test: a dip 19.9 MHz wide at 1.155 GHz, midway between two points of a 40-points-a-decade grid, reads mu of 0.6 in the bench and 1.515 in a copy at 40 points a decade.
    * - R8
      - Re-balancing L_s so that Re Zin = R_s collapses equation (2) to Q_NB for every R_f, so R_f had no effect and L_s could go negative.
      - high
@@ -63,8 +63,8 @@ Findings of the first review
    * - R10
      - The gain budget had no source for its 13 dB schematic target, and unsized stand-ins gave 8.9 to 10.3 dB.
      - medium
-     - A stage-by-stage budget, R_load at the headroom limit, a body-tied follower where needed, and the best figure recorded as pending after three attempts.
-     - The s21 row at every corner after extraction. The budget comes with "Load, buffer and decoupling sizing, the lna_uwb schematic, and the sp bench".
+     - A stage-by-stage budget, R_load at the headroom limit, a body-tied follower where needed, and the best figure recorded as pending after three attempts. Finding L1 later set the load by a gain target at ss_hot within the headroom.
+     - The s21 row at every corner after extraction. ``bin/lysq size`` prints the stage-by-stage budget at each corner beside V_DS of M2 (doc/design.rst, Gain budget), the tests budget-load-hand, follower-hand and follower-input-hand in tests/load.test hold its stages to hand values, and the tests tracking-default-*-s21 hold Lysq's S21 to ngspice within 1 dB. The gain target of 12.5 dB at ss_hot is not reached within the headroom, so R_load sits at the headroom's limit and the prediction is 12.34 dB. No body-tied follower is used, and the schematic gives at least 11.89 dB.
    * - R11
      - A source resistor with temp=16.85 is simulated at 317 K, so NF reads 0.15 to 0.2 dB high.
      - medium

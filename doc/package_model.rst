@@ -32,7 +32,7 @@ Board ground and the grounded paddle are node 0. The subcircuit takes three para
 Elements
 --------
 
-All bond wires are gold, 25 um in diameter. The leads of rf_in, rf_out, vdd and vdd_buf are reached by one wire of 1.1 mm each. The src pads and the two vss pads are downbonds of 0.5 mm to the paddle at a pitch of 150 um. The count, length and pitch of the src downbonds are the designer entries src_downbond_count, src_downbond_length and src_downbond_pitch, so that a designer can trade pads for inductance. The design has four src downbonds. Every other dimension is fixed in Lysq.
+All bond wires are gold, 25 um in diameter. The leads of rf_in, rf_out, vdd and vdd_buf are reached by one wire of 1.1 mm each. The src pads and the eight vss pads are downbonds of 0.5 mm to the paddle at a pitch of 150 um. The vss count is eight because the die's vss carries the output stage's return currents past the input stage's pads and bulk: with two downbonds the sp bench gave S12 of -28 dB and mu of 0.65 to 0.75 near 7.2 GHz (doc/design.rst, Stability and the vss downbonds). The count, length and pitch of the src downbonds are the designer entries src_downbond_count, src_downbond_length and src_downbond_pitch, so that a designer can trade pads for inductance. The design has four src downbonds. Every other dimension is fixed in Lysq.
 
 The values below are those of the design's entries, with lg of 2.07 nH, ls of 0.465 nH and f0 of 3.937 GHz. Wire resistances are taken at f0.
 
@@ -46,7 +46,7 @@ The values below are those of the design's entries, with lg of 2.07 nH, ls of 0.
      - formula or reason
    * - Lg, Rg
      - source to the rf_in lead
-     - 1.095 nH, 0.903 ohm
+     - 1.426 nH, 1.176 ohm
      - The off-chip L_g is lg less the rf_in wire, and Rg is 2 pi f0 L/30 for a Q of 30. Both are written as expressions in lg and f0.
    * - Lrf_in, Rrf_in
      - rf_in to its lead
@@ -70,7 +70,7 @@ The values below are those of the design's entries, with lg of 2.07 nH, ls of 0.
      - the same at 450 um
    * - Ls, Rs
      - landing node to ground
-     - 0.306 nH, 0.253 ohm
+     - 0.309 nH, 0.255 ohm
      - The off-chip L_s is ls less the four coupled downbonds in parallel (0.159 nH), and Rs is 2 pi f0 L/30. Both are written as expressions in ls and f0.
    * - Krf_in_src1
      - the rf_in wire and the nearest src downbond
@@ -88,14 +88,14 @@ The values below are those of the design's entries, with lg of 2.07 nH, ls of 0.
      - rf_out to load
      - 0.975 nH, 0.287 ohm
      - a 1.1 mm wire
-   * - Lvss1, Lvss2, Rvss1, Rvss2
+   * - Lvss1 to Lvss8, Rvss1 to Rvss8
      - vss to the paddle, one each
      - 0.366 nH, 0.131 ohm each
-     - two 0.5 mm downbonds, 0.242 nH in parallel
-   * - Kvss1_2
-     - the two vss downbonds
-     - 0.321
-     - equal filaments 150 um apart
+     - eight 0.5 mm downbonds, 0.102 nH in parallel
+   * - Kvss1_2 to Kvss7_8
+     - each pair of vss downbonds
+     - 0.321 to 0.064
+     - equal filaments 150 um to 1050 um apart
    * - Crf_in, Crf_out
      - rf_in and rf_out to vss
      - 50 fF each

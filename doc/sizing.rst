@@ -1,7 +1,7 @@
-Input sizing
-============
+Sizing
+======
 
-Lysq sizes M1 and the input network of lna_uwb from the band, the source resistance and the core current budget of designs/lna_uwb/spec.tcl. It follows steps 1 to 6 of the plan's Flow with the device data of the gm/ID tables and an input model that keeps R_fM as a shunt at the gate. ``bin/lysq size`` prints the result before any simulation, and ``bin/lysq verify`` holds it against ngspice (doc/tracking.rst).
+Lysq sizes lna_uwb from the band, the source resistance and the core current budget of designs/lna_uwb/spec.tcl. It follows steps 1 to 10 of the plan's Flow with the device data of the gm/ID tables and a nodal model of the network that keeps R_fM as a shunt at the gate and puts the load, the supply and the follower on the out node. ``bin/lysq size`` prints the result before any simulation, and ``bin/lysq verify`` holds it against ngspice (doc/tracking.rst).
 
 gm/ID tables
 ------------
@@ -20,6 +20,9 @@ gm/ID tables
    * - data/tt_cascode.csv, data/ss_hot_cascode.csv, data/ff_cold_cascode.csv
      - V_DS 0.45 V, source 0.3 V above the bulk
      - the cascode M2
+   * - data/tt_follower.csv, data/ss_hot_follower.csv, data/ff_cold_follower.csv
+     - V_DS 0.6 V, source 0.6 V above the bulk
+     - the follower M3, whose gate sits on vdd_buf
 
 The columns are in SI units per metre of width, so that a density in A/m reads as uA/um.
 
@@ -88,7 +91,19 @@ Sizing steps
 5. The paper's figures are computed at f0 with the chosen values: the open-loop gain A_v from the model with R_f open, R_fM = R_f/(1 - A_v), Q_NB from equation (1) and Q_WB from equation (2). They are printed and written to sizes.json, and they are not gated.
 6. R_f, L_g and L_s are searched together on a grid of 25 values of R_f from 200 ohm to 20 kohm, 15 values of L_s from just above the src downbonds' inductance and 41 values of L_g from just above the rf_in wire's, and then on a finer grid around the best point. The choice meets an S11 of -13 dB at every point of the band at tt (3 dB under the limit, for the corners and the extraction, as the plan's Operating point sets it) with the most gain to the out node at the band's worst point. L_s never falls to the src downbonds' inductance. Where no point meets the target, Lysq stops with the best S11 reached and the R_f, L_g and L_s that gave it, and writes nothing.
 
-R_f is then realised in rppd of the designer's width and the length that gives the chosen value at typ and 27 C, on the 5 nm grid. C1 is the square cap_cmim of the designer's dc_block_capacitance. Both are checked against the kit's limits. The search takes about 2 s.
+7. The load is R_load in rppd of the designer's load_resistor_width in series with an inductor2 to vdd. For 11 values of L_load from 1.5 to 6 nH, each realised as the inductor2 of the best Q at f0 within the designer's load_inductor_diameter and with its self-resonance at least three times the upper band edge, and 16 values of R_load up to (vdd - 0.3 V)/I1 at ss_hot, the model gives the least S21 in the band at ss_hot and the peaking, the most by which S21 from the lower band edge to twice the upper rises above the band's least at any corner. A pair is dropped where V_DS of M2 at ss_hot falls under 0.35 V with I1 three sigma high or under 0.3 V at code 15. This counts R_load at wcs and 85 C and the inductor's DC resistance at 85 C (finding C2 of the shared design review). For each R_load the inductor of most gain that peaks by at most 1.5 dB is kept, and of those the R_load whose least S21 comes nearest the designer's gain_target. A bisection between the grid's neighbours then brings R_load closer to the target, where neither the headroom nor the peaking limit stops it. Peaking above the band moves the lower -3 dB edge up and costs stability, and the most gain is not the aim, because the drain's swing limits IIP3 (finding L1). The IIP3 bench moves the load by that one entry, gain_target.
+
+Steps 6 and 7 take turns, since the load sets the Miller capacitance and R_fM that the match sees and R_f sets the gain that the load is sized for. They stop once the input network sized for one load still meets the S11 target with the next, so that the load is the last choice, or after four rounds with a last input search. The default design stops after one round, with R_load at the headroom's limit.
+
+8. R_f, R_load and every other resistor are realised in the kit's rppd, rsil or rhigh of a set width with the length that gives the value at typ and 27 C, on the 5 nm grid. Every capacitor is a square cap_cmim, or equal squares where one square of 75 um cannot hold the value. Each is checked against the kit's limits, and the model uses the values at each corner's res and cap corner and temperature.
+
+9. The buffer, the decoupling and the temporary bias:
+
+   * M3 has the designer's m3_width at buffer_current. C_sf is 20 times M3's gate capacitance, M3's gate is biased from vdd_buf through 20 kohm of rhigh, and C2 has a reactance of 0.2 x 50 ohm at the lower band edge. The sink M4 at L 0.2 um runs at 15 A/m and mirrors a diode M5 of one fortieth of its width, whose gate is bypassed by 4 pF.
+   * Each supply gets the designer's decoupling_capacitance plain and four times that behind sqrt(L_bond/C) of rsil, 2 um wide, with L_bond the supply bond wire's inductance. The Q of the tank that the bond wire forms with them is computed at every corner from the cubic of the die node's admittance, and Lysq stops where it exceeds 2 (finding R6).
+   * The temporary bias mirrors iref 1:1 into a PMOS diode of two units, with outputs of whole units: five for MB's cascode, so that G = 5/2 is within 1 % of I1/(N I_ref), two for the Vb2 branch and three for the buffer's sink. The Vb2 branch is a diode-connected replica of M2 at M2's density over rppd that drops 0.3 V at 50 uA. R_B is 10 kohm of rhigh, MB's gate is bypassed by 4 pF, and Vb2 by 60 times M2's gate capacitance, 17.96 pF for the default design, so that M2's gate is near the AC ground that the model assumes.
+
+The whole sizing takes about 5 s for the default design and up to about 15 s where the rounds go on.
 
 Input model
 -----------
@@ -109,22 +124,24 @@ The model is a nodal analysis of the input network at each frequency, with one a
    * - M1, M2
      - each its admittance matrix from the tables at I1 (M1 from the V_DS 0.3 V tables, M2 from the cascode tables), extended to the bulk by Kirchhoff's law, with the bulk on the die's vss
    * - load
-     - the designer's load_resistance in series with load_inductance to an AC ground, which stands in for the load until its sizing lands
+     - R_load at the corner, then the inductor2 model's one-port impedance (doc/inductor_model.rst) at the corner's temperature, then the die's vdd node: the bond wire to the board's supply beside the decoupling
+   * - follower
+     - C_sf to M3's gate, its bias resistor, M3 from the follower tables, M4's drain from the V_DS 0.3 V tables at L 0.2 um, C2, the rf_out pad and bond wire and the 50 ohm termination, solved with the out node at one volt for the admittance that it puts on the out node and its gain to the termination
    * - L_s
      - the sized total from the src pad to ground, with the downbonds' resistance and the off-chip part's at Q 30
    * - vss
-     - the two vss downbonds in parallel, from the die's vss to ground
+     - the eight vss downbonds in parallel, from the die's vss to ground
    * - coupling
      - the rf_in wire's mutual inductance to the nearest src downbond, times that wire's share of the bundle's current, between the gate loop and the src bundle; and the change of the gate loop's inductance by the current that the rf_in wire drives round the src bundle
 
 The gate's shunt in this model is the paper's branch through C_gs and L_s, the Miller C_gd (1 - A) with A the gain to M1's drain, and R_fM = R_f/(1 - A_v) with A_v the gain to the out node, each at the frequency of the point. Equations (1) and (2) fold R_fM into the series loop, which holds only where R_fM is well above omega_0 L_g (finding R8 of the shared design review), so they are printed beside the model and not used by the search.
 
-The predicted Q is read from the model's Zin by the same reactance-slope definition as the simulated one, on a sweep of 400 points from f0/3 to 3 f0. The predicted S11 is given at 11 points from band_low to band_high.
+The predicted Q is read from the model's Zin by the same reactance-slope definition as the simulated one, on a sweep of 400 points from f0/3 to 3 f0. The predicted S11 and S21 are given at 11 points from band_low to band_high. S21 is twice the gain from the source's voltage to the out node, times the follower's gain. The model takes M3's drain, M4's gate and the vdd_buf node as AC ground.
 
 Result
 ------
 
-``bin/lysq size designs/lna_uwb/spec.tcl`` gives these sizes of the default design.
+``bin/lysq size designs/lna_uwb/spec.tcl`` gives these sizes of the default design. doc/design.rst gives the rest of the block and the gain budget.
 
 .. list-table::
    :header-rows: 1
@@ -138,21 +155,25 @@ Result
    * - N
      - 49
    * - R_f
-     - rppd 1 x 8.295 um, 2201 ohm at typ and 27 C
+     - rppd 1 x 6.47 um, 1732 ohm at typ and 27 C
    * - C1
      - cap_cmim 63.19 x 63.19 um, 6.000 pF
    * - L_g total
-     - 2.581 nH, the rf_in wire's 0.975 nH included
+     - 2.415 nH, the rf_in wire's 0.975 nH included
    * - L_s total
-     - 0.681 nH, the src downbonds' 0.159 nH included
+     - 0.468 nH, the src downbonds' 0.159 nH included
+   * - R_load, L_load
+     - rppd 10 x 2.035 um, 59.8 ohm; inductor2 of 3.000 nH
    * - Q_NB, Q_WB at f0
-     - 0.622, 0.582
+     - 0.810, 0.734
    * - predicted Q at tt
-     - 0.493 at 3.885 GHz
+     - 0.508 at 3.876 GHz
    * - predicted worst S11 at tt
-     - -13.11 dB at 5.0 GHz
+     - -13.10 dB at 3.1 GHz
+   * - predicted least S21 at ss_hot
+     - 12.34 dB at 3.1 GHz
 
 Known limits
 ------------
 
-The M2 tables are at one bias, V_DS of 0.45 V with the source 0.3 V above the bulk, while the cascode's V_DS follows the load. The load is an ideal stand-in, so the gain A_v that sets R_fM is the stand-in's. The sigma of 4.8 % and the reference branch of 0.4 mA in step 3 are the plan's estimates until the bias is sized. The search maximises the gain of the input stage alone, not S21 of the block.
+The M2 tables are at one bias, V_DS of 0.45 V with the source 0.3 V above the bulk, while the cascode's V_DS follows the load, and the follower tables at one source voltage, while M3's source moves with the corner by about 0.13 V. The sigma of 4.8 % and the reference branch of 0.4 mA in step 3 are the plan's estimates until the bias is sized. The model holds I1 and the buffer's current at their design values at every corner, while the temporary bias moves I1 by -3 % to +10 % (doc/design.rst). The input search maximises the gain to the out node at tt, not S21 at every corner, and it does not read the gain target: R_f follows from the match and the load. The refinement moves R_load only, so a target between two inductors of the grid is met to within their step. The model returns the decoupling, M4 and the sink's bypass to an ideal ground, while the schematic returns them to the die's vss, which doc/design.rst names as the reverse path behind the stability dip. The peaking limit is checked on the model. On an earlier sizing of this change, with 3.45 nH, the model's S21 peak above the band at ff_cold lay 0.3 dB under that of ``bin/lysq verify``, and the sp bench's, with the temporary bias, lay 0.5 dB (Vb2 bypassed by 4 pF) to 1.3 dB (20 pF) above verify's.

@@ -6,7 +6,7 @@ Lysq's predicted S11 and input Q must track ngspice: for every sizing case and c
 Simulation
 ----------
 
-``bin/lysq verify SPEC`` sizes the design and writes one ngspice deck a corner into build/verify/. The deck holds M1 and M2 from the kit's models with the sized widths, C1, R_f and C_f as the kit's cap_cmim and rppd, and models/package.lib written for the sized L_g and L_s. The load is an ideal R_load and L_load from an ideal vdd, which stands in for the load's gain, and the bias is ideal: the gate voltage is swept until M1 carries I1 and then Vb2 until M1's drain sits at 0.3 V, twice. The deck stops when the bias misses I1 by more than 2 % or the drain by more than 10 mV.
+``bin/lysq verify SPEC`` sizes the design and writes one ngspice deck a corner into build/verify/. The deck holds M1 and M2 from the kit's models with the sized widths, C1, R_f and C_f as the kit's cap_cmim and rppd, the cells lna_load, lna_buffer and lna_decoupling as the schematic has them, with models/inductor2.lib, and models/package.lib written for the sized L_g and L_s. The bias is ideal: the gate voltage is swept until M1 carries I1 and then Vb2 until M1's drain sits at 0.3 V, twice, and the buffer's sink diode gets its design current from a source. The deck stops when the bias misses I1 by more than 2 % or the drain by more than 10 mV. S21 is twice the voltage across the 50 ohm termination of rf_out over the source's.
 
 The input impedance is read at the package's source terminal, behind the 50 ohm source. S11 is taken at the band's 11 points, and Q from a sweep of 200 points a decade from f0/3 to 3 f0. The simulated Q is omega_0 (dX/d omega)/(2 (R_s + R_in)) at the rising reactance zero nearest f0, with omega_0, R_in and the slope from the two points around the zero. The same code reads the predicted Q from the model's sweep. A sweep with no rising zero stops with an error.
 
@@ -29,14 +29,14 @@ Cases
    * - tight_budget
      - a core current budget of 6 mA
    * - wide_band
-     - 2.0 to 6.0 GHz, which cannot be matched: the sizing stops at a best S11 of -9.45 dB
+     - 2.0 to 6.0 GHz, which cannot be matched: the sizing stops at a best S11 of -12.48 dB
    * - source_25
-     - R_s of 25 ohm, which cannot be matched with L_s above the src downbonds: the sizing stops at -12.40 dB with L_s at 0.162 nH, the lowest value of its grid
+     - R_s of 25 ohm, which cannot be matched with L_s above the src downbonds: the sizing stops at -11.94 dB with L_s at 0.162 nH, the lowest value of its grid
 
 Results
 -------
 
-The figures are from tests/tracking.test in ``make test`` of the commit that added this page, with ngspice-45 on this machine. The test writes the same table into build/tracking/tracking.txt, beside its ngspice run folders. The S11 error is the largest of the 11 points, given with the point where it falls.
+The figures are from tests/tracking.test in ``make test`` of the change that sized the load, buffer and decoupling, with ngspice-45 on this machine. The test writes the same table into build/tracking/tracking.txt, beside its ngspice run folders. The S11 error is the largest of the 11 points, given with the point where it falls, and the S21 error the largest of the same points.
 
 .. list-table::
    :header-rows: 1
@@ -50,143 +50,159 @@ The figures are from tests/tracking.test in ``make test`` of the commit that add
      - Q Lysq
      - Q ngspice
      - Q error (%)
+     - S21 error (dB)
    * - default
      - tt
-     - 1.41
+     - 0.79
      - 3.860
-     - -35.60
-     - -34.19
-     - 0.493
-     - 0.489
-     - 0.7
+     - -28.33
+     - -27.54
+     - 0.508
+     - 0.515
+     - 1.3
+     - 0.09
    * - default
      - ss_hot
-     - 0.39
+     - 1.07
      - 4.050
-     - -31.10
-     - -30.71
-     - 0.507
-     - 0.509
-     - 0.3
+     - -27.50
+     - -26.42
+     - 0.514
+     - 0.524
+     - 1.9
+     - 0.30
    * - default
      - ff_cold
-     - 1.12
+     - 0.61
      - 3.670
-     - -28.77
-     - -27.65
-     - 0.472
-     - 0.465
-     - 1.5
+     - -27.28
+     - -26.67
+     - 0.499
+     - 0.508
+     - 1.8
+     - 0.09
    * - low_band
      - tt
-     - 0.53
+     - 1.76
      - 2.600
-     - -32.66
-     - -33.19
-     - 0.481
-     - 0.481
-     - 0.1
+     - -35.90
+     - -34.15
+     - 0.468
+     - 0.471
+     - 0.6
+     - 0.06
    * - low_band
      - ss_hot
-     - 0.43
+     - 1.89
      - 2.720
-     - -32.75
-     - -33.18
-     - 0.513
-     - 0.513
-     - 0.1
+     - -33.12
+     - -31.23
+     - 0.496
+     - 0.505
+     - 1.8
+     - 0.22
    * - low_band
      - ff_cold
-     - 0.46
-     - 2.480
-     - -29.77
-     - -30.23
-     - 0.453
-     - 0.453
-     - 0.1
-   * - high_band
-     - tt
-     - 0.41
-     - 6.000
-     - -13.17
-     - -13.59
-     - 0.596
-     - 0.579
-     - 2.9
-   * - high_band
-     - ss_hot
-     - 0.62
-     - 6.000
-     - -14.20
-     - -14.82
-     - 0.595
-     - 0.588
-     - 1.3
-   * - high_band
-     - ff_cold
-     - 0.28
-     - 5.700
-     - -12.38
-     - -12.66
-     - 0.581
-     - 0.565
-     - 2.7
-   * - source_75
-     - tt
-     - 0.12
-     - 4.240
-     - -15.15
-     - -15.27
-     - 0.397
-     - 0.391
-     - 1.3
-   * - source_75
-     - ss_hot
-     - 0.08
-     - 5.000
-     - -13.54
-     - -13.62
-     - 0.406
-     - 0.404
-     - 0.3
-   * - source_75
-     - ff_cold
-     - 0.18
-     - 4.240
-     - -15.00
-     - -15.18
-     - 0.382
-     - 0.374
-     - 2.0
-   * - tight_budget
-     - tt
-     - 0.45
-     - 3.860
-     - -28.57
-     - -28.12
-     - 0.486
+     - 0.48
+     - 2.600
+     - -24.22
+     - -24.71
      - 0.483
-     - 0.7
+     - 0.483
+     - 0.0
+     - 0.09
+   * - high_band
+     - tt
+     - 0.88
+     - 6.000
+     - -14.12
+     - -15.00
+     - 0.413
+     - 0.440
+     - 6.0
+     - 0.19
+   * - high_band
+     - ss_hot
+     - 0.89
+     - 6.000
+     - -13.99
+     - -14.88
+     - 0.391
+     - 0.420
+     - 7.1
+     - 0.28
+   * - high_band
+     - ff_cold
+     - 1.01
+     - 6.000
+     - -14.07
+     - -15.08
+     - 0.425
+     - 0.444
+     - 4.1
+     - 0.45
+   * - source_75
+     - tt
+     - 0.22
+     - 4.430
+     - -14.38
+     - -14.16
+     - 0.378
+     - 0.388
+     - 2.5
+     - 0.09
+   * - source_75
+     - ss_hot
+     - 0.25
+     - 4.240
+     - -15.10
+     - -14.85
+     - 0.381
+     - 0.394
+     - 3.2
+     - 0.28
+   * - source_75
+     - ff_cold
+     - 0.20
+     - 4.810
+     - -13.11
+     - -12.91
+     - 0.372
+     - 0.377
+     - 1.5
+     - 0.09
+   * - tight_budget
+     - tt
+     - 0.91
+     - 3.860
+     - -28.86
+     - -27.95
+     - 0.476
+     - 0.480
+     - 0.8
+     - 0.09
    * - tight_budget
      - ss_hot
-     - 1.05
+     - 1.03
      - 4.240
-     - -38.60
-     - -39.66
-     - 0.505
-     - 0.504
-     - 0.2
+     - -32.78
+     - -31.76
+     - 0.486
+     - 0.489
+     - 0.5
+     - 0.25
    * - tight_budget
      - ff_cold
-     - 0.66
+     - 0.56
      - 3.670
-     - -27.99
-     - -27.33
-     - 0.463
-     - 0.461
-     - 0.3
+     - -33.14
+     - -32.58
+     - 0.469
+     - 0.473
+     - 0.7
+     - 0.07
 
-Every run holds both figures. The largest S11 error is 1.41 dB, in the default design at tt at 3.86 GHz, where both figures lie near -35 dB, and the largest Q error is 2.9 %, in the high band at tt.
+Every run holds both figures. The largest S11 error is 1.89 dB, in the low band at ss_hot at 2.72 GHz, where both figures lie near -32 dB, and the largest Q error 7.1 %, in the high band at ss_hot. S21 lies within 0.45 dB of ngspice in every run, and the tests tracking-default-*-s21 hold the default design within 1 dB at each corner. While the load was being sized, one intermediate design's tight_budget case at ss_hot missed the S11 bound by 0.83 dB at a point near -40 dB.
 
 Refinements
 -----------

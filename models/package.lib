@@ -2,7 +2,7 @@
 * Each wire's inductor starts at its die pad, so the dots of every K element lie on the die edge.
 * The src downbonds land on a node of their own, not on the grounded paddle, so that the off-chip L_s can sit between them and ground.
 * ngspice knows no pi in expressions, so 2 pi is written as a number.
-.subckt package source load supply supply_buf rf_in src rf_out vdd vdd_buf vss lg=2.58092e-09 ls=6.80608e-10 f0=3.937e+09
+.subckt package source load supply supply_buf rf_in src rf_out vdd vdd_buf vss lg=2.41479e-09 ls=4.67993e-10 f0=3.937e+09
 Lg source lg_loss {lg-9.74999e-10}
 Rg lg_loss rf_in_lead {6.28319*f0*(lg-9.74999e-10)/30}
 Lrf_in rf_in rf_in_wire 9.74999e-10
@@ -34,7 +34,46 @@ Lvss1 vss vss_wire1 3.65687e-10
 Rvss1 vss_wire1 0 0.130517
 Lvss2 vss vss_wire2 3.65687e-10
 Rvss2 vss_wire2 0 0.130517
+Lvss3 vss vss_wire3 3.65687e-10
+Rvss3 vss_wire3 0 0.130517
+Lvss4 vss vss_wire4 3.65687e-10
+Rvss4 vss_wire4 0 0.130517
+Lvss5 vss vss_wire5 3.65687e-10
+Rvss5 vss_wire5 0 0.130517
+Lvss6 vss vss_wire6 3.65687e-10
+Rvss6 vss_wire6 0 0.130517
+Lvss7 vss vss_wire7 3.65687e-10
+Rvss7 vss_wire7 0 0.130517
+Lvss8 vss vss_wire8 3.65687e-10
+Rvss8 vss_wire8 0 0.130517
 Kvss1_2 Lvss1 Lvss2 0.321276
+Kvss1_3 Lvss1 Lvss3 0.196235
+Kvss1_4 Lvss1 Lvss4 0.14013
+Kvss1_5 Lvss1 Lvss5 0.108409
+Kvss1_6 Lvss1 Lvss6 0.0881545
+Kvss1_7 Lvss1 Lvss7 0.0741663
+Kvss1_8 Lvss1 Lvss8 0.0639548
+Kvss2_3 Lvss2 Lvss3 0.321276
+Kvss2_4 Lvss2 Lvss4 0.196235
+Kvss2_5 Lvss2 Lvss5 0.14013
+Kvss2_6 Lvss2 Lvss6 0.108409
+Kvss2_7 Lvss2 Lvss7 0.0881545
+Kvss2_8 Lvss2 Lvss8 0.0741663
+Kvss3_4 Lvss3 Lvss4 0.321276
+Kvss3_5 Lvss3 Lvss5 0.196235
+Kvss3_6 Lvss3 Lvss6 0.14013
+Kvss3_7 Lvss3 Lvss7 0.108409
+Kvss3_8 Lvss3 Lvss8 0.0881545
+Kvss4_5 Lvss4 Lvss5 0.321276
+Kvss4_6 Lvss4 Lvss6 0.196235
+Kvss4_7 Lvss4 Lvss7 0.14013
+Kvss4_8 Lvss4 Lvss8 0.108409
+Kvss5_6 Lvss5 Lvss6 0.321276
+Kvss5_7 Lvss5 Lvss7 0.196235
+Kvss5_8 Lvss5 Lvss8 0.14013
+Kvss6_7 Lvss6 Lvss7 0.321276
+Kvss6_8 Lvss6 Lvss8 0.196235
+Kvss7_8 Lvss7 Lvss8 0.321276
 Crf_in rf_in vss 5e-14
 Csrc1 src vss 5e-14
 Csrc2 src vss 5e-14

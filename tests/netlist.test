@@ -23,7 +23,7 @@ namespace eval netlist {
     }
 
     # The default design is sized once for this file and spec.test,
-    # since each sizing costs 2 s.
+    # since each sizing costs some seconds.
     proc sized {} {
         if {![info exists ::default_design]} {
             set ::default_design [lysq::sizing::design [lysq::spec::read $::default]]
@@ -74,10 +74,73 @@ namespace eval netlist {
     test first-line {each schematic says that Lysq wrote it} -body {
         lindex [split [lysq::netlist::subcircuit lna_core [cells] designs/lna_uwb/spec.tcl] \n] 0
     } -result {* lna_core, written by bin/lysq netlist from designs/lna_uwb/spec.tcl}
-    test no-multiplier {no instance carries m=} -body {
+    test no-multiplier {no instance in any cell carries m=} -body {
         set sizes [cells]
-        regexp {\sm=} [lysq::netlist::subcircuit lna_core $sizes x][lysq::netlist::subcircuit lna_feedback $sizes x][lysq::netlist::block x]
-    } -result 0
+        set text {}
+        foreach cell [dict keys $sizes] {
+            append text [lysq::netlist::subcircuit $cell $sizes x]
+        }
+        list [llength [dict keys $sizes]] [regexp {\sm=} $text]
+    } -result {7 0}
+    test load-lines {R_load sits at the out node and the inductor between it and vdd} -body {
+        set load [dict get [cells] lna_load devices l_load]
+        differing [lrange [split [lysq::netlist::subcircuit lna_load [cells] x] \n] 1 end-1] [list \
+            {.subckt lna_load out vdd vss} \
+            "XRL out load_mid vss rppd [written lna_load r_load {w l b}]" \
+            [format "XL load_mid vdd vss inductor2 w=%gu s=%gu d=%gu nr_r=%d f0=%.6g" \
+                [dict get $load w] [dict get $load space] [dict get $load diameter] [dict get $load turns] [dict get $load f0]] \
+            {.ends lna_load}]
+    } -result {}
+    test buffer-lines {the follower, its sink and the coupling capacitors have their nets} -body {
+        differing [lrange [split [lysq::netlist::subcircuit lna_buffer [cells] x] \n] 1 end-1] [list \
+            {.subckt lna_buffer out rf_out vdd_buf sink_gate vss} \
+            "XCSF out follower_gate cap_cmim [written lna_buffer c_sf {w l}]" \
+            "XRG vdd_buf follower_gate vss rhigh [written lna_buffer r_gate {w l b}]" \
+            "XM3 vdd_buf follower_gate follower_source vss sg13_lv_nmos [written lna_buffer m3 {w l ng}]" \
+            "XM4 follower_source sink_gate vss vss sg13_lv_nmos [written lna_buffer m4 {w l ng}]" \
+            "XM5 sink_gate sink_gate vss vss sg13_lv_nmos [written lna_buffer m5 {w l ng}]" \
+            "XCSK sink_gate vss cap_cmim [written lna_buffer c_sink {w l}]" \
+            "XC2 follower_source rf_out cap_cmim [written lna_buffer c2 {w l}]" \
+            {.ends lna_buffer}]
+    } -result {}
+    test decoupling-lines {the damped capacitors sit behind the damping resistor, each square its own instance} -body {
+        set count [dict get [cells] lna_decoupling devices c_damped count]
+        set damped {}
+        for {set index 1} {$index <= $count} {incr index} {
+            lappend damped "XCD$index damped vss cap_cmim [written lna_decoupling c_damped {w l}]"
+        }
+        list $count [differing [lrange [split [lysq::netlist::subcircuit lna_decoupling [cells] x] \n] 1 end-1] [list \
+            {.subckt lna_decoupling supply vss} \
+            "XCP supply vss cap_cmim [written lna_decoupling c_plain {w l}]" \
+            "XRD supply damped vss rsil [written lna_decoupling r_damping {w l b}]" \
+            {*}$damped \
+            {.ends lna_decoupling}]]
+    } -result {3 {}}
+    test bias-lines {the temporary bias says so, and its PMOS devices have their bulk on vdd} -body {
+        set lines [split [lysq::netlist::subcircuit lna_bias [cells] x] \n]
+        list [string match "* Temporary bias*" [lindex $lines 1]] \
+            [llength [lsearch -all -regexp $lines { sg13_lv_pmos }]] \
+            [llength [lsearch -all -regexp $lines {^XP\S* \S+ pmos_gate vdd vdd sg13_lv_pmos }]]
+    } -result {1 4 4}
+    test block-lines {the block holds C1 and every cell, the decoupling once on each supply} -body {
+        lrange [split [lysq::netlist::subcircuit lna_uwb [cells] x] \n] 2 end-1
+    } -result [list \
+        {.subckt lna_uwb rf_in src rf_out vdd vdd_buf vss iref trim0 trim1 trim2 trim3} \
+        "XC1 rf_in gate cap_cmim [written lna_uwb c1 {w l}]" \
+        {XCORE gate src out vb2 bias vss lna_core} \
+        {XFEEDBACK out gate vss lna_feedback} \
+        {XLOAD out vdd vss lna_load} \
+        {XBUFFER out rf_out vdd_buf sink vss lna_buffer} \
+        {XBIAS iref gate bias vb2 sink vdd vss lna_bias} \
+        {XDECOUPLE vdd vss lna_decoupling} \
+        {XDECOUPLE_BUF vdd_buf vss lna_decoupling} \
+        {.ends lna_uwb}]
+    test unknown-device {a device without an instance name stops the writer} -body {
+        lysq::netlist::device r_unknown {model rppd w 1 l 1 b 0 plus a minus b bulk vss}
+    } -returnCodes error -result {netlist: no instance name for device r_unknown}
+    test unknown-model {a model without a writer stops the writer} -body {
+        lysq::netlist::device r_f {model rnokit w 1 l 1 b 0 plus a minus b bulk vss}
+    } -returnCodes error -result {netlist: no writer for model rnokit}
 
     test help {lysq help prints the commands} -body {
         lassign [lysq help] code output
@@ -114,7 +177,7 @@ namespace eval netlist {
     test netlist-writes-committed {netlist writes the committed schematics} -body {
         set out [fresh]
         lysq netlist designs/lna_uwb/spec.tcl --out $out
-        lmap cell {lna_core lna_feedback lna_uwb} {
+        lmap cell {lna_core lna_feedback lna_load lna_buffer lna_decoupling lna_bias lna_uwb} {
             expr {[slurp [file join $out $cell.spice]] eq [slurp [file join $root netlist $cell.spice]]}
         }
     } -setup {
@@ -123,7 +186,7 @@ namespace eval netlist {
     } -cleanup {
         cd $here
         file delete -force $out
-    } -result {1 1 1}
+    } -result {1 1 1 1 1 1 1}
 
     foreach {name variant message} {
         garbled garbled {lysq: spec: *garbled.tcl line *: missing close-brace}

@@ -206,7 +206,7 @@ namespace eval package {
             [format %.4f [expr {[dict get $model vss parallel] * 1e9}]] \
             [format %.4f [dict get $model rf_in coupling]] \
             [format %.4f [dict get $model rf_in resistance]]
-    } -result {0.9750 0.1588 0.2416 0.3011 0.2871}
+    } -result {0.9750 0.1588 0.1019 0.3011 0.2871}
     test model-missing {a design without f0 stops} -body {
         model [dict remove $design f0]
     } -returnCodes error -result {model: the design lacks f0}
@@ -229,7 +229,7 @@ namespace eval package {
     test library-elements {the library holds every wire, coupling and pad of the design} -body {
         set text [library $design]
         lmap prefix {L R K C} {llength [regexp -all -inline -line "^$prefix\\S*" $text]}
-    } -result {12 12 8 6}
+    } -result {18 18 35 6}
     test library-wire-values {each wire in the library carries the Tcl value at six digits} -body {
         set model [model $design]
         set text [library $design]

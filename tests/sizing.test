@@ -62,7 +62,7 @@ namespace eval sizing {
         dict set device c_gg 0.5e-12
         dict set cascode c_ss 0.3e-12
         set network [dict create source_resistance 50 pad_capacitance 50e-15 c1 6e-12 \
-            load_resistance 65 load_inductance 3.5e-9 r_f 1500 c_f 2e-12 source_pad_capacitance 0.2e-12 \
+            load [::ideal_load 65 3.5e-9] r_f 1500 c_f 2e-12 source_pad_capacitance 0.2e-12 \
             ls 0.5e-9 ls_resistance 0.4 lg 2e-9 lg_resistance 1.2 mutual 0 circulation 0 \
             vss_inductance 1e-18 vss_resistance 1e-9 m1 $device m2 $cascode]
         set point [lindex [lysq::sizing::response $network {4e9}] 0]

@@ -9,7 +9,7 @@ namespace eval spec {
     }
 
     # The whole sizing runs on a variant, since one that breaks a limit
-    # stops before the 2 s search.
+    # stops before the search of some seconds.
     proc design {name} {
         lysq::sizing::design [entries $name]
     }
@@ -25,7 +25,7 @@ namespace eval spec {
     }
 
     # The default design is sized once for this file and netlist.test,
-    # since each sizing costs 2 s.
+    # since each sizing costs some seconds.
     proc sized {} {
         if {![info exists ::default_design]} {
             set ::default_design [lysq::sizing::design [lysq::spec::read $::default]]
@@ -60,7 +60,7 @@ namespace eval spec {
     } -returnCodes error -match glob -result {spec: * lacks the spec entries band_low, supply}
     test unknown-entry {an unknown entry stops} -body {
         lysq::spec::read [::variant unknown_entry]
-    } -returnCodes error -match glob -result {*unknown designer entry 'm3_width'}
+    } -returnCodes error -match glob -result {*unknown designer entry 'm9_width'}
     test given-twice {an entry given twice stops} -body {
         lysq::spec::read [::variant given_twice]
     } -returnCodes error -match glob -result {*designer entry 'm1_finger_width' is given twice}
@@ -74,14 +74,14 @@ namespace eval spec {
         lysq::spec::read [::variant band_inverted]
     } -returnCodes error -match glob -result {spec: * gives band_low 5.0e9 Hz, not below band_high 3.1e9 Hz}
 
-    test default-sizes {the default design is 98 fingers of 4.25 um at N = 49, MB two of them and R_f 8.295 um long} -body {
+    test default-sizes {the default design is 98 fingers of 4.25 um at N = 49, MB two of them and R_f 6.47 um long} -body {
         set design [sized]
         set cells [lysq::cells::size $design]
         set devices [dict get $cells lna_core devices]
         list [dict get $design m1 ratio] {*}[lmap name {m1 m2 mb mb_cascode dummy} {
             list $name [dict get $devices $name w] [dict get $devices $name ng] [dict get $devices $name finger_width]
         }] [lmap key {w l b} {dict get $cells lna_feedback devices r_f $key}]
-    } -result {49 {m1 416.5 98 4.25} {m2 240.0 48 5.0} {mb 8.5 2 4.25} {mb_cascode 4.9 2 2.45} {dummy 8.5 2 4.25} {1.0 8.295 0}}
+    } -result {49 {m1 416.5 98 4.25} {m2 240.0 48 5.0} {mb 8.5 2 4.25} {mb_cascode 4.9 2 2.45} {dummy 8.5 2 4.25} {1.0 6.47 0}}
     test replica-of-m1 {M1 holds the sizing's fingers, N groups of MB's replica_fingers} -body {
         set design [sized]
         set devices [dict get [lysq::cells::size $design] lna_core devices]
@@ -162,8 +162,31 @@ namespace eval spec {
         design bends_at_limit
     } -returnCodes error -match glob -result {sizing: r_f of * ohm cannot be made in rppd 1 um wide with 100 bends, whose bends and contacts alone give * ohm}
 
+    # entries of the load, buffer and decoupling
+    test load-too-narrow {R_load in rppd just under 0.5 um wide stops before the search} -body {
+        design load_too_narrow
+    } -returnCodes error -result {r_load: rppd width 0.495 um is below the kit's 0.5 um}
+    test buffer-too-much {a buffer current just over the specification's 4 mA stops} -body {
+        lysq::sizing::buffer [check buffer_too_much]
+    } -returnCodes error -result {sizing: buffer_current of 0.00401 A is above the specification's 0.004 A}
+    test buffer-at-limit {a buffer current of 4 mA is sized} -body {
+        dict get [lysq::sizing::buffer [check buffer_at_limit]] current
+    } -result 4e-3
+    test gain-garbled {a gain target with its unit written on stops} -body {
+        lysq::spec::read [::variant gain_garbled]
+    } -returnCodes error -match glob -result {*designer: gain_target is '12.5dB', not a number}
+    test decoupling-zero {no decoupling capacitance stops} -body {
+        lysq::spec::read [::variant decoupling_zero]
+    } -returnCodes error -match glob -result {*designer: decoupling_capacitance must be above zero, not 0}
+    test inductor-too-small {a load inductor held to 40 um across cannot be made and stops} -body {
+        design inductor_too_small
+    } -returnCodes error -match glob -result {choose: no inductor2 of 3 nH at * GHz fits within 40 um*}
+    test m3-off-grid {M3's width off the 5 nm grid stops} -body {
+        design m3_off_grid
+    } -returnCodes error -result {designer: m3_width of 120.002 um is off the 0.005 um grid}
+
     # C_f's limits are checked before the search, so the cases at a limit
-    # run that check alone. A whole sizing costs 2 s, and a C_f of 1.14 um
+    # run that check alone. A whole sizing costs some seconds, and a C_f of 1.14 um
     # leaves the feedback open so that no match is found.
     proc feedback_capacitor {name} {
         set designer [dict get [check $name] designer]

@@ -65,3 +65,19 @@ proc ngspice {name deck} {
     file delete -force $folder
     return $figures
 }
+
+# A load of R and L alone: the inductor's resistances and capacitances,
+# the supply's bond wire and decoupling, and the follower's coupling
+# capacitor are each 1e-30 of their unit, so that they add nothing.
+proc ideal_load {resistance inductance} {
+    set nothing 1e-30
+    set device [dict create gm 0.0 gds 0.0 gmb 0.0]
+    foreach pair {gg gd gs dg dd ds sg sd ss} {
+        dict set device c_$pair 0.0
+    }
+    dict create key [lysq::load::key] temperature 27 r_load $resistance \
+        inductor [dict create l $inductance r 0.0 rx $nothing lx $nothing cp $nothing cox $nothing csi $nothing rsi 1.0] \
+        supply [dict create wire_inductance $nothing wire_resistance 0.0 plain $nothing damped $nothing damping 1.0] \
+        follower [dict create m3 $device m4 $device c_sf $nothing c2 $nothing r_gate 1e6 pad $nothing \
+            wire_inductance $nothing wire_resistance 0.0 termination 50.0]
+}

@@ -37,9 +37,9 @@ namespace eval tracking {
     dict for {name corners_of} $results {
         dict for {corner result} $corners_of {
             set point [dict get $result worst_point]
-            lappend lines [format "%-13s %-8s %8.2f %8.3f %8.2f %8.2f %8.3f %8.3f %8.1f" $name $corner [dict get $result s11_error] \
+            lappend lines [format "%-13s %-8s %8.2f %8.3f %8.2f %8.2f %8.3f %8.3f %8.1f %8.2f" $name $corner [dict get $result s11_error] \
                 [expr {[dict get $point f] / 1e9}] [dict get $point predicted] [dict get $point simulated] \
-                [dict get $result predicted_q q] [dict get $result simulated_q q] [dict get $result q_error]]
+                [dict get $result predicted_q q] [dict get $result simulated_q q] [dict get $result q_error] [dict get $result s21_error]]
         }
     }
     set channel [open [file join $work tracking.txt] w]
@@ -59,6 +59,15 @@ namespace eval tracking {
         }
     }
 
+    # Lysq's S21 beside a second simulation: the sized network in ngspice
+    # with an ideal bias, so that a factor of 2 in the gain budget shows.
+    foreach corner $corners {
+        test tracking-default-$corner-s21 "Lysq's S21 for the default design lies within 1 dB of ngspice's at every point at $corner" -body {
+            set error [dict get [result default $corner] s21_error]
+            expr {$error <= 1.0 ? "within" : [format "off by %.2f dB" $error]}
+        } -result within
+    }
+
     # cases that cannot be matched
     foreach {name edits} $unmatched_cases {
         test tracking-$name-stops "$name cannot be matched, so lysq size stops with the best S11 and writes nothing" -body {
@@ -73,9 +82,17 @@ namespace eval tracking {
     test verify-command {lysq verify prints both figures at one corner and says whether they hold} -body {
         lassign [::run $lysq verify $::default --corner tt --out [file join $work verify_command]] code output
         list [regexp {input Q: Lysq [0-9.]+ at [0-9.]+ GHz, ngspice [0-9.]+ at [0-9.]+ GHz} $output] \
-            [regexp -line {^lysq verify: (every figure is within the stated error|1 of 2 figures miss the stated error)$} $output] \
+            [regexp -line {^lysq verify: (every figure is within the stated error|[1-3] of 3 figures miss the stated error)$} $output] \
             [llength [regexp -all -inline -line {^  [0-9.]+ +-[0-9.]+ +-[0-9.]+ +[0-9.]+$} $output]]
     } -result {1 1 11}
+    # each figure just past its bound, and the three at their bounds
+    test verify-misses {a figure just past its bound is a miss, one at its bound is not} -body {
+        set at [dict create corner tt s11_error 2.0 q_error 20.0 s21_error 1.0]
+        list [lysq::verify::misses [list $at]] \
+            [lysq::verify::misses [list [dict replace $at s11_error 2.01]]] \
+            [lysq::verify::misses [list [dict replace $at q_error 20.1]]] \
+            [lysq::verify::misses [list [dict replace $at s21_error 1.01]]]
+    } -result {{} {{tt S11 off by 2.01 dB, more than 2.0 dB}} {{tt Q off by 20.1 %, more than 20 %}} {{tt S21 off by 1.01 dB, more than 1.0 dB}}}
     test verify-unknown-corner {lysq verify stops on a corner that the limits lack} -body {
         ::run $lysq verify $::default --corner nokit --out [file join $work verify_unknown]
     } -result {1 {lysq: verify: no corner nokit in */signoff/lna_uwb.limits.toml}} -match glob

@@ -21,10 +21,18 @@ designer feedback_capacitor_width 36.5e-6
 designer feedback_capacitor_length 36.5e-6
 designer dc_block_capacitance 6e-12
 
-# The load stands in for the gain A_v in the input model until the load
-# sizing lands: R_load in series with L_load to vdd.
-designer load_resistance 65
-designer load_inductance 3.5e-9
+# Least S21 in the band at ss_hot in dB, which sets R_load and L_load; R_f
+# follows from the match. The IIP3 bench may lower it, and the rule keeps
+# M2's headroom whatever it asks.
+designer gain_target 12.5
+designer load_resistor_width 10e-6
+designer load_inductor_diameter 200e-6
+
+# 50 ohm buffer and decoupling of each supply
+designer buffer_current 3e-3
+designer m3_width 120e-6
+designer m3_finger_width 5e-6
+designer decoupling_capacitance 5e-12
 
 # src downbonds to the paddle, one on each of four src pads
 designer src_downbond_count 4

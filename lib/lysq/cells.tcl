@@ -19,7 +19,7 @@ namespace eval lysq::cells {
         expr {$nanometres / 1000.0}
     }
 
-    proc transistor {where width finger_width length terminals} {
+    proc transistor {where width finger_width length terminals {model sg13_lv_nmos}} {
         variable limit
         set fingers [expr {$width / $finger_width}]
         if {abs($fingers - round($fingers)) > 1e-6} {
@@ -35,7 +35,23 @@ namespace eval lysq::cells {
         if {$length < [dict get $limit mos_length_min] - 1e-9} {
             fail "$where: length $length um is below the kit's [dict get $limit mos_length_min] um"
         }
-        dict create model sg13_lv_nmos w $width l $length ng $fingers finger_width $finger_width {*}$terminals
+        dict create model $model w $width l $length ng $fingers finger_width $finger_width {*}$terminals
+    }
+
+    # a kit resistor or capacitor of the sizing on the grid, with its nets
+    proc resistor {where resistor terminals} {
+        lysq::kit::check_resistor $where [dict get $resistor model] [dict get $resistor w] [dict get $resistor l] [dict get $resistor b]
+        dict create model [dict get $resistor model] w [micrometres $where w [dict get $resistor w]] \
+            l [micrometres $where l [dict get $resistor l]] b [dict get $resistor b] {*}$terminals
+    }
+
+    proc capacitor {where capacitor terminals} {
+        lysq::kit::check_capacitor $where cap_cmim [dict get $capacitor w] [dict get $capacitor l]
+        set device [dict create model cap_cmim w [micrometres $where w [dict get $capacitor w]] l [micrometres $where l [dict get $capacitor l]]]
+        if {[dict exists $capacitor count] && [dict get $capacitor count] > 1} {
+            dict set device count [dict get $capacitor count]
+        }
+        dict merge $device $terminals
     }
 
     # The designer's geometric entries, checked before the sizing runs.
@@ -44,9 +60,12 @@ namespace eval lysq::cells {
         foreach name {dummy_fingers replica_fingers feedback_resistor_bends src_downbond_count} {
             whole designer $name [dict get $designer $name]
         }
-        foreach name {m1_finger_width m2_width m2_finger_width gate_length feedback_resistor_width} {
+        foreach name {m1_finger_width m2_width m2_finger_width m3_width m3_finger_width gate_length feedback_resistor_width load_resistor_width} {
             micrometres designer $name [dict get $designer $name]
         }
+        transistor m3 [micrometres designer m3_width [dict get $designer m3_width]] \
+            [micrometres designer m3_finger_width [dict get $designer m3_finger_width]] \
+            [micrometres designer gate_length [dict get $designer gate_length]] {}
         set finger [micrometres designer m1_finger_width [dict get $designer m1_finger_width]]
         transistor m1 $finger $finger [micrometres designer gate_length [dict get $designer gate_length]] {}
         set m2 [micrometres designer m2_width [dict get $designer m2_width]]
@@ -97,12 +116,90 @@ namespace eval lysq::cells {
         set c_f [dict create model cap_cmim w [micrometres c_f w [dict get $capacitor w]] l [micrometres c_f l [dict get $capacitor l]] \
             top gate bottom feedback]
 
+        # load: R_load at the out node, the inductor on vdd
+        set load [dict get $design load]
+        set inductor [dict get $load inductor]
+        set r_load [resistor r_load [dict get $load r_load] {plus out minus load_mid bulk vss}]
+        set l_load [dict create model inductor2 w [micrometres l_load w [dict get $inductor w]] \
+            space [micrometres l_load space [dict get $inductor s]] diameter [micrometres l_load diameter [dict get $inductor d]] \
+            turns [dict get $inductor turns] f0 [dict get $design f0] plus load_mid minus vdd bulk vss]
+
+        # buffer
+        set buffer [dict get $design buffer]
+        set m3 [transistor m3 [MicrometresOf $buffer m3 width] [MicrometresOf $buffer m3 finger] $gate_length {d vdd_buf g follower_gate s follower_source b vss}]
+        set sink_length [micrometres m4 l [dict get $buffer m4 length]]
+        set m4 [transistor m4 [MicrometresOf $buffer m4 width] [MicrometresOf $buffer m4 finger] $sink_length {d follower_source g sink_gate s vss b vss}]
+        set m5 [transistor m5 [MicrometresOf $buffer m5 width] [MicrometresOf $buffer m5 finger] $sink_length {d sink_gate g sink_gate s vss b vss}]
+        set buffer_devices [dict create \
+            c_sf [capacitor c_sf [dict get $buffer c_sf] {top out bottom follower_gate}] \
+            r_gate [resistor r_gate [dict get $buffer r_gate] {plus vdd_buf minus follower_gate bulk vss}] \
+            m3 $m3 m4 $m4 m5 $m5 \
+            c_sink [capacitor c_sink [dict get $buffer c_sink] {top sink_gate bottom vss}] \
+            c2 [capacitor c2 [dict get $buffer c2] {top follower_source bottom rf_out}]]
+
+        # decoupling of one supply
+        set decoupling [dict get $design decoupling]
+        set decoupling_devices [dict create \
+            c_plain [capacitor c_plain [dict get $decoupling plain] {top supply bottom vss}] \
+            r_damping [resistor r_damping [dict get $decoupling damping] {plus supply minus damped bulk vss}] \
+            c_damped [capacitor c_damped [dict get $decoupling damped] {top damped bottom vss}]]
+
+        # The temporary bias: the reference into an NMOS diode, its mirror
+        # into a PMOS diode, PMOS outputs to MB's cascode, the buffer's sink
+        # and the Vb2 branch, and R_B from MB's gate to M1's.
+        set bias [dict get $design temporary_bias]
+        set length [micrometres mirror l $lysq::sizing::mirror_length]
+        set nmos_unit [micrometres mirror w $lysq::sizing::nmos_unit]
+        set pmos_unit [micrometres mirror w $lysq::sizing::pmos_unit]
+        set diode [dict get $bias diode_units]
+        set bias_devices [dict create \
+            reference [transistor reference [expr {$diode * $nmos_unit}] $nmos_unit $length {d iref g iref s vss b vss}] \
+            mirror [transistor mirror [expr {$diode * $nmos_unit}] $nmos_unit $length {d pmos_gate g iref s vss b vss}] \
+            pmos_diode [transistor pmos_diode [expr {$diode * $pmos_unit}] $pmos_unit $length {d pmos_gate g pmos_gate s vdd b vdd} sg13_lv_pmos] \
+            pmos_bias [transistor pmos_bias [expr {[dict get $bias output_units] * $pmos_unit}] $pmos_unit $length {d bias g pmos_gate s vdd b vdd} sg13_lv_pmos] \
+            pmos_feed [transistor pmos_feed [expr {[dict get $bias feed_units] * $pmos_unit}] $pmos_unit $length {d vb2 g pmos_gate s vdd b vdd} sg13_lv_pmos] \
+            pmos_sink [transistor pmos_sink [expr {[dict get $bias sink_units] * $pmos_unit}] $pmos_unit $length {d sink_gate g pmos_gate s vdd b vdd} sg13_lv_pmos] \
+            vb2_replica [transistor vb2_replica [micrometres vb2_replica w [dict get $bias replica_width]] \
+                [micrometres vb2_replica w [dict get $bias replica_width]] $gate_length {d vb2 g vb2 s vb2_low b vss}] \
+            r_drop [resistor r_drop [dict get $bias r_drop] {plus vb2_low minus vss bulk vss}] \
+            r_bias [resistor r_bias [dict get $bias r_bias] {plus bias minus gate bulk vss}] \
+            c_bias [capacitor c_bias [dict get $bias c_bias] {top bias bottom vss}] \
+            c_vb2 [capacitor c_vb2 [dict get $bias c_vb2] {top vb2 bottom vss}]]
+
         dict create \
             lna_core [dict create \
                 ports {gate src out vb2 bias vss} \
                 devices [dict create m1 $m1 m2 $m2 mb $mb mb_cascode $mb_cascode dummy $dummy]] \
             lna_feedback [dict create \
                 ports {out gate vss} \
-                devices [dict create r_f $r_f c_f $c_f]]
+                devices [dict create r_f $r_f c_f $c_f]] \
+            lna_load [dict create \
+                ports {out vdd vss} \
+                devices [dict create r_load $r_load l_load $l_load]] \
+            lna_buffer [dict create \
+                ports {out rf_out vdd_buf sink_gate vss} \
+                devices $buffer_devices] \
+            lna_decoupling [dict create \
+                ports {supply vss} \
+                devices $decoupling_devices] \
+            lna_bias [dict create \
+                ports {iref gate bias vb2 sink_gate vdd vss} \
+                devices $bias_devices] \
+            lna_uwb [dict create \
+                ports {rf_in src rf_out vdd vdd_buf vss iref trim0 trim1 trim2 trim3} \
+                devices [dict create c1 [capacitor c1 [dict get $design c1] {top rf_in bottom gate}]] \
+                instances {
+                    XCORE {gate src out vb2 bias vss lna_core}
+                    XFEEDBACK {out gate vss lna_feedback}
+                    XLOAD {out vdd vss lna_load}
+                    XBUFFER {out rf_out vdd_buf sink vss lna_buffer}
+                    XBIAS {iref gate bias vb2 sink vdd vss lna_bias}
+                    XDECOUPLE {vdd vss lna_decoupling}
+                    XDECOUPLE_BUF {vdd_buf vss lna_decoupling}
+                }]
+    }
+
+    proc MicrometresOf {dictionary args} {
+        micrometres [lindex $args 0] [lindex $args end] [dict get $dictionary {*}$args]
     }
 }

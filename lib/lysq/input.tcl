@@ -134,7 +134,8 @@ namespace eval lysq::input {
 
     # The input model at F with one ampere driven into the rf_in pad: the
     # pad's capacitance, C1, M1 with its source on the src pad and the
-    # source inductance, the cascode M2, the load stand-in and R_f with C_f
+    # source inductance, the cascode M2, the load with the follower and the
+    # supply behind it, and R_f with C_f
     # back to the gate. Each transistor is its admittance matrix from the
     # tables. The gate's shunt is thus the paper's branch, the Miller C_gd
     # (1 - A) with A the gain to M1's drain, and R_fM = R_f/(1 - A_v) with
@@ -166,8 +167,7 @@ namespace eval lysq::input {
         Stamp y $ground -1 [expr {$vss_resistance / $magnitude}] [expr {-$w * $vss_inductance / $magnitude}]
 
         # load and feedback
-        set magnitude [expr {$load_resistance ** 2 + ($w * $load_inductance) ** 2}]
-        Stamp y $out -1 [expr {$load_resistance / $magnitude}] [expr {-$w * $load_inductance / $magnitude}]
+        Stamp y $out -1 {*}[lysq::load::admittance $load $f]
         set reactance [expr {-1.0 / ($w * $c_f)}]
         set magnitude [expr {$r_f ** 2 + $reactance ** 2}]
         Stamp y $out $gate [expr {$r_f / $magnitude}] [expr {-$reactance / $magnitude}]

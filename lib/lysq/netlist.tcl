@@ -1,60 +1,89 @@
 namespace eval lysq::netlist {
-    variable instance {m1 XM1 m2 XM2 mb XMB mb_cascode XMC dummy XMD r_f XRF c_f XCF}
+    variable instance {
+        m1 XM1 m2 XM2 mb XMB mb_cascode XMC dummy XMD r_f XRF c_f XCF c1 XC1
+        r_load XRL l_load XL
+        c_sf XCSF r_gate XRG m3 XM3 m4 XM4 m5 XM5 c_sink XCSK c2 XC2
+        c_plain XCP r_damping XRD c_damped XCD
+        reference XMR mirror XMO pmos_diode XPD pmos_bias XPB pmos_feed XPF pmos_sink XPS
+        vb2_replica XMV r_drop XRV r_bias XRB c_bias XCB c_vb2 XCV
+    }
 
     proc micro {value} {
         return "[format %.10g $value]u"
     }
 
+    # A device repeated COUNT times gets an index after its name, since a
+    # subcircuit takes no m=.
+    proc Labels {prefix device} {
+        set count [expr {[dict exists $device count] ? [dict get $device count] : 1}]
+        if {$count == 1} {
+            return [list $prefix]
+        }
+        set labels {}
+        for {set index 1} {$index <= $count} {incr index} {
+            lappend labels $prefix$index
+        }
+        return $labels
+    }
+
     proc device {name device} {
         variable instance
+        if {![dict exists $instance $name]} {
+            return -code error "netlist: no instance name for device $name"
+        }
         set prefix [dict get $instance $name]
-        switch -- [dict get $device model] {
-            sg13_lv_nmos {
-                set count [expr {[dict exists $device count] ? [dict get $device count] : 1}]
-                set lines {}
-                for {set index 1} {$index <= $count} {incr index} {
-                    set label [expr {$count > 1 ? "$prefix$index" : $prefix}]
-                    lappend lines [format "%s %s %s %s %s sg13_lv_nmos w=%s l=%s ng=%d" $label \
-                        [dict get $device d] [dict get $device g] [dict get $device s] [dict get $device b] \
+        set lines {}
+        foreach label [Labels $prefix $device] {
+            switch -- [dict get $device model] {
+                sg13_lv_nmos - sg13_lv_pmos {
+                    lappend lines [format "%s %s %s %s %s %s w=%s l=%s ng=%d" $label \
+                        [dict get $device d] [dict get $device g] [dict get $device s] [dict get $device b] [dict get $device model] \
                         [micro [dict get $device w]] [micro [dict get $device l]] [dict get $device ng]]
                 }
-                return $lines
-            }
-            rppd {
-                return [list [format "%s %s %s %s rppd w=%s l=%s b=%d" $prefix \
-                    [dict get $device plus] [dict get $device minus] [dict get $device bulk] \
-                    [micro [dict get $device w]] [micro [dict get $device l]] [dict get $device b]]]
-            }
-            cap_cmim {
-                return [list [format "%s %s %s cap_cmim w=%s l=%s" $prefix \
-                    [dict get $device top] [dict get $device bottom] \
-                    [micro [dict get $device w]] [micro [dict get $device l]]]]
+                rppd - rsil - rhigh {
+                    lappend lines [format "%s %s %s %s %s w=%s l=%s b=%d" $label \
+                        [dict get $device plus] [dict get $device minus] [dict get $device bulk] [dict get $device model] \
+                        [micro [dict get $device w]] [micro [dict get $device l]] [dict get $device b]]
+                }
+                cap_cmim {
+                    lappend lines [format "%s %s %s cap_cmim w=%s l=%s" $label \
+                        [dict get $device top] [dict get $device bottom] \
+                        [micro [dict get $device w]] [micro [dict get $device l]]]
+                }
+                inductor2 {
+                    lappend lines [format "%s %s %s %s inductor2 w=%s s=%s d=%s nr_r=%d f0=%.6g" $label \
+                        [dict get $device plus] [dict get $device minus] [dict get $device bulk] \
+                        [micro [dict get $device w]] [micro [dict get $device space]] [micro [dict get $device diameter]] \
+                        [dict get $device turns] [dict get $device f0]]
+                }
+                default {
+                    return -code error "netlist: no writer for model [dict get $device model]"
+                }
             }
         }
-        return -code error "netlist: no writer for model [dict get $device model]"
+        return $lines
     }
 
     proc subcircuit {cell sizes source} {
         set body [dict get $sizes $cell]
-        set lines [list "* $cell, written by bin/lysq netlist from $source" \
-            ".subckt $cell [join [dict get $body ports]]"]
+        set lines [list "* $cell, written by bin/lysq netlist from $source"]
+        if {$cell eq "lna_bias"} {
+            lappend lines "* Temporary bias until the trim mirror lands: a fixed mirror of iref, without the trim legs."
+        }
+        if {$cell eq "lna_uwb"} {
+            lappend lines "* trim0 to trim3 reach nothing until the trim mirror replaces the temporary lna_bias."
+        }
+        lappend lines ".subckt $cell [join [dict get $body ports]]"
         dict for {name device} [dict get $body devices] {
             lappend lines {*}[device $name $device]
         }
+        if {[dict exists $body instances]} {
+            dict for {name connection} [dict get $body instances] {
+                lappend lines "$name [join $connection]"
+            }
+        }
         lappend lines ".ends $cell"
         return "[join $lines \n]\n"
-    }
-
-    # The block as far as it is built: the gain core and the feedback. The
-    # load, bias, buffer and decoupling come with their own cells.
-    proc block {source} {
-        join [list \
-            "* lna_uwb, written by bin/lysq netlist from $source" \
-            ".subckt lna_uwb rf_in src rf_out vdd vdd_buf vss iref trim0 trim1 trim2 trim3" \
-            "XCORE gate src out vb2 bias vss lna_core" \
-            "XFEEDBACK out gate vss lna_feedback" \
-            ".ends lna_uwb" \
-            ""] \n
     }
 
     proc write {sizes source folder} {
@@ -62,7 +91,6 @@ namespace eval lysq::netlist {
         foreach cell [dict keys $sizes] {
             lappend written [lysq::report::save [file join $folder $cell.spice] [subcircuit $cell $sizes $source]]
         }
-        lappend written [lysq::report::save [file join $folder lna_uwb.spice] [block $source]]
         return $written
     }
 }

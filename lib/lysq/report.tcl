@@ -1,5 +1,5 @@
 namespace eval lysq::report {
-    variable order {model w l ng finger_width count d g s b plus minus bulk top bottom}
+    variable order {model w l ng finger_width count space diameter turns f0 d g s b plus minus bulk top bottom}
 
     proc json_value {key value} {
         if {$key in {model d g s b plus minus top bottom bulk} && ![string is double -strict $value]} {
@@ -34,7 +34,9 @@ namespace eval lysq::report {
                 q [Number [dict get $q q]] \
                 q_f0_hz [Number [dict get $q f0]] \
                 density_a_per_m [Number [dict get $prediction density]] \
-                s11_db [json::write array {*}[lmap point [dict get $prediction band] {format %.3f [dict get $point s11]}]]]
+                cascode_voltage_v [Number [dict get $prediction cascode_voltage]] \
+                s11_db [json::write array {*}[lmap point [dict get $prediction band] {format %.3f [dict get $point s11]}]] \
+                s21_db [json::write array {*}[lmap point [dict get $prediction band] {format %.3f [dict get $point s21]}]]]
         }
         json::write object \
             f0_hz [Number [dict get $design f0]] \
@@ -48,6 +50,11 @@ namespace eval lysq::report {
             paper [json::write object \
                 omega_t [Number [dict get $paper omega_t]] a_v [Number [dict get $paper a_v]] \
                 r_fm_ohm [Number [dict get $paper r_fm]] q_nb [Number [dict get $paper q_nb]] q_wb [Number [dict get $paper q_wb]]] \
+            load_resistance_ohm [Number [Value [dict get $design load r_load]]] \
+            load_inductance_h [Number [dict get $design load inductor l]] \
+            gain_target_db [Number [dict get $design entries designer gain_target]] \
+            buffer_current_a [Number [dict get $design temporary_bias buffer_current]] \
+            supply_tank_q [json::write object {*}[concat {*}[lmap {corner q} [dict get $design decoupling q] {list $corner [Number $q]}]]] \
             band_hz [json::write array {*}[lmap point [dict get [lindex [dict values [dict get $design predictions]] 0] band] {Number [dict get $point f]}]] \
             predicted [json::write object {*}$predicted]
     }
@@ -64,7 +71,8 @@ namespace eval lysq::report {
         }
         json::write indented 1
         json::write aligned 0
-        set units [json::write object w [json::write string um] l [json::write string um] finger_width [json::write string um]]
+        set units [json::write object w [json::write string um] l [json::write string um] finger_width [json::write string um] \
+            space [json::write string um] diameter [json::write string um] f0 [json::write string Hz]]
         return "[json::write object \
             design [json::write string lna_uwb] \
             generator [json::write string "bin/lysq size $source"] \
@@ -73,11 +81,21 @@ namespace eval lysq::report {
             {*}[expr {$design eq "" ? {} : [list input [input_json $design]]}]]\n"
     }
 
+    # a realised resistor or capacitor of the sizing at typ and 27 C, in
+    # ohm or farad
+    proc Value {part} {
+        if {[dict get $part model] eq "cap_cmim"} {
+            set count [expr {[dict exists $part count] ? [dict get $part count] : 1}]
+            return [expr {$count * [lysq::kit::capacitance cap_cmim [dict get $part w] [dict get $part l] typ 27]}]
+        }
+        lysq::kit::resistance [dict get $part model] [dict get $part w] [dict get $part l] [dict get $part b] typ 27
+    }
+
     # a kit passive's value at the typical corner and 27 C
     proc value {device} {
         set model [dict get $device model]
         set w [expr {[dict get $device w] * 1e-6}]
-        set l [expr {[dict get $device l] * 1e-6}]
+        set l [expr {[dict exists $device l] ? [dict get $device l] * 1e-6 : 0}]
         switch -- $model {
             rppd - rsil - rhigh {
                 return [format "%.1f ohm" [lysq::kit::resistance $model $w $l [dict get $device b] typ 27]]
@@ -85,17 +103,23 @@ namespace eval lysq::report {
             cap_cmim {
                 return [format "%.3f pF" [expr {[lysq::kit::capacitance $model $w $l typ 27] * 1e12}]]
             }
+            inductor2 {
+                set model [lysq::inductor::model $w [expr {[dict get $device space] * 1e-6}] [expr {[dict get $device diameter] * 1e-6}] \
+                    [dict get $device turns] [dict get $device f0]]
+                return [format "%.3f nH" [expr {[lysq::inductor::effective $model [dict get $device f0]] * 1e9}]]
+            }
         }
         return -
     }
 
     proc table {sizes} {
-        set lines [list [format "%-13s %-12s %-13s %10s %8s %5s %9s %11s  %s" cell device model "w (um)" "l (um)" ng "fw (um)" value nets]]
+        set lines [list [format "%-15s %-14s %-13s %10s %8s %5s %9s %11s  %s" cell device model "w (um)" "l (um)" ng "fw (um)" value nets]]
         dict for {cell body} $sizes {
             dict for {name device} [dict get $body devices] {
                 set nets {}
                 # b is the bulk of a transistor but the bend count of a resistor
                 set keys [expr {[string match sg13_* [dict get $device model]] ? {d g s b} : {plus minus top bottom bulk}}]
+                set length [expr {[dict exists $device l] ? [dict get $device l] : "-"}]
                 foreach key $keys {
                     if {[dict exists $device $key]} {
                         lappend nets $key=[dict get $device $key]
@@ -106,8 +130,8 @@ namespace eval lysq::report {
                 if {[dict exists $device count]} {
                     set name "$name x[dict get $device count]"
                 }
-                lappend lines [format "%-13s %-12s %-13s %10s %8s %5s %9s %11s  %s" $cell $name [dict get $device model] \
-                    [dict get $device w] [dict get $device l] $fingers $finger [value $device] [join $nets]]
+                lappend lines [format "%-15s %-14s %-13s %10s %8s %5s %9s %11s  %s" $cell $name [dict get $device model] \
+                    [dict get $device w] $length $fingers $finger [value $device] [join $nets]]
             }
         }
         lappend lines "" "Values of the kit's resistors and capacitors are at the typical corner and 27 C."
@@ -159,15 +183,65 @@ namespace eval lysq::report {
             append row [format " %9.3f" [expr {[dict get $design predictions $corner q f0] / 1e9}]]
         }
         lappend lines $row
-        set first [lindex $corners 0]
-        set count [llength [dict get $design predictions $first band]]
-        for {set index 0} {$index < $count} {incr index} {
-            set f [dict get [lindex [dict get $design predictions $first band] $index] f]
-            set row [format "  %-28s" [format "S11 at %.2f GHz (dB)" [expr {$f / 1e9}]]]
-            foreach corner $corners {
-                append row [format " %9.2f" [dict get [lindex [dict get $design predictions $corner band] $index] s11]]
+        foreach {key label} {s11 S11 s21 S21} {
+            set first [lindex $corners 0]
+            set count [llength [dict get $design predictions $first band]]
+            for {set index 0} {$index < $count} {incr index} {
+                set f [dict get [lindex [dict get $design predictions $first band] $index] f]
+                set row [format "  %-28s" [format "%s at %.2f GHz (dB)" $label [expr {$f / 1e9}]]]
+                foreach corner $corners {
+                    append row [format " %9.2f" [dict get [lindex [dict get $design predictions $corner band] $index] $key]]
+                }
+                lappend lines $row
             }
-            lappend lines $row
+        }
+        join $lines \n
+    }
+
+    # The load, buffer, decoupling and temporary bias, and the gain budget
+    # at each corner's least S21 in the band: S21 = 2 G_m |Z_L| A_f.
+    proc gain {design} {
+        set load [dict get $design load]
+        set inductor [dict get $load inductor]
+        set buffer [dict get $design buffer]
+        set decoupling [dict get $design decoupling]
+        set bias [dict get $design temporary_bias]
+        set corner [lysq::sizing::corner $lysq::sizing::gain_corner]
+        set hot [lysq::kit::resistance [dict get $load r_load model] [dict get $load r_load w] [dict get $load r_load l] [dict get $load r_load b] \
+            [dict get $corner res] [dict get $corner temp]]
+        set i1 [dict get $design i1]
+        set lines [list "Load, buffer and decoupling" \
+            [format "  %-30s %9.1f ohm, %.1f ohm at %s" R_load [Value [dict get $load r_load]] $hot [dict get $corner name]] \
+            [format "  %-30s %9.3f nH, Q %.2f at f0, R_dc %.2f ohm at 85 C" L_load [expr {[dict get $inductor l] * 1e9}] \
+                [dict get $inductor q] [lysq::inductor::dc_resistance [dict get $inductor model geometry] 85]] \
+            [format "  %-30s %9.2f dB, least S21 in the band at %s" "gain target" [dict get $design entries designer gain_target] [dict get $corner name]] \
+            [format "  %-30s %9.2f dB, peaking %.2f dB above the band's least at worst (limit %.1f dB)" "reached" [dict get $load gain] \
+                [dict get $load peaking] $lysq::sizing::peaking_limit] \
+            [format "  %-30s %9.3f V with I1 three sigma high, %.3f V at code 15" "V_DS of M2 at [dict get $corner name]" \
+                [lysq::sizing::cascode_voltage $design $corner [expr {$i1 * (1 + 3 * $lysq::sizing::mismatch_sigma)}]] \
+                [lysq::sizing::cascode_voltage $design $corner [expr {$i1 * [lysq::sizing::trim_scale $lysq::sizing::top_code]}]]] \
+            [format "  %-30s %9.3f mA" "buffer current" [expr {[dict get $bias buffer_current] * 1e3}]] \
+            [format "  %-30s %9.3f pF" "C_sf" [expr {[Value [dict get $buffer c_sf]] * 1e12}]] \
+            [format "  %-30s %9.3f pF" "C2" [expr {[Value [dict get $buffer c2]] * 1e12}]] \
+            [format "  %-30s %9.3f pF plain, %.3f pF behind %.2f ohm" "decoupling of each supply" \
+                [expr {[Value [dict get $decoupling plain]] * 1e12}] [expr {[Value [dict get $decoupling damped]] * 1e12}] \
+                [Value [dict get $decoupling damping]]] \
+            [format "  %-30s %s" "supply tank Q" [join [lmap {name q} [dict get $decoupling q] {format "%s %.2f" $name $q}] ", "]] \
+            [format "  %-30s %d:%d PMOS, I1 %.3f mA from iref %.0f uA (temporary)" "bias mirror" \
+                [dict get $bias diode_units] [dict get $bias output_units] [expr {[dict get $bias i1] * 1e3}] [expr {[dict get $bias reference] * 1e6}]] \
+            "" \
+            "Gain budget at the least S21 in the band" \
+            [format "  %-8s %8s %10s %11s %9s %9s %10s" corner "f (GHz)" "G_m (mS)" "|Z_L| (ohm)" follower "S21 (dB)" "V_DS2 (V)"]]
+        dict for {name prediction} [dict get $design predictions] {
+            set least {}
+            foreach point [dict get $prediction band] {
+                if {$least eq "" || [dict get $point s21] < [dict get $least s21]} {
+                    set least $point
+                }
+            }
+            lappend lines [format "  %-8s %8.2f %10.1f %11.1f %9.3f %9.2f %10.3f" $name [expr {[dict get $least f] / 1e9}] \
+                [expr {[dict get $least gm] * 1e3}] [dict get $least load] [dict get $least follower] [dict get $least s21] \
+                [dict get $prediction cascode_voltage]]
         }
         join $lines \n
     }
@@ -186,7 +260,10 @@ namespace eval lysq::report {
             set simulated [dict get $result simulated_q]
             lappend lines [format "  input Q: Lysq %.3f at %.3f GHz, ngspice %.3f at %.3f GHz, error %.1f %%" \
                 [dict get $predicted q] [expr {[dict get $predicted f0] / 1e9}] \
-                [dict get $simulated q] [expr {[dict get $simulated f0] / 1e9}] [dict get $result q_error]] ""
+                [dict get $simulated q] [expr {[dict get $simulated f0] / 1e9}] [dict get $result q_error]]
+            set gain [dict get $result s21_point]
+            lappend lines [format "  S21: largest difference %.2f dB, Lysq %.2f dB and ngspice %.2f dB at %.3f GHz" \
+                [dict get $result s21_error] [dict get $gain predicted] [dict get $gain simulated] [expr {[dict get $gain f] / 1e9}]] ""
         }
         join $lines \n
     }

@@ -19,6 +19,56 @@ namespace eval lysq::sizing {
     variable null_share 0.7
 
     variable points 11
+
+    # The load is sized at ss_hot, where the gain and the headroom are
+    # least. M1's drain sits at drain_voltage, and M2 keeps cascode_margin
+    # with I1 three sigma high at the default code and top_margin at the top
+    # code.
+    variable gain_corner ss_hot
+    variable drain_voltage 0.3
+    variable cascode_margin 0.35
+    variable top_margin 0.3
+    variable load_inductances {1.5e-9 6e-9 11}
+    variable load_steps 16
+    variable load_span 0.3
+    variable peaking_limit 1.5
+    variable peaking_points 9
+    variable load_refinements 7
+    variable rounds 4
+
+    # The follower's coupling capacitor is this many times M3's gate
+    # capacitance, C2's reactance at the lower band edge this share of the
+    # 50 ohm termination, and the sink a mirror of this ratio from a diode
+    # that the bias feeds.
+    variable follower_gate_resistance 20e3
+    variable coupling_ratio 20
+    variable output_reactance 0.2
+    variable sink_length 0.2e-6
+    variable sink_density 15.0
+    variable sink_ratio 40
+    variable termination 50.0
+
+    # The damped capacitor is damped_ratio times the plain one, behind
+    # sqrt(L_bond/C_plain) of rsil, and no supply tank may have a Q above
+    # tank_q_limit at any corner.
+    variable damped_ratio 4
+    variable damping_width 2e-6
+    variable tank_q_limit 2.0
+
+    # The temporary bias until the trim mirror lands: iref into an NMOS
+    # diode, a mirror of it into a PMOS diode, and PMOS outputs to MB's
+    # cascode, to the buffer's sink and to the Vb2 branch, a diode-connected
+    # replica of M2 over a resistor that drops drain_voltage. Vb2 is
+    # bypassed by cascode_bypass_ratio times M2's gate capacitance, because
+    # the model holds M2's gate at AC ground: a bypass of 4 pF cost up to
+    # 1.8 dB of S11 on the schematic.
+    variable reference_current 50e-6
+    variable mirror_length 0.5e-6
+    variable nmos_unit 2e-6
+    variable pmos_unit 4e-6
+    variable bias_resistance 10e3
+    variable bypass_capacitance 4e-12
+    variable cascode_bypass_ratio 60
     variable tables [file join $::lysq::root data]
     variable limits [file join $::lysq::root signoff lna_uwb.limits.toml]
 
@@ -57,6 +107,11 @@ namespace eval lysq::sizing {
     # capacitance matrix as c_gg to c_ss
     proc device {corner length width current {bias input}} {
         variable tables
+        variable devices
+        set key [list [dict get $corner name] $length $width $current $bias]
+        if {[info exists devices($key)]} {
+            return $devices($key)
+        }
         set point [lysq::table::at [lysq::table::load $tables $corner $bias] $length [expr {$current / $width}]]
         set device [dict create \
             vgs [dict get $point vgs] \
@@ -72,7 +127,7 @@ namespace eval lysq::sizing {
                 dict set device c_$row$column [expr {[dict get $point c_$row${column}_w] * $width}]
             }
         }
-        return $device
+        set devices($key) $device
     }
 
     # Step 3: the density stays a null share under the g3 null at every
@@ -131,7 +186,11 @@ namespace eval lysq::sizing {
             pad [lysq::package::pad_capacitance] \
             source_pads $count \
             q [lysq::package::inductor_q] \
-            f0 [dict get $model f0]
+            f0 [dict get $model f0] \
+            supply_wire [dict get $model vdd inductance] \
+            supply_wire_resistance [dict get $model vdd resistance] \
+            output_wire [dict get $model rf_out inductance] \
+            output_wire_resistance [dict get $model rf_out resistance]
     }
 
     proc lg_resistance {package lg} {
@@ -140,6 +199,54 @@ namespace eval lysq::sizing {
 
     proc ls_resistance {package ls} {
         expr {[dict get $package bundle_resistance] + 2 * acos(-1) * [dict get $package f0] * ($ls - [dict get $package bundle]) / [dict get $package q]}
+    }
+
+    # The out node's surroundings at a corner: R_load and the inductor to
+    # the die's vdd, its bond wire and decoupling, and the follower.
+    proc load_network {design corner} {
+        variable termination
+        set entries [dict get $design entries]
+        set temperature [dict get $corner temp]
+        set res [dict get $corner res]
+        set cap [dict get $corner cap]
+        set load [dict get $design load]
+        set buffer [dict get $design buffer]
+        set decoupling [dict get $design decoupling]
+        set package [dict get $design package]
+        set length [dict get $entries designer gate_length]
+        set current [dict get $entries designer buffer_current]
+        set sink [dict get $buffer m4]
+        dict create \
+            key [lysq::load::key] \
+            temperature $temperature \
+            r_load [Resistance [dict get $load r_load] $res $temperature] \
+            inductor [dict get $load inductor model] \
+            supply [dict create \
+                wire_inductance [dict get $package supply_wire] \
+                wire_resistance [dict get $package supply_wire_resistance] \
+                plain [Capacitance [dict get $decoupling plain] $cap $temperature] \
+                damped [Capacitance [dict get $decoupling damped] $cap $temperature] \
+                damping [Resistance [dict get $decoupling damping] $res $temperature]] \
+            follower [dict create \
+                m3 [device $corner $length [dict get $buffer m3 width] $current follower] \
+                m4 [device $corner [dict get $sink length] [dict get $sink width] $current] \
+                c_sf [Capacitance [dict get $buffer c_sf] $cap $temperature] \
+                c2 [Capacitance [dict get $buffer c2] $cap $temperature] \
+                r_gate [Resistance [dict get $buffer r_gate] $res $temperature] \
+                pad [dict get $package pad] \
+                wire_inductance [dict get $package output_wire] \
+                wire_resistance [dict get $package output_wire_resistance] \
+                termination $termination]
+    }
+
+    # a realised resistor's or capacitor array's value at a corner
+    proc Resistance {resistor corner temperature} {
+        lysq::kit::resistance [dict get $resistor model] [dict get $resistor w] [dict get $resistor l] [dict get $resistor b] $corner $temperature
+    }
+
+    proc Capacitance {capacitor corner temperature} {
+        set count [expr {[dict exists $capacitor count] ? [dict get $capacitor count] : 1}]
+        expr {$count * [lysq::kit::capacitance cap_cmim [dict get $capacitor w] [dict get $capacitor l] $corner $temperature]}
     }
 
     # the input model's elements at a corner, for a design of the sizing
@@ -158,8 +265,7 @@ namespace eval lysq::sizing {
             source_resistance [dict get $entries spec source_resistance] \
             pad_capacitance [dict get $package pad] \
             c1 [lysq::kit::capacitance cap_cmim [dict get $c1 w] [dict get $c1 l] [dict get $corner cap] $temperature] \
-            load_resistance [dict get $entries designer load_resistance] \
-            load_inductance [dict get $entries designer load_inductance] \
+            load [load_network $design $corner] \
             r_f [lysq::kit::resistance rppd [dict get $r_f w] [dict get $r_f l] [dict get $r_f b] [dict get $corner res] $temperature] \
             c_f [lysq::kit::capacitance cap_cmim [dict get $c_f w] [dict get $c_f l] [dict get $corner cap] $temperature] \
             source_pad_capacitance [expr {[dict get $package source_pads] * [dict get $package pad]}] \
@@ -171,16 +277,25 @@ namespace eval lysq::sizing {
     }
 
     # Zin, S11 and the gain from the source's available voltage to the out
-    # node, at each frequency
+    # node, at each frequency, and S21 to the termination with its three
+    # factors: the current into the out node's load per volt of the source,
+    # the load's impedance and the follower's gain.
     proc response {network frequencies} {
         set source [dict get $network source_resistance]
+        set load [dict get $network load]
         set points {}
         foreach f $frequencies {
             lassign [lysq::input::Rest $network $f] rest out
             set r [expr {[dict get $network lg_resistance] + [lindex $rest 0]}]
             set x [expr {2 * acos(-1) * $f * [dict get $network lg] + [lindex $rest 1]}]
             set gain [expr {2 * hypot([lindex $out 0], [lindex $out 1]) / hypot($r + $source, $x)}]
-            lappend points [dict create f $f r $r x $x s11 [lysq::track::s11_db $r $x $source] gain $gain]
+            lassign [lysq::load::admittance $load $f] yr yi
+            set impedance [expr {1.0 / hypot($yr, $yi)}]
+            lassign [lysq::load::transfer $load $f] hr hi
+            set follower [expr {hypot($hr, $hi)}]
+            lappend points [dict create f $f r $r x $x s11 [lysq::track::s11_db $r $x $source] gain $gain \
+                s21 [expr {20 * log10($gain * $follower)}] \
+                gm [expr {$gain / 2 / $impedance}] load $impedance follower $follower]
         }
         return $points
     }
@@ -297,10 +412,332 @@ namespace eval lysq::sizing {
         dict create model cap_cmim w $side l $side
     }
 
-    # Steps 2 to 6 of the plan's Flow.
+    # VALUE in equal squares of cap_cmim, as few as the largest square allows
+    proc capacitors {where value} {
+        set largest [lysq::kit::capacitance cap_cmim 75e-6 75e-6 typ 27]
+        set count [expr {int(ceil($value / $largest - 1e-9))}]
+        dict merge [capacitor $where [expr {$value / $count}]] [dict create count $count]
+    }
+
+    # Step 9, the buffer: M3 from the designer's width at the buffer's
+    # current, C_sf from M3's gate capacitance, C2 from the lower band edge,
+    # and the sink M4 mirrored from a diode that the bias feeds from iref.
+    # The sink's gate is bypassed, because its C_gd otherwise drives the
+    # diode's node and M4 then loads the follower's source with a further
+    # third of the termination's conductance at 3 GHz.
+    proc buffer {entries} {
+        variable pi
+        variable follower_gate_resistance
+        variable coupling_ratio
+        variable output_reactance
+        variable sink_length
+        variable sink_density
+        variable sink_ratio
+        variable bypass_capacitance
+        variable termination
+        variable limits
+        set designer [dict get $entries designer]
+        set spec [dict get $entries spec]
+        set current [dict get $designer buffer_current]
+        set ceiling [expr {[lysq::spec::limit $limits buffer_current max] * 1e-3}]
+        if {$current > $ceiling * (1 + 1e-9)} {
+            fail [format "sizing: buffer_current of %g A is above the specification's %g A" $current $ceiling]
+        }
+        set typical [corner tt]
+        set width [dict get $designer m3_width]
+        set finger [dict get $designer m3_finger_width]
+        set m3 [device $typical [dict get $designer gate_length] $width $current follower]
+
+        set c_sf [capacitor c_sf [expr {$coupling_ratio * [dict get $m3 c_gg]}]]
+        set c2 [capacitors c2 [expr {1.0 / (2 * $pi * [dict get $spec band_low] * $output_reactance * $termination)}]]
+        set r_gate [resistor r_gate rhigh $follower_gate_resistance 1e-6 0]
+
+        set diode_fingers [expr {int(ceil($current / $sink_density / ($sink_ratio * $finger) - 1e-9))}]
+        set diode_width [expr {$diode_fingers * $finger}]
+        dict create current $current \
+            m3 [dict create width $width finger $finger fingers [expr {int(round($width / $finger))}]] \
+            m4 [dict create width [expr {$sink_ratio * $diode_width}] finger $finger fingers [expr {$sink_ratio * $diode_fingers}] length $sink_length] \
+            m5 [dict create width $diode_width finger $finger fingers $diode_fingers length $sink_length] \
+            c_sf $c_sf c2 $c2 r_gate $r_gate reference [expr {$current / $sink_ratio}] \
+            c_sink [capacitor c_sink $bypass_capacitance]
+    }
+
+    # Step 9, the decoupling of each supply, with the Q of its tanks with the
+    # bond wire at every corner.
+    proc decoupling {entries package} {
+        variable damped_ratio
+        variable damping_width
+        variable limits
+        set plain_value [dict get $entries designer decoupling_capacitance]
+        set inductance [dict get $package supply_wire]
+        set plain [capacitors c_plain $plain_value]
+        set damped [capacitors c_damped [expr {$damped_ratio * $plain_value}]]
+        set damping [resistor r_damping rsil [expr {sqrt($inductance / $plain_value)}] $damping_width 0]
+        set q [dict create]
+        foreach corner [lysq::spec::corners $limits] {
+            set temperature [dict get $corner temp]
+            set value [lysq::load::tank_q $inductance [dict get $package supply_wire_resistance] \
+                [Capacitance $plain [dict get $corner cap] $temperature] \
+                [Resistance $damping [dict get $corner res] $temperature] \
+                [Capacitance $damped [dict get $corner cap] $temperature]]
+            dict set q [dict get $corner name] [check_tank $plain_value $value [dict get $corner name]]
+        }
+        dict create plain $plain damped $damped damping $damping q $q
+    }
+
+    proc check_tank {plain q corner} {
+        variable tank_q_limit
+        if {$q > $tank_q_limit} {
+            fail [format "sizing: the decoupling of %.3g F leaves a supply tank with a Q of %.2f at %s, above %.1f" \
+                $plain $q $corner $tank_q_limit]
+        }
+        return $q
+    }
+
+    # The temporary bias: the PMOS mirror's gain G = I1/(N I_ref) as a ratio
+    # of whole units, with the fewest diode units that come within 1 %, and
+    # a PMOS output of whole units into the buffer's sink diode.
+    proc temporary_bias {design} {
+        variable reference_current
+        variable sink_ratio
+        variable drain_voltage
+        variable bias_resistance
+        variable bypass_capacitance
+        variable cascode_bypass_ratio
+        set entries [dict get $design entries]
+        set cascode [device [corner tt] [dict get $entries designer gate_length] [dict get $entries designer m2_width] [dict get $design i1] cascode]
+        set ratio [dict get $design m1 ratio]
+        set branch [expr {[dict get $design i1] / $ratio}]
+        set gain [expr {$branch / $reference_current}]
+        set best {}
+        for {set units 1} {$units <= 8} {incr units} {
+            set error [expr {abs(double(max(1, round($gain * $units))) / $units / $gain - 1)}]
+            if {$best eq "" || $error < [lindex $best 0] - 1e-12} {
+                set best [list $error $units [expr {max(1, round($gain * $units))}]]
+            }
+            if {$error <= 0.01} {
+                break
+            }
+        }
+        lassign $best - diode output
+        set feed $reference_current
+        set unit [expr {$reference_current / $diode}]
+        set sink [expr {max(1, round([dict get $design buffer reference] / $unit))}]
+        set replica [expr {round([dict get $entries designer m2_width] * $feed / [dict get $design i1] / 5e-9) * 5e-9}]
+        dict create \
+            reference $reference_current diode_units $diode output_units $output feed_units $diode sink_units $sink \
+            buffer_current [expr {$sink * $unit * $sink_ratio}] \
+            i1 [expr {$ratio * $reference_current * $output / $diode}] feed $feed replica_width $replica \
+            r_drop [resistor r_drop rppd [expr {$drain_voltage / $feed}] 1e-6 0] \
+            r_bias [resistor r_bias rhigh $bias_resistance 1e-6 0] \
+            c_bias [capacitor c_bias $bypass_capacitance] \
+            c_vb2 [capacitors c_vb2 [expr {$cascode_bypass_ratio * [dict get $cascode c_gg]}]]
+    }
+
+    # the load of R_LOAD ohm at typ and L_LOAD henry
+    proc load_values {entries r_load inductor} {
+        dict create \
+            r_load [resistor r_load rppd $r_load [dict get $entries designer load_resistor_width] 0] \
+            inductor $inductor
+    }
+
+    proc load_inductor {entries inductance f0} {
+        variable inductors
+        set key "$inductance [dict get $entries designer load_inductor_diameter] $f0"
+        if {![info exists inductors($key)]} {
+            set inductors($key) [lysq::inductor::choose $inductance $f0 [dict get $entries designer load_inductor_diameter] \
+                [expr {3 * [dict get $entries spec band_high]}]]
+        }
+        return $inductors($key)
+    }
+
+    # V_DS of M2 at a corner for a current, with R_load and the inductor's
+    # DC resistance at its temperature
+    proc cascode_voltage {design corner current} {
+        variable drain_voltage
+        set temperature [dict get $corner temp]
+        set load [dict get $design load]
+        set resistance [expr {[Resistance [dict get $load r_load] [dict get $corner res] $temperature]
+            + [lysq::inductor::dc_resistance [dict get $load inductor model geometry] $temperature]}]
+        lysq::load::headroom [dict get $corner vdd] $current $resistance $drain_voltage
+    }
+
+    # Both headroom rules at ss_hot: cascode_margin with I1 three sigma high
+    # at the default code, top_margin at the top code.
+    proc headroom_holds {design} {
+        variable gain_corner
+        variable mismatch_sigma
+        variable cascode_margin
+        variable top_margin
+        variable top_code
+        set corner [corner $gain_corner]
+        set i1 [dict get $design i1]
+        expr {[cascode_voltage $design $corner [expr {$i1 * (1 + 3 * $mismatch_sigma)}]] >= $cascode_margin
+            && [cascode_voltage $design $corner [expr {$i1 * [trim_scale $top_code]}]] >= $top_margin}
+    }
+
+    # The least S21 in the band at the gain corner, and the peaking: at each
+    # corner the greatest S21 from the lower band edge to twice the upper
+    # less the least in the band, and the most of those.
+    proc band_gain {design frequencies} {
+        variable peaking_points
+        variable gain_corner
+        variable limits
+        set above [lrange [logspace [lindex $frequencies end] [expr {2 * [lindex $frequencies end]}] $peaking_points] 1 end]
+        set peaking -Inf
+        foreach corner [lysq::spec::corners $limits] {
+            set points [response [network $design $corner] [concat $frequencies $above]]
+            set least [tcl::mathfunc::min {*}[lmap point [lrange $points 0 [llength $frequencies]-1] {dict get $point s21}]]
+            set peaking [expr {max($peaking, [tcl::mathfunc::max {*}[lmap point $points {dict get $point s21}]] - $least)}]
+            if {[dict get $corner name] eq $gain_corner} {
+                set gain $least
+            }
+        }
+        list $gain $peaking
+    }
+
+    # Step 7: for each R_load within the headroom, the L_load of most gain
+    # whose S21 peaks by no more than peaking_limit above the band's least
+    # at any corner, and of those the R_load whose least S21 in the band at
+    # the gain corner comes nearest the gain target. Peaking above the band
+    # moves the lower -3 dB edge up and costs stability. The most gain is not
+    # the aim, because the drain's swing limits IIP3 (finding L1).
+    proc choose_load {design frequencies} {
+        variable gain_corner
+        variable load_inductances
+        variable load_steps
+        variable load_span
+        variable drain_voltage
+        set entries [dict get $design entries]
+        set target [dict get $entries designer gain_target]
+        set corner [corner $gain_corner]
+        set ceiling [expr {([dict get $corner vdd] - $drain_voltage) / [dict get $design i1]}]
+        set rows {}
+        foreach inductance [logspace {*}$load_inductances] {
+            set inductor [load_inductor $entries $inductance [dict get $design f0]]
+            foreach r_load [logspace [expr {$load_span * $ceiling}] $ceiling $load_steps] {
+                set r_load [expr {round($r_load * 10) / 10.0}]
+
+                # A value that the kit's rppd cannot make at this width is
+                # left out of the grid.
+                if {[catch {load_values $entries $r_load $inductor} candidate]} {
+                    continue
+                }
+                dict set design load $candidate
+                if {![headroom_holds $design]} {
+                    continue
+                }
+                lappend rows [list $r_load $inductance {*}[band_gain $design $frequencies] $candidate]
+            }
+        }
+        if {![llength $rows]} {
+            fail "sizing: no R_load from [format %.1f [expr {$load_span * $ceiling}]] ohm keeps M2's headroom at $gain_corner"
+        }
+
+        lassign [pick_load $rows $target] r_load inductance gain peaking candidate
+        dict set candidate gain $gain
+        dict set candidate peaking $peaking
+        refine_load $design $frequencies $candidate $target
+    }
+
+    # R_load between the grid's neighbours of the pick, with its inductor,
+    # by bisection on the least S21 at the gain corner, so that the target
+    # is met more closely than the grid's step allows. A resistance that
+    # breaks the headroom counts as too large, and one that peaks past the
+    # limit, where the pick did not, as too small, since less resistance
+    # raises the Q of the out node's tank.
+    proc refine_load {design frequencies candidate target} {
+        variable load_steps
+        variable load_span
+        variable load_refinements
+        variable peaking_limit
+        set entries [dict get $design entries]
+        set within [expr {[dict get $candidate peaking] <= $peaking_limit}]
+        set step [expr {(1 / $load_span) ** (1.0 / ($load_steps - 1))}]
+        set r_load [Resistance [dict get $candidate r_load] typ 27]
+        set low [expr {$r_load / $step}]
+        set high [expr {$r_load * $step}]
+        set best $candidate
+        for {set index 0} {$index < $load_refinements} {incr index} {
+            set middle [expr {round(sqrt($low * $high) * 100) / 100.0}]
+            dict set design load [load_values $entries $middle [dict get $candidate inductor]]
+            if {![headroom_holds $design]} {
+                set high $middle
+                continue
+            }
+            lassign [band_gain $design $frequencies] gain peaking
+            if {$within && $peaking > $peaking_limit} {
+                set low $middle
+                continue
+            }
+            set trial [dict merge [dict get $design load] [dict create gain $gain peaking $peaking]]
+            if {abs($gain - $target) < abs([dict get $best gain] - $target)} {
+                set best $trial
+            }
+            if {$gain < $target} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        return $best
+    }
+
+    # From rows of R_load, L_load, least S21, peaking and the load: for each
+    # R_load the inductor of most gain among those that peak by no more
+    # than peaking_limit, or the one that peaks least where none does, and
+    # of those the R_load whose least S21 is nearest the target, taking only
+    # rows within the limit where there are any. Ties keep the first row.
+    proc pick_load {rows target} {
+        variable peaking_limit
+        if {![llength $rows]} {
+            fail "sizing: no load to pick from"
+        }
+        set chosen [dict create]
+        foreach row $rows {
+            lassign $row r_load - gain peaking
+            set within [expr {$peaking <= $peaking_limit}]
+            if {![dict exists $chosen $r_load]} {
+                dict set chosen $r_load $row
+                continue
+            }
+            lassign [dict get $chosen $r_load] - - kept_gain kept_peaking
+            set kept_within [expr {$kept_peaking <= $peaking_limit}]
+            if {($within && !$kept_within) || ($within && $gain > $kept_gain) || (!$within && !$kept_within && $peaking < $kept_peaking)} {
+                dict set chosen $r_load $row
+            }
+        }
+        set kept [dict values $chosen]
+        set within {}
+        foreach row $kept {
+            if {[lindex $row 3] <= $peaking_limit} {
+                lappend within $row
+            }
+        }
+        if {[llength $within]} {
+            set kept $within
+        }
+        set best {}
+        foreach row $kept {
+            set miss [expr {abs([lindex $row 2] - $target)}]
+            if {$best eq "" || $miss < [lindex $best 0]} {
+                set best [list $miss $row]
+            }
+        }
+        lindex $best 1
+    }
+
+    # Steps 2 to 7 and 9 of the plan's Flow. The input search and the load
+    # search take turns, since R_f moves the gain that the load is sized for
+    # and the load moves the Miller capacitance and R_fM that the match
+    # sees.
     proc design {entries} {
         variable points
         variable pi
+        variable rounds
+        variable drain_voltage
+        variable gain_corner
+        variable s11_target
         lysq::cells::check $entries
         set spec [dict get $entries spec]
         set designer [dict get $entries designer]
@@ -310,6 +747,7 @@ namespace eval lysq::sizing {
         set omega0 [expr {2 * $pi * $f0}]
         set source [dict get $spec source_resistance]
         set typical [corner tt]
+        set frequencies [band $low $high $points]
 
         set bias [bias $entries]
         set m1 [input_device $entries $bias]
@@ -321,6 +759,20 @@ namespace eval lysq::sizing {
             ls [expr {2 * [dict get $package bundle]}] lg [expr {2 * [dict get $package wire]}]]
         lysq::kit::check_capacitor c_f cap_cmim [dict get $design c_f w] [dict get $design c_f l]
         lysq::kit::check_resistor r_f rppd [dict get $design r_f w] [dict get $design r_f l] [dict get $design r_f b]
+        lysq::kit::check_resistor r_load rppd [dict get $designer load_resistor_width] 10e-6 0
+        dict set design buffer [buffer $entries]
+        dict set design decoupling [decoupling $entries $package]
+
+        # a first load within the headroom
+        set inductor [load_inductor $entries 3e-9 $f0]
+        set r_load [expr {([dict get [corner $gain_corner] vdd] - $drain_voltage) / [dict get $design i1]}]
+        for {set step 0} {$step < 40} {incr step} {
+            dict set design load [load_values $entries [expr {round($r_load * 10) / 10.0}] $inductor]
+            if {[headroom_holds $design]} {
+                break
+            }
+            set r_load [expr {$r_load * 0.95}]
+        }
 
         # step 4, the narrowband start
         set network [network $design $typical]
@@ -331,12 +783,24 @@ namespace eval lysq::sizing {
         set effective [expr {1.0 / (1.0 / [dict get $network c1] + 1.0 / $miller)}]
         set lg0 [expr {1.0 / ($omega0 ** 2 * $effective) - $ls0}]
         dict set design start [dict create ls $ls0 lg $lg0 omega_t $omega_t]
+        set start [dict create ls $ls0 lg [expr {max($lg0, [dict get $package wire] * 1.5)}]]
 
-        # step 6
-        set chosen [choose $network $package [band $low $high $points] [dict create ls $ls0 lg [expr {max($lg0, [dict get $package wire] * 1.5)}]]]
-        dict set design r_f [resistor r_f rppd [dict get $chosen r_f] [dict get $design r_f w] [dict get $design r_f b]]
-        dict set design ls [expr {round([dict get $chosen ls] * 1e15) * 1e-15}]
-        dict set design lg [expr {round([dict get $chosen lg] * 1e15) * 1e-15}]
+        # Steps 6 and 7 in turn, until the input network sized for one load
+        # still meets the S11 target with the next, so that the load is
+        # chosen last and the gain target holds.
+        set rounds_taken 0
+        for {set round 1} {$round <= $rounds} {incr round} {
+            set design [input_search $design $frequencies $start]
+            dict set design load [choose_load $design $frequencies]
+            set rounds_taken $round
+            if {[worst_s11 $design $typical $frequencies] <= $s11_target} {
+                break
+            }
+            if {$round == $rounds} {
+                set design [input_search $design $frequencies $start]
+            }
+        }
+        dict set design rounds $rounds_taken
 
         # step 5, the paper's figures at f0 with the chosen values
         set network [network $design $typical]
@@ -349,7 +813,21 @@ namespace eval lysq::sizing {
             omega_t $omega_t a_v $gain r_fm $r_fm \
             q_nb [lysq::paper::q_nb $source $omega_t [dict get $design ls] $omega0 [dict get $device cgs]] \
             q_wb [lysq::paper::q_wb $source $omega_t [dict get $design ls] [dict get $design lg] $r_fm $omega0 [dict get $device cgs]]]
+        dict set design temporary_bias [temporary_bias $design]
         dict set design predictions [predict $design]
+        return $design
+    }
+
+    proc worst_s11 {design corner frequencies} {
+        tcl::mathfunc::max {*}[lmap point [response [network $design $corner] $frequencies] {dict get $point s11}]
+    }
+
+    # step 6 with the design's load
+    proc input_search {design frequencies start} {
+        set chosen [choose [network $design [corner tt]] [dict get $design package] $frequencies $start]
+        dict set design r_f [resistor r_f rppd [dict get $chosen r_f] [dict get $design r_f w] [dict get $design r_f b]]
+        dict set design ls [expr {round([dict get $chosen ls] * 1e15) * 1e-15}]
+        dict set design lg [expr {round([dict get $chosen lg] * 1e15) * 1e-15}]
         return $design
     }
 
@@ -373,7 +851,8 @@ namespace eval lysq::sizing {
             set q [lysq::track::q "predicted Zin at [dict get $corner name]" \
                 [lmap point $wide {list [dict get $point f] [dict get $point r] [dict get $point x]}] $source [dict get $design f0]]
             dict set predictions [dict get $corner name] [dict create band $band q $q \
-                density [dict get $network m1 density] vgs [dict get $network m1 vgs]]
+                density [dict get $network m1 density] vgs [dict get $network m1 vgs] \
+                cascode_voltage [cascode_voltage $design $corner [dict get $design i1]]]
         }
         return $predictions
     }

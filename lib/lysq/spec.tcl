@@ -8,7 +8,9 @@ namespace eval lysq::spec {
             replica_fingers dummy_fingers
             feedback_resistor_width feedback_resistor_bends
             feedback_capacitor_width feedback_capacitor_length
-            dc_block_capacitance load_resistance load_inductance
+            dc_block_capacitance
+            gain_target load_resistor_width load_inductor_diameter
+            buffer_current m3_width m3_finger_width decoupling_capacitance
             src_downbond_count src_downbond_length src_downbond_pitch
         }
     }
@@ -83,11 +85,11 @@ namespace eval lysq::spec {
     variable processes {tt ss ff}
     variable passive_corners {typ wcs bcs}
 
-    # The [[corner]] tables of the specification's limits file. Only the
-    # keys that Lysq needs are read, and a line it cannot read stops it.
-    proc corners {path} {
-        variable processes
-        variable passive_corners
+    # The tables of one name in the specification's limits file, as a list
+    # of their first line's number and their keys. Only simple key = value
+    # lines are read, and a line inside such a table that is not one stops
+    # Lysq.
+    proc Tables {path name} {
         if {![file isfile $path]} {
             fail "limits: no file $path"
         }
@@ -95,8 +97,7 @@ namespace eval lysq::spec {
         set lines [split [::read $channel] \n]
         close $channel
 
-        set corners {}
-        set starts {}
+        set tables {}
         set inside 0
         set number 0
         foreach line $lines {
@@ -109,12 +110,10 @@ namespace eval lysq::spec {
             }
             if {[string index $line 0] eq "\["} {
                 if {$inside} {
-                    lappend corners [dict merge {res typ cap typ} $current]
+                    lappend tables $start $current
                 }
-                set inside [expr {[string map {" " ""} $line] eq "\[\[corner\]\]"}]
-                if {$inside} {
-                    lappend starts $number
-                }
+                set inside [expr {[string map {" " ""} $line] eq "\[\[$name\]\]"}]
+                set start $number
                 set current [dict create]
                 continue
             }
@@ -125,12 +124,39 @@ namespace eval lysq::spec {
                 fail "limits: $path line $number: cannot read '$line'"
             }
             if {[dict exists $current $key]} {
-                fail "limits: $path line $number: $key is given twice in one corner"
+                fail "limits: $path line $number: $key is given twice in one $name"
             }
             dict set current $key [expr {$text ne "" ? $text : $value}]
         }
         if {$inside} {
-            lappend corners [dict merge {res typ cap typ} $current]
+            lappend tables $start $current
+        }
+        return $tables
+    }
+
+    # The limit of the [[spec]] row NAME, its max or its min as BOUND.
+    proc limit {path name bound} {
+        foreach {start row} [Tables $path spec] {
+            if {[dict exists $row name] && [dict get $row name] eq $name} {
+                if {![dict exists $row $bound]} {
+                    fail "limits: $path line $start: the row $name has no $bound"
+                }
+                return [number "limits: $path line $start" "$name $bound" [dict get $row $bound]]
+            }
+        }
+        fail "limits: $path has no row $name"
+    }
+
+    # The [[corner]] tables of the specification's limits file. Only the
+    # keys that Lysq needs are checked.
+    proc corners {path} {
+        variable processes
+        variable passive_corners
+        set corners {}
+        set starts {}
+        foreach {start corner} [Tables $path corner] {
+            lappend corners [dict merge {res typ cap typ} $corner]
+            lappend starts $start
         }
 
         set names {}

@@ -8,9 +8,10 @@ namespace eval lysq::table {
     # per finger, so the tables come from a device of M1's size: at ten
     # fingers that constant overstated M1's C_gg by 3 %.
     variable fingers 100
-    # M1 runs at V_DS = 0.3 V with its source near the bulk, and the
-    # cascode M2 near 0.45 V with its source 0.3 V above the bulk.
-    variable biases {input {vds 0.3 vsb 0} cascode {vds 0.45 vsb 0.3}}
+    # M1 runs at V_DS = 0.3 V with its source near the bulk, the cascode
+    # M2 near 0.45 V with its source 0.3 V above the bulk, and the
+    # follower M3 with its gate on vdd_buf, so near 0.6 V on either side.
+    variable biases {input {vds 0.3 vsb 0} cascode {vds 0.45 vsb 0.3} follower {vds 0.6 vsb 0.6}}
     variable first 0.2
     variable last 1.0
     variable step 0.005

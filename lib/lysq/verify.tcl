@@ -1,16 +1,18 @@
 namespace eval lysq::verify {
     namespace import ::lysq::check::*
 
-    # the stated error of the prediction
+    # The stated error of the prediction. S21 has no bound in the plan;
+    # 1 dB catches a factor of 2 in any stage of the gain budget.
     variable s11_bound 2.0
     variable q_bound 20.0
+    variable s21_bound 1.0
 
-    # The sized input network in ngspice: M1 and the cascode M2 from the
-    # kit's models, C1, R_f and C_f as kit devices, and the package model.
-    # The load is an ideal R_load and L_load from an ideal vdd, which stands
-    # in for the load's gain, and the bias is ideal. The gate voltage is
-    # swept until M1 carries I1 and then Vb2 until M1's drain sits at 0.3 V,
-    # twice, since each moves the other a little.
+    # The sized network in ngspice: M1 and the cascode M2 from the kit's
+    # models, C1, R_f and C_f as kit devices, the load, buffer and
+    # decoupling cells as the schematic has them, and the package model.
+    # The bias is ideal: the gate voltage is swept until M1 carries I1 and
+    # then Vb2 until M1's drain sits at 0.3 V, twice, since each moves the
+    # other a little.
     proc deck {design corner package} {
         set entries [dict get $design entries]
         set spec [dict get $entries spec]
@@ -31,6 +33,11 @@ namespace eval lysq::verify {
         set high [dict get $spec band_high]
         set sweep [lysq::sizing::sweep $design]
         set points [llength [dict get $prediction band]]
+        set sizes [lysq::cells::size $design]
+        set cells {}
+        foreach cell {lna_load lna_buffer lna_decoupling} {
+            lappend cells [lysq::netlist::subcircuit $cell $sizes [dict get $entries path]]
+        }
 
         set lines [list \
             "lysq verify of [dict get $entries path] at [dict get $corner name]" \
@@ -38,12 +45,13 @@ namespace eval lysq::verify {
             ".lib cornerRES.lib res_[dict get $corner res]" \
             ".lib cornerCAP.lib cap_[dict get $corner cap]" \
             ".include $package" \
+            ".include [file join $::lysq::root models inductor2.lib]" \
             ".temp [dict get $corner temp]" \
-            "" \
+            {*}$cells \
             "vemf emf 0 dc 0 ac 1" \
             "rsource emf source $source" \
-            "xpackage source load supply supply_buf rf_in src rf_out vdd_pad vdd_buf_pad vss package" \
-            "rterminate load 0 50" \
+            "xpackage source load supply supply_buf rf_in src rf_out vdd vdd_buf vss package" \
+            "rterminate load 0 $lysq::sizing::termination" \
             "vsupply supply 0 $vdd" \
             "vsupply_buf supply_buf 0 $vdd" \
             "" \
@@ -53,9 +61,11 @@ namespace eval lysq::verify {
             "xrf out feedback vss rppd w=[Micro [dict get $r_f w]] l=[Micro [dict get $r_f l]] b=[dict get $r_f b]" \
             "xcf gate feedback cap_cmim w=[Micro [dict get $c_f w]] l=[Micro [dict get $c_f l]]" \
             "" \
-            "rload vdd load_mid [dict get $designer load_resistance]" \
-            "lload load_mid out [dict get $designer load_inductance]" \
-            "vdd vdd 0 $vdd" \
+            "xload out vdd vss lna_load" \
+            "xbuffer out rf_out vdd_buf sink vss lna_buffer" \
+            "isink 0 sink dc [dict get $design buffer reference]" \
+            "xdecouple vdd vss lna_decoupling" \
+            "xdecouple_buf vdd_buf vss lna_decoupling" \
             "vvb2 vb2 0 dc [format %.4f [expr {$vgs + 0.3}]]" \
             "vgate gate_bias 0 dc [format %.4f $vgs]" \
             "rgate gate_bias gate 1e6" \
@@ -65,7 +75,7 @@ namespace eval lysq::verify {
         for {set pass 0} {$pass < 2} {incr pass} {
             lappend lines \
                 [format "dc vgate %.4f %.4f 0.2m" [expr {$vgs - 0.1}] [expr {$vgs + 0.1}]] \
-                "meas dc gate_voltage when i(vdd)=-$i1" \
+                "meas dc gate_voltage when i(vsupply)=-$i1" \
                 "set gate = \"\$&gate_voltage\"" \
                 "alter vgate dc = \$gate" \
                 [format "dc vvb2 %.4f %.4f 0.5m" [expr {$vgs}] [expr {min($vgs + 0.7, $vdd)}]] \
@@ -75,7 +85,7 @@ namespace eval lysq::verify {
         }
         lappend lines \
             "op" \
-            "let drain_current = -i(vdd)" \
+            "let drain_current = -i(vsupply)" \
             "let drain_voltage = v(mid)" \
             "echo \"drain_current = \$&drain_current\"" \
             "echo \"drain_voltage = \$&drain_voltage\"" \
@@ -85,6 +95,8 @@ namespace eval lysq::verify {
             "let resistance = real(zin)" \
             "let reactance = imag(zin)" \
             "wrdata band.txt resistance reactance" \
+            "let gain = db(2*v(load)/v(emf))" \
+            "wrdata gain.txt gain" \
             [format "ac dec 200 %.6g %.6g" [lindex $sweep 0] [lindex $sweep end]] \
             "let zin = v(source)/((v(emf)-v(source))/$source)" \
             "let resistance = real(zin)" \
@@ -99,7 +111,7 @@ namespace eval lysq::verify {
         lysq::netlist::micro [expr {$metres * 1e6}]
     }
 
-    proc Points {path} {
+    proc Points {path {columns 3}} {
         if {![file isfile $path]} {
             fail "verify: ngspice wrote no $path"
         }
@@ -111,9 +123,9 @@ namespace eval lysq::verify {
             if {[string trim $line] eq ""} {
                 continue
             }
-            if {[llength $line] != 3} {
+            if {[llength $line] != $columns} {
                 close $channel
-                fail "verify: $path line $number is '$line', not f R X"
+                fail "verify: $path line $number is '$line', not $columns columns"
             }
             lappend points $line
         }
@@ -168,11 +180,25 @@ namespace eval lysq::verify {
             }
             lappend rows $row
         }
+        set gains [Points [file join $run gain.txt] 2]
+        if {[llength $gains] != [llength $rows]} {
+            fail "verify: ngspice gave [llength $gains] gain points at $name, not [llength $rows]"
+        }
+        set gain_error 0.0
+        set gain_at {}
+        foreach point [dict get $prediction band] sample $gains {
+            lassign $sample f simulated
+            set error [expr {abs($simulated - [dict get $point s21])}]
+            if {$gain_at eq "" || $error > $gain_error} {
+                set gain_error $error
+                set gain_at [dict create f $f predicted [dict get $point s21] simulated $simulated error $error]
+            }
+        }
         set q [lysq::track::q "ngspice Zin at $name" [Points [file join $run wide.txt]] $source [dict get $design f0]]
         set predicted [dict get $prediction q]
         set q_error [expr {100 * abs([dict get $predicted q] / [dict get $q q] - 1)}]
         dict create corner $name rows $rows s11_error $worst worst_point $at predicted_q $predicted simulated_q $q q_error $q_error \
-            drain_current $current
+            drain_current $current s21_error $gain_error s21_point $gain_at
     }
 
     # every corner of the specification, or those named
@@ -196,8 +222,12 @@ namespace eval lysq::verify {
     proc misses {results} {
         variable s11_bound
         variable q_bound
+        variable s21_bound
         set misses {}
         foreach result $results {
+            if {[dict get $result s21_error] > $s21_bound} {
+                lappend misses [format "%s S21 off by %.2f dB, more than %.1f dB" [dict get $result corner] [dict get $result s21_error] $s21_bound]
+            }
             if {[dict get $result s11_error] > $s11_bound} {
                 lappend misses [format "%s S11 off by %.2f dB, more than %.1f dB" [dict get $result corner] [dict get $result s11_error] $s11_bound]
             }

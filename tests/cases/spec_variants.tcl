@@ -7,7 +7,7 @@ set variants {
     empty_value           {set supply {""}}
     missing_entry         {drop m2_width}
     missing_two           {drop band_low drop supply}
-    unknown_entry         {append "designer m3_width 1e-6"}
+    unknown_entry         {append "designer m9_width 1e-6"}
     given_twice           {append "designer m1_finger_width 4.25e-6"}
     zero_width            {set m2_width 0}
     negative_current      {set core_current -8e-3}
@@ -36,4 +36,11 @@ set variants {
     dc_block_too_large    {set dc_block_capacitance 8.45e-12}
     dc_block_at_limit     {set dc_block_capacitance 8.4495e-12}
     downbonds_fraction    {set src_downbond_count 2.5}
+    load_too_narrow       {set load_resistor_width 0.495e-6}
+    buffer_too_much       {set buffer_current 4.01e-3}
+    buffer_at_limit       {set buffer_current 4e-3}
+    gain_garbled          {set gain_target 12.5dB}
+    decoupling_zero       {set decoupling_capacitance 0}
+    inductor_too_small    {set load_inductor_diameter 40e-6}
+    m3_off_grid           {set m3_width 120.002e-6}
 }

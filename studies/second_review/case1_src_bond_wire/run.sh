@@ -1,7 +1,7 @@
 #!/bin/sh
 set -eu
 study=$(cd "$(dirname "$0")" && pwd)
-. "$study/../study.sh"
+. "$study/../../study.sh"
 
 # figures of one log
 figures() {

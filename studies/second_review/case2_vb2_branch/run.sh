@@ -3,7 +3,7 @@ set -eu
 samples=30
 target=0.300
 study=$(cd "$(dirname "$0")" && pwd)
-. "$study/../study.sh"
+. "$study/../../study.sh"
 
 # one ngspice run and its result line
 simulate() {

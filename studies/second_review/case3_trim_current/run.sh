@@ -3,7 +3,7 @@ set -eu
 samples=40
 target=6.70e-3
 study=$(cd "$(dirname "$0")" && pwd)
-. "$study/../study.sh"
+. "$study/../../study.sh"
 
 # one ngspice run, its figures in %.6g
 simulate() {

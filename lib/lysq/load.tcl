@@ -1,0 +1,151 @@
+namespace eval lysq::load {
+    namespace import ::lysq::check::*
+
+    variable pi [expr {acos(-1)}]
+
+    # Admittances already solved, by load and frequency. Each load that the
+    # sizing builds gets a number of its own, so that the search, which
+    # solves one load at many feedback and source values, solves it once.
+    variable count 0
+    variable solved
+
+    proc key {} {
+        variable count
+        incr count
+    }
+
+    proc Complex {re im} {
+        list [expr {double($re)}] [expr {double($im)}]
+    }
+
+    proc Inverse {value} {
+        lassign $value re im
+        set magnitude [expr {$re * $re + $im * $im}]
+        list [expr {$re / $magnitude}] [expr {-$im / $magnitude}]
+    }
+
+    proc Add {args} {
+        set re 0.0
+        set im 0.0
+        foreach value $args {
+            set re [expr {$re + [lindex $value 0]}]
+            set im [expr {$im + [lindex $value 1]}]
+        }
+        list $re $im
+    }
+
+    proc Times {a b} {
+        lassign $a ar ai
+        lassign $b br bi
+        list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+    }
+
+    # The die's supply node: the bond wire to the board's supply beside the
+    # plain decoupling capacitor and the damped one behind its resistor.
+    proc supply {supply f} {
+        variable pi
+        set w [expr {2 * $pi * $f}]
+        set wire [Complex [dict get $supply wire_resistance] [expr {$w * [dict get $supply wire_inductance]}]]
+        set plain [Complex 0 [expr {$w * [dict get $supply plain]}]]
+        set damped [Inverse [Complex [dict get $supply damping] [expr {-1.0 / ($w * [dict get $supply damped])}]]]
+        Inverse [Add [Inverse $wire] $plain $damped]
+    }
+
+    # The follower with the out node held at one volt: C_sf to M3's gate,
+    # biased through its resistor from vdd_buf, M3 with its drain on
+    # vdd_buf and the sink M4 at its source, C2 to the rf_out pad and the
+    # output wire into the 50 ohm termination. Returns the admittance that
+    # it puts on the out node and the voltage across the termination.
+    proc follower {follower f} {
+        variable pi
+        set w [expr {2 * $pi * $f}]
+        set gate 0
+        set source 1
+        set pad 2
+        set y [lrepeat 3 [lrepeat 3 {0.0 0.0}]]
+        set coupling [expr {$w * [dict get $follower c_sf]}]
+        lysq::input::Stamp y $gate -1 0.0 $coupling
+        lysq::input::Stamp y $gate -1 [expr {1.0 / [dict get $follower r_gate]}] 0.0
+        lysq::input::Transistor y [dict get $follower m3] [list $gate -1 $source -1] $w
+        lysq::input::Transistor y [dict get $follower m4] [list -1 $source -1 -1] $w
+        lysq::input::Stamp y $source $pad 0.0 [expr {$w * [dict get $follower c2]}]
+        lysq::input::Stamp y $pad -1 0.0 [expr {$w * [dict get $follower pad]}]
+        set termination [dict get $follower termination]
+        set wire [Complex [expr {[dict get $follower wire_resistance] + $termination}] [expr {$w * [dict get $follower wire_inductance]}]]
+        lysq::input::Stamp y $pad -1 {*}[Inverse $wire]
+        set b [list [list 0.0 $coupling] {0.0 0.0} {0.0 0.0}]
+        set v [lysq::input::Solve $y $b]
+        lassign [lindex $v $gate] gr gi
+        set input [list [expr {$coupling * $gi}] [expr {$coupling * (1 - $gr)}]]
+        set output [Times [lindex $v $pad] [Inverse [list [expr {[lindex $wire 0] / $termination}] [expr {[lindex $wire 1] / $termination}]]]]
+        list $input $output
+    }
+
+    # The load branch from the out node: R_load, then the inductor with its
+    # far end on the die's vdd.
+    proc branch {load f} {
+        set inductor [lysq::inductor::impedance [dict get $load inductor] $f [dict get $load temperature]]
+        Add [Complex [dict get $load r_load] 0] $inductor [supply [dict get $load supply] $f]
+    }
+
+    # what the load, the supply and the follower put on the out node
+    proc admittance {load f} {
+        variable solved
+        set index "[dict get $load key] $f"
+        if {![info exists solved($index)]} {
+            set solved($index) [Add [Inverse [branch $load $f]] [lindex [follower [dict get $load follower] $f] 0]]
+        }
+        return $solved($index)
+    }
+
+    # the follower's transfer from the out node to the termination
+    proc transfer {load f} {
+        lindex [follower [dict get $load follower] $f] 1
+    }
+
+    # M2's V_DS once the load's DC drop is taken from the supply
+    proc headroom {vdd current resistance middle} {
+        expr {$vdd - $current * $resistance - $middle}
+    }
+
+    # The highest Q of the tanks that the supply's bond wire forms with the
+    # decoupling. With s in units of the plain tank's resonance, the die
+    # node's admittance 1/(sL + R_w) + sC_a + sC_b/(1 + sR C_b) is zero
+    # where c3 s^3 + c2 s^2 + c1 s + 1 is, and the cubic's real root is
+    # divided out to leave the complex pair.
+    proc tank_q {inductance wire_resistance plain damping damped} {
+        foreach {name value} [list inductance $inductance plain $plain damped $damped] {
+            positive tank_q $name $value
+        }
+        nonnegative tank_q wire_resistance $wire_resistance
+        nonnegative tank_q damping $damping
+        set omega [expr {1.0 / sqrt($inductance * $plain)}]
+        set c3 [expr {$damping * $damped * $inductance * $plain * $omega ** 3}]
+        set c2 [expr {($inductance * ($plain + $damped) + $damping * $wire_resistance * $plain * $damped) * $omega ** 2}]
+        set c1 [expr {($wire_resistance * ($plain + $damped) + $damping * $damped) * $omega}]
+        if {$c3 == 0} {
+            set a $c2
+            set b $c1
+            set c 1.0
+        } else {
+            set low [expr {-1.0 - max(abs($c2 / $c3), abs($c1 / $c3), abs(1.0 / $c3))}]
+            set high 0.0
+            for {set step 0} {$step < 200} {incr step} {
+                set middle [expr {($low + $high) / 2}]
+                if {(($c3 * $middle + $c2) * $middle + $c1) * $middle + 1.0 > 0} {
+                    set high $middle
+                } else {
+                    set low $middle
+                }
+            }
+            set root [expr {($low + $high) / 2}]
+            set a $c3
+            set b [expr {$c2 + $c3 * $root}]
+            set c [expr {$c1 + $b * $root}]
+        }
+        if {$b <= 0 || $c <= 0} {
+            return Inf
+        }
+        expr {sqrt($a * $c) / $b}
+    }
+}
