@@ -7,15 +7,6 @@ namespace eval load {
         expr {hypot([lindex $value 0], [lindex $value 1])}
     }
 
-    # The default design is sized once for this file, netlist.test and
-    # spec.test.
-    proc sized {} {
-        if {![info exists ::default_design]} {
-            set ::default_design [lysq::sizing::design [lysq::spec::read $::default]]
-        }
-        return $::default_design
-    }
-
     # supply tanks
 
     # Without damping the two capacitors add, and the tank is the series

@@ -22,15 +22,6 @@ namespace eval netlist {
         return $text
     }
 
-    # The default design is sized once for this file and spec.test,
-    # since each sizing costs some seconds.
-    proc sized {} {
-        if {![info exists ::default_design]} {
-            set ::default_design [lysq::sizing::design [lysq::spec::read $::default]]
-        }
-        return $::default_design
-    }
-
     proc cells {} {
         lysq::cells::size [sized]
     }

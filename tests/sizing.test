@@ -2,7 +2,7 @@ namespace eval sizing {
     namespace import ::tcltest::*
 
     set root [file dirname [testsDirectory]]
-    set design [lysq::sizing::design [lysq::spec::read $::default]]
+    set design [::sized]
     set pi [expr {acos(-1)}]
 
     # bias and density

@@ -24,15 +24,6 @@ namespace eval spec {
         lysq::sizing::input_device $entries [lysq::sizing::bias $entries]
     }
 
-    # The default design is sized once for this file and netlist.test,
-    # since each sizing costs some seconds.
-    proc sized {} {
-        if {![info exists ::default_design]} {
-            set ::default_design [lysq::sizing::design [lysq::spec::read $::default]]
-        }
-        return $::default_design
-    }
-
     test default-reads {the design's spec reads and holds its band} -body {
         set entries [lysq::spec::read $default]
         list [dict get $entries spec band_low] [dict get $entries spec band_high] [dict get $entries designer replica_fingers]

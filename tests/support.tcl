@@ -81,3 +81,12 @@ proc ideal_load {resistance inductance} {
         follower [dict create m3 $device m4 $device c_sf $nothing c2 $nothing r_gate 1e6 pad $nothing \
             wire_inductance $nothing wire_resistance 0.0 termination 50.0]
 }
+
+# The default design, sized once for all the test files that read it,
+# since a sizing costs some seconds.
+proc sized {} {
+    if {![info exists ::default_design]} {
+        set ::default_design [lysq::sizing::design [lysq::spec::read $::default]]
+    }
+    return $::default_design
+}

@@ -107,14 +107,8 @@ namespace eval lysq::cells {
         set mb_cascode [transistor mb_cascode $cascode_width $finger $gate_length {d bias g vb2 s bias_mid b vss}]
 
         # feedback network
-        set resistor [dict get $design r_f]
-        set capacitor [dict get $design c_f]
-        lysq::kit::check_resistor r_f rppd [dict get $resistor w] [dict get $resistor l] [dict get $resistor b]
-        lysq::kit::check_capacitor c_f cap_cmim [dict get $capacitor w] [dict get $capacitor l]
-        set r_f [dict create model rppd w [micrometres r_f w [dict get $resistor w]] l [micrometres r_f l [dict get $resistor l]] \
-            b [dict get $resistor b] plus out minus feedback bulk vss]
-        set c_f [dict create model cap_cmim w [micrometres c_f w [dict get $capacitor w]] l [micrometres c_f l [dict get $capacitor l]] \
-            top gate bottom feedback]
+        set r_f [resistor r_f [dict get $design r_f] {plus out minus feedback bulk vss}]
+        set c_f [capacitor c_f [dict get $design c_f] {top gate bottom feedback}]
 
         # load: R_load at the out node, the inductor on vdd
         set load [dict get $design load]

@@ -254,20 +254,6 @@ namespace eval lysq::inductor {
             rsi [expr {[dict get $process substrate_resistivity] / $spread}]
     }
 
-    proc complex_add {a b} {
-        list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
-    }
-
-    proc complex_inverse {a} {
-        lassign $a real imaginary
-        set magnitude [expr {$real ** 2 + $imaginary ** 2}]
-        list [expr {$real / $magnitude}] [expr {-$imaginary / $magnitude}]
-    }
-
-    proc complex_parallel {a b} {
-        complex_inverse [complex_add [complex_inverse $a] [complex_inverse $b]]
-    }
-
     # The one-port impedance at la with lb and sub at ground. The resistors
     # follow the temperature as the SPICE form's tc1 makes them do: R_dc
     # with the metal's coefficient and R_x, a skin-effect term that goes
@@ -276,12 +262,12 @@ namespace eval lysq::inductor {
         variable process
         set omega [expr {2 * acos(-1) * $frequency}]
         set rise [expr {[dict get $process metal_temperature_coefficient] * ($temperature - 27)}]
-        set skin [complex_parallel [list [expr {[dict get $model rx] * (1 + $rise / 2)}] 0] [list 0 [expr {$omega * [dict get $model lx]}]]]
-        set series [complex_add [list [expr {[dict get $model r] * (1 + $rise)}] [expr {$omega * [dict get $model l]}]] $skin]
-        set branch [complex_parallel $series [list 0 [expr {-1 / ($omega * [dict get $model cp])}]]]
-        set substrate [complex_parallel [list [dict get $model rsi] 0] [list 0 [expr {-1 / ($omega * [dict get $model csi])}]]]
-        set shunt [complex_add [list 0 [expr {-1 / ($omega * [dict get $model cox])}]] $substrate]
-        complex_parallel $branch $shunt
+        set skin [lysq::complex::parallel [list [expr {[dict get $model rx] * (1 + $rise / 2)}] 0] [list 0 [expr {$omega * [dict get $model lx]}]]]
+        set series [lysq::complex::add [list [expr {[dict get $model r] * (1 + $rise)}] [expr {$omega * [dict get $model l]}]] $skin]
+        set branch [lysq::complex::parallel $series [list 0 [expr {-1 / ($omega * [dict get $model cp])}]]]
+        set substrate [lysq::complex::parallel [list [dict get $model rsi] 0] [list 0 [expr {-1 / ($omega * [dict get $model csi])}]]]
+        set shunt [lysq::complex::add [list 0 [expr {-1 / ($omega * [dict get $model cox])}]] $substrate]
+        lysq::complex::parallel $branch $shunt
     }
 
     # L and Q at f0 and the first self-resonance, where the reactance at la

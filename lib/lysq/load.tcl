@@ -3,9 +3,9 @@ namespace eval lysq::load {
 
     variable pi [expr {acos(-1)}]
 
-    # Admittances already solved, by load and frequency. Each load that the
-    # sizing builds gets a number of its own, so that the search, which
-    # solves one load at many feedback and source values, solves it once.
+    # Loads already solved, by load and frequency. Each load that the sizing
+    # builds gets a number of its own, so that the search, which solves one
+    # load at many feedback and source values, solves it once.
     variable count 0
     variable solved
 
@@ -14,41 +14,15 @@ namespace eval lysq::load {
         incr count
     }
 
-    proc Complex {re im} {
-        list [expr {double($re)}] [expr {double($im)}]
-    }
-
-    proc Inverse {value} {
-        lassign $value re im
-        set magnitude [expr {$re * $re + $im * $im}]
-        list [expr {$re / $magnitude}] [expr {-$im / $magnitude}]
-    }
-
-    proc Add {args} {
-        set re 0.0
-        set im 0.0
-        foreach value $args {
-            set re [expr {$re + [lindex $value 0]}]
-            set im [expr {$im + [lindex $value 1]}]
-        }
-        list $re $im
-    }
-
-    proc Times {a b} {
-        lassign $a ar ai
-        lassign $b br bi
-        list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
-    }
-
     # The die's supply node: the bond wire to the board's supply beside the
     # plain decoupling capacitor and the damped one behind its resistor.
     proc supply {supply f} {
         variable pi
         set w [expr {2 * $pi * $f}]
-        set wire [Complex [dict get $supply wire_resistance] [expr {$w * [dict get $supply wire_inductance]}]]
-        set plain [Complex 0 [expr {$w * [dict get $supply plain]}]]
-        set damped [Inverse [Complex [dict get $supply damping] [expr {-1.0 / ($w * [dict get $supply damped])}]]]
-        Inverse [Add [Inverse $wire] $plain $damped]
+        lysq::complex::parallel \
+            [list [dict get $supply wire_resistance] [expr {$w * [dict get $supply wire_inductance]}]] \
+            [list 0 [expr {-1.0 / ($w * [dict get $supply plain])}]] \
+            [list [dict get $supply damping] [expr {-1.0 / ($w * [dict get $supply damped])}]]
     }
 
     # The follower with the out node held at one volt: C_sf to M3's gate,
@@ -71,13 +45,13 @@ namespace eval lysq::load {
         lysq::input::Stamp y $source $pad 0.0 [expr {$w * [dict get $follower c2]}]
         lysq::input::Stamp y $pad -1 0.0 [expr {$w * [dict get $follower pad]}]
         set termination [dict get $follower termination]
-        set wire [Complex [expr {[dict get $follower wire_resistance] + $termination}] [expr {$w * [dict get $follower wire_inductance]}]]
-        lysq::input::Stamp y $pad -1 {*}[Inverse $wire]
+        set wire [list [expr {[dict get $follower wire_resistance] + $termination}] [expr {$w * [dict get $follower wire_inductance]}]]
+        lysq::input::Stamp y $pad -1 {*}[lysq::complex::inverse $wire]
         set b [list [list 0.0 $coupling] {0.0 0.0} {0.0 0.0}]
         set v [lysq::input::Solve $y $b]
         lassign [lindex $v $gate] gr gi
         set input [list [expr {$coupling * $gi}] [expr {$coupling * (1 - $gr)}]]
-        set output [Times [lindex $v $pad] [Inverse [list [expr {[lindex $wire 0] / $termination}] [expr {[lindex $wire 1] / $termination}]]]]
+        set output [lysq::complex::times [lindex $v $pad] [lysq::complex::inverse [list [expr {[lindex $wire 0] / $termination}] [expr {[lindex $wire 1] / $termination}]]]]
         list $input $output
     }
 
@@ -85,22 +59,28 @@ namespace eval lysq::load {
     # far end on the die's vdd.
     proc branch {load f} {
         set inductor [lysq::inductor::impedance [dict get $load inductor] $f [dict get $load temperature]]
-        Add [Complex [dict get $load r_load] 0] $inductor [supply [dict get $load supply] $f]
+        lysq::complex::add [list [dict get $load r_load] 0] $inductor [supply [dict get $load supply] $f]
     }
 
-    # what the load, the supply and the follower put on the out node
-    proc admittance {load f} {
+    # What the load, the supply and the follower put on the out node, and
+    # the follower's transfer from the out node to the termination, solved
+    # once for each load and frequency.
+    proc Solved {load f} {
         variable solved
         set index "[dict get $load key] $f"
         if {![info exists solved($index)]} {
-            set solved($index) [Add [Inverse [branch $load $f]] [lindex [follower [dict get $load follower] $f] 0]]
+            lassign [follower [dict get $load follower] $f] input output
+            set solved($index) [list [lysq::complex::add [lysq::complex::inverse [branch $load $f]] $input] $output]
         }
         return $solved($index)
     }
 
-    # the follower's transfer from the out node to the termination
+    proc admittance {load f} {
+        lindex [Solved $load $f] 0
+    }
+
     proc transfer {load f} {
-        lindex [follower [dict get $load follower] $f] 1
+        lindex [Solved $load $f] 1
     }
 
     # M2's V_DS once the load's DC drop is taken from the supply

@@ -85,10 +85,9 @@ namespace eval lysq::report {
     # ohm or farad
     proc Value {part} {
         if {[dict get $part model] eq "cap_cmim"} {
-            set count [expr {[dict exists $part count] ? [dict get $part count] : 1}]
-            return [expr {$count * [lysq::kit::capacitance cap_cmim [dict get $part w] [dict get $part l] typ 27]}]
+            return [lysq::sizing::Capacitance $part typ 27]
         }
-        lysq::kit::resistance [dict get $part model] [dict get $part w] [dict get $part l] [dict get $part b] typ 27
+        lysq::sizing::Resistance $part typ 27
     }
 
     # a kit passive's value at the typical corner and 27 C
@@ -207,8 +206,7 @@ namespace eval lysq::report {
         set decoupling [dict get $design decoupling]
         set bias [dict get $design temporary_bias]
         set corner [lysq::sizing::corner $lysq::sizing::gain_corner]
-        set hot [lysq::kit::resistance [dict get $load r_load model] [dict get $load r_load w] [dict get $load r_load l] [dict get $load r_load b] \
-            [dict get $corner res] [dict get $corner temp]]
+        set hot [lysq::sizing::Resistance [dict get $load r_load] [dict get $corner res] [dict get $corner temp]]
         set i1 [dict get $design i1]
         set lines [list "Load, buffer and decoupling" \
             [format "  %-30s %9.1f ohm, %.1f ohm at %s" R_load [Value [dict get $load r_load]] $hot [dict get $corner name]] \

@@ -48,6 +48,9 @@ namespace eval lysq::sizing {
     variable sink_ratio 40
     variable termination 50.0
 
+    # the side of the largest square cap_cmim
+    variable largest_side 75e-6
+
     # The damped capacitor is damped_ratio times the plain one, behind
     # sqrt(L_bond/C_plain) of rsil, and no supply tank may have a Q above
     # tank_q_limit at any corner.
@@ -393,8 +396,9 @@ namespace eval lysq::sizing {
 
     # the square cap_cmim of VALUE at typ and 27 C
     proc capacitor {where value} {
+        variable largest_side
         set low 1.2e-6
-        set high 75e-6
+        set high $largest_side
         set largest [lysq::kit::capacitance cap_cmim $high $high typ 27]
         if {$value > $largest} {
             fail [format "sizing: %s of %.4g F is above the largest square cap_cmim, %.4g F" $where $value $largest]
@@ -414,7 +418,8 @@ namespace eval lysq::sizing {
 
     # VALUE in equal squares of cap_cmim, as few as the largest square allows
     proc capacitors {where value} {
-        set largest [lysq::kit::capacitance cap_cmim 75e-6 75e-6 typ 27]
+        variable largest_side
+        set largest [lysq::kit::capacitance cap_cmim $largest_side $largest_side typ 27]
         set count [expr {int(ceil($value / $largest - 1e-9))}]
         dict merge [capacitor $where [expr {$value / $count}]] [dict create count $count]
     }
@@ -619,8 +624,10 @@ namespace eval lysq::sizing {
                 set r_load [expr {round($r_load * 10) / 10.0}]
 
                 # A value that the kit's rppd cannot make at this width is
-                # left out of the grid.
-                if {[catch {load_values $entries $r_load $inductor} candidate]} {
+                # left out of the grid; any other error stops the sizing.
+                try {
+                    set candidate [load_values $entries $r_load $inductor]
+                } trap {LYSQ INPUT} {} {
                     continue
                 }
                 dict set design load $candidate

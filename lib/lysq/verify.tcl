@@ -7,37 +7,33 @@ namespace eval lysq::verify {
     variable q_bound 20.0
     variable s21_bound 1.0
 
-    # The sized network in ngspice: M1 and the cascode M2 from the kit's
-    # models, C1, R_f and C_f as kit devices, the load, buffer and
-    # decoupling cells as the schematic has them, and the package model.
+    # The sized network in ngspice: C1, M1, the cascode M2 and the feedback,
+    # load, buffer and decoupling cells as the schematic has them, and the
+    # package model.
     # The bias is ideal: the gate voltage is swept until M1 carries I1 and
     # then Vb2 until M1's drain sits at 0.3 V, twice, since each moves the
     # other a little.
     proc deck {design corner package} {
         set entries [dict get $design entries]
         set spec [dict get $entries spec]
-        set designer [dict get $entries designer]
         set prediction [dict get $design predictions [dict get $corner name]]
         set source [dict get $spec source_resistance]
         set vdd [expr {[dict exists $corner vdd] ? [dict get $corner vdd] : [dict get $spec supply]}]
         set i1 [dict get $design i1]
         set vgs [dict get $prediction vgs]
-        set m1 [dict get $design m1]
-        set length [Micro [dict get $designer gate_length]]
-        set input "sg13_lv_nmos w=[Micro [dict get $m1 width]] l=$length ng=[dict get $m1 fingers]"
-        set m2_fingers [expr {int(round([dict get $designer m2_width] / [dict get $designer m2_finger_width]))}]
-        set c1 [dict get $design c1]
-        set r_f [dict get $design r_f]
-        set c_f [dict get $design c_f]
         set low [dict get $spec band_low]
         set high [dict get $spec band_high]
         set sweep [lysq::sizing::sweep $design]
         set points [llength [dict get $prediction band]]
         set sizes [lysq::cells::size $design]
         set cells {}
-        foreach cell {lna_load lna_buffer lna_decoupling} {
+        foreach cell {lna_feedback lna_load lna_buffer lna_decoupling} {
             lappend cells [lysq::netlist::subcircuit $cell $sizes [dict get $entries path]]
         }
+        set devices [concat \
+            [lysq::netlist::device c1 [dict get $sizes lna_uwb devices c1]] \
+            [lysq::netlist::device m1 [dict get $sizes lna_core devices m1]] \
+            [lysq::netlist::device m2 [dict get $sizes lna_core devices m2]]]
 
         set lines [list \
             "lysq verify of [dict get $entries path] at [dict get $corner name]" \
@@ -55,12 +51,8 @@ namespace eval lysq::verify {
             "vsupply supply 0 $vdd" \
             "vsupply_buf supply_buf 0 $vdd" \
             "" \
-            "xc1 rf_in gate cap_cmim w=[Micro [dict get $c1 w]] l=[Micro [dict get $c1 l]]" \
-            "xm1 mid gate src vss $input" \
-            "xm2 out vb2 mid vss sg13_lv_nmos w=[Micro [dict get $designer m2_width]] l=$length ng=$m2_fingers" \
-            "xrf out feedback vss rppd w=[Micro [dict get $r_f w]] l=[Micro [dict get $r_f l]] b=[dict get $r_f b]" \
-            "xcf gate feedback cap_cmim w=[Micro [dict get $c_f w]] l=[Micro [dict get $c_f l]]" \
-            "" \
+            {*}$devices \
+            "xfeedback out gate vss lna_feedback" \
             "xload out vdd vss lna_load" \
             "xbuffer out rf_out vdd_buf sink vss lna_buffer" \
             "isink 0 sink dc [dict get $design buffer reference]" \
@@ -105,10 +97,6 @@ namespace eval lysq::verify {
             ".endc" \
             ".end"
         join $lines \n
-    }
-
-    proc Micro {metres} {
-        lysq::netlist::micro [expr {$metres * 1e6}]
     }
 
     proc Points {path {columns 3}} {
