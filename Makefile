@@ -8,6 +8,10 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all sizes schematics models layout signoff test schematic-update clean
 
+# bin/lysq size writes sizes.json before it exits 3 on a predicted miss, so
+# the target is deleted and the next make stops on the miss again.
+.DELETE_ON_ERROR:
+
 all: signoff
 
 sizes: build/lna_uwb/sizes.json
@@ -20,9 +24,9 @@ schematics: build/netlist/lna_core.spice
 build/netlist/lna_core.spice: $(SPEC) $(SOURCES)
 	$(LYSQ) netlist $(SPEC) --out build/netlist
 
-models: build/models/package.lib
+models: build/models/package.spice
 
-build/models/package.lib: $(SPEC) $(SOURCES)
+build/models/package.spice: $(SPEC) $(SOURCES)
 	$(LYSQ) package $(SPEC) --out build/models
 
 layout: $(CELLS:%=build/gds/%.gds)

@@ -82,6 +82,12 @@ let delta = S_1_1 * S_2_2 - S_1_2 * S_2_1
 let mu = (1 - mag(S_1_1)^2) / (mag(S_2_2 - conj(S_1_1) * delta) + mag(S_1_2 * S_2_1))
 let mu_min = vecmin(mu)
 
+* At the bottom of the sweep the coupling capacitors leave both ports nearly
+* open and mu tends to 1/abs(S22), so the least mu above 1 GHz is printed too.
+meas ac mu_rf_least min mu from=1e9 to=20e9
+meas ac mu_rf_least_at min_at mu from=1e9 to=20e9
+let mu_rf_least_ghz = mu_rf_least_at / 1e9
+
 echo "s11_max_db = $&s11_max_db"
 echo "s21_min_db = $&s21_min_db"
 echo "band_low_ghz = $&band_low_ghz"
@@ -89,6 +95,8 @@ echo "band_high_ghz = $&band_high_ghz"
 echo "s22_max_db = $&s22_max_db"
 echo "s12_max_db = $&s12_max_db"
 echo "mu_min = $&mu_min"
+echo "mu_min_above_1ghz = $&mu_rf_least"
+echo "mu_min_above_1ghz_at_ghz = $&mu_rf_least_ghz"
 .endc
 
 .end

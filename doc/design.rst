@@ -22,7 +22,7 @@ Cells
      - R_load (rppd) at the out node and the inductor2 L_load between it and vdd
      - schematic
    * - lna_buffer
-     - C_sf, M3's gate resistor (rhigh), the follower M3, its sink M4 mirrored from the diode M5, the sink's bypass, C2
+     - C_sf, M3's gate resistor (rhigh), the follower M3 with its drain resistor (rsil), its sink M4 mirrored from the diode M5, the sink's bypass, C2
      - schematic
    * - lna_decoupling
      - a plain cap_cmim and a second cap_cmim behind an rsil damping resistor, once on vdd and once on vdd_buf
@@ -56,8 +56,8 @@ All sizes come from designs/lna_uwb/spec.tcl through ``bin/lysq size``, which pr
      - 
    * - R_f
      - rppd
-     - 1 x 6.47 um
-     - 1732 ohm
+     - 1 x 6.8 um
+     - 1817 ohm
    * - C_f
      - cap_cmim
      - 36.5 x 36.5 um
@@ -78,6 +78,10 @@ All sizes come from designs/lna_uwb/spec.tcl through ``bin/lysq size``, which pr
      - sg13_lv_nmos, L 0.13 um, bulk on vss
      - 120 um, 24 fingers of 5 um
      - 3.0 mA
+   * - R_drain
+     - rsil, from vdd_buf to M3's drain
+     - 4 x 4.45 um
+     - 10.0 ohm
    * - M4, M5
      - sg13_lv_nmos, L 0.2 um
      - 200 um and 5 um, fingers of 5 um
@@ -95,7 +99,7 @@ All sizes come from designs/lna_uwb/spec.tcl through ``bin/lysq size``, which pr
      - three of 63.115 um square
      - 17.96 pF, 60 times M2's gate capacitance
 
-The off-chip L_g and L_s of the package model are 2.415 nH and 0.468 nH in total, the rf_in wire's 0.975 nH and the src downbonds' 0.159 nH included. The rules behind each value are in doc/sizing.rst.
+The off-chip L_g and L_s of the package model are 2.455 nH and 0.483 nH in total, the rf_in wire's 0.975 nH and the src downbonds' 0.159 nH included. The die's vss reaches the paddle through twelve downbonds, 0.078 nH together. The rules behind each value are in doc/sizing.rst.
 
 Gain budget
 -----------
@@ -114,34 +118,34 @@ Gain budget
      - V_DS of M2
    * - tt
      - 3.10 GHz
-     - 42.9 mS
-     - 100.3 ohm
-     - 0.491
-     - 12.51 dB
+     - 42.8 mS
+     - 100.6 ohm
+     - 0.487
+     - 12.45 dB
      - 0.511 V
    * - ss_hot
      - 3.10 GHz
-     - 41.5 mS
-     - 104.1 ohm
-     - 0.479
-     - 12.34 dB
+     - 41.4 mS
+     - 104.4 ohm
+     - 0.474
+     - 12.24 dB
      - 0.412 V
    * - ff_cold
      - 3.10 GHz
      - 44.3 mS
-     - 95.6 ohm
-     - 0.505
-     - 12.63 dB
+     - 95.9 ohm
+     - 0.502
+     - 12.59 dB
      - 0.610 V
 
-At ss_hot with I1 three sigma high, V_DS of M2 is 0.351 V, and 0.375 V at code 15, against the plan's 0.35 V and 0.3 V. The headroom thus holds R_load at 59.8 ohm, and S21 reaches 12.34 dB of the 12.5 dB target at ss_hot. S21 peaks by at most 1.07 dB above the band's least at any corner, under the limit of 1.5 dB. The follower passes 0.48 to 0.51, under the plan's 0.6, because C_sf, C2 and the output bond wire each take a little and the 50 ohm termination is not far above 1/g_m of M3.
+At ss_hot with I1 three sigma high, V_DS of M2 is 0.351 V, and 0.375 V at code 15, against the plan's 0.35 V and 0.3 V. The headroom thus holds R_load at 59.8 ohm, and S21 reaches 12.24 dB at ss_hot, within 0.5 dB of the 12.5 dB target, which ``bin/lysq size`` checks. S21 peaks by at most 0.91 dB above the band's least at any corner, under the limit of 1.5 dB. The follower passes 0.47 to 0.50, under the plan's 0.6, because C_sf, C2, the drain resistor and the output bond wire each take a little and the 50 ohm termination is not far above 1/g_m of M3.
 
-``bin/lysq verify``, which runs the sized network in ngspice with an ideal bias, gives S21 within 0.30 dB of this prediction at every point and corner (doc/tracking.rst).
+``bin/lysq verify``, which runs the sized network in ngspice with an ideal bias, gives S21 within 0.29 dB of this prediction at every point and corner (doc/tracking.rst).
 
 Schematic figures
 -----------------
 
-The figures below are from ``signoff sim signoff/lna_uwb.toml sp --schematic`` on the committed schematic of the change that sized the load, buffer and decoupling, with the temporary bias. The sp bench and its tests are described in doc/sp_bench.rst.
+The figures below are from ``signoff sim signoff/lna_uwb.toml sp --schematic --corner NAME --samples 20`` at each corner, on the committed schematic of the change that mended the stability over mismatch, with the temporary bias. The sp bench and its tests are described in doc/sp_bench.rst.
 
 .. list-table::
    :header-rows: 1
@@ -154,57 +158,81 @@ The figures below are from ``signoff sim signoff/lna_uwb.toml sp --schematic`` o
      - least margin
    * - s11
      - at most -10 dB
-     - -13.45
-     - -11.90
-     - -12.79
-     - 1.90 dB at ss_hot
+     - -13.43
+     - -11.93
+     - -12.86
+     - 1.93 dB at ss_hot
    * - s21
      - at least 10 dB
-     - 12.52
-     - 11.89
-     - 13.02
-     - 1.89 dB at ss_hot
+     - 12.45
+     - 11.79
+     - 12.98
+     - 1.79 dB at ss_hot
    * - band_low
      - at most 3.1 GHz
-     - 0.99
-     - 0.75
-     - 1.41
-     - 1.69 GHz at ff_cold
+     - 0.85
+     - 0.69
+     - 1.11
+     - 1.99 GHz at ff_cold
    * - band_high
      - at least 5.0 GHz
-     - 7.11
-     - 7.06
      - 7.08
-     - 2.06 GHz at ss_hot
+     - 6.97
+     - 7.08
+     - 1.97 GHz at ss_hot
    * - stability (mu)
      - at least 1
-     - 1.029
-     - 1.040
-     - 1.021
-     - 0.021 at ff_cold, at 0.1 GHz
+     - 1.030
+     - 1.041
+     - 1.022
+     - 0.022 at ff_cold, at 0.1 GHz
    * - s22 (stretch)
      - at most -10 dB
-     - -8.51
-     - -9.74
-     - -7.50
-     - missed by 2.50 dB at ff_cold
+     - -8.55
+     - -9.90
+     - -7.43
+     - missed by 2.57 dB at ff_cold
    * - s12 (stretch)
      - at most -25 dB
-     - -33.54
-     - -34.24
-     - -33.03
-     - 8.03 dB at ff_cold
+     - -35.29
+     - -36.03
+     - -34.75
+     - 9.75 dB at ff_cold
 
-Over the 20 mismatch samples at tt, S21 lies from 11.96 to 12.75 dB (row s21_mismatch), S11 from -13.78 to -12.49 dB, and mu from 1.028 to 1.030.
+Over the 20 mismatch samples of each corner, the figures spread as follows. The row s21_mismatch reads tt, and the row stability_mismatch all three corners.
 
-Each of these rows stays in signoff/pending until it holds after extraction. The least mu lies at the bottom of the sweep, where the coupling capacitors leave both ports nearly open and mu tends to 1 from above. Above 1 GHz the least mu is 1.113 at tt, 1.112 at ss_hot and 1.049 at 7.46 GHz at ff_cold, from a copy of the deck that also wrote mu over the sweep. S21 at ss_hot lies 0.45 dB under the prediction. ``bin/lysq verify``, with its ideal bias, differs from the prediction by up to 0.30 dB there, and the temporary bias carries I1 3 % low at ss_hot; the two were not taken apart.
+.. list-table::
+   :header-rows: 1
 
-An earlier sizing of this change bypassed Vb2 with 4 pF, which the model does not see, since it holds M2's gate at AC ground. The schematic then gave S11 of -10.75 dB at ff_cold, and -12.2 dB with a bypass of 20 pF. The stiffer bypass also raised S21's peak above the band at ff_cold by about 0.8 dB, and with the load of that sizing (52.1 ohm and 3.45 nH, a peaking limit of 2 dB) the lower -3 dB edge rose to 3.8 GHz. Vb2's bypass is therefore 60 times M2's gate capacitance, and the peaking limit 1.5 dB.
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - S21, least in the band
+     - 12.02 to 12.64 dB
+     - 11.42 to 11.99 dB
+     - 12.50 to 13.16 dB
+   * - S11, worst in the band
+     - -13.69 to -12.70 dB
+     - -12.15 to -11.35 dB
+     - -13.06 to -12.41 dB
+   * - mu, least over the sweep
+     - 1.028 to 1.033
+     - 1.039 to 1.045
+     - 1.020 to 1.024
+   * - mu, least above 1 GHz
+     - 1.111 to 1.114
+     - 1.109 to 1.112
+     - 1.107 to 1.110
+
+Each of these rows stays in signoff/pending until it holds after extraction. S21 at ss_hot lies 0.45 dB under the prediction. ``bin/lysq verify``, with its ideal bias, differs from the prediction by up to 0.29 dB there, and the temporary bias carries I1 3 % low at ss_hot; the two were not taken apart. The least mu and its margin are discussed under Stability over mismatch below.
+
+An earlier sizing of the change that sized the load bypassed Vb2 with 4 pF, which the model does not see, since it holds M2's gate at AC ground. The schematic then gave S11 of -10.75 dB at ff_cold, and -12.2 dB with a bypass of 20 pF. The stiffer bypass also raised S21's peak above the band at ff_cold by about 0.8 dB, and with the load of that sizing (52.1 ohm and 3.45 nH, a peaking limit of 2 dB) the lower -3 dB edge rose to 3.8 GHz. Vb2's bypass is therefore 60 times M2's gate capacitance, and the peaking limit 1.5 dB.
 
 Operating point
 ---------------
 
-studies/temporary_bias/op_point/run.sh runs the block as the sp bench feeds it and prints its operating point at each corner.
+studies/temporary_bias/op_point/run.sh runs the block as the sp bench feeds it and prints its operating point at each corner. The figures are from its run on the schematic of the change that mended the stability over mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -216,37 +244,223 @@ studies/temporary_bias/op_point/run.sh runs the block as the sp bench feeds it a
      - V_DS of M1
      - V_DS of M2
    * - tt
-     - 6.668 mA
-     - 6.313 mA
-     - 3.184 mA
+     - 6.660 mA
+     - 6.305 mA
+     - 3.181 mA
      - 0.288 V
-     - 0.506 V
+     - 0.507 V
    * - ss_hot
-     - 6.273 mA
-     - 5.938 mA
-     - 2.845 mA
+     - 6.267 mA
+     - 5.932 mA
+     - 2.842 mA
      - 0.271 V
      - 0.450 V
    * - ff_cold
-     - 7.108 mA
-     - 6.731 mA
-     - 3.550 mA
+     - 7.099 mA
+     - 6.722 mA
+     - 3.548 mA
      - 0.288 V
      - 0.582 V
 
-The temporary mirror sets I1 to 49 x 5/2 x 50 uA = 6.125 mA, so I1 is 3 % high at tt, 3 % low at ss_hot and 10 % high at ff_cold. Its output devices do not hold their diodes' V_DS, which is the plan's rule for the trim mirror that replaces it. The buffer's sink is fed from the same mirror, at 3 units of 25 uA into the diode M5.
+The temporary mirror sets I1 to 49 x 5/2 x 50 uA = 6.125 mA, so I1 is 3 % high at tt, 3 % low at ss_hot and 10 % high at ff_cold. The drain resistor drops 32 mV of M3's V_DS at tt, 37 mV at ss_hot, where it is 13.1 ohm, and 25 mV at ff_cold. Its output devices do not hold their diodes' V_DS, which is the plan's rule for the trim mirror that replaces it. The buffer's sink is fed from the same mirror, at 3 units of 25 uA into the diode M5.
 
-Stability and the vss downbonds
--------------------------------
+Stability over mismatch
+-----------------------
 
-The first sizings of this change, with two vss downbonds (0.24 nH together), gave mu of 0.65 to 0.75 near 7.2 GHz at tt in the sp bench, with S12 of -28 dB in the band. With the die's vss made ideal in a copy of the package model, S12 fell to -43 dB and mu stayed above 1 at every frequency. The reverse path is thus the shared vss: the output stage's signal currents return through the die's vss and its downbonds, where the input stage's pads and bulk sit too. Which of those currents dominates was not taken apart. Six downbonds (0.123 nH) left mu at 0.92 to 0.97 at ff_cold, and eight (0.102 nH), the count in lib/lysq/package.tcl now, hold it above 1 at every corner. Those probes ran on an earlier load of this change, 59.5 ohm with 3.0 nH.
+The first sizings of the change that sized the load, with two vss downbonds (0.24 nH together), gave mu of 0.65 to 0.75 near 7.2 GHz at tt in the sp bench, with S12 of -28 dB in the band. With the die's vss made ideal, S12 fell to -43 dB and mu stayed above 1, and eight downbonds (0.102 nH) then held mu above 1 on the nominal sample at every corner. The third review found that this was not enough: at ff_cold, mismatch sample 15 gave mu of 0.982 at 7.37 GHz (finding D1 of the shared design review). The row stability_mismatch of signoff/lna_uwb.toml now holds mu over 20 mismatch samples at each corner.
 
-In the same probes the follower gave 1 dB less than Lysq's model until the sink's gate was bypassed. Without the bypass, the C_gd of M4 drives the diode's node, and M4 then loads the follower's source with a further third of the termination's conductance at 3 GHz.
+The runs below are from ``studies/third_review/stability_loop/run.sh`` (studies/third_review/README.md) on the design before the mend. Each opens, damps or grounds one path, where "on ground" ties a terminal to the ideal ground outside the package, and gives the least mu above 1 GHz with its frequency at ff_cold on the nominal sample and on sample 15. A least mu at 19.95 GHz, the top of the sweep, means that the dip near 7.4 GHz has gone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - nominal
+     - sample 15
+     - S21 at ss_hot
+   * - as built
+     - 1.049 at 7.46 GHz
+     - 0.982 at 7.37 GHz
+     - 11.89 dB
+   * - vss downbonds without inductance
+     - 1.128 at 19.95 GHz
+     - 1.127 at 19.95 GHz
+     - 11.88 dB
+   * - lna_core's vss on ground
+     - 1.073 at 19.95 GHz
+     - 1.070 at 19.95 GHz
+     - 11.90 dB
+   * - M1's body alone on ground
+     - 1.070 at 19.95 GHz
+     - 1.067 at 19.95 GHz
+     - 11.90 dB
+   * - M2's body alone on ground
+     - 1.113 at 19.95 GHz
+     - 1.050 at 7.76 GHz
+     - 11.89 dB
+   * - lna_buffer's vss on ground
+     - 1.069 at 7.59 GHz
+     - 0.995 at 7.54 GHz
+     - 11.88 dB
+   * - M3's body alone on ground
+     - 1.050 at 7.54 GHz
+     - 0.983 at 7.46 GHz
+     - 11.89 dB
+   * - vdd_buf's decoupling returned to ground
+     - 1.064 at 19.95 GHz
+     - 1.062 at 19.95 GHz
+     - 11.94 dB
+   * - vdd's decoupling returned to ground
+     - 0.535 at 6.53 GHz
+     - 0.467 at 6.53 GHz
+     - 12.02 dB
+   * - lna_bias's vss on ground
+     - -0.286 at 18.51 GHz
+     - -0.401 at 18.62 GHz
+     - 11.91 dB
+   * - 1 nF more on Vb2, to vss
+     - 1.037 at 7.41 GHz
+     - 0.969 at 7.33 GHz
+     - 11.94 dB
+   * - 1 nF more on Vb2, to ground
+     - 0.955 at 4.37 GHz
+     - 0.870 at 4.37 GHz
+     - 12.01 dB
+   * - rf_out bond wire removed
+     - 1.081 at 7.41 GHz
+     - 0.971 at 7.41 GHz
+     - 11.85 dB
+   * - vdd_buf bond wire removed
+     - 1.134 at 19.95 GHz
+     - 1.131 at 19.95 GHz
+     - 11.66 dB
+   * - 2 ohm more in each vss downbond
+     - 1.059 at 7.37 GHz
+     - 0.992 at 7.29 GHz
+     - 11.91 dB
+   * - 20 ohm in M3's drain, bypassed to vss by 10 pF at the drain
+     - 1.108 at 7.50 GHz
+     - 1.041 at 7.41 GHz
+     - 11.97 dB
+   * - 20 ohm in M3's drain, bypassed to ground by 10 pF at the drain
+     - 1.118 at 19.95 GHz
+     - 1.116 at 19.95 GHz
+     - 12.01 dB
+
+The dip goes wherever the path through the die's vss is cut at either end. At the output end, the follower's drain current returns to the die's vss through the decoupling of vdd_buf: returning that decoupling to ground, or removing the vdd_buf bond wire so that vdd_buf is the board's supply, clears the dip, while grounding the rest of lna_buffer does not. At the input end, M1's body sits on the die's vss, and grounding it alone clears the dip. The loop is thus the follower's current through the vss downbonds, which moves M1's body, whose g_mb returns the signal to the out node and through the follower to rf_out. A stiffer bypass of Vb2 to vss, removing the rf_out wire and grounding M3's body do not clear the dip. Tying Vb2, vdd's decoupling or lna_bias's vss to the ideal ground instead makes mu worse at other frequencies, so those paths were not taken further.
+
+The candidate mends, on the same design and runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - mend
+     - nominal
+     - sample 15
+     - S21 at ss_hot
+   * - 30 ohm between C_sf and M3's gate
+     - 1.107 at 19.95 GHz
+     - 1.074 at 7.63 GHz
+     - 11.76 dB
+   * - 50 ohm between C_sf and M3's gate
+     - 1.105 at 19.95 GHz
+     - 1.102 at 19.95 GHz
+     - 11.66 dB
+   * - 100 ohm between C_sf and M3's gate
+     - 1.105 at 19.95 GHz
+     - 1.101 at 19.95 GHz
+     - 11.16 dB
+   * - vdd_buf's plain decoupling at 2.5 pF
+     - 1.054 at 7.63 GHz
+     - 0.988 at 7.50 GHz
+     - 11.85 dB
+   * - vdd_buf without plain decoupling
+     - 1.109 at 19.95 GHz
+     - 1.091 at 7.85 GHz
+     - 11.98 dB
+   * - 10 ohm in M3's drain
+     - 1.113 at 19.95 GHz
+     - 1.096 at 7.46 GHz
+     - 11.81 dB
+   * - 20 ohm in M3's drain
+     - 1.115 at 19.95 GHz
+     - 1.114 at 19.95 GHz
+     - 11.72 dB
+   * - 30 ohm in M3's drain
+     - 1.116 at 19.95 GHz
+     - 1.115 at 19.95 GHz
+     - 11.64 dB
+   * - 10 vss downbonds
+     - 1.109 at 19.95 GHz
+     - 1.105 at 7.59 GHz
+     - 11.89 dB
+   * - 12 vss downbonds
+     - 1.107 at 19.95 GHz
+     - 1.106 at 19.95 GHz
+     - 11.89 dB
+   * - 16 vss downbonds
+     - 1.104 at 19.95 GHz
+     - 1.103 at 19.95 GHz
+     - 11.88 dB
+   * - 10 vss downbonds and 20 ohm in M3's drain
+     - 1.114 at 19.95 GHz
+     - 1.113 at 19.95 GHz
+     - 11.72 dB
+   * - 12 vss downbonds and 10 ohm in M3's drain
+     - 1.110 at 19.95 GHz
+     - 1.109 at 19.95 GHz
+     - 11.81 dB
+   * - 20 ohm in M3's drain, vss inductance 30 % higher
+     - 1.043 at 7.33 GHz
+     - 0.972 at 7.24 GHz
+     - 11.72 dB
+   * - 12 vss downbonds, vss inductance 30 % higher
+     - 1.058 at 7.50 GHz
+     - 0.991 at 7.41 GHz
+     - 11.89 dB
+   * - 12 vss downbonds and 10 ohm in M3's drain, vss inductance 30 % higher
+     - 1.113 at 19.95 GHz
+     - 1.105 at 7.46 GHz
+     - 11.81 dB
+
+A gate resistor damps the follower but costs gain fastest. The drain resistor isolates the follower's drain from the decoupling that rides on the die's vss: with 10 pF from the drain back to vss the dip returns, and with the same capacitor to ground it does not. More downbonds lower the shared inductance itself and cost no gain. 20 ohm in the drain or twelve downbonds alone clears the dip on sample 15, but neither holds it once the downbonds' inductance is 30 % higher than the model's. doc/package_model.rst treats the wires as straight filaments in free space, while bonded wires arch over the paddle, so the model's inductance carries an error that this project has not measured. The design takes both: twelve vss downbonds (0.078 nH together) and 10 ohm of rsil in M3's drain, which costs 0.08 dB of S21 at ss_hot.
+
+The committed design, run by the same study over the nominal sample and 20 mismatch samples at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - vss downbonds
+     - tt
+     - ss_hot
+     - ff_cold
+   * - as modelled
+     - 1.111 at 19.95 GHz
+     - 1.109 at 19.95 GHz
+     - 1.107 at 19.95 GHz
+   * - inductance 30 % higher
+     - 1.112 at 19.95 GHz
+     - 1.110 at 19.95 GHz
+     - 1.076 at 7.46 GHz, sample 3
+   * - inductance 50 % higher
+     - 1.113 at 19.95 GHz
+     - 1.111 at 19.95 GHz
+     - 0.954 at 7.29 GHz, sample 3
+   * - 2 ohm more in each
+     - 1.116 at 19.95 GHz
+     - 1.114 at 19.95 GHz
+     - 1.112 at 19.95 GHz
+
+The least mu above 1 GHz is thus 1.107 on every sample at every corner, at the top of the sweep, and the former dip lies above it. The dip holds mu of at least 1.076 with the downbonds' inductance 30 % higher than modelled, and comes back under 1 at 50 %. The least mu over the whole sweep, the figure of the rows, is 1.022 on the nominal sample at ff_cold and 1.020 over its samples, at 0.1 GHz. There C2 leaves rf_out nearly open, abs(S12 S21) is 4e-6, and mu equals 1/abs(S22), 1/0.979 on the nominal sample at ff_cold. That figure stays over 1 as long as the output has a positive resistance at 0.1 GHz, which the follower's source gives.
+
+The margin is held to be enough for extraction because extraction adds resistance and capacitance and no inductance. Added resistance in the vss return raises mu, before the mend (1.059 against 1.049) and after it (1.112 against 1.107). The effect of the extracted capacitance on the dip is not measured here. The design therefore keeps a margin against 30 % more vss inductance rather than only a pass on the modelled package, and the rows stability and stability_mismatch run again on the extracted netlist.
+
+In the probes of the change that sized the load, the follower gave 1 dB less than Lysq's model until the sink's gate was bypassed. Without the bypass, the C_gd of M4 drives the diode's node, and M4 then loads the follower's source with a further third of the termination's conductance at 3 GHz.
 
 Undamped decoupling
 -------------------
 
-tests/faults/undamped_decoupling.patch is a deliberate test bug that drops the damping resistor, so that all four capacitors of each supply sit plain behind the bond wire. Applied to a copy, with the schematic rewritten and the sp bench run as above, it gives:
+tests/faults/undamped_decoupling.patch is a deliberate test bug that drops the damping resistor, so that all four capacitors of each supply sit plain behind the bond wire. Applied to a copy of the change that mended the stability over mismatch, with the schematic rewritten by ``make schematic-update`` and the sp bench run as above, it gives:
 
 .. list-table::
    :header-rows: 1
@@ -256,19 +470,19 @@ tests/faults/undamped_decoupling.patch is a deliberate test bug that drops the d
      - band_low
      - band_high
    * - tt
-     - 0.721
+     - 0.790
      - 1.00 GHz
      - 1.04 GHz
    * - ss_hot
-     - 0.929
+     - 1.006
      - 0.95 GHz
      - 0.99 GHz
    * - ff_cold
-     - 0.550
+     - 0.614
      - 1.06 GHz
      - 1.09 GHz
 
-The bond wire and 25 pF form a tank near 1 GHz whose false S21 peak the band measure locks onto, as in finding R6 of the shared design review. The patch becomes the [[fault]] undamped_decoupling, which must fail spec:stability, once the block is extracted.
+The bond wire and 25 pF form a tank near 1 GHz whose false S21 peak the band measure locks onto, as in finding R6 of the shared design review. The patch still fails the stability row at tt and ff_cold, and at ss_hot mu now stays just over 1 while the band edges lock onto the false peak. The patch becomes the [[fault]] undamped_decoupling, which must fail spec:stability, once the block is extracted.
 
 lna_core
 --------

@@ -44,7 +44,7 @@ Findings of the first review
      - Plain MIM decoupling behind the 1 nH supply bond wire forms a tank near 1 GHz with a Q near 70, which drives mu below 1 and puts a false S21 peak below the band.
      - high
      - Damped decoupling, with a second cap_cmim behind a kit resistor of about sqrt(L_bond/C), and an sp sweep of 400 points a decade.
-     - The stability row, met on the schematic by the sp bench with mu of at least 1.021. tests/faults/undamped_decoupling.patch, applied to a copy, gives mu_min of 0.721 at tt and 0.550 at ff_cold and a false S21 peak near 1 GHz (doc/design.rst, Undamped decoupling). It becomes the fault undamped_decoupling, which must fail the row, once the block is extracted. Lysq checks the Q of every supply tank at every corner, and tests/load.test holds that check to hand values and to the roots of its cubic.
+     - The stability row, met on the schematic by the sp bench with mu of at least 1.022, and the row stability_mismatch over 20 samples at each corner (finding D1 below). tests/faults/undamped_decoupling.patch, applied to a copy, gives mu_min of 0.790 at tt and 0.614 at ff_cold and a false S21 peak near 1 GHz (doc/design.rst, Undamped decoupling). It becomes the fault undamped_decoupling, which must fail the row, once the block is extracted. Lysq checks the Q of every supply tank at every corner, and tests/load.test holds that check to hand values and to the roots of its cubic.
    * - R7
      - A sweep of 40 points a decade misses the 13 to 26 MHz wide stability dip and passes mu wrongly.
      - medium
@@ -64,7 +64,7 @@ Findings of the first review
      - The gain budget had no source for its 13 dB schematic target, and unsized stand-ins gave 8.9 to 10.3 dB.
      - medium
      - A stage-by-stage budget, R_load at the headroom limit, a body-tied follower where needed, and the best figure recorded as pending after three attempts. Finding L1 later set the load by a gain target at ss_hot within the headroom.
-     - The s21 row at every corner after extraction. ``bin/lysq size`` prints the stage-by-stage budget at each corner beside V_DS of M2 (doc/design.rst, Gain budget), the tests budget-load-hand, follower-hand and follower-input-hand in tests/load.test hold its stages to hand values, and the tests tracking-default-*-s21 hold Lysq's S21 to ngspice within 1 dB. The gain target of 12.5 dB at ss_hot is not reached within the headroom, so R_load sits at the headroom's limit and the prediction is 12.34 dB. No body-tied follower is used, and the schematic gives at least 11.89 dB.
+     - The s21 row at every corner after extraction. ``bin/lysq size`` prints the stage-by-stage budget at each corner beside V_DS of M2 (doc/design.rst, Gain budget), the tests budget-load-hand, follower-hand and follower-input-hand in tests/load.test hold its stages to hand values, and the tests tracking-default-*-s21 hold Lysq's S21 to ngspice within 1 dB. The headroom holds R_load at its limit, and the prediction at ss_hot is 12.24 dB, within 0.5 dB of the gain target of 12.5 dB, which ``bin/lysq size`` now checks (finding D3 below). No body-tied follower is used, and the schematic gives at least 11.79 dB.
    * - R11
      - A source resistor with temp=16.85 is simulated at 317 K, so NF reads 0.15 to 0.2 dB high.
      - medium
@@ -115,3 +115,33 @@ A second reading of the plan and the specification raised three cases without si
      - high
      - The mirror legs and the PMOS mirror use L of at least 0.5 um, and their drains sit at the diode's V_DS. Lysq sizes I1 so that the nominal code-15 core current is at most 8 mA/(1 + 3 sigma), which with a sigma of 4.4 % puts I1 at code 12 at most near 6.2 mA, and the gain cost of that current is checked in the gain budget.
      - The project's own row trim_max_current_mismatch over 20 mismatch samples in signoff/lna_uwb.toml, with the trim bench of the bias issue.
+
+Faults of the third review
+--------------------------
+
+A review of the landed schematic, tried as a new user would on a fresh clone, found three faults, recorded as D1 to D3 in the shared design review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - The stability row judged the nominal sample only. At ff_cold, mu_min was 1.021 on the nominal sample and 0.982 near 7.4 GHz on mismatch sample 15, so CI passed a block that was not unconditionally stable on every sample.
+     - high
+     - The loop was found by opening one path at a time: the follower's current returns through vdd_buf's decoupling and the vss downbonds, which move M1's body. The package has twelve vss downbonds instead of eight, and M3's drain is fed through 10 ohm of rsil. The least mu above 1 GHz is 1.107 on every sample at every corner, and at least 1.076 with the downbonds' inductance 30 % higher.
+     - The row stability_mismatch, sp.mu_min over 20 samples at tt, ss_hot and ff_cold, met on the schematic at 1.020 and pending until extraction. studies/third_review/stability_loop/run.sh holds every run behind the fix (doc/design.rst, Stability over mismatch). The sp bench prints the least mu above 1 GHz, and the tests sp-dips-above-low, sp-dips-above-high, sp-dip-under-1ghz and sp-dip-over-1ghz hold that figure to hand values.
+   * - D2
+     - The package model stood outside [[rebuilt]], because sign-off reads a committed .lib as Liberty, so its 'tool:' row in signoff/pending would have blocked a release.
+     - low
+     - The package model is models/package.spice, with the schematics' extension, and the 'tool:' row is gone.
+     - [[rebuilt]] in signoff/lna_uwb.toml compares it with the fresh build on every run, and the test package-writes-committed in tests/package.test does too.
+   * - D3
+     - ``bin/lysq size`` printed a missed gain target as if it were met. With the band moved to 2.4 to 4.2 GHz it gave "reached 10.02 dB" under the 12.5 dB target and S21 of 9.93 dB at ff_cold under the 10 dB row, and exited 0.
+     - medium
+     - After writing sizes.json, ``bin/lysq size`` prints one line for each miss of the s11 or s21 row at a corner or of the gain target by more than 0.5 dB, naming the row, the corner and both figures, and exits with status 3.
+     - tests/targets.test: the gain target just past and just inside its bound on both sides, the s21 row missed at one corner only at each of two corners in turn, S11 just past and just inside -10 dB, the worst point in both orders, missing and garbled predictions, and ``bin/lysq size`` on the moved band, which exits 3 with its miss lines.

@@ -3,7 +3,7 @@ Package model
 
 lna_uwb sits in a QFN package with an exposed paddle that is soldered to board ground. L_g and L_s stay off-chip, as in the paper, and the design's gate_inductance and source_inductance are the totals from the source to the rf_in pad and from the src pad to ground, bond wires included. The package model states every bond wire of the block with its self and mutual inductances and its resistance, the off-chip inductors that make up the rest of L_g and L_s, and the pad capacitances. Every bench includes it.
 
-The model is the subcircuit ``package`` in models/package.lib. The command ``bin/lysq package designs/lna_uwb/spec.tcl`` writes that file from the design's entries, and its first line names the command and the specification it came from. The file is generated and is not edited by hand.
+The model is the subcircuit ``package`` in models/package.spice. The command ``bin/lysq package designs/lna_uwb/spec.tcl`` writes that file from the design's entries, and its first line names the command and the specification it came from. The file is generated and is not edited by hand.
 
 Ports
 -----
@@ -32,7 +32,7 @@ Board ground and the grounded paddle are node 0. The subcircuit takes three para
 Elements
 --------
 
-All bond wires are gold, 25 um in diameter. The leads of rf_in, rf_out, vdd and vdd_buf are reached by one wire of 1.1 mm each. The src pads and the eight vss pads are downbonds of 0.5 mm to the paddle at a pitch of 150 um. The vss count is eight because the die's vss carries the output stage's return currents past the input stage's pads and bulk: with two downbonds the sp bench gave S12 of -28 dB and mu of 0.65 to 0.75 near 7.2 GHz (doc/design.rst, Stability and the vss downbonds). The count, length and pitch of the src downbonds are the designer entries src_downbond_count, src_downbond_length and src_downbond_pitch, so that a designer can trade pads for inductance. The design has four src downbonds. Every other dimension is fixed in Lysq.
+All bond wires are gold, 25 um in diameter. The leads of rf_in, rf_out, vdd and vdd_buf are reached by one wire of 1.1 mm each. The src pads and the twelve vss pads are downbonds of 0.5 mm to the paddle at a pitch of 150 um. The vss count is twelve because the die's vss carries the follower's return current past M1's body: with two downbonds the sp bench gave S12 of -28 dB and mu of 0.65 to 0.75 near 7.2 GHz, and with eight one mismatch sample at ff_cold still gave mu of 0.982 at 7.37 GHz (doc/design.rst, Stability over mismatch). The count, length and pitch of the src downbonds are the designer entries src_downbond_count, src_downbond_length and src_downbond_pitch, so that a designer can trade pads for inductance. The design has four src downbonds. Every other dimension is fixed in Lysq.
 
 The values below are those of the design's entries, with lg of 2.07 nH, ls of 0.465 nH and f0 of 3.937 GHz. Wire resistances are taken at f0.
 
@@ -88,14 +88,14 @@ The values below are those of the design's entries, with lg of 2.07 nH, ls of 0.
      - rf_out to load
      - 0.975 nH, 0.287 ohm
      - a 1.1 mm wire
-   * - Lvss1 to Lvss8, Rvss1 to Rvss8
+   * - Lvss1 to Lvss12, Rvss1 to Rvss12
      - vss to the paddle, one each
      - 0.366 nH, 0.131 ohm each
-     - eight 0.5 mm downbonds, 0.102 nH in parallel
-   * - Kvss1_2 to Kvss7_8
+     - twelve 0.5 mm downbonds, 0.078 nH in parallel
+   * - Kvss1_2 to Kvss11_12
      - each pair of vss downbonds
-     - 0.321 to 0.064
-     - equal filaments 150 um to 1050 um apart
+     - 0.321 to 0.041
+     - equal filaments 150 um to 1650 um apart
    * - Crf_in, Crf_out
      - rf_in and rf_out to vss
      - 50 fF each

@@ -99,7 +99,7 @@ Steps 6 and 7 take turns, since the load sets the Miller capacitance and R_fM th
 
 9. The buffer, the decoupling and the temporary bias:
 
-   * M3 has the designer's m3_width at buffer_current. C_sf is 20 times M3's gate capacitance, M3's gate is biased from vdd_buf through 20 kohm of rhigh, and C2 has a reactance of 0.2 x 50 ohm at the lower band edge. The sink M4 at L 0.2 um runs at 15 A/m and mirrors a diode M5 of one fortieth of its width, whose gate is bypassed by 4 pF.
+   * M3 has the designer's m3_width at buffer_current, with its drain fed from vdd_buf through 10 ohm of rsil, 4 um wide, which carries the specification's largest buffer current of 4 mA at half the kit's 2 mA/um for rsil. The resistor isolates M3's drain from vdd_buf's decoupling, through which the follower's current returns to the vss downbonds that M1's body shares. With eight downbonds and no resistor, mu fell under 1 near 7.4 GHz on a mismatch sample at ff_cold, and the package now has twelve as well (doc/design.rst, Stability over mismatch). C_sf is 20 times M3's gate capacitance, M3's gate is biased from vdd_buf through 20 kohm of rhigh, and C2 has a reactance of 0.2 x 50 ohm at the lower band edge. The sink M4 at L 0.2 um runs at 15 A/m and mirrors a diode M5 of one fortieth of its width, whose gate is bypassed by 4 pF.
    * Each supply gets the designer's decoupling_capacitance plain and four times that behind sqrt(L_bond/C) of rsil, 2 um wide, with L_bond the supply bond wire's inductance. The Q of the tank that the bond wire forms with them is computed at every corner from the cubic of the die node's admittance, and Lysq stops where it exceeds 2 (finding R6).
    * The temporary bias mirrors iref 1:1 into a PMOS diode of two units, with outputs of whole units: five for MB's cascode, so that G = 5/2 is within 1 % of I1/(N I_ref), two for the Vb2 branch and three for the buffer's sink. The Vb2 branch is a diode-connected replica of M2 at M2's density over rppd that drops 0.3 V at 50 uA. R_B is 10 kohm of rhigh, MB's gate is bypassed by 4 pF, and Vb2 by 60 times M2's gate capacitance, 17.96 pF for the default design, so that M2's gate is near the AC ground that the model assumes.
 
@@ -130,18 +130,18 @@ The model is a nodal analysis of the input network at each frequency, with one a
    * - L_s
      - the sized total from the src pad to ground, with the downbonds' resistance and the off-chip part's at Q 30
    * - vss
-     - the eight vss downbonds in parallel, from the die's vss to ground
+     - the twelve vss downbonds in parallel, from the die's vss to ground
    * - coupling
      - the rf_in wire's mutual inductance to the nearest src downbond, times that wire's share of the bundle's current, between the gate loop and the src bundle; and the change of the gate loop's inductance by the current that the rf_in wire drives round the src bundle
 
 The gate's shunt in this model is the paper's branch through C_gs and L_s, the Miller C_gd (1 - A) with A the gain to M1's drain, and R_fM = R_f/(1 - A_v) with A_v the gain to the out node, each at the frequency of the point. Equations (1) and (2) fold R_fM into the series loop, which holds only where R_fM is well above omega_0 L_g (finding R8 of the shared design review), so they are printed beside the model and not used by the search.
 
-The predicted Q is read from the model's Zin by the same reactance-slope definition as the simulated one, on a sweep of 400 points from f0/3 to 3 f0. The predicted S11 and S21 are given at 11 points from band_low to band_high. S21 is twice the gain from the source's voltage to the out node, times the follower's gain. The model takes M3's drain, M4's gate and the vdd_buf node as AC ground.
+The predicted Q is read from the model's Zin by the same reactance-slope definition as the simulated one, on a sweep of 400 points from f0/3 to 3 f0. The predicted S11 and S21 are given at 11 points from band_low to band_high. S21 is twice the gain from the source's voltage to the out node, times the follower's gain. The model takes the vdd_buf node, behind which M3's drain resistor lies, and M4's gate as AC ground.
 
 Result
 ------
 
-``bin/lysq size designs/lna_uwb/spec.tcl`` gives these sizes of the default design. doc/design.rst gives the rest of the block and the gain budget.
+``bin/lysq size designs/lna_uwb/spec.tcl`` gives these sizes of the default design. doc/design.rst gives the rest of the block and the gain budget. The command then holds its prediction to the s11 and s21 rows at every corner and to the gain target within 0.5 dB, prints a line for each miss and exits with status 3 where there is one (README, Using Lysq). The default design meets all seven checks.
 
 .. list-table::
    :header-rows: 1
@@ -155,23 +155,23 @@ Result
    * - N
      - 49
    * - R_f
-     - rppd 1 x 6.47 um, 1732 ohm at typ and 27 C
+     - rppd 1 x 6.8 um, 1817 ohm at typ and 27 C
    * - C1
      - cap_cmim 63.19 x 63.19 um, 6.000 pF
    * - L_g total
-     - 2.415 nH, the rf_in wire's 0.975 nH included
+     - 2.455 nH, the rf_in wire's 0.975 nH included
    * - L_s total
-     - 0.468 nH, the src downbonds' 0.159 nH included
+     - 0.483 nH, the src downbonds' 0.159 nH included
    * - R_load, L_load
      - rppd 10 x 2.035 um, 59.8 ohm; inductor2 of 3.000 nH
    * - Q_NB, Q_WB at f0
-     - 0.810, 0.734
+     - 0.793, 0.722
    * - predicted Q at tt
      - 0.508 at 3.876 GHz
    * - predicted worst S11 at tt
-     - -13.10 dB at 3.1 GHz
+     - -13.08 dB at 3.1 GHz
    * - predicted least S21 at ss_hot
-     - 12.34 dB at 3.1 GHz
+     - 12.24 dB at 3.1 GHz
 
 Known limits
 ------------

@@ -1,7 +1,7 @@
 sp bench
 ========
 
-benches/sp.sp measures the S-parameters of lna_uwb in its package. Sign-off runs it at every corner, and over 20 mismatch samples at tt for the row s21_mismatch.
+benches/sp.sp measures the S-parameters of lna_uwb in its package. Sign-off runs it at every corner, over 20 mismatch samples at tt for the row s21_mismatch, and over 20 samples at every corner for the row stability_mismatch.
 
 Circuit
 -------
@@ -37,16 +37,22 @@ Figures
      - s12 (stretch)
    * - mu_min
      - least Edwards-Sinsky mu over the whole sweep, (1 - abs(S11)^2)/(abs(S22 - conj(S11) D) + abs(S12 S21)) with D = S11 S22 - S12 S21
-     - stability
+     - stability, stability_mismatch
+   * - mu_min_above_1ghz
+     - least mu from 1 to 20 GHz
+     - none
+   * - mu_min_above_1ghz_at_ghz
+     - the frequency of that least mu
+     - none
 
-The band figures take every point of the sweep from 3.108 to 4.983 GHz and the values at 3.1 and 5 GHz themselves, interpolated between the points either side. The peak is taken over the whole sweep, and an edge that does not fall inside the sweep fails its measure, which voids the run. The deck also prints the intermediate measures (s11_inside, s11_at_low, edge_low and the like), which no row reads.
+At the bottom of the sweep C1 and C2 leave both ports nearly open, so mu tends to 1/abs(S22) there and the least mu over the sweep often sits at 0.1 GHz. The least mu above 1 GHz is printed beside it so that a dip in the amplifier's own band shows. The band figures take every point of the sweep from 3.108 to 4.983 GHz and the values at 3.1 and 5 GHz themselves, interpolated between the points either side. The peak is taken over the whole sweep, and an edge that does not fall inside the sweep fails its measure, which voids the run. The deck also prints the intermediate measures (s11_inside, s11_at_low, edge_low and the like), which no row reads.
 
 Two ngspice 45 hazards shape the deck. ``meas sp`` with ``when`` stops ngspice with a segmentation fault, so the measures run as ``meas ac`` on the sp plot, which reads the same frequency scale. The logarithm of an exact zero is an ngspice error, so each magnitude gets 1e-15 before dB, and an exact zero, such as S12 of an ideal unilateral stage, reads -300 dB. The floor moves any value above -120 dB by less than 1e-9 dB.
 
 Tests
 -----
 
-tests/sp.test runs the deck's measurement on known two-ports put in place of the package and the block, each against a value computed by hand in the test's comments. It takes under a second for 29 ngspice runs. The tolerances are 0.05 dB on dB figures and 1 % on the edges and mu.
+tests/sp.test runs the deck's measurement on known two-ports put in place of the package and the block, each against a value computed by hand in the test's comments. It takes under a second for 31 ngspice runs. The tolerances are 0.05 dB on dB figures and 1 % on the edges and mu.
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +70,9 @@ tests/sp.test runs the deck's measurement on known two-ports put in place of the
    * - a dip 19.9 MHz wide at 1.155 GHz
      - mu of 0.6 in the bench and 1.515 in a copy at 40 points a decade
    * - two dips, the deeper one low and then high
-     - the least mu whichever comes first
+     - the least mu whichever comes first, and the least above 1 GHz with its frequency
+   * - the deeper dip at 0.977 GHz and then at 1.023 GHz
+     - a dip wholly under 1 GHz counts in mu_min only, and one just over it in both
    * - a resonance inside the band
      - the worst point at 3.98 GHz, between the band's ends
    * - pairs of stages on either side of each limit

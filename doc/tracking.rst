@@ -6,7 +6,7 @@ Lysq's predicted S11 and input Q must track ngspice: for every sizing case and c
 Simulation
 ----------
 
-``bin/lysq verify SPEC`` sizes the design and writes one ngspice deck a corner into build/verify/. The deck holds M1 and M2 from the kit's models with the sized widths, C1, R_f and C_f as the kit's cap_cmim and rppd, the cells lna_load, lna_buffer and lna_decoupling as the schematic has them, with models/inductor2.lib, and models/package.lib written for the sized L_g and L_s. The bias is ideal: the gate voltage is swept until M1 carries I1 and then Vb2 until M1's drain sits at 0.3 V, twice, and the buffer's sink diode gets its design current from a source. The deck stops when the bias misses I1 by more than 2 % or the drain by more than 10 mV. S21 is twice the voltage across the 50 ohm termination of rf_out over the source's.
+``bin/lysq verify SPEC`` sizes the design and writes one ngspice deck a corner into build/verify/. The deck holds M1 and M2 from the kit's models with the sized widths, C1, R_f and C_f as the kit's cap_cmim and rppd, the cells lna_load, lna_buffer and lna_decoupling as the schematic has them, with models/inductor2.lib, and models/package.spice written for the sized L_g and L_s. The bias is ideal: the gate voltage is swept until M1 carries I1 and then Vb2 until M1's drain sits at 0.3 V, twice, and the buffer's sink diode gets its design current from a source. The deck stops when the bias misses I1 by more than 2 % or the drain by more than 10 mV. S21 is twice the voltage across the 50 ohm termination of rf_out over the source's.
 
 The input impedance is read at the package's source terminal, behind the 50 ohm source. S11 is taken at the band's 11 points, and Q from a sweep of 200 points a decade from f0/3 to 3 f0. The simulated Q is omega_0 (dX/d omega)/(2 (R_s + R_in)) at the rising reactance zero nearest f0, with omega_0, R_in and the slope from the two points around the zero. The same code reads the predicted Q from the model's sweep. A sweep with no rising zero stops with an error.
 
@@ -29,14 +29,14 @@ Cases
    * - tight_budget
      - a core current budget of 6 mA
    * - wide_band
-     - 2.0 to 6.0 GHz, which cannot be matched: the sizing stops at a best S11 of -12.48 dB
+     - 2.0 to 6.0 GHz, which cannot be matched: the sizing stops at a best S11 of -12.59 dB
    * - source_25
-     - R_s of 25 ohm, which cannot be matched with L_s above the src downbonds: the sizing stops at -11.94 dB with L_s at 0.162 nH, the lowest value of its grid
+     - R_s of 25 ohm, which cannot be matched with L_s above the src downbonds: the sizing stops at -11.90 dB with L_s at 0.162 nH, the lowest value of its grid
 
 Results
 -------
 
-The figures are from tests/tracking.test in ``make test`` of the change that sized the load, buffer and decoupling, with ngspice-45 on this machine. The test writes the same table into build/tracking/tracking.txt, beside its ngspice run folders. The S11 error is the largest of the 11 points, given with the point where it falls, and the S21 error the largest of the same points.
+The figures are from tests/tracking.test in ``make test`` of the change that mended the stability over mismatch, with ngspice-45 on this machine. The test writes the same table into build/tracking/tracking.txt, beside its ngspice run folders. The S11 error is the largest of the 11 points, given with the point where it falls, and the S21 error the largest of the same points.
 
 .. list-table::
    :header-rows: 1
@@ -53,156 +53,156 @@ The figures are from tests/tracking.test in ``make test`` of the change that siz
      - S21 error (dB)
    * - default
      - tt
-     - 0.79
+     - 0.71
      - 3.860
-     - -28.33
-     - -27.54
+     - -29.81
+     - -29.10
      - 0.508
-     - 0.515
-     - 1.3
+     - 0.512
+     - 0.8
      - 0.09
    * - default
      - ss_hot
-     - 1.07
+     - 0.91
      - 4.050
-     - -27.50
-     - -26.42
-     - 0.514
-     - 0.524
-     - 1.9
-     - 0.30
+     - -28.62
+     - -27.71
+     - 0.513
+     - 0.520
+     - 1.4
+     - 0.29
    * - default
      - ff_cold
-     - 0.61
+     - 0.60
      - 3.670
-     - -27.28
-     - -26.67
+     - -28.47
+     - -27.87
      - 0.499
-     - 0.508
-     - 1.8
-     - 0.09
-   * - low_band
-     - tt
-     - 1.76
-     - 2.600
-     - -35.90
-     - -34.15
-     - 0.468
-     - 0.471
-     - 0.6
-     - 0.06
-   * - low_band
-     - ss_hot
-     - 1.89
-     - 2.720
-     - -33.12
-     - -31.23
-     - 0.496
-     - 0.505
-     - 1.8
-     - 0.22
-   * - low_band
-     - ff_cold
-     - 0.48
-     - 2.600
-     - -24.22
-     - -24.71
-     - 0.483
-     - 0.483
+     - 0.499
      - 0.0
-     - 0.09
-   * - high_band
+     - 0.08
+   * - low_band
      - tt
-     - 0.88
-     - 6.000
-     - -14.12
-     - -15.00
-     - 0.413
-     - 0.440
-     - 6.0
-     - 0.19
-   * - high_band
+     - 1.31
+     - 2.720
+     - -28.33
+     - -29.64
+     - 0.483
+     - 0.484
+     - 0.2
+     - 0.05
+   * - low_band
      - ss_hot
-     - 0.89
-     - 6.000
-     - -13.99
-     - -14.88
-     - 0.391
-     - 0.420
-     - 7.1
-     - 0.28
-   * - high_band
+     - 1.92
+     - 2.840
+     - -32.78
+     - -34.70
+     - 0.509
+     - 0.515
+     - 1.2
+     - 0.21
+   * - low_band
      - ff_cold
-     - 1.01
-     - 6.000
-     - -14.07
-     - -15.08
-     - 0.425
-     - 0.444
-     - 4.1
-     - 0.45
-   * - source_75
+     - 0.57
+     - 2.600
+     - -23.42
+     - -23.98
+     - 0.500
+     - 0.498
+     - 0.2
+     - 0.08
+   * - high_band
      - tt
-     - 0.22
-     - 4.430
-     - -14.38
-     - -14.16
-     - 0.378
-     - 0.388
-     - 2.5
-     - 0.09
-   * - source_75
-     - ss_hot
-     - 0.25
-     - 4.240
-     - -15.10
-     - -14.85
-     - 0.381
+     - 0.61
+     - 6.000
+     - -14.10
+     - -14.71
+     - 0.389
      - 0.394
-     - 3.2
+     - 1.3
+     - 0.12
+   * - high_band
+     - ss_hot
+     - 0.64
+     - 6.000
+     - -13.85
+     - -14.49
+     - 0.374
+     - 0.381
+     - 2.1
+     - 0.27
+   * - high_band
+     - ff_cold
+     - 0.71
+     - 6.000
+     - -14.19
+     - -14.90
+     - 0.406
+     - 0.411
+     - 1.2
+     - 0.36
+   * - source_75
+     - tt
+     - 0.16
+     - 3.670
+     - -15.45
+     - -15.29
+     - 0.377
+     - 0.385
+     - 1.9
+     - 0.09
+   * - source_75
+     - ss_hot
+     - 0.18
+     - 4.240
+     - -15.15
+     - -14.97
+     - 0.381
+     - 0.391
+     - 2.7
      - 0.28
    * - source_75
      - ff_cold
-     - 0.20
-     - 4.810
-     - -13.11
-     - -12.91
-     - 0.372
-     - 0.377
-     - 1.5
-     - 0.09
+     - 0.11
+     - 3.100
+     - -13.98
+     - -13.87
+     - 0.371
+     - 0.374
+     - 1.0
+     - 0.08
    * - tight_budget
      - tt
-     - 0.91
+     - 1.18
      - 3.860
-     - -28.86
-     - -27.95
+     - -29.48
+     - -28.30
      - 0.476
      - 0.480
      - 0.8
-     - 0.09
+     - 0.08
    * - tight_budget
      - ss_hot
-     - 1.03
+     - 1.07
      - 4.240
-     - -32.78
-     - -31.76
-     - 0.486
-     - 0.489
-     - 0.5
-     - 0.25
+     - -31.89
+     - -30.82
+     - 0.490
+     - 0.494
+     - 0.7
+     - 0.24
    * - tight_budget
      - ff_cold
-     - 0.56
-     - 3.670
-     - -33.14
-     - -32.58
-     - 0.469
-     - 0.473
-     - 0.7
-     - 0.07
+     - 0.51
+     - 3.860
+     - -26.44
+     - -26.95
+     - 0.470
+     - 0.471
+     - 0.2
+     - 0.06
 
-Every run holds both figures. The largest S11 error is 1.89 dB, in the low band at ss_hot at 2.72 GHz, where both figures lie near -32 dB, and the largest Q error 7.1 %, in the high band at ss_hot. S21 lies within 0.45 dB of ngspice in every run, and the tests tracking-default-*-s21 hold the default design within 1 dB at each corner. While the load was being sized, one intermediate design's tight_budget case at ss_hot missed the S11 bound by 0.83 dB at a point near -40 dB.
+Every run holds both figures. The largest S11 error is 1.92 dB, in the low band at ss_hot at 2.84 GHz, where both figures lie near -33 dB, and the largest Q error 2.7 %, for the 75 ohm source at ss_hot. S21 lies within 0.36 dB of ngspice in every run, and the tests tracking-default-*-s21 hold the default design within 1 dB at each corner. While the load was being sized, one intermediate design's tight_budget case at ss_hot missed the S11 bound by 0.83 dB at a point near -40 dB.
 
 Refinements
 -----------

@@ -66,10 +66,26 @@ namespace eval load {
             dict set m3 c_$pair 0.0
             dict set m4 c_$pair 0.0
         }
-        set follower [dict create m3 $m3 m4 $m4 c_sf 1.0 c2 1.0 r_gate 1e15 pad 1e-30 \
+        set follower [dict create m3 $m3 m4 $m4 c_sf 1.0 c2 1.0 r_gate 1e15 r_drain 1e-9 pad 1e-30 \
             wire_inductance 1e-30 wire_resistance 0.0 termination 50.0]
         format %.4f [magnitude [lindex [lysq::load::follower $follower 1e9] 1]]
     } -result 0.5263
+
+    # A drain resistor R_d carries the channel current i, so M3's g_ds sees
+    # -i R_d at the drain: i = g_m/(1 + g_ds3 R_d + (g_m + g_mb + g_ds3)/G)
+    # with G = g_ds4 + 1/50, and the output is i/G. With 10 ohm that is
+    # 0.03/(1 + 0.02 + 0.035/0.022)/0.022 = 0.52228.
+    test follower-drain-hand {a follower of 30 mS behind 10 ohm of drain resistance passes 0.5223} -body {
+        set m3 [dict create gm 30e-3 gmb 3e-3 gds 2e-3]
+        set m4 [dict create gm 20e-3 gmb 0.0 gds 2e-3]
+        foreach pair {gg gd gs dg dd ds sg sd ss} {
+            dict set m3 c_$pair 0.0
+            dict set m4 c_$pair 0.0
+        }
+        set follower [dict create m3 $m3 m4 $m4 c_sf 1.0 c2 1.0 r_gate 1e15 r_drain 10.0 pad 1e-30 \
+            wire_inductance 1e-30 wire_resistance 0.0 termination 50.0]
+        format %.4f [magnitude [lindex [lysq::load::follower $follower 1e9] 1]]
+    } -result 0.5223
 
     # With M3 and M4 reduced to nothing, the out node sees C_sf in series
     # with M3's gate resistor: at 1 GHz, 1 pF and 1 kohm are
@@ -79,7 +95,7 @@ namespace eval load {
         foreach pair {gg gd gs dg dd ds sg sd ss} {
             dict set nothing c_$pair 0.0
         }
-        set follower [dict create m3 $nothing m4 $nothing c_sf 1e-12 c2 1e-12 r_gate 1000.0 pad 1e-30 \
+        set follower [dict create m3 $nothing m4 $nothing c_sf 1e-12 c2 1e-12 r_gate 1000.0 r_drain 10.0 pad 1e-30 \
             wire_inductance 1e-30 wire_resistance 0.0 termination 50.0]
         lmap value [lindex [lysq::load::follower $follower 1e9] 0] {format %.4e $value}
     } -result {9.7530e-04 1.5522e-04}

@@ -87,7 +87,8 @@ namespace eval netlist {
             {.subckt lna_buffer out rf_out vdd_buf sink_gate vss} \
             "XCSF out follower_gate cap_cmim [written lna_buffer c_sf {w l}]" \
             "XRG vdd_buf follower_gate vss rhigh [written lna_buffer r_gate {w l b}]" \
-            "XM3 vdd_buf follower_gate follower_source vss sg13_lv_nmos [written lna_buffer m3 {w l ng}]" \
+            "XRDRAIN vdd_buf follower_drain vss rsil [written lna_buffer r_drain {w l b}]" \
+            "XM3 follower_drain follower_gate follower_source vss sg13_lv_nmos [written lna_buffer m3 {w l ng}]" \
             "XM4 follower_source sink_gate vss vss sg13_lv_nmos [written lna_buffer m4 {w l ng}]" \
             "XM5 sink_gate sink_gate vss vss sg13_lv_nmos [written lna_buffer m5 {w l ng}]" \
             "XCSK sink_gate vss cap_cmim [written lna_buffer c_sink {w l}]" \

@@ -206,7 +206,7 @@ namespace eval package {
             [format %.4f [expr {[dict get $model vss parallel] * 1e9}]] \
             [format %.4f [dict get $model rf_in coupling]] \
             [format %.4f [dict get $model rf_in resistance]]
-    } -result {0.9750 0.1588 0.1019 0.3011 0.2871}
+    } -result {0.9750 0.1588 0.0776 0.3011 0.2871}
     test model-missing {a design without f0 stops} -body {
         model [dict remove $design f0]
     } -returnCodes error -result {model: the design lacks f0}
@@ -229,7 +229,7 @@ namespace eval package {
     test library-elements {the library holds every wire, coupling and pad of the design} -body {
         set text [library $design]
         lmap prefix {L R K C} {llength [regexp -all -inline -line "^$prefix\\S*" $text]}
-    } -result {18 18 35 6}
+    } -result {22 22 73 6}
     test library-wire-values {each wire in the library carries the Tcl value at six digits} -body {
         set model [model $design]
         set text [library $design]
@@ -343,7 +343,7 @@ namespace eval package {
 
     test library-ngspice-4ghz {ngspice gives the src impedance and the voltage induced on rf_in at 4 GHz, within 1 %} -body {
         set model [model $design]
-        set path [makeFile [library $design] package.lib]
+        set path [makeFile [library $design] package.spice]
         set figures [::ngspice package [join [list \
             "package impedance at 4 GHz" \
             ".include $path" \
@@ -390,10 +390,10 @@ namespace eval package {
         ::run [info nameofexecutable] [file join [file dirname [testsDirectory]] bin lysq] {*}$args
     }
 
-    test package-writes-committed {lysq package writes the committed models/package.lib} -body {
+    test package-writes-committed {lysq package writes the committed models/package.spice} -body {
         set out [file join [temporaryDirectory] package_out]
         lysq package designs/lna_uwb/spec.tcl --out $out
-        set channels [list [open [file join $out package.lib]] [open [file join [file dirname [testsDirectory]] models package.lib]]]
+        set channels [list [open [file join $out package.spice]] [open [file join [file dirname [testsDirectory]] models package.spice]]]
         set texts [lmap channel $channels {read $channel}]
         foreach channel $channels {
             close $channel

@@ -3,7 +3,7 @@ namespace eval sp {
 
     set pi [expr {acos(-1)}]
     set bench [file join [file dirname [testsDirectory]] benches sp.sp]
-    set figures {s11_max_db s21_min_db band_low_ghz band_high_ghz s22_max_db s12_max_db mu_min}
+    set figures {s11_max_db s21_min_db band_low_ghz band_high_ghz s22_max_db s12_max_db mu_min mu_min_above_1ghz mu_min_above_1ghz_at_ghz}
 
     # The bench from its "* 50 ohm ports" line down, under NETWORK, with
     # each FROM TO pair of EDITS replaced. An edit that finds nothing stops.
@@ -144,7 +144,7 @@ namespace eval sp {
         lmap name $figures {
             llength [regexp -all -inline -line "^$name = \[-+0-9.e\]+\$" $output]
         }
-    } -result {1 1 1 1 1 1 1}
+    } -result {1 1 1 1 1 1 1 1 1}
 
     # series R, L and C
 
@@ -334,6 +334,31 @@ namespace eval sp {
     test sp-dips-deeper-high {of dips of 0.7143 at 1.15 GHz and 0.6 at 13.3 GHz, 0.6 is taken} -body {
         check dips_deeper_high mu_min 0.6 1%
     } -result within
+    test sp-dips-above-low {above 1 GHz the dip of 0.6 at 1.15 GHz is taken, with its frequency} -body {
+        list [check dips_deeper_low mu_min_above_1ghz 0.6 1%] [check dips_deeper_low mu_min_above_1ghz_at_ghz 1.15478 0.1%]
+    } -result {within within}
+    test sp-dips-above-high {above 1 GHz the dip of 0.6 at 13.3 GHz is taken, with its frequency} -body {
+        list [check dips_deeper_high mu_min_above_1ghz 0.6 1%] [check dips_deeper_high mu_min_above_1ghz_at_ghz 13.3352 0.1%]
+    } -result {within within}
+
+    # The same dips with the deeper one moved to 0.977237 GHz (point 396),
+    # whose 19.9 MHz width lies wholly under 1 GHz, and then to 1.02329 GHz
+    # (point 404), just over it. The least mu over the sweep is 0.6 in both,
+    # and above 1 GHz it is the far dip's 0.7143 in the first and 0.6 in
+    # the second.
+    case dip_under_1ghz [amplifier 100 200 0.1 1e9 10e9 \
+        {*}[branch low load -100 0.8e-6 [point 396]] {*}[branch high load -120 100e-9 [point 850]]]
+    case dip_over_1ghz [amplifier 100 200 0.1 1e9 10e9 \
+        {*}[branch low load -100 0.8e-6 [point 404]] {*}[branch high load -120 100e-9 [point 850]]]
+
+    test sp-dip-under-1ghz {a dip of 0.6 just under 1 GHz counts in mu_min only} -body {
+        list [check dip_under_1ghz mu_min 0.6 1%] [check dip_under_1ghz mu_min_above_1ghz 0.7143 1%] \
+            [check dip_under_1ghz mu_min_above_1ghz_at_ghz 13.3352 0.1%]
+    } -result {within within within}
+    test sp-dip-over-1ghz {a dip of 0.6 just over 1 GHz counts in both} -body {
+        list [check dip_over_1ghz mu_min 0.6 1%] [check dip_over_1ghz mu_min_above_1ghz 0.6 1%] \
+            [check dip_over_1ghz mu_min_above_1ghz_at_ghz 1.02329 0.1%]
+    } -result {within within within}
 
     # worst inside the band
 

@@ -78,7 +78,7 @@ proc ideal_load {resistance inductance} {
     dict create key [lysq::load::key] temperature 27 r_load $resistance \
         inductor [dict create l $inductance r 0.0 rx $nothing lx $nothing cp $nothing cox $nothing csi $nothing rsi 1.0] \
         supply [dict create wire_inductance $nothing wire_resistance 0.0 plain $nothing damped $nothing damping 1.0] \
-        follower [dict create m3 $device m4 $device c_sf $nothing c2 $nothing r_gate 1e6 pad $nothing \
+        follower [dict create m3 $device m4 $device c_sf $nothing c2 $nothing r_gate 1e6 r_drain $nothing pad $nothing \
             wire_inductance $nothing wire_resistance 0.0 termination 50.0]
 }
 

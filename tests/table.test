@@ -328,6 +328,21 @@ temp = 27
 about = input reflection, worst point
         }]]
     } -result 1
+    test corners-params {the signoff limits give each corner its metal sheet resistances from an inline table} -body {
+        lmap corner [lysq::spec::corners $limits] {
+            list [dict get $corner name] [dict get $corner params topmetal1_sheet] [dict get $corner params topmetal2_sheet]
+        }
+    } -result {{tt 0.018 0.011} {ss_hot 0.021 0.015} {ff_cold 0.015 0.007}}
+    test corners-params-empty {an empty inline table reads as no parameters} -body {
+        set corners [lysq::spec::corners [limits params_empty {
+[[corner]]
+name = "tt"
+process = "tt"
+temp = 27
+params = {}
+        }]]
+        dict size [dict get [lindex $corners 0] params]
+    } -result 0
     test corners-missing-file {a missing limits file stops} -body {
         lysq::spec::corners [file join [temporaryDirectory] nowhere.toml]
     } -returnCodes error -match glob -result {limits: no file */nowhere.toml}
@@ -409,6 +424,38 @@ max = -10
             } {limits: */no-corner.toml has no \[\[corner\]\] table}
         empty {an empty limits file stops}
             {} {limits: */empty.toml has no \[\[corner\]\] table}
+        params-garbled {an inline table with a value that has no key stops}
+            {
+[[corner]]
+name = "tt"
+process = "tt"
+temp = 27
+params = {topmetal1_sheet = 0.018, 0.011}
+            } {limits: */params-garbled.toml line 5: cannot read '0.011' in an inline table}
+        params-nested {an inline table inside an inline table stops}
+            {
+[[corner]]
+name = "tt"
+process = "tt"
+temp = 27
+params = {sheets = {topmetal1 = 0.018}}
+            } {limits: */params-nested.toml line 5: cannot read 'sheets = {topmetal1 = 0.018}' in an inline table}
+        params-twice {a key given twice in an inline table stops}
+            {
+[[corner]]
+name = "tt"
+process = "tt"
+temp = 27
+params = {topmetal1_sheet = 0.018, topmetal1_sheet = 0.021}
+            } {limits: */params-twice.toml line 5: topmetal1_sheet is given twice in one inline table}
+        params-text {a parameter that is not a number stops}
+            {
+[[corner]]
+name = "tt"
+process = "tt"
+temp = 27
+params = {topmetal1_sheet = "low"}
+            } {limits: */params-text.toml line 1: params topmetal1_sheet is 'low', not a number}
     } {
         test corners-$name $description -body {
             lysq::spec::corners [limits $name $text]

@@ -120,13 +120,14 @@ namespace eval lysq::cells {
 
         # buffer
         set buffer [dict get $design buffer]
-        set m3 [transistor m3 [MicrometresOf $buffer m3 width] [MicrometresOf $buffer m3 finger] $gate_length {d vdd_buf g follower_gate s follower_source b vss}]
+        set m3 [transistor m3 [MicrometresOf $buffer m3 width] [MicrometresOf $buffer m3 finger] $gate_length {d follower_drain g follower_gate s follower_source b vss}]
         set sink_length [micrometres m4 l [dict get $buffer m4 length]]
         set m4 [transistor m4 [MicrometresOf $buffer m4 width] [MicrometresOf $buffer m4 finger] $sink_length {d follower_source g sink_gate s vss b vss}]
         set m5 [transistor m5 [MicrometresOf $buffer m5 width] [MicrometresOf $buffer m5 finger] $sink_length {d sink_gate g sink_gate s vss b vss}]
         set buffer_devices [dict create \
             c_sf [capacitor c_sf [dict get $buffer c_sf] {top out bottom follower_gate}] \
             r_gate [resistor r_gate [dict get $buffer r_gate] {plus vdd_buf minus follower_gate bulk vss}] \
+            r_drain [resistor r_drain [dict get $buffer r_drain] {plus vdd_buf minus follower_drain bulk vss}] \
             m3 $m3 m4 $m4 m5 $m5 \
             c_sink [capacitor c_sink [dict get $buffer c_sink] {top sink_gate bottom vss}] \
             c2 [capacitor c2 [dict get $buffer c2] {top follower_source bottom rf_out}]]

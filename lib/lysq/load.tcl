@@ -26,28 +26,31 @@ namespace eval lysq::load {
     }
 
     # The follower with the out node held at one volt: C_sf to M3's gate,
-    # biased through its resistor from vdd_buf, M3 with its drain on
-    # vdd_buf and the sink M4 at its source, C2 to the rf_out pad and the
-    # output wire into the 50 ohm termination. Returns the admittance that
-    # it puts on the out node and the voltage across the termination.
+    # biased through its resistor from vdd_buf, M3 with its drain behind
+    # its drain resistor on vdd_buf and the sink M4 at its source, C2 to
+    # the rf_out pad and the output wire into the 50 ohm termination.
+    # Returns the admittance that it puts on the out node and the voltage
+    # across the termination.
     proc follower {follower f} {
         variable pi
         set w [expr {2 * $pi * $f}]
         set gate 0
         set source 1
         set pad 2
-        set y [lrepeat 3 [lrepeat 3 {0.0 0.0}]]
+        set drain 3
+        set y [lrepeat 4 [lrepeat 4 {0.0 0.0}]]
         set coupling [expr {$w * [dict get $follower c_sf]}]
         lysq::input::Stamp y $gate -1 0.0 $coupling
         lysq::input::Stamp y $gate -1 [expr {1.0 / [dict get $follower r_gate]}] 0.0
-        lysq::input::Transistor y [dict get $follower m3] [list $gate -1 $source -1] $w
+        lysq::input::Stamp y $drain -1 [expr {1.0 / [dict get $follower r_drain]}] 0.0
+        lysq::input::Transistor y [dict get $follower m3] [list $gate $drain $source -1] $w
         lysq::input::Transistor y [dict get $follower m4] [list -1 $source -1 -1] $w
         lysq::input::Stamp y $source $pad 0.0 [expr {$w * [dict get $follower c2]}]
         lysq::input::Stamp y $pad -1 0.0 [expr {$w * [dict get $follower pad]}]
         set termination [dict get $follower termination]
         set wire [list [expr {[dict get $follower wire_resistance] + $termination}] [expr {$w * [dict get $follower wire_inductance]}]]
         lysq::input::Stamp y $pad -1 {*}[lysq::complex::inverse $wire]
-        set b [list [list 0.0 $coupling] {0.0 0.0} {0.0 0.0}]
+        set b [list [list 0.0 $coupling] {0.0 0.0} {0.0 0.0} {0.0 0.0}]
         set v [lysq::input::Solve $y $b]
         lassign [lindex $v $gate] gr gi
         set input [list [expr {$coupling * $gi}] [expr {$coupling * (1 - $gr)}]]

@@ -2,7 +2,7 @@ namespace eval lysq::netlist {
     variable instance {
         m1 XM1 m2 XM2 mb XMB mb_cascode XMC dummy XMD r_f XRF c_f XCF c1 XC1
         r_load XRL l_load XL
-        c_sf XCSF r_gate XRG m3 XM3 m4 XM4 m5 XM5 c_sink XCSK c2 XC2
+        c_sf XCSF r_gate XRG r_drain XRDRAIN m3 XM3 m4 XM4 m5 XM5 c_sink XCSK c2 XC2
         c_plain XCP r_damping XRD c_damped XCD
         reference XMR mirror XMO pmos_diode XPD pmos_bias XPB pmos_feed XPF pmos_sink XPS
         vb2_replica XMV r_drop XRV r_bias XRB c_bias XCB c_vb2 XCV

@@ -11,7 +11,7 @@ namespace eval lysq::package {
     variable geometry {
         wire_diameter 25e-6
         lead_length {rf_in 1.1e-3 rf_out 1.1e-3 vdd 1.1e-3 vdd_buf 1.1e-3}
-        vss_downbond_count 8
+        vss_downbond_count 12
         vss_downbond_length 0.5e-3
         vss_downbond_pitch 150e-6
         pad_capacitance 50e-15

@@ -48,6 +48,16 @@ namespace eval lysq::sizing {
     variable sink_ratio 40
     variable termination 50.0
 
+    # M3's drain is fed from vdd_buf through drain_resistance of rsil, which
+    # isolates it from vdd_buf's decoupling: the follower's current returns
+    # through that decoupling and the vss downbonds that M1's body shares,
+    # and with eight downbonds and no resistor this loop put mu under 1 near
+    # 7.4 GHz on a mismatch sample at ff_cold. The width carries the
+    # specification's largest buffer current at half the kit's 2 mA/um for
+    # rsil.
+    variable drain_resistance 10.0
+    variable drain_width 4e-6
+
     # the side of the largest square cap_cmim
     variable largest_side 75e-6
 
@@ -236,6 +246,7 @@ namespace eval lysq::sizing {
                 c_sf [Capacitance [dict get $buffer c_sf] $cap $temperature] \
                 c2 [Capacitance [dict get $buffer c2] $cap $temperature] \
                 r_gate [Resistance [dict get $buffer r_gate] $res $temperature] \
+                r_drain [Resistance [dict get $buffer r_drain] $res $temperature] \
                 pad [dict get $package pad] \
                 wire_inductance [dict get $package output_wire] \
                 wire_resistance [dict get $package output_wire_resistance] \
@@ -425,14 +436,17 @@ namespace eval lysq::sizing {
     }
 
     # Step 9, the buffer: M3 from the designer's width at the buffer's
-    # current, C_sf from M3's gate capacitance, C2 from the lower band edge,
-    # and the sink M4 mirrored from a diode that the bias feeds from iref.
+    # current with its drain resistor, C_sf from M3's gate capacitance, C2
+    # from the lower band edge, and the sink M4 mirrored from a diode that
+    # the bias feeds from iref.
     # The sink's gate is bypassed, because its C_gd otherwise drives the
     # diode's node and M4 then loads the follower's source with a further
     # third of the termination's conductance at 3 GHz.
     proc buffer {entries} {
         variable pi
         variable follower_gate_resistance
+        variable drain_resistance
+        variable drain_width
         variable coupling_ratio
         variable output_reactance
         variable sink_length
@@ -456,6 +470,7 @@ namespace eval lysq::sizing {
         set c_sf [capacitor c_sf [expr {$coupling_ratio * [dict get $m3 c_gg]}]]
         set c2 [capacitors c2 [expr {1.0 / (2 * $pi * [dict get $spec band_low] * $output_reactance * $termination)}]]
         set r_gate [resistor r_gate rhigh $follower_gate_resistance 1e-6 0]
+        set r_drain [resistor r_drain rsil $drain_resistance $drain_width 0]
 
         set diode_fingers [expr {int(ceil($current / $sink_density / ($sink_ratio * $finger) - 1e-9))}]
         set diode_width [expr {$diode_fingers * $finger}]
@@ -463,7 +478,7 @@ namespace eval lysq::sizing {
             m3 [dict create width $width finger $finger fingers [expr {int(round($width / $finger))}]] \
             m4 [dict create width [expr {$sink_ratio * $diode_width}] finger $finger fingers [expr {$sink_ratio * $diode_fingers}] length $sink_length] \
             m5 [dict create width $diode_width finger $finger fingers $diode_fingers length $sink_length] \
-            c_sf $c_sf c2 $c2 r_gate $r_gate reference [expr {$current / $sink_ratio}] \
+            c_sf $c_sf c2 $c2 r_gate $r_gate r_drain $r_drain reference [expr {$current / $sink_ratio}] \
             c_sink [capacitor c_sink $bypass_capacitance]
     }
 

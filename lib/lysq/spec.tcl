@@ -87,8 +87,8 @@ namespace eval lysq::spec {
 
     # The tables of one name in the specification's limits file, as a list
     # of their first line's number and their keys. Only simple key = value
-    # lines are read, and a line inside such a table that is not one stops
-    # Lysq.
+    # lines and one-level inline tables are read, and any other line inside
+    # such a table stops Lysq.
     proc Tables {path name} {
         if {![file isfile $path]} {
             fail "limits: no file $path"
@@ -120,18 +120,40 @@ namespace eval lysq::spec {
             if {!$inside} {
                 continue
             }
-            if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(?:"([^"]*)"|([^"\s]+))$} $line -> key text value]} {
+            if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*\{(.*)\}$} $line -> key inline]} {
+                set value [Inline $path $number $inline]
+            } elseif {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(?:"([^"]*)"|([^"\s]+))$} $line -> key text plain]} {
+                set value [expr {$text ne "" ? $text : $plain}]
+            } else {
                 fail "limits: $path line $number: cannot read '$line'"
             }
             if {[dict exists $current $key]} {
                 fail "limits: $path line $number: $key is given twice in one $name"
             }
-            dict set current $key [expr {$text ne "" ? $text : $value}]
+            dict set current $key $value
         }
         if {$inside} {
             lappend tables $start $current
         }
         return $tables
+    }
+
+    # An inline table of simple key = value pairs, as a dict.
+    proc Inline {path number text} {
+        set pairs [dict create]
+        if {[string trim $text] eq ""} {
+            return $pairs
+        }
+        foreach pair [split $text ,] {
+            if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(?:"([^"]*)"|([^",\s{}]+))\s*$} $pair -> key text value]} {
+                fail "limits: $path line $number: cannot read '[string trim $pair]' in an inline table"
+            }
+            if {[dict exists $pairs $key]} {
+                fail "limits: $path line $number: $key is given twice in one inline table"
+            }
+            dict set pairs $key [expr {$text ne "" ? $text : $value}]
+        }
+        return $pairs
     }
 
     # The limit of the [[spec]] row NAME, its max or its min as BOUND.
@@ -176,6 +198,11 @@ namespace eval lysq::spec {
                 }
             }
             number $where temp [dict get $corner temp]
+            if {[dict exists $corner params]} {
+                dict for {key value} [dict get $corner params] {
+                    number $where "params $key" $value
+                }
+            }
             if {![regexp {^[A-Za-z0-9_]+$} [dict get $corner name]]} {
                 fail "$where: corner name '[dict get $corner name]' is not a word"
             }

@@ -135,7 +135,7 @@ namespace eval lysq::verify {
         set entries [dict get $design entries]
         set source [dict get $entries spec source_resistance]
         file mkdir $folder
-        set package [file normalize [lysq::report::save [file join $folder package.lib] \
+        set package [file normalize [lysq::report::save [file join $folder package.spice] \
             [lysq::package::library [lysq::package::design $entries [dict get $design lg] [dict get $design ls]]]]]
         set run [file join $folder $name]
         set output [lysq::spice::run $run [deck $design $corner $package]]

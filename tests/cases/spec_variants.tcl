@@ -43,4 +43,5 @@ set variants {
     decoupling_zero       {set decoupling_capacitance 0}
     inductor_too_small    {set load_inductor_diameter 40e-6}
     m3_off_grid           {set m3_width 120.002e-6}
+    band_moved            {set band_low 2.4e9 set band_high 4.2e9}
 }

@@ -1,6 +1,6 @@
 operating point of lna_uwb with its temporary bias
 .include corner.inc
-.include ../../../models/package.lib
+.include ../../../models/package.spice
 .include ../../../models/inductor2.lib
 .include ../../../netlist/lna_core.spice
 .include ../../../netlist/lna_feedback.spice

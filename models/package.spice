@@ -2,7 +2,7 @@
 * Each wire's inductor starts at its die pad, so the dots of every K element lie on the die edge.
 * The src downbonds land on a node of their own, not on the grounded paddle, so that the off-chip L_s can sit between them and ground.
 * ngspice knows no pi in expressions, so 2 pi is written as a number.
-.subckt package source load supply supply_buf rf_in src rf_out vdd vdd_buf vss lg=2.41479e-09 ls=4.67993e-10 f0=3.937e+09
+.subckt package source load supply supply_buf rf_in src rf_out vdd vdd_buf vss lg=2.45529e-09 ls=4.8283e-10 f0=3.937e+09
 Lg source lg_loss {lg-9.74999e-10}
 Rg lg_loss rf_in_lead {6.28319*f0*(lg-9.74999e-10)/30}
 Lrf_in rf_in rf_in_wire 9.74999e-10
@@ -46,6 +46,14 @@ Lvss7 vss vss_wire7 3.65687e-10
 Rvss7 vss_wire7 0 0.130517
 Lvss8 vss vss_wire8 3.65687e-10
 Rvss8 vss_wire8 0 0.130517
+Lvss9 vss vss_wire9 3.65687e-10
+Rvss9 vss_wire9 0 0.130517
+Lvss10 vss vss_wire10 3.65687e-10
+Rvss10 vss_wire10 0 0.130517
+Lvss11 vss vss_wire11 3.65687e-10
+Rvss11 vss_wire11 0 0.130517
+Lvss12 vss vss_wire12 3.65687e-10
+Rvss12 vss_wire12 0 0.130517
 Kvss1_2 Lvss1 Lvss2 0.321276
 Kvss1_3 Lvss1 Lvss3 0.196235
 Kvss1_4 Lvss1 Lvss4 0.14013
@@ -53,27 +61,65 @@ Kvss1_5 Lvss1 Lvss5 0.108409
 Kvss1_6 Lvss1 Lvss6 0.0881545
 Kvss1_7 Lvss1 Lvss7 0.0741663
 Kvss1_8 Lvss1 Lvss8 0.0639548
+Kvss1_9 Lvss1 Lvss9 0.0561861
+Kvss1_10 Lvss1 Lvss10 0.0500839
+Kvss1_11 Lvss1 Lvss11 0.0451677
+Kvss1_12 Lvss1 Lvss12 0.0411243
 Kvss2_3 Lvss2 Lvss3 0.321276
 Kvss2_4 Lvss2 Lvss4 0.196235
 Kvss2_5 Lvss2 Lvss5 0.14013
 Kvss2_6 Lvss2 Lvss6 0.108409
 Kvss2_7 Lvss2 Lvss7 0.0881545
 Kvss2_8 Lvss2 Lvss8 0.0741663
+Kvss2_9 Lvss2 Lvss9 0.0639548
+Kvss2_10 Lvss2 Lvss10 0.0561861
+Kvss2_11 Lvss2 Lvss11 0.0500839
+Kvss2_12 Lvss2 Lvss12 0.0451677
 Kvss3_4 Lvss3 Lvss4 0.321276
 Kvss3_5 Lvss3 Lvss5 0.196235
 Kvss3_6 Lvss3 Lvss6 0.14013
 Kvss3_7 Lvss3 Lvss7 0.108409
 Kvss3_8 Lvss3 Lvss8 0.0881545
+Kvss3_9 Lvss3 Lvss9 0.0741663
+Kvss3_10 Lvss3 Lvss10 0.0639548
+Kvss3_11 Lvss3 Lvss11 0.0561861
+Kvss3_12 Lvss3 Lvss12 0.0500839
 Kvss4_5 Lvss4 Lvss5 0.321276
 Kvss4_6 Lvss4 Lvss6 0.196235
 Kvss4_7 Lvss4 Lvss7 0.14013
 Kvss4_8 Lvss4 Lvss8 0.108409
+Kvss4_9 Lvss4 Lvss9 0.0881545
+Kvss4_10 Lvss4 Lvss10 0.0741663
+Kvss4_11 Lvss4 Lvss11 0.0639548
+Kvss4_12 Lvss4 Lvss12 0.0561861
 Kvss5_6 Lvss5 Lvss6 0.321276
 Kvss5_7 Lvss5 Lvss7 0.196235
 Kvss5_8 Lvss5 Lvss8 0.14013
+Kvss5_9 Lvss5 Lvss9 0.108409
+Kvss5_10 Lvss5 Lvss10 0.0881545
+Kvss5_11 Lvss5 Lvss11 0.0741663
+Kvss5_12 Lvss5 Lvss12 0.0639548
 Kvss6_7 Lvss6 Lvss7 0.321276
 Kvss6_8 Lvss6 Lvss8 0.196235
+Kvss6_9 Lvss6 Lvss9 0.14013
+Kvss6_10 Lvss6 Lvss10 0.108409
+Kvss6_11 Lvss6 Lvss11 0.0881545
+Kvss6_12 Lvss6 Lvss12 0.0741663
 Kvss7_8 Lvss7 Lvss8 0.321276
+Kvss7_9 Lvss7 Lvss9 0.196235
+Kvss7_10 Lvss7 Lvss10 0.14013
+Kvss7_11 Lvss7 Lvss11 0.108409
+Kvss7_12 Lvss7 Lvss12 0.0881545
+Kvss8_9 Lvss8 Lvss9 0.321276
+Kvss8_10 Lvss8 Lvss10 0.196235
+Kvss8_11 Lvss8 Lvss11 0.14013
+Kvss8_12 Lvss8 Lvss12 0.108409
+Kvss9_10 Lvss9 Lvss10 0.321276
+Kvss9_11 Lvss9 Lvss11 0.196235
+Kvss9_12 Lvss9 Lvss12 0.14013
+Kvss10_11 Lvss10 Lvss11 0.321276
+Kvss10_12 Lvss10 Lvss12 0.196235
+Kvss11_12 Lvss11 Lvss12 0.321276
 Crf_in rf_in vss 5e-14
 Csrc1 src vss 5e-14
 Csrc2 src vss 5e-14

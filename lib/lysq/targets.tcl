@@ -1,0 +1,100 @@
+namespace eval lysq::targets {
+    namespace import ::lysq::check::*
+
+    # The plan sets the schematic's S21 at ss_hot to 12 to 13 dB for its
+    # 12.5 dB target, because more gain costs IIP3.
+    variable tolerance 0.5
+
+    # the binding rows that Lysq predicts, with the bound of each
+    variable rows {s11 max s21 min}
+
+    proc Band {design corner} {
+        if {[catch {dict exists $design predictions $corner band} present] || !$present} {
+            fail "targets: the prediction has no band at $corner"
+        }
+        set band [dict get $design predictions $corner band]
+        if {![llength $band]} {
+            fail "targets: the prediction's band at $corner has no point"
+        }
+        return $band
+    }
+
+    # the greatest of KEY over the band's points for a max, the least for a min
+    proc Worst {band corner key bound} {
+        set worst {}
+        set index 0
+        foreach point $band {
+            incr index
+            set where "targets: point $index of the band at $corner"
+            if {[catch {dict exists $point $key} present] || !$present} {
+                fail "$where has no $key"
+            }
+            set value [number $where $key [dict get $point $key]]
+            if {$worst eq "" || ($bound eq "max" ? $value > $worst : $value < $worst)} {
+                set worst $value
+            }
+        }
+        return $worst
+    }
+
+    # Each miss names its row, its corner, the predicted figure, the bound
+    # and its sense (max, min, or within for the gain target).
+    proc misses {design limits} {
+        variable rows
+        variable tolerance
+        set corners [lmap corner [lysq::spec::corners $limits] {dict get $corner name}]
+        set misses {}
+
+        # the specification's rows
+        foreach {row sense} $rows {
+            set bound [lysq::spec::limit $limits $row $sense]
+            foreach corner $corners {
+                set worst [Worst [Band $design $corner] $corner $row $sense]
+                if {$sense eq "max" ? $worst > $bound : $worst < $bound} {
+                    lappend misses [dict create row $row corner $corner predicted $worst bound $bound sense $sense]
+                }
+            }
+        }
+
+        # the gain target
+        if {[catch {dict exists $design entries designer gain_target} present] || !$present} {
+            fail "targets: the design has no designer gain_target"
+        }
+        set target [number "targets: designer" gain_target [dict get $design entries designer gain_target]]
+        set corner $lysq::sizing::gain_corner
+        set least [Worst [Band $design $corner] $corner s21 min]
+        if {abs($least - $target) > $tolerance} {
+            lappend misses [dict create row gain_target corner $corner predicted $least bound $target sense within]
+        }
+        return $misses
+    }
+
+    proc describe {miss} {
+        variable tolerance
+        dict with miss {
+            switch -- $sense {
+                max {
+                    format "%s at %s, predicted %.2f dB, the specification's row needs at most %g dB" $row $corner $predicted $bound
+                }
+                min {
+                    format "%s at %s, predicted %.2f dB, the specification's row needs at least %g dB" $row $corner $predicted $bound
+                }
+                within {
+                    format "gain target at %s, predicted %.2f dB, target %.2f dB within %g dB" $corner $predicted $bound $tolerance
+                }
+            }
+        }
+    }
+
+    proc summary {misses limits} {
+        variable rows
+        variable tolerance
+        set corners [llength [lysq::spec::corners $limits]]
+        set names [join [dict keys $rows] " and "]
+        if {![llength $misses]} {
+            return "every checked row and the gain target are met, $names at all $corners corners and the least S21 at $lysq::sizing::gain_corner within $tolerance dB of the target"
+        }
+        set checked [expr {[dict size $rows] * $corners + 1}]
+        return "[llength $misses] of the $checked checks miss, and the sizes written are for a look only"
+    }
+}

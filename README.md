@@ -2,7 +2,7 @@
 
 Lysq is a Tcl sizing tool for the resistive shunt-feedback cascode low-noise amplifier of "An Ultra-Wideband CMOS Low Noise Amplifier for 3–5-GHz UWB System" (Kim et al.), retargeted to IHP SG13G2. From a design specification it sizes each device, realises every resistor and capacitor in the kit's devices, writes the schematic as SPICE subcircuits, and drives the KLayout generator that draws the layout from the same sizes. The first release is one LNA, `lna_uwb`, for 3.1 to 5 GHz at 1.2 V that passes `signoff run` after extraction.
 
-The block is a schematic of seven cells: the gain core (`lna_core`, the cascode M1 and M2 with the bias replica of M1 and its cascode), the feedback network (`lna_feedback`, R_f in rppd and C_f in cap_cmim), the load (`lna_load`, R_load and an inductor2), the 50 ohm source-follower buffer (`lna_buffer`), the damped decoupling of each supply (`lna_decoupling`) and a temporary bias (`lna_bias`). The gain core and the feedback network are drawn and pass drc, lvs and pex. Lysq sizes the whole block from gm/ID tables of the kit's transistor, predicts the input Q, S11, S21 and the gain budget stage by stage, and compares them with ngspice. It models the kit's resistors and MIM capacitors, derives a lumped model of the kit's inductor2 PCell, which the kit leaves without one, and writes the package model with its coupled bond wires. The sp bench measures S11, S21, the band edges, S22, S12 and mu on the schematic at every corner. Every part and row that is not built or not met stands in signoff/pending with its reason.
+The block is a schematic of seven cells: the gain core (`lna_core`, the cascode M1 and M2 with the bias replica of M1 and its cascode), the feedback network (`lna_feedback`, R_f in rppd and C_f in cap_cmim), the load (`lna_load`, R_load and an inductor2), the 50 ohm source-follower buffer (`lna_buffer`), the damped decoupling of each supply (`lna_decoupling`) and a temporary bias (`lna_bias`). The gain core and the feedback network are drawn and pass drc, lvs and pex. Lysq sizes the whole block from gm/ID tables of the kit's transistor, predicts the input Q, S11, S21 and the gain budget stage by stage, and compares them with ngspice. It models the kit's resistors and MIM capacitors, derives a lumped model of the kit's inductor2 PCell, which the kit leaves without one, and writes the package model with its coupled bond wires. The sp bench measures S11, S21, the band edges, S22, S12 and mu on the schematic at every corner, and mu and S21 over mismatch samples. Every part and row that is not built or not met stands in signoff/pending with its reason.
 
 ## Set-up
 
@@ -34,13 +34,22 @@ Lysq uses tcllib's json::write for sizes.json. The plan also names tcllib's cmdl
 | `signoff sim signoff/lna_uwb.toml sp --schematic` | runs the sp bench on the schematic at every corner and prints its figures |
 | `bin/lysq characterize` | sweeps sg13_lv_nmos at every corner of signoff/lna_uwb.limits.toml and writes the gm/ID tables into data/ |
 | `bin/lysq netlist designs/lna_uwb/spec.tcl` | writes one SPICE subcircuit a cell into netlist/ |
-| `bin/lysq package designs/lna_uwb/spec.tcl` | writes the package model into models/package.lib |
+| `bin/lysq package designs/lna_uwb/spec.tcl` | writes the package model into models/package.spice |
 | `bin/lysq inductor --l 2.4n --f0 3.94e9 --dmax 250u` | prints the inductor2 geometry with the best Q at f0 for that L within that outer diameter, with its L, R, Q, self-resonance and DC resistance |
 | `bin/lysq help` | lists the commands |
 
 The specification is a Tcl file of `spec` entries (band edges in Hz, source resistance in ohm, supply in V, core current budget in A) and `designer` entries. These give the finger widths, the widths of the cascode and the follower, C1, C_f, R_f's and R_load's widths, the gain target in dB at ss_hot, the largest diameter of the load's inductor, the buffer's current, the plain decoupling capacitance, and the count, length and pitch of the src downbonds. Lysq chooses I1, M1's width, R_f, R_load, L_load, the totals of L_g and L_s and the rest of the block itself (doc/sizing.rst). The specification is run in a safe interpreter. A missing, garbled, zero or negative entry stops Lysq with a message that names the file, the line and the entry, and nothing is written. So does a band that no R_f, L_g and L_s can match, with the best S11 reached and the values that gave it.
 
-The committed schematics under netlist/, designs/lna_uwb/sizes.json and models/package.lib are generated. `make schematic-update` renews them, and sign-off compares them with the ones that `make` has just built. Sign-off reads every committed .lib as Liberty, so it cannot compare models/package.lib, and that item stands in signoff/pending while tests/package.test compares the file with a fresh build. models/inductor2.lib is written by hand, and tests/inductor.test holds it to Lysq's own model. The gm/ID tables under data/ are generated by `bin/lysq characterize`, which `make` does not run, and tests/table.test holds points of them to a fresh ngspice run.
+After sizing, `bin/lysq size` holds its own prediction to the specification. The s11 and s21 rows of signoff/lna_uwb.limits.toml are checked at every corner against the worst of the band's predicted points, and the least predicted S21 at ss_hot must lie within 0.5 dB of the gain target on either side. sizes.json is written first, so that the designer can look at the sizes of a design that misses. Then each miss is printed on a line of its own that begins with `miss:` and names the row, the corner, the predicted figure and the bound, and a summary line follows. The exit status of `bin/lysq size` tells the cases apart.
+
+| exit status | meaning |
+|---|---|
+| 0 | the block is sized, sizes.json is written, and every checked row and the gain target are met |
+| 1 | an error, such as a specification that cannot be read or sized, and nothing is written |
+| 2 | no command was given, and the usage text is printed |
+| 3 | the block is sized and sizes.json is written, but the prediction misses a checked row at some corner or the gain target |
+
+The committed schematics under netlist/, designs/lna_uwb/sizes.json and models/package.spice are generated. `make schematic-update` renews them, and sign-off compares them with the ones that `make` has just built. The package model is a SPICE library and takes the schematics' extension, because sign-off reads a committed .lib as Liberty. tests/package.test also compares it with a fresh build. models/inductor2.lib is written by hand, and tests/inductor.test holds it to Lysq's own model. The gm/ID tables under data/ are generated by `bin/lysq characterize`, which `make` does not run, and tests/table.test holds points of them to a fresh ngspice run.
 
 ## Repository
 
@@ -49,7 +58,7 @@ The committed schematics under netlist/, designs/lna_uwb/sizes.json and models/p
 | bin/lysq | command-line entry |
 | lib/lysq/ | the Tcl package: the paper's equations, the specification reader, the kit's passives, the gm/ID tables, the input model and its sizing, the ngspice comparison, cell sizing, the netlist writer, reports, the package model and the inductor2 model |
 | data/ | the gm/ID tables, one a corner and bias (generated by `bin/lysq characterize`) |
-| models/ | inductor2.lib and package.lib (generated), which every bench includes through signoff/lna_uwb.toml |
+| models/ | inductor2.lib and package.spice (generated), which every bench includes through signoff/lna_uwb.toml |
 | benches/ | sp.sp, the sp bench (doc/sp_bench.rst) |
 | designs/lna_uwb/ | spec.tcl (inputs) and sizes.json (generated) |
 | netlist/ | the schematic of each cell (generated) |
@@ -57,5 +66,5 @@ The committed schematics under netlist/, designs/lna_uwb/sizes.json and models/p
 | signoff/ | lna_uwb.toml, the locked limits lna_uwb.limits.toml and the open items in pending |
 | tests/ | all.tcl, the *.test files, cases/ (inputs written here, among them the sizing cases of the tracking test), fixtures/ (taken from elsewhere), faults/ (deliberate test bugs, applied to copies only) and misses (cases known to fail) |
 | doc/ | design.rst (the block, its cells, gain budget and schematic figures), sizing.rst (the tables, the sizing and the model), tracking.rst (the model against ngspice), sp_bench.rst, inductor_model.rst, package_model.rst and design_review.rst (the review findings and the rules they set) |
-| studies/ | stand-in testbenches behind the second review's cases, and the operating point of the temporary bias |
+| studies/ | stand-in testbenches behind the second review's cases, the operating point of the temporary bias, and the runs that found and mended the stability loop of the third review |
 | .ci/run | CI |
