@@ -423,7 +423,7 @@ The candidate mends, on the same design and runs:
      - 1.105 at 7.46 GHz
      - 11.81 dB
 
-A gate resistor damps the follower but costs gain fastest. The drain resistor isolates the follower's drain from the decoupling that rides on the die's vss: with 10 pF from the drain back to vss the dip returns, and with the same capacitor to ground it does not. More downbonds lower the shared inductance itself and cost no gain. 20 ohm in the drain or twelve downbonds alone clears the dip on sample 15, but neither holds it once the downbonds' inductance is 30 % higher than the model's. doc/package_model.rst treats the wires as straight filaments in free space, while bonded wires arch over the paddle, so the model's inductance carries an error that this project has not measured. The design takes both: twelve vss downbonds (0.078 nH together) and 10 ohm of rsil in M3's drain, which costs 0.08 dB of S21 at ss_hot.
+A gate resistor damps the follower but costs gain fastest. The drain resistor isolates the follower's drain from the decoupling that rides on the die's vss: with 10 pF from the drain back to vss the dip returns, and with the same capacitor to ground it does not. More downbonds lower the shared inductance itself and cost no gain. 20 ohm in the drain or twelve downbonds alone clear the dip on sample 15, but neither holds it once the downbonds' inductance is 30 % higher than the model's. doc/package_model.rst treats the wires as straight filaments in free space, while bonded wires arch over the paddle, so the model's inductance carries an error that this project has not measured. The design takes both: twelve vss downbonds (0.078 nH together) and 10 ohm of rsil in M3's drain, which costs 0.08 dB of S21 at ss_hot.
 
 The committed design, run by the same study over the nominal sample and 20 mismatch samples at each corner:
 
@@ -453,7 +453,7 @@ The committed design, run by the same study over the nominal sample and 20 misma
 
 The least mu above 1 GHz is thus 1.107 on every sample at every corner, at the top of the sweep, and the former dip lies above it. The dip holds mu of at least 1.076 with the downbonds' inductance 30 % higher than modelled, and comes back under 1 at 50 %. The least mu over the whole sweep, the figure of the rows, is 1.022 on the nominal sample at ff_cold and 1.020 over its samples, at 0.1 GHz. There C2 leaves rf_out nearly open, abs(S12 S21) is 4e-6, and mu equals 1/abs(S22), 1/0.979 on the nominal sample at ff_cold. That figure stays over 1 as long as the output has a positive resistance at 0.1 GHz, which the follower's source gives.
 
-The margin is held to be enough for extraction because extraction adds resistance and capacitance and no inductance. Added resistance in the vss return raises mu, before the mend (1.059 against 1.049) and after it (1.112 against 1.107). The effect of the extracted capacitance on the dip is not measured here. The design therefore keeps a margin against 30 % more vss inductance rather than only a pass on the modelled package, and the rows stability and stability_mismatch run again on the extracted netlist.
+The margin is held to be enough for extraction because extraction adds resistance and capacitance and no inductance. Added resistance in the vss return raises mu, before the mend (1.059 against 1.049) and after it (1.112 against 1.107). The effect of the extracted capacitance on the dip is not measured here. The design therefore keeps a margin against 30 % more vss inductance rather than only a pass on the modelled package, and the rows stability and stability_mismatch stay open in signoff/pending until they pass on the extracted netlist.
 
 In the probes of the change that sized the load, the follower gave 1 dB less than Lysq's model until the sink's gate was bypassed. Without the bypass, the C_gd of M4 drives the diode's node, and M4 then loads the follower's source with a further third of the termination's conductance at 3 GHz.
 
