@@ -38,19 +38,16 @@ corner() {
   } > corner.inc
 }
 
-# package.spice with COUNT vss downbonds for the totals of CELLS, each vss
-# downbond's self inductance times SCALE
+# package.spice with COUNT vss downbonds for the totals of the design
+# before the mend, or the committed model where COUNT is "committed", each
+# vss downbond's self inductance times SCALE
 package() {
-  if [ "$2" = after ]; then
+  if [ "$1" = committed ]; then
     cp "$root/models/package.spice" package.spice
-    if [ "$1" != 12 ]; then
-      echo "the mended design has 12 vss downbonds, not $1" >&2
-      exit 1
-    fi
   else
     tclsh "$study/package.tcl" "$1" 2.41479e-09 4.67993e-10 > package.spice
   fi
-  sed -E -i "s/^(Lvss[0-9]+ vss vss_wire[0-9]+) (\S+)$/\1 {$3*\2}/" package.spice
+  sed -E -i "s/^(Lvss[0-9]+ vss vss_wire[0-9]+) (\S+)$/\1 {$2*\2}/" package.spice
 }
 
 # One run of the deck for a corner and seed; prints mu, its frequency, S21
@@ -99,7 +96,7 @@ plain_buffer_supply() {
 # each of SCALE times its inductance, EDIT on the cells and WIRE on the
 # package.
 before() {
-  package "$2" before "$3"
+  package "$2" "$3"
   if [ -n "${5:-}" ]; then
     sed -E -i "$5" package.spice
   fi
@@ -159,7 +156,7 @@ before vss_12_drain_10_inductance_130 12 1.3 "$(drain 10)"
 # nominal sample and seeds 1 to 20 at CORNER; prints the least mu above
 # 1 GHz with its sample and frequency, and the least S21.
 after() {
-  package 12 after "$1"
+  package committed "$1"
   sed -E -i "s/^(Rvss[0-9]+ vss_wire[0-9]+ 0) (\S+)$/\1 {\2+$2}/" package.spice
   cells after ''
   for seed in $(seq 0 20); do
