@@ -19,6 +19,10 @@ namespace eval lysq::spice {
         file delete -force $folder
         file mkdir $folder
         file copy [file join $kit libs.tech ngspice .spiceinit] $folder
+        # Set one thread in each control block, because ngspice evaluates
+        # the kit's OSDI devices on two threads unless told otherwise, and
+        # OMP_NUM_THREADS does not reach it.
+        regsub -all -line {^\.control\s*$} $deck ".control\nset num_threads=1" deck
         set channel [open [file join $folder deck.cir] w]
         puts $channel $deck
         close $channel
