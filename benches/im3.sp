@@ -21,7 +21,10 @@ rtermination load 0 50
 * Solve each time point to 1e-5 of its value, because the default reltol
 * of 1e-3 leaves errors the size of the products. Keep trtol high so that
 * the step stays at 9.765625 ps, because a step cut by the truncation error
-* breaks the even grid and its interpolation leaks into the products.
+* breaks the even grid and its interpolation leaks into the products. The
+* first steps are shorter, so every point lies the same fraction of a step
+* off the grid, and linearize then acts as one filter on tones and products
+* alike.
 .options reltol=1e-5 vntol=1e-9 abstol=1e-12 trtol=1000
 
 .control
@@ -41,9 +44,8 @@ let levels[4] = -70
 * The window is one period of the spacing, 10 ns at 1024 points of
 * 9.765625 ps, and the record holds the period before it too, so that the
 * settling can be judged. The record starts at 0, because with a later
-* start linearize spoils its first point. The step is also the largest time step, so that
-* every point is a solution and not an interpolation. The times are written
-* out in full, because $& gives only six digits.
+* start linearize spoils its first point. The times are written out in
+* full, because $& gives only six digits.
 echo "spacing_hz $&spacing" > im3_runs.txt
 let pair = 0
 while pair < length(low_tones)
@@ -55,6 +57,10 @@ while pair < length(low_tones)
     alterparam tone_amplitude = $&amplitude
     alterparam tone_low = $&low
     alterparam tone_high = $&high
+
+    # Reset before each run so that the operating point is solved afresh,
+    # because one started from the last run's end leaves a slow tail that
+    # spoils the products at -40 dBm.
     reset
     tran 9.765625p 30n 0 9.765625p
     linearize v(drive) v(load)

@@ -147,8 +147,8 @@ namespace eval lysq::im3 {
             load [lrange $load $first+$points $last]
     }
 
-    # The levels in dBm of one record: the available power of each tone of
-    # the drive, and the power into the load at each tone and product.
+    # The levels in dBm of one record: the input level of each tone, and
+    # the power into the load at each tone and product.
     proc reading {folder run spacing} {
         variable source_resistance
         variable load_resistance

@@ -29,7 +29,7 @@ namespace eval lysq::spice {
 
         set here [pwd]
         cd $folder
-        set code [catch {exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.cir < /dev/null 2>@1} output options]
+        set code [catch {exec env PDK=ihp-sg13g2 ngspice -b deck.cir < /dev/null 2>@1} output options]
         cd $here
         set log [open [file join $folder deck.log] w]
         puts $log $output
