@@ -24,7 +24,8 @@ rtermination load 0 50
 * breaks the even grid and its interpolation leaks into the products. The
 * first steps are shorter, so every point lies the same fraction of a step
 * off the grid, and linearize then acts as one filter on tones and products
-* alike.
+* alike. vntol is 1 nV, because the products at the load are a few microvolts
+* and the default of 1 uV is of their size.
 .options reltol=1e-5 vntol=1e-9 abstol=1e-12 trtol=1000
 
 .control

@@ -229,6 +229,96 @@ Each of these rows stays in signoff/pending until it holds after extraction. S21
 
 An earlier sizing of the change that sized the load bypassed Vb2 with 4 pF, which the model does not see, since it holds M2's gate at AC ground. The schematic then gave S11 of -10.75 dB at ff_cold, and -12.2 dB with a bypass of 20 pF. The stiffer bypass also raised S21's peak above the band at ff_cold by about 0.8 dB, and with the load of that sizing (52.1 ohm and 3.45 nH, a peaking limit of 2 dB) the lower -3 dB edge rose to 3.8 GHz. Vb2's bypass is therefore 60 times M2's gate capacitance, and the peaking limit 1.5 dB.
 
+Noise and linearity
+-------------------
+
+NF and IIP3 below are from ``signoff sim signoff/lna_uwb.toml noise --schematic`` and ``signoff sim signoff/lna_uwb.toml im3 --schematic`` on the same schematic, on the nominal sample. The benches and their tests are described in doc/noise_bench.rst and doc/im3_bench.rst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - least margin
+   * - nf
+     - at most 4 dB
+     - 1.99
+     - 2.40
+     - 1.57
+     - 1.60 dB at ss_hot
+   * - iip3
+     - at least -12 dBm
+     - -7.53
+     - -8.07
+     - -6.78
+     - 3.93 dB at ss_hot
+
+NF is worst at 5 GHz at every corner. IIP3 is worst on the pair at 3.1 and 3.2 GHz at tt and ss_hot, and on the pair at 4.9 and 5.0 GHz at ff_cold. Every pair passed the slope gate at the first two levels, so every figure was read at -40 dBm and none stepped down. Both rows stay in signoff/pending until they hold after extraction.
+
+Crossings of the corners
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The specification's corners tie the process, the passives, the supply and the temperature together. ``studies/crossings/sp_noise_im3/run.sh`` (studies/crossings/README.md) runs the sp, noise and im3 benches as signoff writes them, on the nominal sample, at those three corners and at four crossings of their ranges. Its first three lines repeat the signoff figures above to the last digit shown. The TopMetal sheet resistances follow the passives, and models/inductor2.lib does not read them yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - MOS
+     - res and cap
+     - temp
+     - vdd
+     - S11 (dB)
+     - S21 (dB)
+     - mu
+     - NF (dB)
+     - IIP3 (dBm)
+   * - ss_cold
+     - ss
+     - wcs
+     - -40 C
+     - 1.14 V
+     - -13.47
+     - 12.98
+     - 1.038
+     - 1.57
+     - -9.12
+   * - ff_hot_low
+     - ff
+     - bcs
+     - 85 C
+     - 1.14 V
+     - -12.65
+     - 11.53
+     - 1.024
+     - 2.48
+     - -6.59
+   * - ss_hot_bcs
+     - ss
+     - bcs
+     - 85 C
+     - 1.14 V
+     - -12.48
+     - 11.03
+     - 1.028
+     - 2.53
+     - -7.48
+   * - ff_cold_wcs
+     - ff
+     - wcs
+     - -40 C
+     - 1.26 V
+     - -14.29
+     - 13.78
+     - 1.032
+     - 1.50
+     - -7.48
+
+Every row that these benches hold is met at the crossings. The least margins there are S21 of 1.03 dB and NF of 1.47 dB, both at ss_hot_bcs, and IIP3 of 2.88 dB at ss_cold, on the pair at 3.1 GHz. IIP3 at ss_cold lies 1.05 dB under ss_hot, and the study does not take the causes of either apart. All IIP3 figures at the crossings were read at -40 dBm without a step-down. Since no row missed, R_load and R_f were not moved under finding L1 of the shared design review.
+
 Operating point
 ---------------
 

@@ -64,22 +64,22 @@ Findings of the first review
      - The gain budget had no source for its 13 dB schematic target, and unsized stand-ins gave 8.9 to 10.3 dB.
      - medium
      - A stage-by-stage budget, R_load at the headroom limit, a body-tied follower where needed, and the best figure recorded as pending after three attempts. Finding L1 later set the load by a gain target at ss_hot within the headroom.
-     - The s21 row at every corner after extraction. ``bin/lysq size`` prints the stage-by-stage budget at each corner beside V_DS of M2 (doc/design.rst, Gain budget), the tests budget-load-hand, follower-hand and follower-input-hand in tests/load.test hold its stages to hand values, and the tests tracking-default-*-s21 hold Lysq's S21 to ngspice within 1 dB. The headroom holds R_load at its limit, and the prediction at ss_hot is 12.24 dB, within 0.5 dB of the gain target of 12.5 dB, which ``bin/lysq size`` now checks (finding D3 below). No body-tied follower is used, and the schematic gives at least 11.79 dB.
+     - The s21 row at every corner after extraction. ``bin/lysq size`` prints the stage-by-stage budget at each corner beside V_DS of M2 (doc/design.rst, Gain budget), the tests budget-load-hand, follower-hand and follower-input-hand in tests/load.test hold its stages to hand values, and the tests ``tracking-default-*-s21`` hold Lysq's S21 to ngspice within 1 dB. The headroom holds R_load at its limit, and the prediction at ss_hot is 12.24 dB, within 0.5 dB of the gain target of 12.5 dB, which ``bin/lysq size`` now checks (finding D3 below). No body-tied follower is used, and the schematic gives at least 11.79 dB.
    * - R11
      - A source resistor with temp=16.85 is simulated at 317 K, so NF reads 0.15 to 0.2 dB high.
      - medium
      - A noiseless source, with the 290 K source term added in the arithmetic.
-     - A measurement test in which a noiseless network reads 0.00 dB and a matched 3 dB pad reads 3.01 dB. It comes with the noise bench, which is not filed yet.
+     - The tests in tests/noise.test. noise-noiseless-buffer and noise-noiseless-pad read 0.00 dB, and noise-pad-290k reads a matched 3 dB pad at 290 K at 3.0103 dB. noise-pad-27c and noise-pad-85c show that the pad's noise follows the simulation's temperature while the source term stays at 290 K, noise-source-noisy shows that a noisy source resistor would count the source twice, and noise-noiseless-ends holds noisy=0 on the bench's source resistor and termination. The noise bench runs at every corner for the row nf, which the schematic meets at 2.40 dB at worst, at ss_hot (doc/noise_bench.rst).
    * - R12
      - The noisy 50 ohm output termination adds (T_L/290)/abs(S21)^2 to F.
      - low
      - The output termination is noiseless.
-     - The same measurement test as R11.
+     - The tests noise-termination-noiseless and noise-termination-noisy in tests/noise.test: a noiseless stage with S21 of 4 reads 0.00 dB in the bench and (T/290)/abs(S21)^2 more, 0.2722 dB, in a copy with a noisy termination. noise-noiseless-ends holds noisy=0 on the termination, and the noise bench runs at every corner, as for R11.
    * - R13
      - The IIP3 slope gate fails near M1's g3 null, so no figure is printed where the linearity is best.
      - medium
-     - Both input levels step down by 10 dB, at most three times, and the lowest clean pair gives the figure.
-     - A measurement test on a polynomial stand-in with a g3 null, and the im3 bench at every corner. They come with the im3 bench, which is not filed yet.
+     - Both input levels step down by 10 dB, at most three times, and the first clean pair of levels gives the figure, read at its lower level.
+     - The tests in tests/im3.test. On records written in the test, im3-steps-down steps down twice past a fifth-order region and reads -8 dBm at -60 dBm, im3-steps-at-most-three reads after three steps and gives no figure where a fourth would be needed, im3-no-figure prints no iip3_dbm where no pair is clean, and im3-slope-inside, im3-slope-outside and im3-tone-slope hold the gate's 10 % on either side. Through the deck, im3-polynomial-null steps down once on a polynomial stand-in with a fifth-order term over a small cubic, and im3-polynomial-fifth, whose cubic term is zero, steps down three times and gives no figure. im3-polynomial-null is a listed miss in tests/misses, because reltol of 1e-5 leaves it at -8.1416 dBm against -8.1226 dBm by hand. The im3 bench runs at every corner for the row iip3, which the schematic meets at -8.07 dBm at worst, at ss_hot, with every pair clean at -40 dBm and no step down (doc/im3_bench.rst).
    * - R14
      - A cut-spiral extraction with resistance counts the winding resistance twice, once in Magic's wires and once in the lumped model.
      - low

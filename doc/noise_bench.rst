@@ -57,7 +57,7 @@ The schematic of lna_uwb reads as follows in the run ``signoff sim signoff/lna_u
 Tests
 -----
 
-tests/noise.test runs the deck's measurement on known networks put between the source resistor and the termination in place of the package and the block, each against a value computed by hand in the test's comments at the temperature of the simulation. It takes under a second for 17 ngspice runs. The tolerances are 0.02 dB on the noise figure, which is tight enough to catch a factor of 2 in the noise power or a network at 290 K instead of 300.15 K, 0.005 dB on the noiseless networks, and 0.1 % on the frequency.
+tests/noise.test runs the deck's measurement on known networks put between the source resistor and the termination in place of the package and the block, each against a value computed by hand in the test's comments at the temperature of the simulation. It takes under a second for 19 ngspice runs. The tolerances are 0.02 dB on the noise figure, which is tight enough to catch a factor of 2 in the noise power or a network at 290 K instead of 300.15 K, 0.005 dB on the noiseless networks, and 0.1 % on the frequency.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +80,9 @@ tests/noise.test runs the deck's measurement on known networks put between the s
      - 0.00 dB in the bench, and (T/290)/abs(S21)^2 more in the copy
    * - a noiseless buffer in a copy with a noisy source resistor
      - 3.09 dB, the source counted once by ngspice and once in the arithmetic
+   * - the matched 3 dB pad at 27 C, whose NF is the same at every point
+     - the highest frequency of the tie, 5 GHz
+   * - a buffer behind a noisy 50 ohm series resistor, with a gain of 1.1e-6 and of 0.9e-6 to the termination
+     - 113.30 dB just above the gain check's floor of 1e-6, and a failed run just under it
    * - a missing source resistor, nothing between source and termination, a garbled resistor line
      - the run fails on the gain check
-
-Two gaps are known. No case has a gain between zero and the floor of 1e-6, so the floor's value itself is untested. No case checks which frequency is printed when two points tie at the largest NF.

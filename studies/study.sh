@@ -1,15 +1,18 @@
 # Sourced by each study's run.sh, which sets study to its own folder first.
 
 export PDK=ihp-sg13g2
-export OMP_NUM_THREADS=1
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 
 # run folder
 run=$(cd "$study/../../.." && pwd)/build/studies/$(basename "$study")
 rm -rf "$run"
 mkdir -p "$run"
-cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$study"/*.cir "$run/"
-for include in "$study"/*.inc; do
+cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$run/"
+
+# ngspice evaluates the kit's OSDI devices on two threads unless told, and
+# OMP_NUM_THREADS does not reach them.
+echo "set num_threads=1" >> "$run/.spiceinit"
+for include in "$study"/*.cir "$study"/*.inc; do
   if [ -e "$include" ]; then
     cp "$include" "$run/"
   fi

@@ -142,6 +142,25 @@ namespace eval im3 {
         list [within [dict get $figures iip3_dbm] -9 0.001] [dict get $figures iip3_at_ghz]
     } -result {within 4.9}
 
+    # Pairs written at the same IIP3 read apart by rounding, about 1e-10
+    # dB, and report takes a pair as the worst only when it reads more than
+    # 1e-6 dB under it, so the first pair of a tie is named.
+    test im3-tie-first {of pairs at -9, -8 and -9 dBm the first at -9 dBm is named} -body {
+        set runs [concat [pair 3.1e9 {-30 -40} {third 12 -9 -9 3}] [pair 4.0e9 {-30 -40} {third 12 -8 -8 3}] [pair 4.9e9 {-30 -40} {third 12 -9 -9 3}]]
+        set figures [figures [folder tie_first $runs]]
+        list [within [dict get $figures iip3_dbm] -9 0.001] [dict get $figures iip3_at_ghz]
+    } -result {within 3.1}
+    test im3-tie-reversed {with the same pairs listed from 4.9 GHz down, 4.9 GHz is named} -body {
+        set runs [concat [pair 4.9e9 {-30 -40} {third 12 -9 -9 3}] [pair 4.0e9 {-30 -40} {third 12 -8 -8 3}] [pair 3.1e9 {-30 -40} {third 12 -9 -9 3}]]
+        set figures [figures [folder tie_reversed $runs]]
+        list [within [dict get $figures iip3_dbm] -9 0.001] [dict get $figures iip3_at_ghz]
+    } -result {within 4.9}
+    test im3-tie-tolerance {a later pair 0.5e-6 dB lower is a tie, and one 2e-6 dB lower is the worst} -body {
+        set tie [concat [pair 4.9e9 {-30 -40} {third 12 -9 -9 3}] [pair 3.1e9 {-30 -40} {third 12 -9.0000005 -9.0000005 3}]]
+        set lower [concat [pair 4.9e9 {-30 -40} {third 12 -9 -9 3}] [pair 3.1e9 {-30 -40} {third 12 -9.000002 -9.000002 3}]]
+        list [dict get [figures [folder tie_inside $tie]] iip3_at_ghz] [dict get [figures [folder tie_outside $lower]] iip3_at_ghz]
+    } -result {4.9 3.1}
+
     # limit of the row
 
     test im3-row-inside {IIP3 of -11.99 dBm reads over the row's -12 dBm} -body {
@@ -214,10 +233,39 @@ namespace eval im3 {
         lysq::im3::report [folder few [pair 3.1e9 $levels {third 12 -8 -8 3}] 9.765625e-12 2000]
     } -returnCodes error -match glob -result {*holds 2000 points, fewer than the 2049*}
 
+    # 1024 steps must make 10 ns within 1e-6. A step 1.01e-6 over
+    # 9.765625 ps makes 10.0000101 ns and fails, and one 0.99e-6 over passes.
+    test im3-window-tolerance {a window 1.01e-6 of a period too long fails, and one 0.99e-6 too long passes} -body {
+        set runs [pair 3.1e9 {-30 -40} {third 12 -8 -8 3}]
+        list [dict get [figures [folder window_inside $runs [expr {9.765625e-12 * (1 + 0.99e-6)}]]] complete] \
+            [catch {lysq::im3::report [folder window_outside $runs [expr {9.765625e-12 * (1 + 1.01e-6)}]]} message] \
+            $message
+    } -result {1 1 {im3: im3_1.txt has a window of 10.0000101 ns, not one period of the 100 MHz spacing}}
+
+    # The record at PATH with the time of POINT moved by SHARE of a step in
+    # both time columns, which makes the step before it longer by that much
+    # and the step after it shorter.
+    proc shift {path point share} {
+        set channel [open $path]
+        set lines [split [string trim [read $channel]] \n]
+        close $channel
+        lassign [lindex $lines $point] time drive - load
+        set time [expr {$time + $share * 9.765625e-12}]
+        lset lines $point [format "%.15e %s %.15e %s" $time $drive $time $load]
+        write $path [join $lines \n]
+    }
+    test im3-uneven-step {a step longer by 0.99e-4 of a step passes, and one longer by 1.01e-4 fails} -body {
+        set even [folder step_inside [pair 3.1e9 {-30 -40} {third 12 -8 -8 3}]]
+        shift [file join $even im3_2.txt] 2500 0.99e-4
+        set uneven [folder step_outside [pair 3.1e9 {-30 -40} {third 12 -8 -8 3}]]
+        shift [file join $uneven im3_2.txt] 2500 1.01e-4
+        list [dict get [figures $even] complete] [catch {lysq::im3::report $uneven} message] $message
+    } -result {1 1 {im3: im3_2.txt has an uneven step at point 2500}}
+
     # A product 2 % lower in the period before the window has not settled,
     # and one 0.5 % lower has.
-    proc early {share level} {
-        lassign [third 12 -8 -8 3 $level] tone_low tone_high product_low product_high
+    proc early {share level {intercept -8}} {
+        lassign [third 12 $intercept $intercept 3 $level] tone_low tone_high product_low product_high
         list $tone_low $tone_high [expr {$product_low + 20 * log10(1 - $share)}] $product_high
     }
     test im3-settled {a product 0.5 % lower in the period before passes, 2 % lower fails} -body {
@@ -226,6 +274,20 @@ namespace eval im3 {
         list [dict get [figures [folder settled $settled]] complete] \
             [catch {lysq::im3::report [folder unsettled $unsettled]} message] [string match "*has not settled: the product low at 3 GHz*" $message]
     } -result {1 1 1}
+
+    # With IIP3 at 0 dBm, the tones at -40 dBm reach the load at -28 dBm,
+    # 12.589 mV, and the products at -108 dBm, 1.2589 uV or 1e-4 of the
+    # tones. The floor, 1e-5 of the tone or 125.89 nV, is then 10 % of the
+    # product, over its 1 % of 12.589 nV. A product 9.99 % lower in the
+    # period before changes by 0.999 of the floor and passes, and one
+    # 10.01 % lower changes by 1.001 of it and fails.
+    test im3-settle-floor {a product 80 dB under the tones 9.99 % lower in the period before passes, 10.01 % lower fails} -body {
+        set runs [pair 3.1e9 {-30 -40} {third 12 0 0 3}]
+        set settled [lreplace $runs 1 1 [dict replace [lindex $runs 1] early [early 0.0999 -40 0]]]
+        set unsettled [lreplace $runs 1 1 [dict replace [lindex $runs 1] early [early 0.1001 -40 0]]]
+        list [dict get [figures [folder floor_inside $settled]] complete] \
+            [catch {lysq::im3::report [folder floor_outside $unsettled]} message] $message
+    } -result {1 1 {im3: im3_2.txt has not settled: the product low at 3 GHz changed by 10 % over the last period}}
 
     # The drive is checked against the level within 0.2 dB.
     test im3-drive-level {a drive 0.19 dB off its level passes, 0.21 dB off fails} -body {
@@ -264,15 +326,105 @@ namespace eval im3 {
         write $path [regsub {\n(\S+) (\S+) (\S+) (\S+)\n} $text "\n\\1 \\2 \\3 nan\n"]
         lysq::im3::report $folder
     } -returnCodes error -match glob -result {*im3_2.txt line 2: sample is 'nan', not a number*}
+    # A manifest of the runs of a pair at -30 and -40 dBm, with each FROM TO
+    # pair of EDITS replaced.
+    proc edited {name edits} {
+        set folder [folder $name [pair 3.1e9 {-30 -40} {third 12 -8 -8 3}]]
+        set path [file join $folder im3_runs.txt]
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        foreach {from to} $edits {
+            if {[string first $from $text] < 0} {
+                error "im3_runs.txt: '$from' not found"
+            }
+            set text [string map [list $from $to] $text]
+        }
+        write $path [string trim $text]
+        return $folder
+    }
+    test im3-manifest-no-spacing {a manifest without its spacing line fails} -body {
+        lysq::im3::report [edited no_spacing {"spacing_hz 1e8\n" ""}]
+    } -returnCodes error -result {im3: im3_runs.txt gives no spacing}
+    test im3-manifest-no-run {a manifest with its spacing alone fails} -body {
+        set folder [edited no_run {}]
+        write [file join $folder im3_runs.txt] "spacing_hz 1e8"
+        lysq::im3::report $folder
+    } -returnCodes error -result {im3: im3_runs.txt lists no run}
+    test im3-manifest-spacing-form {a spacing line with two values fails} -body {
+        lysq::im3::report [edited spacing_form {"spacing_hz 1e8" "spacing_hz 1e8 2e8"}]
+    } -returnCodes error -result {im3_runs.txt line 1: 'spacing_hz 1e8 2e8' is not 'spacing_hz HERTZ'}
+    test im3-manifest-unknown-line {a line of another kind fails} -body {
+        lysq::im3::report [edited unknown_line {"spacing_hz 1e8" "spacing_hz 1e8\nstep 1e-11"}]
+    } -returnCodes error -result {im3_runs.txt line 2: 'step 1e-11' is not a line of the manifest}
+    test im3-manifest-zero-tone {a tone of zero fails} -body {
+        lysq::im3::report [edited zero_tone {" 3.1e9 " " 0 "}]
+    } -returnCodes error -match glob -result {im3_runs.txt line 2: *low tone*}
+
+    # a record with LINE put in place of its second line
+    proc second {name line} {
+        set folder [folder $name [pair 3.1e9 {-30 -40} {third 12 -8 -8 3}]]
+        set path [file join $folder im3_1.txt]
+        set channel [open $path]
+        set lines [split [string trim [read $channel]] \n]
+        close $channel
+        write $path [join [lreplace $lines 1 1 $line] \n]
+        return $folder
+    }
+    test im3-record-fields {a record line of three fields fails} -body {
+        lysq::im3::report [second three_fields "9.765625e-12 0.0 9.765625e-12"]
+    } -returnCodes error -result {im3_1.txt line 2: '9.765625e-12 0.0 9.765625e-12' is not time, drive, time and load}
+    test im3-record-times-differ {a record whose two time columns differ fails} -body {
+        lysq::im3::report [second times_differ "9.765625e-12 0.0 1e-11 0.0"]
+    } -returnCodes error -result {im3_1.txt line 2: the two time columns differ}
+    test im3-record-backward {a record that runs back in time fails} -body {
+        set folder [folder backward [pair 3.1e9 {-30 -40} {third 12 -8 -8 3}]]
+        set path [file join $folder im3_1.txt]
+        set channel [open $path]
+        set lines [lreverse [split [string trim [read $channel]] \n]]
+        close $channel
+        write $path [join $lines \n]
+        lysq::im3::report $folder
+    } -returnCodes error -result {im3: im3_1.txt does not advance in time}
     test im3-one-level {a pair with one level fails} -body {
         lysq::im3::report [folder one_level [pair 3.1e9 {-40} {third 12 -8 -8 3}]]
     } -returnCodes error -match glob -result {*has 1 level, and needs two*}
     test im3-levels-apart {levels 5 dB apart fail} -body {
         lysq::im3::report [folder five_db [pair 3.1e9 {-35 -40} {third 12 -8 -8 3}]]
     } -returnCodes error -match glob -result {*are not 10.0 dB apart*}
+    test im3-levels-apart-tolerance {levels 10.0000009 dB apart pass, and 10.0000011 dB apart fail} -body {
+        list [dict get [figures [folder level_step_inside [pair 3.1e9 {-30 -40.0000009} {third 12 -8 -8 3}]]] complete] \
+            [catch {lysq::im3::report [folder level_step_outside [pair 3.1e9 {-30 -40.0000011} {third 12 -8 -8 3}]]} message] $message
+    } -result {1 1 {im3: levels -30 and -40.0000011 dBm are not 10.0 dB apart}}
     test im3-tone-off-grid {a tone off the grid of the spacing fails} -body {
         lysq::im3::report [folder off_grid [pair 3.15e9 {-30 -40} {third 12 -8 -8 3}]]
     } -returnCodes error -match glob -result {*off the grid*}
+
+    # Runs of the tones at LOW and HIGH, with the powers of an IIP3 of -8 dBm.
+    proc apart {low high} {
+        lmap run [pair 3.1e9 {-30 -40} {third 12 -8 -8 3}] {dict replace $run low $low high $high}
+    }
+
+    # A tone may lie 1e-6 of a bin, 100 Hz, off the grid.
+    test im3-tone-grid-tolerance {tones 99 Hz over the grid pass, and 101 Hz over fail} -body {
+        list [dict get [figures [folder grid_inside [apart 3100000099.0 3200000099.0]]] complete] \
+            [catch {lysq::im3::report [folder grid_outside [apart 3100000101.0 3200000101.0]]} message] $message
+    } -result {1 1 {im3: im3_1.txt has a tone at 3100000101.0 Hz, off the grid of the 1e8 Hz spacing}}
+    test im3-tones-apart {tones at 3.1 and 3.3 GHz, two spacings apart, fail} -body {
+        lysq::im3::report [folder two_spacings [apart 3.1e9 3.3e9]]
+    } -returnCodes error -result {im3: im3_1.txt has tones 3.1e9 and 3.3e9 Hz, not 1e8 Hz apart}
+
+    # The tones may lie 1e-6 of the spacing, 100 Hz, off one spacing apart.
+    # Tones 49 Hz out on each side stay on the grid and lie 98 Hz off, and
+    # pass, and 51 Hz out they lie 102 Hz off and fail.
+    test im3-tones-apart-tolerance {tones 98 Hz more than one spacing apart pass, and 102 Hz more fail} -body {
+        list [dict get [figures [folder apart_inside [apart 3099999951.0 3200000049.0]]] complete] \
+            [catch {lysq::im3::report [folder apart_outside [apart 3099999949.0 3200000051.0]]} message] $message
+    } -result {1 1 {im3: im3_1.txt has tones 3099999949.0 and 3200000051.0 Hz, not 1e8 Hz apart}}
+    test im3-level-twice {a pair given -40 dBm twice, or as -40 and -40.0, fails} -body {
+        list [catch {lysq::im3::report [folder level_twice [pair 3.1e9 {-30 -40 -40} {third 12 -8 -8 3}]]} message] $message \
+            [catch {lysq::im3::report [folder level_twice_written [pair 3.1e9 {-30 -40 -40.0} {third 12 -8 -8 3}]]} message] $message
+    } -result {1 {im3: the pair at 3.1e9 Hz has a level twice} 1 {im3: the pair at 3.1e9 Hz has a level twice}}
 
     # the deck on known stand-ins
 

@@ -223,6 +223,32 @@ namespace eval noise {
         check source_noisy nf_max_db 3.0856 0.02
     } -result within
 
+    # tie
+
+    # A pad of resistors has the same NF at every point, and the bench then
+    # names the highest frequency of the tie.
+    test noise-tie-highest {a 3 dB pad, flat over the band, names 5 GHz} -body {
+        check pad nf_max_at_ghz 5 0.1%
+    } -result within
+
+    # gain check
+
+    # A buffer of gain 2A behind a noisy 50 ohm series resistor gives A at
+    # load, with 4 k T 12.5 there, so F - 1 = 1.035 x 12.5 / (50 A^2). A
+    # gain of 1.1e-6 reads 113.3009 dB, and 0.9e-6, under the check's floor
+    # of 1e-6, must fail.
+    case gain_inside "ebuffer inner 0 source 0 2.2e-6\nrseries inner load 50"
+    case gain_outside "ebuffer inner 0 source 0 1.8e-6\nrseries inner load 50"
+
+    test noise-gain-inside {a gain of 1.1e-6 to load passes the gain check and reads 113.3009 dB} -body {
+        check gain_inside nf_max_db 113.3009 0.02
+    } -result within
+    test noise-gain-outside {a gain of 0.9e-6 to load fails the gain check} -body {
+        measured gain_outside
+    } -cleanup {
+        file delete -force [folder gain_outside]
+    } -returnCodes error -match glob -result {*no gain from vsource to load*}
+
     # missing or garbled input
 
     # ngspice floors the gain squared at 1e-20 when it refers the noise to

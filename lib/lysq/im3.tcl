@@ -137,7 +137,7 @@ namespace eval lysq::im3 {
         }
         set window [expr {$step * $points}]
         if {abs($window * $spacing - 1) > 1e-6} {
-            fail [format "im3: [file tail $path] has a window of %.6g ns, not one period of the %.6g MHz spacing" \
+            fail [format "im3: [file tail $path] has a window of %.9g ns, not one period of the %.6g MHz spacing" \
                 [expr {$window * 1e9}] [expr {$spacing / 1e6}]]
         }
         set last [expr {$first + 2 * $points - 1}]
@@ -223,9 +223,6 @@ namespace eval lysq::im3 {
     proc slopes {above below} {
         set rise [expr {([dict get $above input_low] + [dict get $above input_high] \
             - [dict get $below input_low] - [dict get $below input_high]) / 2}]
-        if {$rise <= 0} {
-            fail "im3: two levels of a pair do not rise"
-        }
         set result [dict create]
         foreach side {low high} {
             dict set result tone_$side [expr {([dict get $above tone_$side] - [dict get $below tone_$side]) / $rise}]
@@ -329,7 +326,10 @@ namespace eval lysq::im3 {
             lappend lines [format "iip3_pair%d_high_dbm = %.4f" $number [dict get $pair sides high]]
             lappend lines [format "iip3_pair%d_level_dbm = %g" $number [dict get $pair level]]
             lappend lines [format "iip3_pair%d_steps = %d" $number [dict get $pair steps]]
-            if {$worst eq "" || [dict get $pair iip3] < [dict get $worst iip3]} {
+            # Take a pair as the worst only when it reads more than 1e-6 dB
+            # under it, because pairs that tie read apart by rounding and the
+            # first in the manifest is named.
+            if {$worst eq "" || [dict get $pair iip3] < [dict get $worst iip3] - 1e-6} {
                 set worst $pair
             }
         }

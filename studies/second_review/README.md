@@ -20,7 +20,7 @@ studies/second_review/case2_vb2_branch/run.sh
 studies/second_review/case3_trim_current/run.sh
 ```
 
-A runner needs PDK_ROOT and sets PDK=ihp-sg13g2 itself. It clears its run folder, build/studies/ followed by the study's folder name, and copies the PDK's ngspice .spiceinit and the decks into it. There it runs ngspice one job at a time with one thread (OMP_NUM_THREADS=1), keeps every log and every generated include, and prints the result table on standard output. It exits non-zero when an ngspice run fails or when a log lacks a figure that the table needs. A run folder belongs to one runner, so a study is not started twice at once, while different studies may run side by side.
+A runner needs PDK_ROOT and sets PDK=ihp-sg13g2 itself. It clears its run folder, build/studies/ followed by the study's folder name, and copies the PDK's ngspice .spiceinit and the decks into it. There it runs ngspice one job at a time with one thread, through `set num_threads=1` added to the copied .spiceinit, keeps every log and every generated include, and prints the result table on standard output. It exits non-zero when an ngspice run fails or when a log lacks a figure that the table needs. A run folder belongs to one runner, so a study is not started twice at once, while different studies may run side by side.
 
 Mismatch samples use the seeds 1 to 30 in case 2 and 1 to 40 in case 3. The runner writes each seed as `.option seed=N` into the include seed.inc. With the ngspice 45 installed here, `ngspice -D rndseed=N` gave different draws on two runs with the same N, while the option in an included file gave the same draws every time.
 
