@@ -19,6 +19,14 @@ for include in "$study"/*.cir "$study"/*.inc; do
 done
 cd "$run"
 
+# the committed cells of lna_uwb, joined into cells.spice
+design_cells() {
+  netlist=$(cd "$study/../../.." && pwd)/netlist
+  cat "$netlist"/lna_core.spice "$netlist"/lna_feedback.spice "$netlist"/lna_load.spice \
+    "$netlist"/lna_buffer.spice "$netlist"/lna_decoupling.spice "$netlist"/lna_bias.spice \
+    "$netlist"/lna_uwb.spice > cells.spice
+}
+
 # One ngspice run of DECK into LOG and its result line, which must hold
 # COUNT figures, each printed as it stands or in FORMAT when one is given.
 result() {

@@ -4,9 +4,7 @@ study=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$study/../../.." && pwd)
 . "$study/../../study.sh"
 
-cat "$root"/netlist/lna_core.spice "$root"/netlist/lna_feedback.spice "$root"/netlist/lna_load.spice \
-  "$root"/netlist/lna_buffer.spice "$root"/netlist/lna_decoupling.spice "$root"/netlist/lna_bias.spice \
-  "$root"/netlist/lna_uwb.spice > cells.spice
+design_cells
 
 # One folder for NAME at PROCESS, PASSIVES (res and cap), TEMP, VDD and
 # the TopMetal1 and TopMetal2 sheets, holding the deck of BENCH, with the

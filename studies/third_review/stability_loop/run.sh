@@ -67,9 +67,7 @@ one() {
 # cells.spice of the design before or after the mend, with EDIT applied
 cells() {
   if [ "$1" = after ]; then
-    cat "$root"/netlist/lna_core.spice "$root"/netlist/lna_feedback.spice "$root"/netlist/lna_load.spice \
-      "$root"/netlist/lna_buffer.spice "$root"/netlist/lna_decoupling.spice "$root"/netlist/lna_bias.spice \
-      "$root"/netlist/lna_uwb.spice > cells.spice
+    design_cells
   else
     cp "$study/before_cells.spice" cells.spice
   fi
