@@ -246,9 +246,7 @@ namespace eval im3 {
     # both time columns, which makes the step before it longer by that much
     # and the step after it shorter.
     proc shift {path point share} {
-        set channel [open $path]
-        set lines [split [string trim [read $channel]] \n]
-        close $channel
+        set lines [split [string trim [slurp $path]] \n]
         lassign [lindex $lines $point] time drive - load
         set time [expr {$time + $share * 9.765625e-12}]
         lset lines $point [format "%.15e %s %.15e %s" $time $drive $time $load]
@@ -320,27 +318,16 @@ namespace eval im3 {
     test im3-garbled-record {a sample that is not a number fails} -body {
         set folder [folder garbled_record [pair 3.1e9 $levels {third 12 -8 -8 3}]]
         set path [file join $folder im3_2.txt]
-        set channel [open $path]
-        set text [read $channel]
-        close $channel
-        write $path [regsub {\n(\S+) (\S+) (\S+) (\S+)\n} $text "\n\\1 \\2 \\3 nan\n"]
+        write $path [regsub {\n(\S+) (\S+) (\S+) (\S+)\n} [slurp $path] "\n\\1 \\2 \\3 nan\n"]
         lysq::im3::report $folder
     } -returnCodes error -match glob -result {*im3_2.txt line 2: sample is 'nan', not a number*}
+
     # A manifest of the runs of a pair at -30 and -40 dBm, with each FROM TO
     # pair of EDITS replaced.
     proc edited {name edits} {
         set folder [folder $name [pair 3.1e9 {-30 -40} {third 12 -8 -8 3}]]
         set path [file join $folder im3_runs.txt]
-        set channel [open $path]
-        set text [read $channel]
-        close $channel
-        foreach {from to} $edits {
-            if {[string first $from $text] < 0} {
-                error "im3_runs.txt: '$from' not found"
-            }
-            set text [string map [list $from $to] $text]
-        }
-        write $path [string trim $text]
+        write $path [string trim [replaced im3_runs.txt [slurp $path] $edits]]
         return $folder
     }
     test im3-manifest-no-spacing {a manifest without its spacing line fails} -body {
@@ -365,9 +352,7 @@ namespace eval im3 {
     proc second {name line} {
         set folder [folder $name [pair 3.1e9 {-30 -40} {third 12 -8 -8 3}]]
         set path [file join $folder im3_1.txt]
-        set channel [open $path]
-        set lines [split [string trim [read $channel]] \n]
-        close $channel
+        set lines [split [string trim [slurp $path]] \n]
         write $path [join [lreplace $lines 1 1 $line] \n]
         return $folder
     }
@@ -380,10 +365,7 @@ namespace eval im3 {
     test im3-record-backward {a record that runs back in time fails} -body {
         set folder [folder backward [pair 3.1e9 {-30 -40} {third 12 -8 -8 3}]]
         set path [file join $folder im3_1.txt]
-        set channel [open $path]
-        set lines [lreverse [split [string trim [read $channel]] \n]]
-        close $channel
-        write $path [join $lines \n]
+        write $path [join [lreverse [split [string trim [slurp $path]] \n]] \n]
         lysq::im3::report $folder
     } -returnCodes error -result {im3: im3_1.txt does not advance in time}
     test im3-one-level {a pair with one level fails} -body {
@@ -432,20 +414,7 @@ namespace eval im3 {
     # NETWORK, with each FROM TO pair of EDITS replaced.
     proc deck {network {edits {}}} {
         variable bench
-        set channel [open $bench]
-        set text [read $channel]
-        close $channel
-        if {![regexp -line -indices {^\* two tones from a 50 ohm source$} $text found]} {
-            error "im3.sp: no '* two tones from a 50 ohm source' line"
-        }
-        set text "im3 test of a known stage\n\n$network\n\n[string range $text [lindex $found 0] end]"
-        foreach {from to} $edits {
-            if {[string first $from $text] < 0} {
-                error "im3.sp: '$from' not found"
-            }
-            set text [string map [list $from $to] $text]
-        }
-        return $text
+        bench_deck $bench "* two tones from a 50 ohm source" "im3 test of a known stage" $network $edits
     }
 
     # The stand-in is y = A1 x + A3 x^3 + A5 x^5 from a matched 50 ohm
@@ -519,17 +488,12 @@ namespace eval im3 {
     # the bench itself
 
     test im3-bench-pairs {the bench runs tone pairs at 3.1, 4.0 and 4.9 GHz at five levels 10 dB apart} -body {
-        set channel [open [file join [simulated cubic [polynomial 4 -336]] im3_runs.txt]]
-        set lines [split [string trim [read $channel]] \n]
-        close $channel
+        set lines [split [string trim [slurp [file join [simulated cubic [polynomial 4 -336]] im3_runs.txt]]] \n]
         list [llength $lines] [lsort -unique [lmap line [lrange $lines 1 end] {format %.4g [lindex $line 2]}]] \
             [lsort -unique -real [lmap line [lrange $lines 1 end] {lindex $line 4}]]
     } -result {16 {3.1e+09 4.9e+09 4e+09} {-70 -60 -50 -40 -30}}
     test im3-bench-short-form {each run of the short form simulates 30 ns} -body {
-        set channel [open $bench]
-        set text [read $channel]
-        close $channel
-        regexp -all -line {^\s*tran 9.765625p 30n 0 9.765625p$} $text
+        regexp -all -line {^\s*tran 9.765625p 30n 0 9.765625p$} [slurp $bench]
     } -result 1
     test im3-post-script {the post script prints the figures and exits 0 on a complete folder} -body {
         set output [exec env SIGNOFF_DIR=[simulated cubic [polynomial 4 -336]] tclsh $post]

@@ -15,13 +15,6 @@ namespace eval netlist {
         file join [temporaryDirectory] out[incr made]
     }
 
-    proc slurp {path} {
-        set channel [open $path]
-        set text [read $channel]
-        close $channel
-        return $text
-    }
-
     proc cells {} {
         lysq::cells::size [sized]
     }

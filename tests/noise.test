@@ -9,20 +9,7 @@ namespace eval noise {
     # that finds nothing stops.
     proc deck {network {edits {}}} {
         variable bench
-        set channel [open $bench]
-        set text [read $channel]
-        close $channel
-        if {![regexp -line -indices {^\* noiseless 50 ohm source and termination$} $text found]} {
-            error "noise.sp: no '* noiseless 50 ohm source and termination' line"
-        }
-        set text "noise test of a known two-port\n\n$network\n\n[string range $text [lindex $found 0] end]"
-        foreach {from to} $edits {
-            if {[string first $from $text] < 0} {
-                error "noise.sp: '$from' not found"
-            }
-            set text [string map [list $from $to] $text]
-        }
-        return $text
+        bench_deck $bench "* noiseless 50 ohm source and termination" "noise test of a known two-port" $network $edits
     }
 
     # a 50 ohm T pad of power loss LOSS, with FLAGS on each resistor
@@ -83,15 +70,10 @@ namespace eval noise {
     # the bench itself
 
     test noise-sweep {the bench sweeps 39 points from 3.1 to 5 GHz} -body {
-        set channel [open $bench]
-        set text [read $channel]
-        close $channel
-        regexp -all -line {^noise v\(load\) vsource lin 39 3\.1g 5g$} $text
+        regexp -all -line {^noise v\(load\) vsource lin 39 3\.1g 5g$} [slurp $bench]
     } -result 1
     test noise-noiseless-ends {the source resistor and the termination carry noisy=0} -body {
-        set channel [open $bench]
-        set text [read $channel]
-        close $channel
+        set text [slurp $bench]
         list [regexp -all -line {^rsource drive source 50 noisy=0$} $text] \
             [regexp -all -line {^rtermination load 0 50 noisy=0$} $text]
     } -result {1 1}

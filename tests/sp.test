@@ -9,20 +9,7 @@ namespace eval sp {
     # each FROM TO pair of EDITS replaced. An edit that finds nothing stops.
     proc deck {network {edits {}}} {
         variable bench
-        set channel [open $bench]
-        set text [read $channel]
-        close $channel
-        if {![regexp -line -indices {^\* 50 ohm ports$} $text found]} {
-            error "sp.sp: no '* 50 ohm ports' line"
-        }
-        set text "sp test of a known two-port\n\n$network\n\n[string range $text [lindex $found 0] end]"
-        foreach {from to} $edits {
-            if {[string first $from $text] < 0} {
-                error "sp.sp: '$from' not found"
-            }
-            set text [string map [list $from $to] $text]
-        }
-        return $text
+        bench_deck $bench "* 50 ohm ports" "sp test of a known two-port" $network $edits
     }
 
     # point INDEX of a sweep from 100 MHz with COUNT points a decade
@@ -132,10 +119,7 @@ namespace eval sp {
     # the bench itself
 
     test sp-sweep-density {the bench sweeps 400 points a decade from 100 MHz to 20 GHz} -body {
-        set channel [open $bench]
-        set text [read $channel]
-        close $channel
-        regexp -all -line {^sp dec 400 100meg 20g$} $text
+        regexp -all -line {^sp dec 400 100meg 20g$} [slurp $bench]
     } -result 1
     test sp-figures-once {each figure is printed once, as a plain number} -body {
         set folder [folder once]

@@ -30,6 +30,37 @@ proc variant {name args} {
 }
 
 
+proc slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# TEXT with each FROM TO pair of EDITS replaced. An edit that finds nothing
+# stops, naming LABEL.
+proc replaced {label text edits} {
+    foreach {from to} $edits {
+        if {[string first $from $text] < 0} {
+            error "$label: '$from' not found"
+        }
+        set text [string map [list $from $to] $text]
+    }
+    return $text
+}
+
+# The bench at PATH from its MARKER line down, under TITLE and NETWORK,
+# with each FROM TO pair of EDITS replaced.
+proc bench_deck {path marker title network edits} {
+    set text [slurp $path]
+    set name [file tail $path]
+    set found [string first "\n$marker\n" "\n$text"]
+    if {$found < 0} {
+        error "$name: no '$marker' line"
+    }
+    replaced $name "$title\n\n$network\n\n[string range $text $found end]" $edits
+}
+
 # a value within a relative tolerance of the wanted one
 proc near {value wanted tolerance} {
     expr {abs($value - $wanted) <= $tolerance * abs($wanted)}
