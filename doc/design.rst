@@ -199,7 +199,7 @@ The figures below are from ``signoff sim signoff/lna_uwb.toml sp --schematic --c
      - -34.75
      - 9.75 dB at ff_cold
 
-Over the 20 mismatch samples of each corner, the figures spread as follows. The row s21_mismatch reads tt, and the row stability_mismatch all three corners.
+Over the 20 mismatch samples of each corner, the figures spread as follows. The rows s21_mismatch and stability_mismatch read all three corners from the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -572,7 +572,30 @@ tests/faults/undamped_decoupling.patch is a deliberate test bug that drops the d
      - 1.06 GHz
      - 1.09 GHz
 
-The bond wire and 25 pF form a tank near 1 GHz whose false S21 peak the band measure locks onto, as in finding R6 of the shared design review. The patch still fails the stability row at tt and ff_cold, and at ss_hot mu now stays just over 1 while the band edges lock onto the false peak. The patch becomes the [[fault]] undamped_decoupling, which must fail spec:stability, once the block is extracted.
+The bond wire and 25 pF form a tank near 1 GHz whose false S21 peak the band measure locks onto, as in finding R6 of the shared design review. The patch still fails the stability row at tt and ff_cold, and at ss_hot mu now stays just over 1 while the band edges lock onto the false peak. The patch is the [[fault]] undamped_decoupling of signoff/lna_uwb.toml, which must fail spec:stability. While the block has no layout, signoff holds the patched copy's schematic to the row, and in ``signoff run signoff/lna_uwb.toml --only faults -v`` on this change it failed with mu of 0.614 at ff_cold.
+
+Open feedback resistor
+----------------------
+
+tests/faults/open_feedback_resistor.patch is a deliberate test bug that moves R_f's upper end from out to a net of its own, so that the shunt feedback is open. It changes the cell description in lib/lysq/cells.tcl, which the netlist writer and, through sizes.json, the layout generator both read. Applied to a copy, with the schematic rewritten by ``make schematic-update``, ``signoff sim signoff/lna_uwb.toml sp --schematic`` gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - S11, worst in the band
+     - S21, least in the band
+   * - tt
+     - -7.69 dB
+     - 13.67 dB
+   * - ss_hot
+     - -7.41 dB
+     - 12.60 dB
+   * - ff_cold
+     - -8.04 dB
+     - 14.81 dB
+
+The least S21 at ss_hot is 0.81 dB above the committed design's 11.79 dB, so the fault shows in S11 alone. The patch is the [[fault]] open_feedback_resistor, which must fail spec:s11, and in the same faults run it failed with -7.41 dB at ss_hot. The layout generator does not draw an open R_f yet. With the patch it stops on the port out, which R_f no longer names, so the layout issue has to extend the patch to the drawn resistor.
 
 lna_core
 --------

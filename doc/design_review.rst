@@ -44,7 +44,7 @@ Findings of the first review
      - Plain MIM decoupling behind the 1 nH supply bond wire forms a tank near 1 GHz with a Q near 70, which drives mu below 1 and puts a false S21 peak below the band.
      - high
      - Damped decoupling, with a second cap_cmim behind a kit resistor of about sqrt(L_bond/C), and an sp sweep of 400 points a decade.
-     - The stability row, met on the schematic by the sp bench with mu of at least 1.022, and the row stability_mismatch over 20 samples at each corner (finding D1 below). tests/faults/undamped_decoupling.patch, applied to a copy, gives mu_min of 0.790 at tt and 0.614 at ff_cold and a false S21 peak near 1 GHz (doc/design.rst, Undamped decoupling). It becomes the fault undamped_decoupling, which must fail the row, once the block is extracted. Lysq checks the Q of every supply tank at every corner, and tests/load.test holds that check to hand values and to the roots of its cubic.
+     - The stability row, met on the schematic by the sp bench with mu of at least 1.022, and the row stability_mismatch over 20 samples at each corner (finding D1 below). tests/faults/undamped_decoupling.patch, applied to a copy, gives mu_min of 0.790 at tt and 0.614 at ff_cold and a false S21 peak near 1 GHz (doc/design.rst, Undamped decoupling). It is the fault undamped_decoupling of signoff/lna_uwb.toml, which must fail the row (finding F1 below). Lysq checks the Q of every supply tank at every corner, and tests/load.test holds that check to hand values and to the roots of its cubic.
    * - R7
      - A sweep of 40 points a decade misses the 13 to 26 MHz wide stability dip and passes mu wrongly.
      - medium
@@ -145,3 +145,33 @@ A review of the landed schematic, tried as a new user would on a fresh clone, fo
      - medium
      - After writing sizes.json, ``bin/lysq size`` prints one line for each miss of the s11 or s21 row at a corner or of the gain target by more than 0.5 dB, naming the row, the corner and both figures, and exits with status 3.
      - tests/targets.test: the gain target just past and just inside its bound on both sides, the s21 row missed at one corner only at each of two corners in turn, S11 just past and just inside -10 dB, the worst point in both orders, missing and garbled predictions, and ``bin/lysq size`` on the moved band, which exits 3 with its miss lines.
+
+Faults of the fourth review
+---------------------------
+
+A review of the fourth landing, tried on a fresh clone with an empty HOME on two cores, found three faults, recorded as F1 to F3 in the shared design review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F1
+     - The faults undamped_decoupling and open_feedback_resistor stood in signoff/pending as rows that signoff could not take. signoff runs a [[fault]] against a row's schematic item while the block has no layout, and a copy with R_f's end floating gave S11 of -7.69 dB at tt.
+     - high
+     - Both are [[fault]] entries in signoff/lna_uwb.toml, each built by ``make schematic-update`` in its copy. tests/faults/open_feedback_resistor.patch moves R_f's upper end off out in the cell description of lib/lysq/cells.tcl, which the layout generator reads through sizes.json. Both pending rows are gone.
+     - The faults check of ``signoff run``, which .ci/run calls. On this change it caught undamped_decoupling by spec:stability with mu of 0.614 at ff_cold, and open_feedback_resistor by spec:s11 with -7.41 dB at ss_hot (doc/design.rst, Undamped decoupling and Open feedback resistor).
+   * - F2
+     - The row s21_mismatch ran its 20 samples at tt only, while the gain is thinnest at ss_hot, where the samples reach 11.42 dB against 11.79 dB nominal.
+     - medium
+     - The row runs at tt, ss_hot and ff_cold, on the same runs as stability_mismatch.
+     - spec:s21_mismatch of ``signoff run``, least 11.42 dB at ss_hot sample 6 on the schematic, which signoff/pending gives.
+   * - F3
+     - ``bin/lysq size`` printed a missed figure with two decimals, so a prediction of 9.996 dB read "10.00" on the line of a missed 10 dB row. Nothing told the user which rows Lysq leaves to the benches.
+     - low
+     - A missed figure is printed with as many places as it takes to stand past its bound. The README lists the rows that Lysq predicts and the bench that judges each other row.
+     - tests/targets.test: describe-s21-under and describe-s11-over, 0.004 dB past each bound, describe-s21-fine a millionth of a dB past it, and describe-gain-under and describe-gain-over 0.504 dB either side of the gain target.

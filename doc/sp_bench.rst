@@ -1,7 +1,7 @@
 sp bench
 ========
 
-benches/sp.sp measures the S-parameters of lna_uwb in its package. Sign-off runs it at every corner, over 20 mismatch samples at tt for the row s21_mismatch, and over 20 samples at every corner for the row stability_mismatch.
+benches/sp.sp measures the S-parameters of lna_uwb in its package. Sign-off runs it at every corner, and over 20 mismatch samples at every corner for the rows s21_mismatch and stability_mismatch, which read the same runs.
 
 Circuit
 -------

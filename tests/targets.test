@@ -136,7 +136,22 @@ namespace eval targets {
     } -result {s11 at tt, predicted -9.20 dB, the specification's row needs at most -10 dB}
     test describe-gain {a gain target miss names the target and its 0.5 dB} -body {
         lysq::targets::describe [lindex [misses [design ss_hot {-15 10.02 -14 12.6}]] 0]
-    } -result {gain target at ss_hot, predicted 10.02 dB, target 12.50 dB within 0.5 dB}
+    } -result {gain target at ss_hot, predicted 10.02 dB, target 12.5 dB within 0.5 dB}
+    test describe-s21-under {an S21 0.004 dB under the 10 dB bound prints a figure under it, not 10.00} -body {
+        lysq::targets::describe [lindex [misses [design tt {-15 9.996 -14 12.6}]] 0]
+    } -result {s21 at tt, predicted 9.996 dB, the specification's row needs at least 10 dB}
+    test describe-s11-over {an S11 0.004 dB over the -10 dB bound prints a figure over it, not -10.00} -body {
+        lysq::targets::describe [lindex [misses [design ss_hot {-9.996 12.6 -14 12.4}]] 0]
+    } -result {s11 at ss_hot, predicted -9.996 dB, the specification's row needs at most -10 dB}
+    test describe-s21-fine {an S21 a millionth of a dB under the bound prints every place it takes} -body {
+        lysq::targets::describe [lindex [misses [design ff_cold {-15 9.999999 -14 12.6}]] 0]
+    } -result {s21 at ff_cold, predicted 9.999999 dB, the specification's row needs at least 10 dB}
+    test describe-gain-under {a least S21 0.504 dB under the gain target prints a figure more than 0.5 dB under it} -body {
+        lysq::targets::describe [lindex [misses [design ss_hot {-15 11.996 -14 12.6}]] 0]
+    } -result {gain target at ss_hot, predicted 11.996 dB, target 12.5 dB within 0.5 dB}
+    test describe-gain-over {a least S21 0.504 dB over the gain target prints a figure more than 0.5 dB over it} -body {
+        lysq::targets::describe [lindex [misses [design ss_hot {-15 13.004 -14 13.2}]] 0]
+    } -result {gain target at ss_hot, predicted 13.004 dB, target 12.5 dB within 0.5 dB}
     test summary-misses {the summary counts the misses among the six rows at corners and the gain target} -body {
         variable limits
         lysq::targets::summary [misses [design ss_hot {-15 9.93 -14 12.6}]] $limits
@@ -190,7 +205,7 @@ namespace eval targets {
         lassign [::run [info nameofexecutable] [file join $root bin lysq] size [::variant band_moved] --out $out] code output
         list $code \
             [regexp -line {^miss: s21 at (tt|ss_hot|ff_cold), predicted -?[0-9.]+ dB, the specification's row needs at least 10 dB$} $output] \
-            [regexp -line {^miss: gain target at ss_hot, predicted -?[0-9.]+ dB, target 12.50 dB within 0.5 dB$} $output] \
+            [regexp -line {^miss: gain target at ss_hot, predicted -?[0-9.]+ dB, target 12.5 dB within 0.5 dB$} $output] \
             [regexp -line {^lysq size: [0-9]+ of the 7 checks miss} $output] \
             [file isfile [file join $out sizes.json]]
     } -cleanup {

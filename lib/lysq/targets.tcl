@@ -69,18 +69,42 @@ namespace eval lysq::targets {
         return $misses
     }
 
+    proc Beyond {figure sense bound} {
+        variable tolerance
+        switch -- $sense {
+            max {expr {$figure > $bound}}
+            min {expr {$figure < $bound}}
+            within {expr {abs($figure - $bound) > $tolerance}}
+        }
+    }
+
+    # The figure with two places, or with as many more as it takes to print
+    # it past its bound, so that a line of a miss never shows a figure that
+    # meets the bound. Seventeen significant digits give back the double
+    # itself, which is past the bound.
+    proc Shown {figure sense bound} {
+        for {set places 2} {$places <= 17} {incr places} {
+            set shown [format %.*f $places $figure]
+            if {[Beyond $shown $sense $bound]} {
+                return $shown
+            }
+        }
+        format %.17g $figure
+    }
+
     proc describe {miss} {
         variable tolerance
         dict with miss {
+            set shown [Shown $predicted $sense $bound]
             switch -- $sense {
                 max {
-                    format "%s at %s, predicted %.2f dB, the specification's row needs at most %g dB" $row $corner $predicted $bound
+                    format "%s at %s, predicted %s dB, the specification's row needs at most %s dB" $row $corner $shown $bound
                 }
                 min {
-                    format "%s at %s, predicted %.2f dB, the specification's row needs at least %g dB" $row $corner $predicted $bound
+                    format "%s at %s, predicted %s dB, the specification's row needs at least %s dB" $row $corner $shown $bound
                 }
                 within {
-                    format "gain target at %s, predicted %.2f dB, target %.2f dB within %g dB" $corner $predicted $bound $tolerance
+                    format "gain target at %s, predicted %s dB, target %s dB within %s dB" $corner $shown $bound $tolerance
                 }
             }
         }

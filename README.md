@@ -21,7 +21,7 @@ Two commands build and check everything:
 | `make` | sizes the cells, writes the schematics and layouts into build/, and runs `signoff run signoff/lna_uwb.toml` on them |
 | `make test` | runs the tcltest suite, which ends with the line `N passed, N failed` |
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every item that failed stands in signoff/pending, and `SIGNOFF FAIL` means that something failed that is not on that list. The Makefile sets PDK=ihp-sg13g2 and KLAYOUT_PATH for the kit's PCells itself.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every item that failed stands in signoff/pending, and `SIGNOFF FAIL` means that something failed that is not on that list. The Makefile sets PDK=ihp-sg13g2 and KLAYOUT_PATH for the kit's PCells itself. `signoff run` also applies each [[fault]] of signoff/lna_uwb.toml, a deliberate test bug under tests/faults/, to a copy of the project, rebuilds the committed views there with `make schematic-update`, and passes the fault only when the row that it names fails. undamped_decoupling must fail the stability row and open_feedback_resistor the s11 row.
 
 Lysq uses tcllib's json::write for sizes.json. The plan also names tcllib's cmdline and math, which this slice does not need yet.
 
@@ -42,7 +42,19 @@ Lysq uses tcllib's json::write for sizes.json. The plan also names tcllib's cmdl
 
 The specification is a Tcl file of `spec` entries (band edges in Hz, source resistance in ohm, supply in V, core current budget in A) and `designer` entries. These give the finger widths, the widths of the cascode and the follower, C1, C_f, R_f's and R_load's widths, the gain target in dB at ss_hot, the largest diameter of the load's inductor, the buffer's current, the plain decoupling capacitance, and the count, length and pitch of the src downbonds. Lysq chooses I1, M1's width, R_f, R_load, L_load, the totals of L_g and L_s and the rest of the block itself (doc/sizing.rst). The specification is run in a safe interpreter. A missing, garbled, zero or negative entry stops Lysq with a message that names the file, the line and the entry, and nothing is written. So does a band that no R_f, L_g and L_s can match, with the best S11 reached and the values that gave it.
 
-After sizing, `bin/lysq size` holds its own prediction to the specification. The s11 and s21 rows of signoff/lna_uwb.limits.toml are checked at every corner against the worst of the band's predicted points, and the least predicted S21 at ss_hot must lie within 0.5 dB of the gain target on either side. sizes.json is written first, so that the designer can look at the sizes of a design that misses. Then each miss is printed on a line of its own that begins with `miss:` and names the row, the corner, the predicted figure and the bound, and a summary line follows. The exit status of `bin/lysq size` tells the cases apart.
+After sizing, `bin/lysq size` holds its own prediction to the specification. The s11 and s21 rows of signoff/lna_uwb.limits.toml are checked at every corner against the worst of the band's predicted points, and the least predicted S21 at ss_hot must lie within 0.5 dB of the gain target on either side. sizes.json is written first, so that the designer can look at the sizes of a design that misses. Then each miss is printed on a line of its own that begins with `miss:` and names the row, the corner, the predicted figure and the bound, and a summary line follows. A missed figure is printed with two decimal places, or with as many more as it takes to stand past its bound, so that 9.996 dB under a 10 dB row reads 9.996 and never 10.00. Lysq predicts only the s11 and s21 rows before ngspice runs. The other rows of the specification are left to the benches under `signoff run`, as the table below shows.
+
+| rows | judged by |
+|---|---|
+| s11, s21 and the gain target | Lysq's prediction at 11 points of the band at every corner, then the sp bench |
+| band_low, band_high, s22, s12, stability, s21_mismatch, stability_mismatch | the sp bench |
+| nf | the noise bench |
+| iip3 | the im3 bench |
+| core_current, buffer_current, m1_saturation, m2_saturation | the op bench, not built yet |
+| trim_steps, trim_range, trim_max_current, trim_max_current_mismatch | the trim bench, not built yet |
+| track_s11, track_q | the track bench, not built yet |
+
+The exit status of `bin/lysq size` tells the cases apart.
 
 | exit status | meaning |
 |---|---|
