@@ -37,11 +37,20 @@ namespace eval lysq::targets {
         return $worst
     }
 
+    # whether FIGURE misses its bound in SENSE
+    proc Beyond {figure sense bound} {
+        variable tolerance
+        switch -- $sense {
+            max {expr {$figure > $bound}}
+            min {expr {$figure < $bound}}
+            within {expr {abs($figure - $bound) > $tolerance}}
+        }
+    }
+
     # Each miss names its row, its corner, the predicted figure, the bound
     # and its sense (max, min, or within for the gain target).
     proc misses {design limits} {
         variable rows
-        variable tolerance
         set corners [lmap corner [lysq::spec::corners $limits] {dict get $corner name}]
         set misses {}
 
@@ -50,7 +59,7 @@ namespace eval lysq::targets {
             set bound [lysq::spec::limit $limits $row $sense]
             foreach corner $corners {
                 set worst [Worst [Band $design $corner] $corner $row $sense]
-                if {$sense eq "max" ? $worst > $bound : $worst < $bound} {
+                if {[Beyond $worst $sense $bound]} {
                     lappend misses [dict create row $row corner $corner predicted $worst bound $bound sense $sense]
                 }
             }
@@ -63,19 +72,10 @@ namespace eval lysq::targets {
         set target [number "targets: designer" gain_target [dict get $design entries designer gain_target]]
         set corner $lysq::sizing::gain_corner
         set least [Worst [Band $design $corner] $corner s21 min]
-        if {abs($least - $target) > $tolerance} {
+        if {[Beyond $least within $target]} {
             lappend misses [dict create row gain_target corner $corner predicted $least bound $target sense within]
         }
         return $misses
-    }
-
-    proc Beyond {figure sense bound} {
-        variable tolerance
-        switch -- $sense {
-            max {expr {$figure > $bound}}
-            min {expr {$figure < $bound}}
-            within {expr {abs($figure - $bound) > $tolerance}}
-        }
     }
 
     # The figure with two places, or with as many more as it takes to print
