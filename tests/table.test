@@ -94,6 +94,19 @@ namespace eval table {
         }
     }
 
+    # The triode table's fingers are 0.3 um wide. One such finger at
+    # V_GS of 0.95 V and V_DS of 0.3 V, simulated alone, carries the
+    # table's density within 2 %.
+    test spice-triode-density {the triode table's density at 0.95 V at tt is within 2 % of one 0.3 um finger in ngspice} -body {
+        variable root
+        set point [lysq::table::at_voltage [lysq::table::read [file join $root data tt_triode.csv]] 0.13e-6 0.95]
+        set figures [::ngspice table_triode [join [list "* one finger of the triode table" \
+            ".lib cornerMOSlv.lib mos_tt" ".temp 27" \
+            "vg g 0 dc 0.95" "vd d 0 dc 0.3" "x1 d g 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1" \
+            .control op "let density = -i(vd) / 0.3e-6" {echo "density = $&density"} .endc .end] \n]]
+        near [dict get $point id_w] [dict get $figures density] 0.02
+    } -result 1
+
     # interpolation on table_small.csv
 
     test small-reads {the small table holds three rows at 0.13 um and two at 0.2 um} -body {
@@ -146,6 +159,36 @@ namespace eval table {
     test small-missing-length {a length the table lacks stops} -body {
         lysq::table::at [lysq::table::read $small] 0.18e-6 2
     } -returnCodes error -match glob -result {table: */table_small.csv has no rows for L = 0.18 um}
+
+    # looked up by the gate voltage
+
+    test small-voltage-between {0.45 V at 0.13 um lies halfway, linearly in V_GS, between the rows of 0.4 and 0.5 V} -body {
+        shown [lysq::table::at_voltage [lysq::table::read $small] 0.13e-6 0.45] {vgs id_w gm_id ft cgs_w g3_w}
+    } -result {0.45 2.5 18 3e+09 6.5e-10 200}
+    test small-voltage-upper {0.58 V at 0.13 um lies 0.8 of the way from the row of 0.5 V to that of 0.6 V} -body {
+        shown [lysq::table::at_voltage [lysq::table::read $small] 0.13e-6 0.58] {vgs id_w gm_id g3_w}
+    } -result {0.58 13.6 11.2 -60}
+    test small-voltage-other-length {0.5 V at 0.2 um uses only the rows of 0.2 um} -body {
+        shown [lysq::table::at_voltage [lysq::table::read $small] 0.2e-6 0.5] {l id_w gm_id}
+    } -result {2e-07 5 20}
+    test small-voltage-at-row {0.5 V gives that row itself} -body {
+        shown [lysq::table::at_voltage [lysq::table::read $small] 0.13e-6 0.5]
+    } -result [shown [lysq::table::at [lysq::table::read $small] 0.13e-6 4]]
+    test small-voltage-at-lowest {0.4 V gives the first row} -body {
+        shown [lysq::table::at_voltage [lysq::table::read $small] 0.13e-6 0.4] {vgs id_w}
+    } -result {0.4 1}
+    test small-voltage-below {0.3999 V, just under the first row, stops} -body {
+        lysq::table::at_voltage [lysq::table::read $small] 0.13e-6 0.3999
+    } -returnCodes error -match glob -result {table: V_GS of 0.3999 V is outside */table_small.csv at L = 0.13 um (0.4 to 0.6 V)}
+    test small-voltage-at-highest {0.6 V gives the last row} -body {
+        shown [lysq::table::at_voltage [lysq::table::read $small] 0.13e-6 0.6] {vgs id_w}
+    } -result {0.6 16}
+    test small-voltage-above {0.6001 V, just over the last row, stops} -body {
+        lysq::table::at_voltage [lysq::table::read $small] 0.13e-6 0.6001
+    } -returnCodes error -match glob -result {table: V_GS of 0.6001 V is outside */table_small.csv at L = 0.13 um (0.4 to 0.6 V)}
+    test small-voltage-text {a word for the gate voltage stops} -body {
+        lysq::table::at_voltage [lysq::table::read $small] 0.13e-6 high
+    } -returnCodes error -match glob -result {table: */table_small.csv: gate voltage is 'high', not a number}
 
     # g3 nulls
 
