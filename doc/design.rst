@@ -1,7 +1,7 @@
 lna_uwb design
 ==============
 
-lna_uwb is the resistive shunt-feedback cascode LNA of the plan, for 3.1 to 5 GHz at 1.2 V on IHP SG13G2. The input transistor M1 under its cascode M2 drives a load of R_load in series with an inductor to vdd, R_f in series with C_f feeds the drain of M2 back to the gate of M1, and a source follower passes the out node to the 50 ohm rf_out port. Off-chip L_g and L_s, in the package model, complete the input match. The block is a schematic of seven cells, written by ``bin/lysq netlist``. Two of them are laid out and pass drc, lvs and pex in ``signoff run signoff/lna_uwb.toml``. The bias is a temporary one until the trim mirror lands, and every part and row that is not built or not met stands in signoff/pending.
+lna_uwb is the resistive shunt-feedback cascode LNA of the plan, for 3.1 to 5 GHz at 1.2 V on IHP SG13G2. The input transistor M1 under its cascode M2 drives a load of R_load in series with an inductor to vdd, R_f in series with C_f feeds the drain of M2 back to the gate of M1, and a source follower passes the out node to the 50 ohm rf_out port. Off-chip L_g and L_s, in the package model, complete the input match. The block is a schematic of seven cells, written by ``bin/lysq netlist``. Two of them are laid out and pass drc, lvs and pex in ``signoff run signoff/lna_uwb.toml``. The bias is the plan's binary trim mirror, set by the pins trim0 to trim3, which the benches tie to the default code 12 until the trim register lands. Every part and row that is not built or not met stands in signoff/pending.
 
 Cells
 -----
@@ -28,7 +28,7 @@ Cells
      - a plain cap_cmim and a second cap_cmim behind an rsil damping resistor, once on vdd and once on vdd_buf
      - schematic
    * - lna_bias
-     - the temporary bias: iref's NMOS diode, its mirror, a PMOS diode with outputs to MB's cascode, the Vb2 branch and the buffer's sink, the Vb2 branch, R_B (rhigh) and the bypass capacitors of MB's gate and Vb2
+     - iref's NMOS diode, the 22 always-on legs and the legs of 1, 2, 4 and 8 units behind the trim switches, the PMOS diode with outputs to MB's cascode, the Vb2 branch and the buffer's sink, the Vb2 branch of an M2 replica over a triode device, R_B (rhigh) and the bypass capacitors of MB's gate and Vb2
      - schematic
    * - lna_uwb
      - C1 from rf_in to the gate and an instance of each cell, lna_decoupling twice
@@ -48,16 +48,16 @@ All sizes come from designs/lna_uwb/spec.tcl through ``bin/lysq size``, which pr
      - value
    * - M1
      - sg13_lv_nmos, L 0.13 um
-     - 416.5 um, 98 fingers of 4.25 um
-     - I1 6.105 mA at code 12
+     - 399.5 um, 94 fingers of 4.25 um
+     - I1 5.944 mA at code 12 in the sizing
    * - M2
      - sg13_lv_nmos, L 0.13 um
      - 240 um, 48 fingers of 5 um
      - 
    * - R_f
      - rppd
-     - 1 x 6.8 um
-     - 1817 ohm
+     - 1 x 5.565 um
+     - 1500 ohm
    * - C_f
      - cap_cmim
      - 36.5 x 36.5 um
@@ -68,8 +68,8 @@ All sizes come from designs/lna_uwb/spec.tcl through ``bin/lysq size``, which pr
      - 6.000 pF
    * - R_load
      - rppd
-     - 10 x 2.035 um
-     - 59.8 ohm, 65.4 ohm at ss_hot
+     - 10 x 2.1 um
+     - 61.5 ohm, 67.3 ohm at ss_hot
    * - L_load
      - inductor2 w 7 um, s 2.1 um, d 146.74 um, 3 turns, outer 197.2 um
      - 
@@ -94,12 +94,36 @@ All sizes come from designs/lna_uwb/spec.tcl through ``bin/lysq size``, which pr
      - cap_cmim, and cap_cmim behind rsil
      - 57.68 um square; three of 66.615 um square behind 2 x 2.73 um
      - 5.000 pF plain; 20.0 pF behind 14.0 ohm, on each supply
+   * - reference diode and legs
+     - sg13_lv_nmos, L 4 um, units of 0.3 um
+     - 34 units, legs of 22, 1, 2, 4 and 8 units
+     - 50 uA in the diode
+   * - switches
+     - sg13_lv_nmos, L 0.13 um, 0.5 um for each unit
+     - one on each leg and on the diode
+     - the always-on ones and the diode's gated by vdd
+   * - PMOS mirror
+     - sg13_lv_pmos, L 1 um, fingers of 4 um
+     - diode 8, MB's cascode 20, Vb2 branch 8, buffer's sink 12 fingers
+     - G = 20/8 = 2.5
+   * - Vb2 branch
+     - sg13_lv_nmos, L 0.13 um
+     - replica of M2 2.02 um over a triode device of 0.39 um
+     - 50 uA at code 12
+   * - R_B
+     - rhigh
+     - 1 x 6.655 um
+     - 10.0 kohm
+   * - MB's gate bypass
+     - cap_cmim
+     - 51.585 um square
+     - 4.000 pF
    * - Vb2 bypass
      - cap_cmim
-     - three of 63.115 um square
-     - 17.96 pF, 60 times M2's gate capacitance
+     - three of 63.055 um square
+     - 17.92 pF, 60 times M2's gate capacitance
 
-The off-chip L_g and L_s of the package model are 2.455 nH and 0.483 nH in total, the rf_in wire's 0.975 nH and the src downbonds' 0.159 nH included. The die's vss reaches the paddle through twelve downbonds, 0.078 nH together. The rules behind each value are in doc/sizing.rst.
+The off-chip L_g and L_s of the package model are 2.377 nH and 0.424 nH in total, the rf_in wire's 0.975 nH and the src downbonds' 0.159 nH included. The die's vss reaches the paddle through twelve downbonds, 0.078 nH together. The rules behind each value are in doc/sizing.rst.
 
 Gain budget
 -----------
@@ -118,34 +142,34 @@ Gain budget
      - V_DS of M2
    * - tt
      - 3.10 GHz
-     - 42.8 mS
-     - 100.6 ohm
+     - 41.9 mS
+     - 102.1 ohm
      - 0.487
-     - 12.45 dB
-     - 0.511 V
+     - 12.40 dB
+     - 0.512 V
    * - ss_hot
      - 3.10 GHz
-     - 41.4 mS
-     - 104.4 ohm
+     - 40.6 mS
+     - 106.1 ohm
      - 0.474
-     - 12.24 dB
-     - 0.412 V
+     - 12.21 dB
+     - 0.413 V
    * - ff_cold
      - 3.10 GHz
-     - 44.3 mS
-     - 95.9 ohm
+     - 43.4 mS
+     - 97.1 ohm
      - 0.502
-     - 12.59 dB
+     - 12.53 dB
      - 0.610 V
 
-At ss_hot with I1 three sigma high, V_DS of M2 is 0.351 V, and 0.375 V at code 15, against the plan's 0.35 V and 0.3 V. The headroom thus holds R_load at 59.8 ohm, and S21 reaches 12.24 dB at ss_hot, within 0.5 dB of the 12.5 dB target, which ``bin/lysq size`` checks. S21 peaks by at most 0.91 dB above the band's least at any corner, under the limit of 1.5 dB. The follower passes 0.47 to 0.50, under the plan's 0.6, because C_sf, C2, the drain resistor and the output bond wire each take a little and the 50 ohm termination is not far above 1/g_m of M3.
+At ss_hot with I1 three sigma high, V_DS of M2 is 0.351 V, and 0.375 V at code 15, against the plan's 0.35 V and 0.3 V. The headroom thus holds R_load at 61.5 ohm, and S21 reaches 12.21 dB at ss_hot, within 0.5 dB of the 12.5 dB target, which ``bin/lysq size`` checks. S21 peaks by at most 1.09 dB above the band's least at any corner, under the limit of 1.5 dB. The follower passes 0.47 to 0.50, under the plan's 0.6, because C_sf, C2, the drain resistor and the output bond wire each take a little and the 50 ohm termination is not far above 1/g_m of M3.
 
 ``bin/lysq verify``, which runs the sized network in ngspice with an ideal bias, gives S21 within 0.29 dB of this prediction at every point and corner (doc/tracking.rst).
 
 Schematic figures
 -----------------
 
-The figures below are from ``signoff sim signoff/lna_uwb.toml sp --schematic --corner NAME --samples 20`` at each corner, on the committed schematic of the change that mended the stability over mismatch, with the temporary bias. The sp bench and its tests are described in doc/sp_bench.rst.
+The figures below are from ``signoff run signoff/lna_uwb.toml --only spec -v`` on the committed schematic of the bias change, which runs the sp bench at each corner on the nominal sample and on 20 mismatch samples. The sp bench and its tests are described in doc/sp_bench.rst.
 
 .. list-table::
    :header-rows: 1
@@ -158,46 +182,46 @@ The figures below are from ``signoff sim signoff/lna_uwb.toml sp --schematic --c
      - least margin
    * - s11
      - at most -10 dB
-     - -13.43
-     - -11.93
-     - -12.86
-     - 1.93 dB at ss_hot
+     - -13.28
+     - -11.84
+     - -12.34
+     - 1.84 dB at ss_hot
    * - s21
      - at least 10 dB
-     - 12.45
-     - 11.79
-     - 12.98
-     - 1.79 dB at ss_hot
+     - 12.32
+     - 11.90
+     - 12.66
+     - 1.90 dB at ss_hot
    * - band_low
      - at most 3.1 GHz
-     - 0.85
-     - 0.69
-     - 1.11
-     - 1.99 GHz at ff_cold
+     - 0.98
+     - 0.74
+     - 1.35
+     - 1.75 GHz at ff_cold
    * - band_high
      - at least 5.0 GHz
-     - 7.08
-     - 6.97
-     - 7.08
-     - 1.97 GHz at ss_hot
+     - 7.22
+     - 7.12
+     - 7.23
+     - 2.12 GHz at ss_hot
    * - stability (mu)
      - at least 1
      - 1.030
-     - 1.041
+     - 1.040
      - 1.022
-     - 0.022 at ff_cold, at 0.1 GHz
+     - 0.022 at ff_cold, below 1 GHz
    * - s22 (stretch)
      - at most -10 dB
-     - -8.55
-     - -9.90
-     - -7.43
-     - missed by 2.57 dB at ff_cold
+     - -8.71
+     - -9.82
+     - -7.74
+     - missed by 2.26 dB at ff_cold
    * - s12 (stretch)
      - at most -25 dB
-     - -35.29
-     - -36.03
-     - -34.75
-     - 9.75 dB at ff_cold
+     - -36.35
+     - -36.92
+     - -35.95
+     - 10.95 dB at ff_cold
 
 Over the 20 mismatch samples of each corner, the figures spread as follows. The rows s21_mismatch and stability_mismatch read all three corners from the same runs.
 
@@ -209,30 +233,30 @@ Over the 20 mismatch samples of each corner, the figures spread as follows. The 
      - ss_hot
      - ff_cold
    * - S21, least in the band
-     - 12.02 to 12.64 dB
-     - 11.42 to 11.99 dB
-     - 12.50 to 13.16 dB
+     - 11.95 to 12.49 dB
+     - 11.60 to 12.07 dB
+     - 12.26 to 12.83 dB
    * - S11, worst in the band
-     - -13.69 to -12.70 dB
-     - -12.15 to -11.35 dB
-     - -13.06 to -12.41 dB
+     - -13.69 to -12.51 dB
+     - -12.24 to -11.23 dB
+     - -12.59 to -12.01 dB
    * - mu, least over the sweep
-     - 1.028 to 1.033
-     - 1.039 to 1.045
-     - 1.020 to 1.024
+     - 1.029 to 1.033
+     - 1.039 to 1.044
+     - 1.021 to 1.024
    * - mu, least above 1 GHz
-     - 1.111 to 1.114
-     - 1.109 to 1.112
-     - 1.107 to 1.110
+     - 1.115 to 1.118
+     - 1.114 to 1.117
+     - 1.110 to 1.114
 
-Each of these rows stays in signoff/pending until it holds after extraction. S21 at ss_hot lies 0.45 dB under the prediction. ``bin/lysq verify``, with its ideal bias, differs from the prediction by up to 0.29 dB there, and the temporary bias carries I1 3 % low at ss_hot; the two were not taken apart. The least mu and its margin are discussed under Stability over mismatch below.
+Each of these rows stays in signoff/pending until it holds after extraction. S21 at ss_hot lies 0.31 dB under the prediction of 12.21 dB. ``bin/lysq verify``, with its ideal bias at the sizing's I1, differs from the prediction by up to 0.29 dB there, and the real bias carries I1 at 5.868 mA at ss_hot, 1.3 % under the sizing's 5.944 mA; the two were not taken apart. The least mu and its margin are discussed under Stability over mismatch below.
 
 An earlier sizing of the change that sized the load bypassed Vb2 with 4 pF, which the model does not see, since it holds M2's gate at AC ground. The schematic then gave S11 of -10.75 dB at ff_cold, and -12.2 dB with a bypass of 20 pF. The stiffer bypass also raised S21's peak above the band at ff_cold by about 0.8 dB, and with the load of that sizing (52.1 ohm and 3.45 nH, a peaking limit of 2 dB) the lower -3 dB edge rose to 3.8 GHz. Vb2's bypass is therefore 60 times M2's gate capacitance, and the peaking limit 1.5 dB.
 
 Noise and linearity
 -------------------
 
-NF and IIP3 below are from ``signoff sim signoff/lna_uwb.toml noise --schematic`` and ``signoff sim signoff/lna_uwb.toml im3 --schematic`` on the same schematic, on the nominal sample. The benches and their tests are described in doc/noise_bench.rst and doc/im3_bench.rst.
+NF and IIP3 below are from the same spec run, on the nominal sample. The benches and their tests are described in doc/noise_bench.rst and doc/im3_bench.rst.
 
 .. list-table::
    :header-rows: 1
@@ -246,22 +270,22 @@ NF and IIP3 below are from ``signoff sim signoff/lna_uwb.toml noise --schematic`
    * - nf
      - at most 4 dB
      - 1.99
-     - 2.40
-     - 1.57
-     - 1.60 dB at ss_hot
+     - 2.33
+     - 1.61
+     - 1.67 dB at ss_hot
    * - iip3
      - at least -12 dBm
-     - -7.53
-     - -8.07
-     - -6.78
-     - 3.93 dB at ss_hot
+     - -7.67
+     - -8.19
+     - -7.02
+     - 3.81 dB at ss_hot
 
-NF is worst at 5 GHz at every corner. IIP3 is worst on the pair at 3.1 and 3.2 GHz at tt and ss_hot, and on the pair at 4.9 and 5.0 GHz at ff_cold. Every pair passed the slope gate at the first two levels, so every figure was read at -40 dBm and none stepped down. Both rows stay in signoff/pending until they hold after extraction.
+NF is worst at 5 GHz at every corner. IIP3 is worst on the pair at 3.1 and 3.2 GHz at tt and ff_cold, and on the pair at 4.9 and 5.0 GHz at ss_hot. Every pair passed the slope gate at the first two levels, so every figure was read at -40 dBm and none stepped down. Both rows stay in signoff/pending until they hold after extraction.
 
 Crossings of the corners
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The specification's corners tie the process, the passives, the supply and the temperature together. ``studies/crossings/sp_noise_im3/run.sh`` (studies/crossings/README.md) runs the sp, noise and im3 benches as signoff writes them, on the nominal sample, at those three corners and at four crossings of their ranges. Its first three lines repeat the signoff figures above to the last digit shown. The TopMetal sheet resistances follow the passives, and models/inductor2.lib does not read them yet.
+The specification's corners tie the process, the passives, the supply and the temperature together. ``studies/crossings/sp_noise_im3/run.sh`` (studies/crossings/README.md) runs the sp, noise and im3 benches as signoff writes them, on the nominal sample, at those three corners and at four crossings of their ranges. In its run on the schematic of the bias change, its first three lines repeat the signoff figures above to the last digit shown. The TopMetal sheet resistances follow the passives, and models/inductor2.lib does not read them yet.
 
 .. list-table::
    :header-rows: 1
@@ -281,48 +305,65 @@ The specification's corners tie the process, the passives, the supply and the te
      - wcs
      - -40 C
      - 1.14 V
-     - -13.47
-     - 12.98
-     - 1.038
-     - 1.57
-     - -9.12
+     - -13.63
+     - 13.20
+     - 1.037
+     - 1.50
+     - -9.07
    * - ff_hot_low
      - ff
      - bcs
      - 85 C
      - 1.14 V
-     - -12.65
-     - 11.53
-     - 1.024
+     - -12.72
+     - 11.32
+     - 1.025
      - 2.48
-     - -6.59
+     - -6.72
    * - ss_hot_bcs
      - ss
      - bcs
      - 85 C
      - 1.14 V
-     - -12.48
-     - 11.03
-     - 1.028
-     - 2.53
-     - -7.48
+     - -12.75
+     - 11.14
+     - 1.027
+     - 2.44
+     - -7.37
    * - ff_cold_wcs
      - ff
      - wcs
      - -40 C
      - 1.26 V
-     - -14.29
-     - 13.78
-     - 1.032
-     - 1.50
-     - -7.48
+     - -13.84
+     - 13.53
+     - 1.033
+     - 1.54
+     - -7.76
 
-Every row that these benches hold is met at the crossings. The least margins there are S21 of 1.03 dB and NF of 1.47 dB, both at ss_hot_bcs, and IIP3 of 2.88 dB at ss_cold, on the pair at 3.1 GHz. IIP3 at ss_cold lies 1.05 dB under ss_hot, and the study does not take the causes of either apart. All IIP3 figures at the crossings were read at -40 dBm without a step-down. Since no row missed, R_load and R_f were not moved under finding L1 of the shared design review.
+Every row that these benches hold is met at the crossings. The least margins there are S21 of 1.14 dB at ss_hot_bcs, NF of 1.52 dB at ff_hot_low, and IIP3 of 2.93 dB at ss_cold, on the pair at 3.1 GHz. IIP3 at ss_cold lies 0.88 dB under ss_hot, and the study does not take the causes of either apart. All IIP3 figures at the crossings were read at -40 dBm without a step-down. Since no row missed, R_load and R_f were not moved under finding L1 of the shared design review.
+
+Bias
+----
+
+lna_bias sets I1 from the 50 uA that the block sinks at iref. iref flows into a reference diode of 34 NMOS units, 0.3 um wide at L 4 um. Legs of the same unit, with their gates on iref, sum their currents into a PMOS diode: 22 units always on, and legs of 1, 2, 4 and 8 units, each behind an NMOS switch whose gate is its trim bit. The legs thus carry I_ref (22 + code)/34, which is I_ref at the default code 12. The PMOS diode has 8 fingers of 4 um at L 1 um, and its outputs of the same fingers feed MB's cascode (20 fingers), the Vb2 branch (8) and the buffer's sink diode M5 (12). MB is two of M1's fingers, so with N = 94/2 = 47 and G = 20/8 = 2.5, the mirror's ratios give
+
+I1 = N G I_ref (22 + code)/34,
+
+which is 3.801 mA at code 0, 5.875 mA at code 12 and 6.393 mA at code 15. ``bin/lysq size`` prints these three figures under Bias. The sizing asks for 5.944 mA at code 12, and the nearest whole ratio of fingers is 1.2 % under it. The buffer's sink, fed from the same diode, scales with the code too.
+
+Every mirror device has L of at least 0.5 um. The legs' drains sit on the PMOS diode's drain, not at the reference diode's V_DS, so the NMOS units run in strong inversion at L 4 um, where ``studies/bias/mirror_units/run.sh`` gives 1.3 % more current per 0.1 V of V_DS near 0.5 V, against 4.8 % at L 0.5 um. The PMOS fingers put the diode's drain 105 mV above the reference diode at tt, 63 mV under it at ss_hot and 274 mV above it at ff_cold (studies/bias/op_mismatch, code 12). MB's cascode and the buffer's sink see V_SD within about 0.1 V of the diode's. Each leg and the reference diode carry a switch of 0.5 um a unit, the always-on ones gated by vdd, so that every unit drops alike.
+
+The Vb2 branch is a diode-connected replica of M2, 2.02 um wide at M2's density, over a triode device of minimum length with its gate on Vb2, which drops 0.3 V and so sets M1's V_DS. The triode device's width comes from a table of 0.3 um fingers at V_DS of 0.3 V (data/CORNER_triode.csv), because a finger that narrow carries 23 % less per um than the 4.25 um fingers of M1's table. The feed's V_SD cannot match the diode's. It is vdd less Vb2, and Vb2 is M1's V_DS plus M2's V_GS, about 0.95 V, so the feed works at 0.26 V at tt and 0.16 V at ss_hot, at the edge of saturation, and carries 48.5 uA and 43.9 uA against the diode's 50 uA. The branch corrects itself, since less feed lowers both the replica's V_GS and the triode drop, and on the nominal sample M1's V_DS stays within 0.281 to 0.315 V at every corner and crossing of the op_mismatch study, at codes 12 and 15.
+
+R_B is 10 kohm of rhigh from MB's gate to M1's gate, MB's gate is bypassed by 4 pF and Vb2 by 17.92 pF, so that the mirror's noise does not reach the input and M2's gate stays near AC ground. The bias branches, iref, the PMOS diode and its three outputs, draw 0.376 mA at code 15, under the 0.4 mA that the sizing leaves them.
+
+The first sizing of this bias held no margin in the current budget, and I1 came out at 6.125 mA by the ratios. ``studies/bias/op_mismatch/run.sh`` with 30 samples then gave the core current at code 15 a mean of 7.066 mA and a sigma of 0.321 mA at tt, so the mean plus three sigma reached 8.03 mA, over the row's 8 mA. The op bench reads I1 1.6 % above the ratios at tt, because the legs and MB's cascode work at V_DS a little above their diodes'. The sizing now holds 0.2 mA of the budget back (current_margin in lib/lysq/sizing.tcl), which moved M1 from 98 to 94 fingers and the whole design with it.
 
 Operating point
 ---------------
 
-studies/temporary_bias/op_point/run.sh runs the block as the sp bench feeds it and prints its operating point at each corner. The figures are from its run on the schematic of the change that mended the stability over mismatch.
+benches/op.sp (doc/op_bench.rst) gives the operating point at every corner. The figures below are from ``signoff sim signoff/lna_uwb.toml op --schematic`` on the committed schematic at code 12, and the table margins are the ones that signoff judges.
 
 .. list-table::
    :header-rows: 1
@@ -332,27 +373,189 @@ studies/temporary_bias/op_point/run.sh runs the block as the sp bench feeds it a
      - I1
      - buffer current
      - V_DS of M1
-     - V_DS of M2
+     - M1 margin
+     - M2 margin
    * - tt
-     - 6.660 mA
-     - 6.305 mA
-     - 3.181 mA
-     - 0.288 V
-     - 0.507 V
+     - 6.347 mA
+     - 5.995 mA
+     - 3.137 mA
+     - 0.302 V
+     - 129.2 mV
+     - 294.9 mV
    * - ss_hot
-     - 6.267 mA
-     - 5.932 mA
-     - 2.842 mA
-     - 0.271 V
-     - 0.450 V
+     - 6.211 mA
+     - 5.868 mA
+     - 2.910 mA
+     - 0.309 V
+     - 126.8 mV
+     - 184.5 mV
    * - ff_cold
-     - 7.099 mA
-     - 6.722 mA
-     - 3.548 mA
-     - 0.288 V
-     - 0.582 V
+     - 6.530 mA
+     - 6.168 mA
+     - 3.385 mA
+     - 0.285 V
+     - 121.9 mV
+     - 410.8 mV
 
-The temporary mirror sets I1 to 49 x 5/2 x 50 uA = 6.125 mA, so I1 is 3 % high at tt, 3 % low at ss_hot and 10 % high at ff_cold. The drain resistor drops 32 mV of M3's V_DS at tt, 37 mV at ss_hot, where it is 13.1 ohm, and 25 mV at ff_cold. Its output devices do not hold their diodes' V_DS, which is the plan's rule for the trim mirror that replaces it. The buffer's sink is fed from the same mirror, at 3 units of 25 uA into the diode M5.
+Lysq's ratios give I1 within 5 % of the op bench at tt at codes 0, 12 and 15, which the tests i1-bench-0, i1-bench-12 and i1-bench-15 of tests/bias.test hold: the bench reads 3.979 mA, 5.995 mA and 6.490 mA there, 4.7 %, 2.0 % and 1.5 % above the ratios. At code 0 the PMOS diode carries least, so its drain, and with it the legs' drains, lies furthest above the reference diode, and the error comes within 0.3 % of the test's bound.
+
+Over mismatch
+~~~~~~~~~~~~~
+
+``signoff run signoff/lna_uwb.toml --only spec`` runs the op bench on 20 mismatch samples at each corner for the rows core_current_mismatch, buffer_current_mismatch, m1_saturation and m2_saturation, and at tt for the locked row core_current. On the schematic the highest core current is 7.003 mA at ff_cold sample 15, the highest buffer current 3.653 mA at ff_cold sample 3, the least M1 margin 91.8 mV at ff_cold sample 15 and the least M2 margin 156.6 mV at ss_hot sample 14. Each of these rows stays in signoff/pending until it holds after extraction.
+
+``studies/bias/op_mismatch/run.sh`` (studies/bias/README.md) runs the op bench on 200 mismatch samples at tt and ss_hot, at codes 12 and 15. Its run of 810 ngspice jobs took 108 s on three cores. The margins in the table are the device's own, V_DS less the kit's vdss. The post script's margins from the tables lie within 16 mV of them (doc/op_bench.rst), and their least over these samples are 97.8 mV for M1 and 88.2 mV for M2, both at ss_hot and code 15.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - core current mean
+     - sigma
+     - highest (sample)
+     - mean plus three sigma
+     - least M1 margin (sample)
+     - least M2 margin (sample)
+   * - tt
+     - 12
+     - 6.325 mA
+     - 0.300 mA
+     - 7.085 mA (181)
+     - 7.224 mA
+     - 96.0 mV (15)
+     - 250.0 mV (181)
+   * - tt
+     - 15
+     - 6.845 mA
+     - 0.315 mA
+     - 7.656 mA (181)
+     - 7.788 mA
+     - 99.5 mV (15)
+     - 202.2 mV (181)
+   * - ss_hot
+     - 12
+     - 6.191 mA
+     - 0.273 mA
+     - 6.888 mA (107)
+     - 7.010 mA
+     - 99.7 mV (15)
+     - 147.8 mV (181)
+   * - ss_hot
+     - 15
+     - 6.696 mA
+     - 0.285 mA
+     - 7.428 mA (107)
+     - 7.550 mA
+     - 97.3 mV (15)
+     - 105.7 mV (181)
+
+Code 15 plus three sigma stays under 8 mA at both corners, by 0.21 mA at tt. Sigma of I1 is 5.0 % at tt and 4.7 % at ss_hot at code 12, near the plan's 4.8 %. V_DS of M1 has a sigma of 13.5 mV at tt and 10.5 mV at ss_hot, and its least over the samples is 0.277 V at tt.
+
+The im3 bench at ss_hot on the extremes that finding C2 of the shared design review names, from ``studies/bias/im3_extremes/run.sh``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - IIP3
+     - worst pair
+   * - code 12, sample 107, the highest core current at ss_hot
+     - -8.97 dBm
+     - 4.9 GHz
+   * - code 15, nominal sample, the least V_DS of M2
+     - -8.76 dBm
+     - 4.9 GHz
+
+They lie 0.78 dB and 0.57 dB under the nominal -8.19 dBm at ss_hot, and 3.03 dB and 3.24 dB over the row's -12 dBm.
+
+Crossings
+~~~~~~~~~
+
+The same study runs the op bench on the nominal sample at ff_cold and at the four crossings of the crossings study. No row is missed there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - code
+     - core current
+     - V_DS of M1
+     - M1 margin
+     - M2 margin
+     - legs over reference
+     - feed V_SD and current
+   * - ss_cold
+     - 12
+     - 6.120 mA
+     - 0.281 V
+     - 124.7 mV
+     - 275.3 mV
+     - -62 mV
+     - 141 mV, 44.3 uA
+   * - ff_hot_low
+     - 12
+     - 6.487 mA
+     - 0.308 V
+     - 112.0 mV
+     - 240.0 mV
+     - 161 mV
+     - 271 mV, 49.3 uA
+   * - ss_hot_bcs
+     - 12
+     - 6.231 mA
+     - 0.313 V
+     - 127.4 mV
+     - 261.1 mV
+     - -63 mV
+     - 158 mV, 43.9 uA
+   * - ff_cold_wcs
+     - 12
+     - 6.515 mA
+     - 0.283 V
+     - 115.3 mV
+     - 359.8 mV
+     - 274 mV
+     - 363 mV, 50.5 uA
+   * - ss_cold
+     - 15
+     - 6.627 mA
+     - 0.283 V
+     - 122.7 mV
+     - 234.2 mV
+     - -70 mV
+     - 130 mV, 46.8 uA
+   * - ff_hot_low
+     - 15
+     - 7.016 mA
+     - 0.315 V
+     - 115.3 mV
+     - 197.0 mV
+     - 151 mV
+     - 251 mV, 53.2 uA
+   * - ss_hot_bcs
+     - 15
+     - 6.741 mA
+     - 0.313 V
+     - 124.4 mV
+     - 225.6 mV
+     - -73 mV
+     - 147 mV, 46.0 uA
+   * - ff_cold_wcs
+     - 15
+     - 7.052 mA
+     - 0.289 V
+     - 118.4 mV
+     - 311.7 mV
+     - 266 mV
+     - 346 mV, 54.7 uA
+
+The margins here are the device's own, since the crossings have no gm/ID tables. The highest core current of the nominal runs is 7.069 mA, at ff_cold and code 15.
+
+Change from the temporary bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The real bias came with the margin in the budget, so the design moved as a whole and the two effects were not taken apart. At ss_hot, where every binding row lies, S21 went from 11.79 to 11.90 dB, S11 from -11.93 to -11.84 dB, NF from 2.40 to 2.33 dB and IIP3 from -8.07 to -8.19 dBm. The least S21 over mismatch rose from 11.42 to 11.60 dB at ss_hot. I1 at tt went from 6.305 mA under the temporary mirror to 5.995 mA, and the core current from 6.660 to 6.347 mA. The temporary mirror put I1 3 % low at ss_hot and 10 % high at ff_cold against its ratio, where the real bias reads 1.3 % under and 3.8 % over the sizing's 5.944 mA.
 
 Stability over mismatch
 -----------------------
@@ -515,7 +718,7 @@ The candidate mends, on the same design and runs:
 
 A gate resistor damps the follower but costs gain fastest. The drain resistor isolates the follower's drain from the decoupling that rides on the die's vss: with 10 pF from the drain back to vss the dip returns, and with the same capacitor to ground it does not. More downbonds lower the shared inductance itself and cost no gain. 20 ohm in the drain or twelve downbonds alone clear the dip on sample 15, but neither holds it once the downbonds' inductance is 30 % higher than the model's. doc/package_model.rst treats the wires as straight filaments in free space, while bonded wires arch over the paddle, so the model's inductance carries an error that this project has not measured. The design takes both: twelve vss downbonds (0.078 nH together) and 10 ohm of rsil in M3's drain, which costs 0.08 dB of S21 at ss_hot.
 
-The committed design, run by the same study over the nominal sample and 20 mismatch samples at each corner:
+The mended design of that change, run by the same study over the nominal sample and 20 mismatch samples at each corner:
 
 .. list-table::
    :header-rows: 1
@@ -541,7 +744,7 @@ The committed design, run by the same study over the nominal sample and 20 misma
      - 1.114 at 19.95 GHz
      - 1.112 at 19.95 GHz
 
-The least mu above 1 GHz is thus 1.107 on every sample at every corner, at the top of the sweep, and the former dip lies above it. The dip holds mu of at least 1.076 with the downbonds' inductance 30 % higher than modelled, and comes back under 1 at 50 %. The least mu over the whole sweep, the figure of the rows, is 1.022 on the nominal sample at ff_cold and 1.020 over its samples, at 0.1 GHz. There C2 leaves rf_out nearly open, abs(S12 S21) is 4e-6, and mu equals 1/abs(S22), 1/0.979 on the nominal sample at ff_cold. That figure stays over 1 as long as the output has a positive resistance at 0.1 GHz, which the follower's source gives.
+The least mu above 1 GHz is thus 1.107 on every sample at every corner, at the top of the sweep, and the former dip lies above it. The dip holds mu of at least 1.076 with the downbonds' inductance 30 % higher than modelled, and comes back under 1 at 50 %. The least mu over the whole sweep, the figure of the rows, is 1.022 on the nominal sample at ff_cold and 1.020 over its samples, at 0.1 GHz. There C2 leaves rf_out nearly open, abs(S12 S21) is 4e-6, and mu equals 1/abs(S22), 1/0.979 on the nominal sample at ff_cold. That figure stays over 1 as long as the output has a positive resistance at 0.1 GHz, which the follower's source gives. On the schematic of the bias change the spec run gives a least mu of 1.110 above 1 GHz and 1.021 over the sweep, both at ff_cold (Schematic figures above).
 
 The margin is held to be enough for extraction because extraction adds resistance and capacitance and no inductance. Added resistance in the vss return raises mu, before the mend (1.059 against 1.049) and after it (1.112 against 1.107). The effect of the extracted capacitance on the dip is not measured here. The design therefore keeps a margin against 30 % more vss inductance rather than only a pass on the modelled package, and the rows stability and stability_mismatch stay open in signoff/pending until they pass on the extracted netlist.
 
@@ -550,7 +753,7 @@ In the probes of the change that sized the load, the follower gave 1 dB less tha
 Undamped decoupling
 -------------------
 
-tests/faults/undamped_decoupling.patch is a deliberate test bug that drops the damping resistor, so that all four capacitors of each supply sit plain behind the bond wire. Applied to a copy of the change that mended the stability over mismatch, with the schematic rewritten by ``make schematic-update`` and the sp bench run as above, it gives:
+tests/faults/undamped_decoupling.patch is a deliberate test bug that drops the damping resistor, so that all four capacitors of each supply sit plain behind the bond wire. Applied to a copy of the bias change, with the schematic rewritten by ``make schematic-update``, ``signoff sim signoff/lna_uwb.toml sp --schematic`` gives:
 
 .. list-table::
    :header-rows: 1
@@ -560,24 +763,24 @@ tests/faults/undamped_decoupling.patch is a deliberate test bug that drops the d
      - band_low
      - band_high
    * - tt
-     - 0.790
+     - 0.815
      - 1.00 GHz
      - 1.04 GHz
    * - ss_hot
-     - 1.006
+     - 1.011
      - 0.95 GHz
      - 0.99 GHz
    * - ff_cold
-     - 0.614
+     - 0.643
      - 1.06 GHz
-     - 1.09 GHz
+     - 1.10 GHz
 
-The bond wire and 25 pF form a tank near 1 GHz whose false S21 peak the band measure locks onto, as in finding R6 of the shared design review. The patch still fails the stability row at tt and ff_cold, and at ss_hot mu now stays just over 1 while the band edges lock onto the false peak. The patch is the [[fault]] undamped_decoupling of signoff/lna_uwb.toml, which must fail spec:stability. While the block has no layout, signoff holds the patched copy's schematic to the row, and in ``signoff run signoff/lna_uwb.toml --only faults -v`` on this change it failed with mu of 0.614 at ff_cold.
+The bond wire and 25 pF form a tank near 1 GHz whose false S21 peak the band measure locks onto, as in finding R6 of the shared design review. The patch fails the stability row at tt and ff_cold, and at ss_hot mu stays just over 1 while the band edges lock onto the false peak. The patch is the [[fault]] undamped_decoupling of signoff/lna_uwb.toml, which must fail spec:stability. While the block has no layout, signoff holds the patched copy's schematic to the row, and in ``signoff run signoff/lna_uwb.toml --only faults -v`` on this change it failed with mu of 0.643 at ff_cold.
 
 Open feedback resistor
 ----------------------
 
-tests/faults/open_feedback_resistor.patch is a deliberate test bug that moves R_f's upper end from out to a net of its own, so that the shunt feedback is open. It changes the cell description in lib/lysq/cells.tcl, which the netlist writer and, through sizes.json, the layout generator both read. Applied to a copy, with the schematic rewritten by ``make schematic-update``, ``signoff sim signoff/lna_uwb.toml sp --schematic`` gives:
+tests/faults/open_feedback_resistor.patch is a deliberate test bug that moves R_f's upper end from out to a net of its own, so that the shunt feedback is open. It changes the cell description in lib/lysq/cells.tcl, which the netlist writer and, through sizes.json, the layout generator both read. Applied to a copy of the bias change, with the schematic rewritten by ``make schematic-update``, ``signoff sim signoff/lna_uwb.toml sp --schematic`` gives:
 
 .. list-table::
    :header-rows: 1
@@ -586,16 +789,16 @@ tests/faults/open_feedback_resistor.patch is a deliberate test bug that moves R_
      - S11, worst in the band
      - S21, least in the band
    * - tt
-     - -7.69 dB
-     - 13.67 dB
+     - -6.54 dB
+     - 14.03 dB
    * - ss_hot
-     - -7.41 dB
-     - 12.60 dB
+     - -6.42 dB
+     - 13.12 dB
    * - ff_cold
-     - -8.04 dB
-     - 14.81 dB
+     - -6.78 dB
+     - 15.01 dB
 
-The least S21 at ss_hot is 0.81 dB above the committed design's 11.79 dB, so the fault shows in S11 alone. The patch is the [[fault]] open_feedback_resistor, which must fail spec:s11, and in the same faults run it failed with -7.41 dB at ss_hot. The layout generator does not draw an open R_f yet. With the patch it stops on the port out, which R_f no longer names, so the layout issue has to extend the patch to the drawn resistor.
+The least S21 at ss_hot is 1.22 dB above the committed design's 11.90 dB, so the fault shows in S11 alone. The patch is the [[fault]] open_feedback_resistor, which must fail spec:s11, and in the same faults run it failed with -6.42 dB at ss_hot. The layout generator does not draw an open R_f yet. With the patch it stops on the port out, which R_f no longer names, so the layout issue has to extend the patch to the drawn resistor.
 
 lna_core
 --------
@@ -625,7 +828,7 @@ lna_core
      - substrate, sources of MB and the dummies
      - Metal1 on the ptap1 ring
 
-M1 and MB share one row between the two dummies, in the order dummy, M1 (20 fingers), MB, M1 (58), MB, M1 (20), dummy. The two MB fingers sit symmetrically at 0.29 of the row length from its centre, so that they share M1's centroid and spread. M2 stands in a second row above, split so that its source stripes lie straight over M1's drains, and each MC finger stands over its MB finger. The mid node is a Metal1 bar between the rows, joined by a Metal2 band. M1's gate is a poly bar with a contact on every finger under a Metal2 strap. The src and out straps are Metal3 and Metal4, fed by Metal2 strips that stay off the opposite stripes. A ptap1 ring surrounds both rows.
+M1 and MB share one row between the two dummies, in the order dummy, M1 (20 fingers), MB, M1 (54), MB, M1 (20), dummy. The two MB fingers sit at equal distances either side of the row's centre, so that they share M1's centroid and spread. M2 stands in a second row above, split so that its source stripes lie straight over M1's drains, and each MC finger stands over its MB finger. The mid node is a Metal1 bar between the rows, joined by a Metal2 band. M1's gate is a poly bar with a contact on every finger under a Metal2 strap. The src and out straps are Metal3 and Metal4, fed by Metal2 strips that stay off the opposite stripes. A ptap1 ring surrounds both rows.
 
 lna_feedback
 ------------
@@ -651,7 +854,7 @@ R_f runs from out to the internal node feedback, which is C_f's Metal5 bottom pl
 Layout figures
 --------------
 
-The sizes are printed by the layout script. The areas and capacitances are from the `signoff run signoff/lna_uwb.toml` that `make` ran on the change that sized M1 from the gm/ID tables, whose extraction by Magic holds capacitance only.
+The sizes are printed by the layout script. The areas and capacitances are from the ``signoff run signoff/lna_uwb.toml`` that ``make`` ran on the bias change, whose extraction by Magic holds capacitance only.
 
 .. list-table::
    :header-rows: 1
@@ -662,17 +865,19 @@ The sizes are printed by the layout script. The areas and capacitances are from 
      - wiring capacitance (fF)
      - largest couplings (fF)
    * - lna_core
-     - 59.6 x 16.3
-     - 974
-     - 208
-     - mid to src 58, mid to out 35, gate to vss 22, vb2 to vss 15, gate to src 15
+     - 57.6 x 16.3
+     - 937
+     - 201
+     - mid to src 56, mid to out 35, gate to vss 21, vb2 to vss 14, gate to src 14
    * - lna_feedback
      - 45.7 x 37.7
      - 1723
-     - 26
+     - 25
      - feedback to vss 15, gate to vss 5, gate to feedback 3
 
 Known weaknesses
 ----------------
 
-Each MB finger is a diffusion island of its own, while M1's fingers come in runs of 20 and 58, so the diffusion-edge stress of MB differs from M1's and the 1:49 ratio carries a systematic offset that this layout cannot remove. MB's source is tied to vss at the ring while M1's current flows through the src strap, whose drop was estimated at about 2 mV at its far end for the earlier row of 80 fingers, which lowers I1 by about 1 %. That estimate and the two below were made for the 80-finger row and are not redone for 98 fingers. The op bench of the bias issue will measure both. The extraction holds no wire resistance, so the gate resistance (estimated at 0.6 ohm of strap and about 1 ohm of poly fingers contacted at one end) is not in the extracted netlist. M2's source stripes carry up to an estimated 0.29 mA at their root, 81 % of the process specification's limit for 0.16 um Metal1.
+Each MB finger is a diffusion island of its own, while M1's fingers come in runs of 20 and 54, so the diffusion-edge stress of MB differs from M1's and the 1:47 ratio carries a systematic offset that this layout cannot remove. MB's source is tied to vss at the ring while M1's current flows through the src strap, whose drop was estimated at about 2 mV at its far end for the earlier row of 80 fingers, which lowers I1 by about 1 %. That estimate and the two below were made for the 80-finger row and are not redone for 94 fingers. The op bench measures the first two once it runs on the extracted block. The extraction holds no wire resistance, so the gate resistance (estimated at 0.6 ohm of strap and about 1 ohm of poly fingers contacted at one end) is not in the extracted netlist. M2's source stripes carry up to an estimated 0.29 mA at their root, 81 % of the process specification's limit for 0.16 um Metal1.
+
+The bias has weaknesses of its own. The Vb2 feed works at 0.13 to 0.16 V of V_SD at the slow corners and crossings, at the edge of saturation, and carries up to 12 % less than its ratio. The branch corrects itself, but Vb2 then follows vdd more than a saturated feed would let it. At code 0 the op bench reads I1 4.7 % above the mirror's ratios at tt, within 0.3 % of the bound of the test that holds Lysq's arithmetic to the bench. The buffer's sink is fed from the trimmed diode, so the buffer's current follows the trim code as the core current does. The post script's V_DSsat reads M1's margin 3 to 6 mV above the kit's own, so a figure of m1_saturation under about 6 mV does not prove saturation. The sizing still budgets with the plan's sigma of 4.8 %, while the 200-sample run gives 5.0 % for I1 at tt, and the margin of 0.2 mA covers the difference. lna_bias has no layout yet, so the unit devices, the common-centroid placement of the reference and the legs, and their matching are not drawn.

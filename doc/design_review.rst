@@ -19,27 +19,27 @@ Findings of the first review
      - The bias chain set I1 to 2.0 mA instead of 6.5 to 7 mA, since I_B was only the 50 uA reference at 1:40.
      - high
      - A PMOS mirror of gain near 4 between the trim mirror and MB, so that I_B is near 200 uA.
-     - The op bench at every corner and a Lysq test that the bias arithmetic gives I1 within 5 % of the schematic. Not built yet; they come with the bias and trim register issue, which is not filed yet.
+     - The op bench runs at every corner and over 20 mismatch samples at each, for the rows core_current and core_current_mismatch. The tests i1-bench-0, i1-bench-12 and i1-bench-15 of tests/bias.test hold Lysq's I1 from the mirror's ratios within 5 % of the op bench at tt, where the bench reads 4.7 %, 2.0 % and 1.5 % above them (doc/design.rst, Operating point). The PMOS mirror has G = 2.5, because M1's 94 fingers give N = 47.
    * - R2
      - MB with its drain at its gate (V_DS near 0.58 V) carries 18 % more current density than M1 at 0.3 V.
      - high
      - MB is cascoded by a replica of M2 on Vb2, so that its drain sits at M1's V_DS, and the gm/ID tables are taken at V_DS = 0.3 V.
-     - The cascode replica is in the lna_core schematic and layout of the issue "The LNA's gain core through layout and `signoff run` in CI". The op bench and the Lysq bias test that show the current come with the bias issue. The tables come with "gm/ID tables and Lysq's input-network sizing with predicted Q and S11".
+     - The cascode replica is in the lna_core schematic and layout of the issue "The LNA's gain core through layout and `signoff run` in CI". The tables come with "gm/ID tables and Lysq's input-network sizing with predicted Q and S11". The op bench and the tests i1-bench-* of tests/bias.test measure the current, and M1 carries 0.2 % more than N times MB at tt and code 12.
    * - R3
      - A larger N makes MB one short finger, whose mismatch gives a sigma of 7.8 % on I1, so the 20-sample current row fails.
      - high
      - MB is built of full-width fingers of M1's width, N is near 40, and MB is interdigitated with M1 between dummies.
-     - lna_core draws MB as two 4.25 um fingers among M1's 80 (N = 40). The core_current row with 20 mismatch samples comes with the op bench of the bias issue.
+     - lna_core draws MB as two 4.25 um fingers among M1's 94 (N = 47). The rows core_current (20 samples at tt) and core_current_mismatch (20 samples at each corner) run on the op bench. studies/bias/op_mismatch gives I1 a sigma of 5.0 % at tt over 200 samples.
    * - R4
      - Trim code 15 takes the core current past 8 mA while the current row reads only the default code.
      - medium
      - I_B = G I_ref (22 + code)/34 with default code 12, and a row trim_max_current at code 15.
-     - The trim bench and the trim_max_current row come with the bias and trim register issue.
+     - The binary legs are in lna_bias, and Lysq prints I1 at codes 0, 12 and 15. studies/bias/op_mismatch gives the core current at code 15 a mean plus three sigma of 7.79 mA at tt and 7.55 mA at ss_hot over 200 samples. The trim bench and the trim_max_current row come with the trim register issue.
    * - R5
      - A Vb2 taken from diode-connected replicas puts M1's drain at its own V_GS and leaves M2 under 0.2 V, which costs 5 to 7 dB of S21 at the slow corners.
      - high
      - Vb2 comes from a wide-swing cascode bias and is bypassed by cap_cmim.
-     - The op bench prints V_DS of M1 and M2 at every corner. It comes with the bias issue.
+     - The op bench prints the saturation margins of M1 and M2 at every corner for the rows m1_saturation and m2_saturation, over 20 mismatch samples at each. studies/bias/op_mismatch runs it at the four crossings, where M1's V_DS stays within 0.281 to 0.315 V and the least device margin of M2 is 197 mV.
    * - R6
      - Plain MIM decoupling behind the 1 nH supply bond wire forms a tank near 1 GHz with a Q near 70, which drives mu below 1 and puts a false S21 peak below the band.
      - high
@@ -64,12 +64,12 @@ Findings of the first review
      - The gain budget had no source for its 13 dB schematic target, and unsized stand-ins gave 8.9 to 10.3 dB.
      - medium
      - A stage-by-stage budget, R_load at the headroom limit, a body-tied follower where needed, and the best figure recorded as pending after three attempts. Finding L1 later set the load by a gain target at ss_hot within the headroom.
-     - The s21 row at every corner after extraction. ``bin/lysq size`` prints the stage-by-stage budget at each corner beside V_DS of M2 (doc/design.rst, Gain budget), the tests budget-load-hand, follower-hand and follower-input-hand in tests/load.test hold its stages to hand values, and the tests ``tracking-default-*-s21`` hold Lysq's S21 to ngspice within 1 dB. The headroom holds R_load at its limit, and the prediction at ss_hot is 12.24 dB, within 0.5 dB of the gain target of 12.5 dB, which ``bin/lysq size`` now checks (finding D3 below). No body-tied follower is used, and the schematic gives at least 11.79 dB.
+     - The s21 row at every corner after extraction. ``bin/lysq size`` prints the stage-by-stage budget at each corner beside V_DS of M2 (doc/design.rst, Gain budget), the tests budget-load-hand, follower-hand and follower-input-hand in tests/load.test hold its stages to hand values, and the tests ``tracking-default-*-s21`` hold Lysq's S21 to ngspice within 1 dB. The headroom holds R_load at its limit, and the prediction at ss_hot is 12.21 dB, within 0.5 dB of the gain target of 12.5 dB, which ``bin/lysq size`` now checks (finding D3 below). No body-tied follower is used, and the schematic gives at least 11.90 dB.
    * - R11
      - A source resistor with temp=16.85 is simulated at 317 K, so NF reads 0.15 to 0.2 dB high.
      - medium
      - A noiseless source, with the 290 K source term added in the arithmetic.
-     - The tests in tests/noise.test. noise-noiseless-buffer and noise-noiseless-pad read 0.00 dB, and noise-pad-290k reads a matched 3 dB pad at 290 K at 3.0103 dB. noise-pad-27c and noise-pad-85c show that the pad's noise follows the simulation's temperature while the source term stays at 290 K, noise-source-noisy shows that a noisy source resistor would count the source twice, and noise-noiseless-ends holds noisy=0 on the bench's source resistor and termination. The noise bench runs at every corner for the row nf, which the schematic meets at 2.40 dB at worst, at ss_hot (doc/noise_bench.rst).
+     - The tests in tests/noise.test. noise-noiseless-buffer and noise-noiseless-pad read 0.00 dB, and noise-pad-290k reads a matched 3 dB pad at 290 K at 3.0103 dB. noise-pad-27c and noise-pad-85c show that the pad's noise follows the simulation's temperature while the source term stays at 290 K, noise-source-noisy shows that a noisy source resistor would count the source twice, and noise-noiseless-ends holds noisy=0 on the bench's source resistor and termination. The noise bench runs at every corner for the row nf, which the schematic meets at 2.33 dB at worst, at ss_hot (doc/noise_bench.rst).
    * - R12
      - The noisy 50 ohm output termination adds (T_L/290)/abs(S21)^2 to F.
      - low
@@ -79,7 +79,7 @@ Findings of the first review
      - The IIP3 slope gate fails near M1's g3 null, so no figure is printed where the linearity is best.
      - medium
      - Both input levels step down by 10 dB, at most three times, and the first clean pair of levels gives the figure, read at its lower level.
-     - The tests in tests/im3.test. On records written in the test, im3-steps-down steps down twice past a fifth-order region and reads -8 dBm at -60 dBm, im3-steps-at-most-three reads after three steps and gives no figure where a fourth would be needed, im3-no-figure prints no iip3_dbm where no pair is clean, and im3-slope-inside, im3-slope-outside and im3-tone-slope hold the gate's 10 % on either side. Through the deck, im3-polynomial-null steps down once on a polynomial stand-in with a fifth-order term over a small cubic, and im3-polynomial-fifth, whose cubic term is zero, steps down three times and gives no figure. im3-polynomial-null is a listed miss in tests/misses, because reltol of 1e-5 leaves it at -8.1416 dBm against -8.1226 dBm by hand. The im3 bench runs at every corner for the row iip3, which the schematic meets at -8.07 dBm at worst, at ss_hot, with every pair clean at -40 dBm and no step down (doc/im3_bench.rst).
+     - The tests in tests/im3.test. On records written in the test, im3-steps-down steps down twice past a fifth-order region and reads -8 dBm at -60 dBm, im3-steps-at-most-three reads after three steps and gives no figure where a fourth would be needed, im3-no-figure prints no iip3_dbm where no pair is clean, and im3-slope-inside, im3-slope-outside and im3-tone-slope hold the gate's 10 % on either side. Through the deck, im3-polynomial-null steps down once on a polynomial stand-in with a fifth-order term over a small cubic, and im3-polynomial-fifth, whose cubic term is zero, steps down three times and gives no figure. im3-polynomial-null is a listed miss in tests/misses, because reltol of 1e-5 leaves it at -8.1416 dBm against -8.1226 dBm by hand. The im3 bench runs at every corner for the row iip3, which the schematic meets at -8.19 dBm at worst, at ss_hot, with every pair clean at -40 dBm and no step down (doc/im3_bench.rst).
    * - R14
      - A cut-spiral extraction with resistance counts the winding resistance twice, once in Magic's wires and once in the lumped model.
      - low
@@ -109,12 +109,12 @@ A second reading of the plan and the specification raised three cases without si
      - The Vb2 branch of the plan, a saturated M1 replica under a diode-connected M2 replica fed by a current, does not define Vb2. On the stand-in of run.sh of case2_vb2_branch, with the feed equal to I_B, it put Vb2 at 0.67 V and M1's V_DS at 59 mV. Tuned for 0.3 V at tt, 30 mismatch samples spread Vb2 over 808 to 1082 mV, put M1 in triode on 2 of 30 samples at tt and 3 of 30 at ss_hot, and lost up to 2.4 dB of gain. M2 kept its margin, because the feed runs out of headroom first, so only the M1 half of the case holds.
      - high
      - No bias branch puts two saturated devices in series under a current feed. Vb2 comes from a diode-connected M2 replica at M2's current density over an NMOS whose gate is tied to Vb2, so that it works in triode, sized for 0.3 V across M1. On the same stand-in this held Vb2 within a sigma of 12 mV and M1's V_DS within 276 to 326 mV. The headroom budget takes the load drop at I1 plus three sigma.
-     - The project's own rows s21_mismatch, m1_saturation and m2_saturation, each over 20 mismatch samples, in signoff/lna_uwb.toml. They come with the bias issue and stand in signoff/pending until then.
+     - The project's own rows s21_mismatch, m1_saturation and m2_saturation, each over 20 mismatch samples at every corner, in signoff/lna_uwb.toml. The triode device is at minimum length. On the schematic the least M1 margin is 91.8 mV at ff_cold sample 15, and over 200 samples in studies/bias/op_mismatch M1's V_DS has a sigma of 13.5 mV at tt and no less than 0.277 V. The rows stand in signoff/pending until they hold after extraction.
    * - S3
      - Code 15 raises I1 by 37/34 and the trim_max_current row reads it without mismatch. The plan's own figures give 7.4 to 7.9 mA at code 15 before mismatch. In run.sh of case3_trim_current, a stand-in binary mirror at L 0.13 um gave a sigma of 7.3 % on I1, not the 4 % of MB alone, and put 5 of 40 samples over 8 mA. Legs at L 0.5 um gave 4.8 %. A sigma of 1.5 % would need MB at 8.6 times its area and an I_B of 1.4 mA, which breaks the reference-branch budget. The plan's arithmetic also disagrees with its target, since 50 uA times G = 4 times N = 40 is 8.0 mA at code 12.
      - high
      - The mirror legs and the PMOS mirror use L of at least 0.5 um, and their drains sit at the diode's V_DS. Lysq sizes I1 so that the nominal code-15 core current is at most 8 mA/(1 + 3 sigma), which with a sigma of 4.4 % puts I1 at code 12 at most near 6.2 mA, and the gain cost of that current is checked in the gain budget.
-     - The project's own row trim_max_current_mismatch over 20 mismatch samples in signoff/lna_uwb.toml, with the trim bench of the bias issue.
+     - The mirror devices are at L 4 um (NMOS) and 1 um (PMOS), and studies/bias/mirror_units gives the NMOS unit 1.3 % more current per 0.1 V of V_DS. Lysq holds 0.2 mA of the budget back, so that code 15 plus three sigma is 7.79 mA at tt over 200 samples of studies/bias/op_mismatch. The project's own row trim_max_current_mismatch over 20 mismatch samples comes with the trim bench of the trim register issue.
 
 Faults of the third review
 --------------------------

@@ -60,7 +60,7 @@ Where a tone pair has no clean pair of levels, the script prints a line that nam
 Results
 -------
 
-The schematic of lna_uwb reads as follows in the run ``signoff sim signoff/lna_uwb.toml im3 --schematic``. Every pair at every corner was clean at -30 and -40 dBm and was read at -40 dBm with no step down.
+The schematic of lna_uwb, as the bias change commits it, reads as follows in the im3 runs of ``signoff run signoff/lna_uwb.toml --only spec``. Every pair at every corner was clean at -30 and -40 dBm and was read at -40 dBm with no step down.
 
 .. list-table::
    :header-rows: 1
@@ -69,14 +69,14 @@ The schematic of lna_uwb reads as follows in the run ``signoff sim signoff/lna_u
      - iip3_dbm
      - worst side
    * - tt, 1.2 V, 27 C
-     - -7.53 dBm
+     - -7.67 dBm
      - 3.1 GHz and its lower product
    * - ss_hot, 1.14 V, 85 C
-     - -8.07 dBm
-     - 3.1 GHz and its lower product
-   * - ff_cold, 1.26 V, -40 C
-     - -6.78 dBm
+     - -8.19 dBm
      - 5.0 GHz and its upper product, printed as 4.9 GHz
+   * - ff_cold, 1.26 V, -40 C
+     - -7.02 dBm
+     - 3.1 GHz and its lower product
 
 Tests
 -----
@@ -160,7 +160,7 @@ Known limits
 
 The case im3-polynomial-null is a listed miss in tests/misses. reltol of 1e-5 leaves the products at -50 dBm, about 84 dB under the tones, some 0.4 % off, so the stand-in reads -8.1416 dBm against -8.1226 dBm by hand. At reltol 1e-7 it read -8.1237 dBm, but the block then stopped with time steps too small.
 
-At tt the bench has a numerical error of about 0.03 dB. Copies of the deck with the step halved and quartered, read by the same script over the same 10 ns window at 2048 and 4096 points and run as the im3 bench on the schematic at tt, gave -7.555 and -7.559 dBm against the bench's -7.531 dBm. The copies are not kept in the repository.
+At tt the bench has a numerical error of about 0.03 dB. Copies of the deck with the step halved and quartered, read by the same script over the same 10 ns window at 2048 and 4096 points and run as the im3 bench at tt on the schematic before the bias change, gave -7.555 and -7.559 dBm against the bench's -7.531 dBm. The copies are not kept in the repository.
 
 The settle floor of 1e-5 of the tone lies 100 dB under it. In the run that gives the Results above, the louder product of each pair lies 104 to 108 dB under the tones at -60 dBm and 119 to 126 dB under them at -70 dBm, so readings at those levels lie under what the settle check can judge. At -50 dBm it lies 84 to 88 dB under the tones, and the floor lets it change by 16 to 24 %.
 

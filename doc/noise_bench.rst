@@ -36,7 +36,7 @@ ngspice refers the output noise to the input by dividing by the gain squared, wh
 Results
 -------
 
-The schematic of lna_uwb reads as follows in the run ``signoff sim signoff/lna_uwb.toml noise --schematic``. The worst point is at the top of the band at every corner.
+The schematic of lna_uwb, as the bias change commits it, reads as follows in the noise runs of ``signoff run signoff/lna_uwb.toml --only spec``. The worst point is at the top of the band at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -48,10 +48,10 @@ The schematic of lna_uwb reads as follows in the run ``signoff sim signoff/lna_u
      - 1.99 dB
      - 5 GHz
    * - ss_hot, 1.14 V, 85 C
-     - 2.40 dB
+     - 2.33 dB
      - 5 GHz
    * - ff_cold, 1.26 V, -40 C
-     - 1.57 dB
+     - 1.61 dB
      - 5 GHz
 
 Tests

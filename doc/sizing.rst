@@ -6,7 +6,7 @@ Lysq sizes lna_uwb from the band, the source resistance and the core current bud
 gm/ID tables
 ------------
 
-``bin/lysq characterize`` sweeps sg13_lv_nmos in ngspice at every corner of signoff/lna_uwb.limits.toml and writes one table a corner and bias into data/. The device has 100 fingers of 4.25 um, near M1's size, and each table holds the lengths 0.13 um and 0.2 um from V_GS of 0.2 to 1.0 V in steps of 5 mV. The kit's model adds about 1.7 fF of gate capacitance per device and not per finger, so per-width figures from a device of 10 fingers overstated a 400 um device's C_gg by 3 %. The first line of each file names the command that wrote it, and the second line gives the device, the bias and the corner.
+``bin/lysq characterize`` sweeps sg13_lv_nmos in ngspice at every corner of signoff/lna_uwb.limits.toml and writes one table a corner and bias into data/. The device has 100 fingers of 4.25 um, near M1's size, except for the triode tables below, and each table holds the lengths 0.13 um and 0.2 um from V_GS of 0.2 to 1.0 V in steps of 5 mV. The kit's model adds about 1.7 fF of gate capacitance per device and not per finger, so per-width figures from a device of 10 fingers overstated a 400 um device's C_gg by 3 %. The first line of each file names the command that wrote it, and the second line gives the device, the bias and the corner.
 
 .. list-table::
    :header-rows: 1
@@ -23,6 +23,9 @@ gm/ID tables
    * - data/tt_follower.csv, data/ss_hot_follower.csv, data/ff_cold_follower.csv
      - V_DS 0.6 V, source 0.6 V above the bulk
      - the follower M3, whose gate sits on vdd_buf
+   * - data/tt_triode.csv, data/ss_hot_triode.csv, data/ff_cold_triode.csv
+     - V_DS 0.3 V, source on the bulk, fingers of 0.3 um
+     - the triode device of the Vb2 branch, a finger that narrow carrying 23 % less per um than M1's at V_GS of 0.95 V
 
 The columns are in SI units per metre of width, so that a density in A/m reads as uA/um.
 
@@ -62,7 +65,7 @@ The columns are in SI units per metre of width, so that a density in A/m reads a
 
 The DC sweep runs with reltol 1e-6, abstol 1e-12 and vntol 1e-9. With ngspice's default tolerances the third difference of I_D showed a spike of about ten times g3 near V_GS of 0.44 V at tt.
 
-The sizing reads the tables and never a model file. It interpolates every column linearly in the logarithm of the density between the two rows around it. A missing or garbled table stops Lysq with a message that names the file and the line.
+The sizing reads the tables and never a model file. It interpolates every column linearly in the logarithm of the density between the two rows around it, or linearly in V_GS where it looks a row up by the gate voltage. A missing or garbled table stops Lysq with a message that names the file and the line.
 
 g3 null
 ~~~~~~~
@@ -86,7 +89,7 @@ Sizing steps
 
 1. The specification is read in a safe interpreter (README, Using Lysq).
 2. f0 is the geometric centre of the band, 3.937 GHz for the default design.
-3. I1 at the default code 12 is the core current budget less the reference branch of 0.4 mA, divided by the top code's factor 37/34 and by three sigma of a 4.8 % mismatch spread (the plan's Operating point). The density is 0.7 of the least g3 null of all corners, divided by 37/34, so that M1 stays 30 % away from the null at every corner and trim code. M1's width is I1 over that density, rounded up to a whole number of MB's two fingers of 4.25 um. N is M1's fingers over MB's.
+3. I1 at the default code 12 is the core current budget less the reference branch of 0.4 mA and a margin of 0.2 mA, divided by the top code's factor 37/34 and by three sigma of a 4.8 % mismatch spread (the plan's Operating point). The margin is there because the op bench reads I1 1.6 % above the mirror's ratios at tt, and without it the core current at code 15 reached 8.03 mA at the mean plus three sigma over 30 samples (doc/design.rst, Bias). The density is 0.7 of the least g3 null of all corners, divided by 37/34, so that M1 stays 30 % away from the null at every corner and trim code. M1's width is I1 over that density, rounded up to a whole number of MB's two fingers of 4.25 um. N is M1's fingers over MB's.
 4. The narrowband start takes L_s = R_s/omega_T with omega_T = g_m/C_gs, and L_g from the resonance of L_g + L_s with C1 in series with C_gs and the Miller C_gd (1 + g_m1/g_m2).
 5. The paper's figures are computed at f0 with the chosen values: the open-loop gain A_v from the model with R_f open, R_fM = R_f/(1 - A_v), Q_NB from equation (1) and Q_WB from equation (2). They are printed and written to sizes.json, and they are not gated.
 6. R_f, L_g and L_s are searched together on a grid of 25 values of R_f from 200 ohm to 20 kohm, 15 values of L_s from just above the src downbonds' inductance and 41 values of L_g from just above the rf_in wire's, and then on a finer grid around the best point. The choice meets an S11 of -13 dB at every point of the band at tt (3 dB under the limit, for the corners and the extraction, as the plan's Operating point sets it) with the most gain to the out node at the band's worst point. L_s never falls to the src downbonds' inductance. Where no point meets the target, Lysq stops with the best S11 reached and the R_f, L_g and L_s that gave it, and writes nothing.
@@ -97,11 +100,11 @@ Steps 6 and 7 take turns, since the load sets the Miller capacitance and R_fM th
 
 8. R_f, R_load and every other resistor are realised in the kit's rppd, rsil or rhigh of a set width with the length that gives the value at typ and 27 C, on the 5 nm grid. Every capacitor is a square cap_cmim, or equal squares where one square of 75 um cannot hold the value. Each is checked against the kit's limits, and the model uses the values at each corner's res and cap corner and temperature.
 
-9. The buffer, the decoupling and the temporary bias:
+9. The buffer, the decoupling and the bias:
 
    * M3 has the designer's m3_width at buffer_current, with its drain fed from vdd_buf through 10 ohm of rsil, 4 um wide, which carries the specification's largest buffer current of 4 mA at half the kit's 2 mA/um for rsil. The resistor isolates M3's drain from vdd_buf's decoupling, through which the follower's current returns to the vss downbonds that M1's body shares. With eight downbonds and no resistor, mu fell under 1 near 7.4 GHz on a mismatch sample at ff_cold, and the package now has twelve as well (doc/design.rst, Stability over mismatch). C_sf is 20 times M3's gate capacitance, M3's gate is biased from vdd_buf through 20 kohm of rhigh, and C2 has a reactance of 0.2 x 50 ohm at the lower band edge. The sink M4 at L 0.2 um runs at 15 A/m and mirrors a diode M5 of one fortieth of its width, whose gate is bypassed by 4 pF.
    * Each supply gets the designer's decoupling_capacitance plain and four times that behind sqrt(L_bond/C) of rsil, 2 um wide, with L_bond the supply bond wire's inductance. The Q of the tank that the bond wire forms with them is computed at every corner from the cubic of the die node's admittance, and Lysq stops where it exceeds 2 (finding R6).
-   * The temporary bias mirrors iref 1:1 into a PMOS diode of two units, with outputs of whole units: five for MB's cascode, so that G = 5/2 is within 1 % of I1/(N I_ref), two for the Vb2 branch and three for the buffer's sink. The Vb2 branch is a diode-connected replica of M2 at M2's density over rppd that drops 0.3 V at 50 uA. R_B is 10 kohm of rhigh, MB's gate is bypassed by 4 pF, and Vb2 by 60 times M2's gate capacitance, 17.96 pF for the default design, so that M2's gate is near the AC ground that the model assumes.
+   * The bias (lib/lysq/bias.tcl) takes a reference diode of as many NMOS units as the legs hold at the default code, 22 + 12 = 34, so that the legs sum to I_ref there, each unit 0.3 um wide at L 4 um, and legs of 22 units always on and of 1, 2, 4 and 8 units behind switches of 0.5 um a unit at L 0.13 um. The PMOS diode has as many fingers of 4 um at L 1 um as carry I_ref at 6.25 uA each, eight, and the output into MB's cascode has the whole number of fingers nearest G = I1/(N I_ref) times the diode's, 20 for G of 2.529. The Vb2 branch takes the diode's current through its own eight fingers, and the buffer's sink the fingers nearest its reference current, twelve. The Vb2 branch's replica of M2 runs at M2's density, and its triode device has the width that carries the feed at 0.3 V of V_DS with its gate at Vb2, 0.3 V above the replica's V_GS, read from the triode tables at tt. Lysq stops where that width falls under the kit's 0.15 um, or where the branches (iref, the PMOS diode and its outputs) draw more than the reference branch of step 3 at code 15. It prints I1 from the ratios, I1 = N G I_ref (22 + code)/34, at codes 0, 12 and 15. R_B is 10 kohm of rhigh, MB's gate is bypassed by 4 pF, and Vb2 by 60 times M2's gate capacitance, 17.92 pF for the default design, so that M2's gate is near the AC ground that the model assumes.
 
 The whole sizing takes about 5 s for the default design and up to about 15 s where the rounds go on.
 
@@ -149,31 +152,31 @@ Result
    * - quantity
      - value
    * - I1 at code 12
-     - 6.105 mA
+     - 5.944 mA, 5.875 mA by the mirror's ratios
    * - M1
-     - 416.5 um, 98 fingers of 4.25 um, 14.66 A/m
+     - 399.5 um, 94 fingers of 4.25 um, 14.88 A/m
    * - N
-     - 49
+     - 47
    * - R_f
-     - rppd 1 x 6.8 um, 1817 ohm at typ and 27 C
+     - rppd 1 x 5.565 um, 1500 ohm at typ and 27 C
    * - C1
      - cap_cmim 63.19 x 63.19 um, 6.000 pF
    * - L_g total
-     - 2.455 nH, the rf_in wire's 0.975 nH included
+     - 2.377 nH, the rf_in wire's 0.975 nH included
    * - L_s total
-     - 0.483 nH, the src downbonds' 0.159 nH included
+     - 0.424 nH, the src downbonds' 0.159 nH included
    * - R_load, L_load
-     - rppd 10 x 2.035 um, 59.8 ohm; inductor2 of 3.000 nH
+     - rppd 10 x 2.1 um, 61.5 ohm; inductor2 of 3.000 nH
    * - Q_NB, Q_WB at f0
-     - 0.793, 0.722
+     - 0.895, 0.795
    * - predicted Q at tt
-     - 0.508 at 3.876 GHz
+     - 0.505 at 3.899 GHz
    * - predicted worst S11 at tt
-     - -13.08 dB at 3.1 GHz
+     - -13.05 dB at 3.1 GHz
    * - predicted least S21 at ss_hot
-     - 12.24 dB at 3.1 GHz
+     - 12.21 dB at 3.1 GHz
 
 Known limits
 ------------
 
-The M2 tables are at one bias, V_DS of 0.45 V with the source 0.3 V above the bulk, while the cascode's V_DS follows the load, and the follower tables at one source voltage, while M3's source moves with the corner by about 0.13 V. The sigma of 4.8 % and the reference branch of 0.4 mA in step 3 are the plan's estimates until the bias is sized. The model holds I1 and the buffer's current at their design values at every corner, while the temporary bias moves I1 by -3 % to +10 % (doc/design.rst). The input search maximises the gain to the out node at tt, not S21 at every corner, and it does not read the gain target: R_f follows from the match and the load. The refinement moves R_load only, so a target between two inductors of the grid is met to within their step. The model returns the decoupling, M4 and the sink's bypass to an ideal ground, while the schematic returns them to the die's vss, which doc/design.rst names as the reverse path behind the stability dip. The peaking limit is checked on the model. On an earlier sizing of this change, with 3.45 nH, the model's S21 peak above the band at ff_cold lay 0.3 dB under that of ``bin/lysq verify``, and the sp bench's, with the temporary bias, lay 0.5 dB (Vb2 bypassed by 4 pF) to 1.3 dB (20 pF) above verify's.
+The M2 tables are at one bias, V_DS of 0.45 V with the source 0.3 V above the bulk, while the cascode's V_DS follows the load, and the follower tables at one source voltage, while M3's source moves with the corner by about 0.13 V. The sigma of 4.8 % in step 3 is the plan's estimate, and the 200-sample run of the op bench gives 5.0 % for I1 at tt. The model holds I1 and the buffer's current at their design values at every corner, while the bias moves I1 by -1.3 % to +3.8 % from the sizing's value at ss_hot and ff_cold (doc/design.rst, Operating point). The mirror's output is a whole number of fingers, so I1 by the ratios may lie up to half a finger's share, about 2.5 % for the default design, from the sizing's value. The input search maximises the gain to the out node at tt, not S21 at every corner, and it does not read the gain target: R_f follows from the match and the load. The refinement moves R_load only, so a target between two inductors of the grid is met to within their step. The model returns the decoupling, M4 and the sink's bypass to an ideal ground, while the schematic returns them to the die's vss, which doc/design.rst names as the reverse path behind the stability dip. The peaking limit is checked on the model. On an earlier sizing of this change, with 3.45 nH, the model's S21 peak above the band at ff_cold lay 0.3 dB under that of ``bin/lysq verify``, and the sp bench's, with the temporary bias of that time, lay 0.5 dB (Vb2 bypassed by 4 pF) to 1.3 dB (20 pF) above verify's.

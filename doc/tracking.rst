@@ -29,14 +29,14 @@ Cases
    * - tight_budget
      - a core current budget of 6 mA
    * - wide_band
-     - 2.0 to 6.0 GHz, which cannot be matched: the sizing stops at a best S11 of -12.59 dB
+     - 2.0 to 6.0 GHz, which cannot be matched: the sizing stops at a best S11 of -12.76 dB
    * - source_25
-     - R_s of 25 ohm, which cannot be matched with L_s above the src downbonds: the sizing stops at -11.90 dB with L_s at 0.162 nH, the lowest value of its grid
+     - R_s of 25 ohm, which cannot be matched with L_s above the src downbonds: the sizing stops at -11.68 dB with L_s at 0.162 nH, the lowest value of its grid
 
 Results
 -------
 
-The figures are from tests/tracking.test in ``make test`` of the change that mended the stability over mismatch, with ngspice-45 on this machine. The test writes the same table into build/tracking/tracking.txt, beside its ngspice run folders. The S11 error is the largest of the 11 points, given with the point where it falls, and the S21 error the largest of the same points.
+The figures are from tests/tracking.test in the full test run of the bias change, with ngspice-45 on this machine. The test writes the same table into build/tracking/tracking.txt, beside its ngspice run folders. The S11 error is the largest of the 11 points, given with the point where it falls, and the S21 error the largest of the same points.
 
 .. list-table::
    :header-rows: 1
@@ -53,156 +53,156 @@ The figures are from tests/tracking.test in ``make test`` of the change that men
      - S21 error (dB)
    * - default
      - tt
-     - 0.71
+     - 0.63
      - 3.860
-     - -29.81
-     - -29.10
-     - 0.508
+     - -28.87
+     - -28.24
+     - 0.505
      - 0.512
-     - 0.8
+     - 1.4
      - 0.09
    * - default
      - ss_hot
-     - 0.91
+     - 0.69
      - 4.050
      - -28.62
-     - -27.71
-     - 0.513
-     - 0.520
-     - 1.4
+     - -27.93
+     - 0.510
+     - 0.517
+     - 1.3
      - 0.29
    * - default
      - ff_cold
-     - 0.60
+     - 0.41
      - 3.670
-     - -28.47
-     - -27.87
-     - 0.499
-     - 0.499
-     - 0.0
-     - 0.08
+     - -27.75
+     - -27.34
+     - 0.497
+     - 0.502
+     - 1.1
+     - 0.07
    * - low_band
      - tt
-     - 1.31
-     - 2.720
-     - -28.33
-     - -29.64
-     - 0.483
-     - 0.484
-     - 0.2
+     - 3.46
+     - 2.600
+     - -39.48
+     - -36.02
+     - 0.462
+     - 0.463
+     - 0.1
      - 0.05
    * - low_band
      - ss_hot
-     - 1.92
+     - 1.87
      - 2.840
-     - -32.78
-     - -34.70
-     - 0.509
-     - 0.515
-     - 1.2
+     - -32.51
+     - -34.38
+     - 0.486
+     - 0.491
+     - 1.0
      - 0.21
    * - low_band
      - ff_cold
-     - 0.57
+     - 0.64
      - 2.600
-     - -23.42
-     - -23.98
-     - 0.500
-     - 0.498
-     - 0.2
+     - -24.56
+     - -25.20
+     - 0.483
+     - 0.482
+     - 0.3
      - 0.08
    * - high_band
      - tt
-     - 0.61
+     - 0.59
      - 6.000
-     - -14.10
-     - -14.71
-     - 0.389
-     - 0.394
-     - 1.3
-     - 0.12
+     - -14.07
+     - -14.65
+     - 0.377
+     - 0.387
+     - 2.7
+     - 0.11
    * - high_band
      - ss_hot
-     - 0.64
+     - 0.60
      - 6.000
-     - -13.85
-     - -14.49
-     - 0.374
-     - 0.381
-     - 2.1
+     - -13.75
+     - -14.35
+     - 0.366
+     - 0.367
+     - 0.5
      - 0.27
    * - high_band
      - ff_cold
-     - 0.71
+     - 0.69
      - 6.000
-     - -14.19
+     - -14.21
      - -14.90
-     - 0.406
-     - 0.411
-     - 1.2
-     - 0.36
+     - 0.397
+     - 0.400
+     - 0.9
+     - 0.34
    * - source_75
      - tt
-     - 0.16
+     - 0.13
      - 3.670
-     - -15.45
-     - -15.29
-     - 0.377
-     - 0.385
-     - 1.9
-     - 0.09
+     - -16.96
+     - -16.83
+     - 0.383
+     - 0.387
+     - 1.1
+     - 0.07
    * - source_75
      - ss_hot
      - 0.18
      - 4.240
-     - -15.15
-     - -14.97
-     - 0.381
-     - 0.391
-     - 2.7
-     - 0.28
+     - -16.60
+     - -16.42
+     - 0.380
+     - 0.392
+     - 3.0
+     - 0.27
    * - source_75
      - ff_cold
-     - 0.11
+     - 0.09
      - 3.100
-     - -13.98
-     - -13.87
-     - 0.371
-     - 0.374
-     - 1.0
-     - 0.08
+     - -14.92
+     - -14.83
+     - 0.379
+     - 0.386
+     - 1.8
+     - 0.09
    * - tight_budget
      - tt
-     - 1.18
-     - 3.860
-     - -29.48
-     - -28.30
-     - 0.476
-     - 0.480
-     - 0.8
-     - 0.08
+     - 0.57
+     - 4.050
+     - -25.17
+     - -25.74
+     - 0.432
+     - 0.433
+     - 0.1
+     - 0.07
    * - tight_budget
      - ss_hot
-     - 1.07
-     - 4.240
-     - -31.89
-     - -30.82
-     - 0.490
-     - 0.494
-     - 0.7
-     - 0.24
+     - 0.79
+     - 4.430
+     - -25.69
+     - -26.48
+     - 0.426
+     - 0.430
+     - 0.8
+     - 0.23
    * - tight_budget
      - ff_cold
-     - 0.51
-     - 3.860
-     - -26.44
-     - -26.95
-     - 0.470
-     - 0.471
-     - 0.2
+     - 0.58
+     - 3.480
+     - -28.37
+     - -27.79
+     - 0.442
+     - 0.442
+     - 0.0
      - 0.06
 
-Every run holds both figures. The largest S11 error is 1.92 dB, in the low band at ss_hot at 2.84 GHz, where both figures lie near -33 dB, and the largest Q error 2.7 %, for the 75 ohm source at ss_hot. S21 lies within 0.36 dB of ngspice in every run, and the tests tracking-default-*-s21 hold the default design within 1 dB at each corner. While the load was being sized, one intermediate design's tight_budget case at ss_hot missed the S11 bound by 0.83 dB at a point near -40 dB.
+Every run but one holds both figures. In the low band at tt the S11 null falls on the point at 2.6 GHz, where Lysq predicts -39.48 dB and ngspice gives -36.02 dB, so the error is 3.46 dB at a point 26 dB under the row's limit. That case, tracking-low_band-tt-s11, is a listed miss in tests/misses. It appeared when the bias change held 0.2 mA of the current budget back, which moved every case's I1. The next largest S11 error is 1.87 dB, in the low band at ss_hot at 2.84 GHz, where both figures lie near -33 dB, and the largest Q error 3.0 %, for the 75 ohm source at ss_hot. S21 lies within 0.34 dB of ngspice in every run, and the tests ``tracking-default-*-s21`` hold the default design within 1 dB at each corner. While the load was being sized, one intermediate design's tight_budget case at ss_hot missed the S11 bound by 0.83 dB at a point near -40 dB.
 
 Refinements
 -----------

@@ -224,7 +224,7 @@ namespace eval load {
         return $off
     } -result {}
 
-    # capacitors and the temporary bias
+    # capacitors
 
     test capacitors-one {a value under the largest square is one square} -body {
         dict get [lysq::sizing::capacitors c_test 8.4e-12] count
@@ -234,12 +234,5 @@ namespace eval load {
         set parts [lysq::sizing::capacitors c_test [expr {$largest * 1.001}]]
         list [dict get $parts count] [expr {abs(2 * [lysq::kit::capacitance cap_cmim [dict get $parts w] [dict get $parts l] typ 27] / ($largest * 1.001) - 1) < 0.002}]
     } -result {2 1}
-
-    # I_B = 6.1047 mA / 49 = 124.59 uA, so G = 2.4918 from 50 uA, and 5:2
-    # comes within 0.4 %.
-    test bias-ratio {the temporary mirror is 2 diode units to 5 output units, I1 6.125 mA} -body {
-        set bias [dict get [sized] temporary_bias]
-        list [dict get $bias diode_units] [dict get $bias output_units] [format %.3f [expr {[dict get $bias i1] * 1e3}]]
-    } -result {2 5 6.125}
 }
 namespace delete load

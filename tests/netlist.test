@@ -101,14 +101,15 @@ namespace eval netlist {
             {*}$damped \
             {.ends lna_decoupling}]]
     } -result {3 {}}
-    test bias-lines {the temporary bias says so, and its PMOS devices have their bulk on vdd} -body {
+    test bias-lines {the bias takes the trim bits, and its PMOS devices have their bulk on vdd} -body {
         set lines [split [lysq::netlist::subcircuit lna_bias [cells] x] \n]
-        list [string match "* Temporary bias*" [lindex $lines 1]] \
+        list [lindex $lines 1] \
             [llength [lsearch -all -regexp $lines { sg13_lv_pmos }]] \
-            [llength [lsearch -all -regexp $lines {^XP\S* \S+ pmos_gate vdd vdd sg13_lv_pmos }]]
-    } -result {1 4 4}
+            [llength [lsearch -all -regexp $lines {^XP\S* \S+ pmos_gate vdd vdd sg13_lv_pmos }]] \
+            [lmap bit {0 1 2 3} {llength [lsearch -all -regexp $lines "^XS$bit pmos_gate trim$bit leg$bit vss sg13_lv_nmos "]}]
+    } -result {{.subckt lna_bias iref gate bias vb2 sink_gate trim0 trim1 trim2 trim3 vdd vss} 4 4 {1 1 1 1}}
     test block-lines {the block holds C1 and every cell, the decoupling once on each supply} -body {
-        lrange [split [lysq::netlist::subcircuit lna_uwb [cells] x] \n] 2 end-1
+        lrange [split [lysq::netlist::subcircuit lna_uwb [cells] x] \n] 1 end-1
     } -result [list \
         {.subckt lna_uwb rf_in src rf_out vdd vdd_buf vss iref trim0 trim1 trim2 trim3} \
         "XC1 rf_in gate cap_cmim [written lna_uwb c1 {w l}]" \
@@ -116,7 +117,7 @@ namespace eval netlist {
         {XFEEDBACK out gate vss lna_feedback} \
         {XLOAD out vdd vss lna_load} \
         {XBUFFER out rf_out vdd_buf sink vss lna_buffer} \
-        {XBIAS iref gate bias vb2 sink vdd vss lna_bias} \
+        {XBIAS iref gate bias vb2 sink trim0 trim1 trim2 trim3 vdd vss lna_bias} \
         {XDECOUPLE vdd vss lna_decoupling} \
         {XDECOUPLE_BUF vdd_buf vss lna_decoupling} \
         {.ends lna_uwb}]

@@ -6,10 +6,10 @@ namespace eval sizing {
     set pi [expr {acos(-1)}]
 
     # bias and density
-    test bias-hand {I1 is the budget less the 0.4 mA branch over 37/34 and three sigma of 4.8 %} -body {
-        # (8 - 0.4) mA / (1.088235 x 1.144) = 6.1047 mA
+    test bias-hand {I1 is the budget less the 0.4 mA branch and the 0.2 mA margin over 37/34 and three sigma of 4.8 %} -body {
+        # (8 - 0.4 - 0.2) mA / (1.088235 x 1.144) = 5.9441 mA
         format %.4f [expr {[dict get $design i1] * 1e3}]
-    } -result 6.1047
+    } -result 5.9441
     test density-rule {at code 15, M1 runs at no more than 0.7 of the g3 null at every corner} -body {
         set scale [expr {37.0 / 34.0}]
         set density [expr {[dict get $design i1] / [dict get $design m1 width]}]
@@ -30,7 +30,7 @@ namespace eval sizing {
         list [expr {[dict get $m1 fingers] % 2}] [dict get $m1 ratio] \
             [expr {[dict get $design i1] / [dict get $m1 width] <= [dict get $design bias density]}] \
             [expr {[dict get $design i1] / ([dict get $m1 width] - 2 * 4.25e-6) > [dict get $design bias density]}]
-    } -result {0 49 1 1}
+    } -result {0 47 1 1}
 
     # input network
     test inductances-above-wires {L_s stays above the src downbonds and L_g above the rf_in wire} -body {

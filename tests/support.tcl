@@ -121,3 +121,26 @@ proc sized {} {
     }
     return $::default_design
 }
+
+# The bench at BENCH on the committed schematic at the corner NAME, under
+# the header that signoff writes, with each FROM TO pair of EDITS replaced.
+proc schematic_deck {bench name edits} {
+    set corner [lysq::sizing::corner $name]
+    set lines [list "$bench bench of the schematic at $name" \
+        ".lib cornerMOSlv.lib mos_[dict get $corner process]" \
+        ".lib cornerRES.lib res_[dict get $corner res]" \
+        ".lib cornerCAP.lib cap_[dict get $corner cap]" \
+        ".temp [dict get $corner temp]" \
+        ".param vdd=[dict get $corner vdd]"]
+    dict for {parameter value} [dict get $corner params] {
+        lappend lines ".param $parameter=$value"
+    }
+    lappend lines ".include [file join $::lysq::root models package.spice]" \
+        ".include [file join $::lysq::root models inductor2.lib]"
+    foreach cell {lna_core lna_feedback lna_load lna_buffer lna_decoupling lna_bias lna_uwb} {
+        lappend lines ".include [file join $::lysq::root netlist $cell.spice]"
+    }
+    set body [slurp [file join $::lysq::root benches $bench.sp]]
+    set body [string range $body [string first \n $body] end]
+    replaced $bench.sp "[join $lines \n]\n$body" $edits
+}

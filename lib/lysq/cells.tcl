@@ -139,27 +139,41 @@ namespace eval lysq::cells {
             r_damping [resistor r_damping [dict get $decoupling damping] {plus supply minus damped bulk vss}] \
             c_damped [capacitor c_damped [dict get $decoupling damped] {top damped bottom vss}]]
 
-        # The temporary bias: the reference into an NMOS diode, its mirror
-        # into a PMOS diode, PMOS outputs to MB's cascode, the buffer's sink
-        # and the Vb2 branch, and R_B from MB's gate to M1's.
-        set bias [dict get $design temporary_bias]
-        set length [micrometres mirror l $lysq::sizing::mirror_length]
-        set nmos_unit [micrometres mirror w $lysq::sizing::nmos_unit]
-        set pmos_unit [micrometres mirror w $lysq::sizing::pmos_unit]
+        # The bias: iref into the reference diode, the legs of the trim
+        # code into the PMOS diode, its outputs to MB's cascode, the Vb2
+        # branch and the buffer's sink, and R_B from MB's gate to M1's.
+        set bias [dict get $design bias_circuit]
+        set nmos [micrometres nmos w [dict get $bias nmos width]]
+        set nmos_length [micrometres nmos l [dict get $bias nmos length]]
+        set switch [micrometres switch w [dict get $bias switch width]]
+        set switch_length [micrometres switch l [dict get $bias switch length]]
+        set pmos [micrometres pmos w [dict get $bias pmos_finger width]]
+        set pmos_length [micrometres pmos l [dict get $bias pmos_finger length]]
         set diode [dict get $bias diode_units]
+        set always [dict get $bias always_on]
         set bias_devices [dict create \
-            reference [transistor reference [expr {$diode * $nmos_unit}] $nmos_unit $length {d iref g iref s vss b vss}] \
-            mirror [transistor mirror [expr {$diode * $nmos_unit}] $nmos_unit $length {d pmos_gate g iref s vss b vss}] \
-            pmos_diode [transistor pmos_diode [expr {$diode * $pmos_unit}] $pmos_unit $length {d pmos_gate g pmos_gate s vdd b vdd} sg13_lv_pmos] \
-            pmos_bias [transistor pmos_bias [expr {[dict get $bias output_units] * $pmos_unit}] $pmos_unit $length {d bias g pmos_gate s vdd b vdd} sg13_lv_pmos] \
-            pmos_feed [transistor pmos_feed [expr {[dict get $bias feed_units] * $pmos_unit}] $pmos_unit $length {d vb2 g pmos_gate s vdd b vdd} sg13_lv_pmos] \
-            pmos_sink [transistor pmos_sink [expr {[dict get $bias sink_units] * $pmos_unit}] $pmos_unit $length {d sink_gate g pmos_gate s vdd b vdd} sg13_lv_pmos] \
-            vb2_replica [transistor vb2_replica [micrometres vb2_replica w [dict get $bias replica_width]] \
-                [micrometres vb2_replica w [dict get $bias replica_width]] $gate_length {d vb2 g vb2 s vb2_low b vss}] \
-            r_drop [resistor r_drop [dict get $bias r_drop] {plus vb2_low minus vss bulk vss}] \
-            r_bias [resistor r_bias [dict get $bias r_bias] {plus bias minus gate bulk vss}] \
-            c_bias [capacitor c_bias [dict get $bias c_bias] {top bias bottom vss}] \
-            c_vb2 [capacitor c_vb2 [dict get $bias c_vb2] {top vb2 bottom vss}]]
+            reference_switch [transistor reference_switch [expr {$diode * $switch}] $switch $switch_length {d iref g vdd s reference_drain b vss}] \
+            reference [transistor reference [expr {$diode * $nmos}] $nmos $nmos_length {d reference_drain g iref s vss b vss}] \
+            always_switch [transistor always_switch [expr {$always * $switch}] $switch $switch_length {d pmos_gate g vdd s always_drain b vss}] \
+            always [transistor always [expr {$always * $nmos}] $nmos $nmos_length {d always_drain g iref s vss b vss}]]
+        set bit 0
+        foreach units [dict get $bias trim_units] {
+            dict set bias_devices switch$bit [transistor switch$bit [expr {$units * $switch}] $switch $switch_length \
+                [list d pmos_gate g trim$bit s leg$bit b vss]]
+            dict set bias_devices leg$bit [transistor leg$bit [expr {$units * $nmos}] $nmos $nmos_length [list d leg$bit g iref s vss b vss]]
+            incr bit
+        }
+        foreach {name drain} {diode pmos_gate output bias feed vb2 sink sink_gate} {
+            dict set bias_devices pmos_$name [transistor pmos_$name [expr {[dict get $bias pmos $name] * $pmos}] $pmos $pmos_length \
+                [list d $drain g pmos_gate s vdd b vdd] sg13_lv_pmos]
+        }
+        set replica [micrometres vb2_replica w [dict get $bias replica_width]]
+        set triode [micrometres triode w [dict get $bias triode_width]]
+        dict set bias_devices vb2_replica [transistor vb2_replica $replica $replica $gate_length {d vb2 g vb2 s vb2_low b vss}]
+        dict set bias_devices triode [transistor triode $triode $triode $gate_length {d vb2_low g vb2 s vss b vss}]
+        dict set bias_devices r_bias [resistor r_bias [dict get $bias r_bias] {plus bias minus gate bulk vss}]
+        dict set bias_devices c_bias [capacitor c_bias [dict get $bias c_bias] {top bias bottom vss}]
+        dict set bias_devices c_vb2 [capacitor c_vb2 [dict get $bias c_vb2] {top vb2 bottom vss}]
 
         dict create \
             lna_core [dict create \
@@ -178,7 +192,7 @@ namespace eval lysq::cells {
                 ports {supply vss} \
                 devices $decoupling_devices] \
             lna_bias [dict create \
-                ports {iref gate bias vb2 sink_gate vdd vss} \
+                ports {iref gate bias vb2 sink_gate trim0 trim1 trim2 trim3 vdd vss} \
                 devices $bias_devices] \
             lna_uwb [dict create \
                 ports {rf_in src rf_out vdd vdd_buf vss iref trim0 trim1 trim2 trim3} \
@@ -188,7 +202,7 @@ namespace eval lysq::cells {
                     XFEEDBACK {out gate vss lna_feedback}
                     XLOAD {out vdd vss lna_load}
                     XBUFFER {out rf_out vdd_buf sink vss lna_buffer}
-                    XBIAS {iref gate bias vb2 sink vdd vss lna_bias}
+                    XBIAS {iref gate bias vb2 sink trim0 trim1 trim2 trim3 vdd vss lna_bias}
                     XDECOUPLE {vdd vss lna_decoupling}
                     XDECOUPLE_BUF {vdd_buf vss lna_decoupling}
                 }]

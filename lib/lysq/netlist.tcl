@@ -4,8 +4,10 @@ namespace eval lysq::netlist {
         r_load XRL l_load XL
         c_sf XCSF r_gate XRG r_drain XRDRAIN m3 XM3 m4 XM4 m5 XM5 c_sink XCSK c2 XC2
         c_plain XCP r_damping XRD c_damped XCD
-        reference XMR mirror XMO pmos_diode XPD pmos_bias XPB pmos_feed XPF pmos_sink XPS
-        vb2_replica XMV r_drop XRV r_bias XRB c_bias XCB c_vb2 XCV
+        reference_switch XSR reference XMR always_switch XSA always XMA
+        switch0 XS0 leg0 XL0 switch1 XS1 leg1 XL1 switch2 XS2 leg2 XL2 switch3 XS3 leg3 XL3
+        pmos_diode XPD pmos_output XPB pmos_feed XPF pmos_sink XPS
+        vb2_replica XMV triode XMT r_bias XRB c_bias XCB c_vb2 XCV
     }
 
     proc micro {value} {
@@ -67,12 +69,6 @@ namespace eval lysq::netlist {
     proc subcircuit {cell sizes source} {
         set body [dict get $sizes $cell]
         set lines [list "* $cell, written by bin/lysq netlist from $source"]
-        if {$cell eq "lna_bias"} {
-            lappend lines "* Temporary bias until the trim mirror lands: a fixed mirror of iref, without the trim legs."
-        }
-        if {$cell eq "lna_uwb"} {
-            lappend lines "* trim0 to trim3 reach nothing until the trim mirror replaces the temporary lna_bias."
-        }
         lappend lines ".subckt $cell [join [dict get $body ports]]"
         dict for {name device} [dict get $body devices] {
             lappend lines {*}[device $name $device]

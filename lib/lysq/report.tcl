@@ -53,7 +53,8 @@ namespace eval lysq::report {
             load_resistance_ohm [Number [Value [dict get $design load r_load]]] \
             load_inductance_h [Number [dict get $design load inductor l]] \
             gain_target_db [Number [dict get $design entries designer gain_target]] \
-            buffer_current_a [Number [dict get $design temporary_bias buffer_current]] \
+            buffer_current_a [Number [dict get $design bias_circuit buffer_current]] \
+            i1_at_code_a [json::write object {*}[concat {*}[lmap {code i1} [dict get $design bias_circuit i1_at] {list $code [Number $i1]}]]] \
             supply_tank_q [json::write object {*}[concat {*}[lmap {corner q} [dict get $design decoupling q] {list $corner [Number $q]}]]] \
             band_hz [json::write array {*}[lmap point [dict get [lindex [dict values [dict get $design predictions]] 0] band] {Number [dict get $point f]}]] \
             predicted [json::write object {*}$predicted]
@@ -197,14 +198,14 @@ namespace eval lysq::report {
         join $lines \n
     }
 
-    # The load, buffer, decoupling and temporary bias, and the gain budget
+    # The load, buffer, decoupling and bias, and the gain budget
     # at each corner's least S21 in the band: S21 = 2 G_m |Z_L| A_f.
     proc gain {design} {
         set load [dict get $design load]
         set inductor [dict get $load inductor]
         set buffer [dict get $design buffer]
         set decoupling [dict get $design decoupling]
-        set bias [dict get $design temporary_bias]
+        set bias [dict get $design bias_circuit]
         set corner [lysq::sizing::corner $lysq::sizing::gain_corner]
         set hot [lysq::sizing::Resistance [dict get $load r_load] [dict get $corner res] [dict get $corner temp]]
         set i1 [dict get $design i1]
@@ -225,8 +226,20 @@ namespace eval lysq::report {
                 [expr {[Value [dict get $decoupling plain]] * 1e12}] [expr {[Value [dict get $decoupling damped]] * 1e12}] \
                 [Value [dict get $decoupling damping]]] \
             [format "  %-30s %s" "supply tank Q" [join [lmap {name q} [dict get $decoupling q] {format "%s %.2f" $name $q}] ", "]] \
-            [format "  %-30s %d:%d PMOS, I1 %.3f mA from iref %.0f uA (temporary)" "bias mirror" \
-                [dict get $bias diode_units] [dict get $bias output_units] [expr {[dict get $bias i1] * 1e3}] [expr {[dict get $bias reference] * 1e6}]] \
+            "" \
+            "Bias" \
+            [format "  %-30s %d units of %.2f/%.2f um, legs of %d and %s units" "reference diode and legs" [dict get $bias diode_units] \
+                [expr {[dict get $bias nmos width] * 1e6}] [expr {[dict get $bias nmos length] * 1e6}] [dict get $bias always_on] \
+                [join [dict get $bias trim_units] ", "]] \
+            [format "  %-30s %d:%d fingers of %.2f/%.2f um, G %.3f where %.3f is wanted" "PMOS mirror" [dict get $bias pmos diode] \
+                [dict get $bias pmos output] [expr {[dict get $bias pmos_finger width] * 1e6}] [expr {[dict get $bias pmos_finger length] * 1e6}] \
+                [expr {double([dict get $bias pmos output]) / [dict get $bias pmos diode]}] [dict get $bias gain]] \
+            [format "  %-30s %s" "I1 at trim codes" [join [lmap {code i1} [dict get $bias i1_at] {format "%d: %.3f mA" $code [expr {$i1 * 1e3}]}] ", "]] \
+            [format "  %-30s %.3f mA at code %d, %.3f mA allowed" "bias branches" [expr {[dict get $bias others] * 1e3}] \
+                $lysq::sizing::top_code [expr {$lysq::sizing::reference_branch * 1e3}]] \
+            [format "  %-30s %.0f uA, replica %.3f um, triode device %.3f um, Vb2 %.3f V at tt" "Vb2 branch" \
+                [expr {[dict get $bias feed] * 1e6}] [expr {[dict get $bias replica_width] * 1e6}] \
+                [expr {[dict get $bias triode_width] * 1e6}] [dict get $bias vb2]] \
             "" \
             "Gain budget at the least S21 in the band" \
             [format "  %-8s %8s %10s %11s %9s %9s %10s" corner "f (GHz)" "G_m (mS)" "|Z_L| (ohm)" follower "S21 (dB)" "V_DS2 (V)"]]

@@ -9,11 +9,16 @@ namespace eval lysq::sizing {
 
     # The core current at the top trim code plus three sigma of its
     # mismatch, and the reference branch, must fit in the budget. The sigma
-    # and the branch are the plan's estimates until the bias is sized.
+    # is the plan's estimate, and the bias step stops where its branches
+    # draw more than reference_branch. current_margin is held back besides,
+    # because the mirror's V_DS differences put the op bench's I1 1.6 %
+    # above the mirror's ratios at tt, and without it the top code plus
+    # three sigma reached 8.03 mA over 30 samples.
     variable default_code 12
     variable top_code 15
     variable mismatch_sigma 0.048
     variable reference_branch 0.4e-3
+    variable current_margin 0.2e-3
 
     # M1 runs at no more than this share of the g3-null density.
     variable null_share 0.7
@@ -39,13 +44,14 @@ namespace eval lysq::sizing {
     # The follower's coupling capacitor is this many times M3's gate
     # capacitance, C2's reactance at the lower band edge this share of the
     # 50 ohm termination, and the sink a mirror of this ratio from a diode
-    # that the bias feeds.
+    # that the bias feeds, its gate bypassed by bypass_capacitance.
     variable follower_gate_resistance 20e3
     variable coupling_ratio 20
     variable output_reactance 0.2
     variable sink_length 0.2e-6
     variable sink_density 15.0
     variable sink_ratio 40
+    variable bypass_capacitance 4e-12
     variable termination 50.0
 
     # M3's drain is fed from vdd_buf through drain_resistance of rsil, which
@@ -68,20 +74,6 @@ namespace eval lysq::sizing {
     variable damping_width 2e-6
     variable tank_q_limit 2.0
 
-    # The temporary bias until the trim mirror lands: iref into an NMOS
-    # diode, a mirror of it into a PMOS diode, and PMOS outputs to MB's
-    # cascode, to the buffer's sink and to the Vb2 branch, a diode-connected
-    # replica of M2 over a resistor that drops drain_voltage. Vb2 is
-    # bypassed by cascode_bypass_ratio times M2's gate capacitance, because
-    # the model holds M2's gate at AC ground: a bypass of 4 pF cost up to
-    # 1.8 dB of S11 on the schematic.
-    variable reference_current 50e-6
-    variable mirror_length 0.5e-6
-    variable nmos_unit 2e-6
-    variable pmos_unit 4e-6
-    variable bias_resistance 10e3
-    variable bypass_capacitance 4e-12
-    variable cascode_bypass_ratio 60
     variable tables [file join $::lysq::root data]
     variable limits [file join $::lysq::root signoff lna_uwb.limits.toml]
 
@@ -149,15 +141,16 @@ namespace eval lysq::sizing {
     proc bias {entries} {
         variable mismatch_sigma
         variable reference_branch
+        variable current_margin
         variable null_share
         variable top_code
         variable tables
         variable limits
         set budget [dict get $entries spec core_current]
         set length [dict get $entries designer gate_length]
-        set i1 [expr {($budget - $reference_branch) / ([trim_scale $top_code] * (1 + 3 * $mismatch_sigma))}]
+        set i1 [expr {($budget - $reference_branch - $current_margin) / ([trim_scale $top_code] * (1 + 3 * $mismatch_sigma))}]
         if {$i1 <= 0} {
-            fail "sizing: core_current $budget A leaves nothing for I1 after the reference branch of $reference_branch A"
+            fail "sizing: core_current $budget A leaves nothing for I1 after the reference branch of $reference_branch A and the margin of $current_margin A"
         }
         set nulls {}
         foreach corner [lysq::spec::corners $limits] {
@@ -514,46 +507,6 @@ namespace eval lysq::sizing {
         return $q
     }
 
-    # The temporary bias: the PMOS mirror's gain G = I1/(N I_ref) as a ratio
-    # of whole units, with the fewest diode units that come within 1 %, and
-    # a PMOS output of whole units into the buffer's sink diode.
-    proc temporary_bias {design} {
-        variable reference_current
-        variable sink_ratio
-        variable drain_voltage
-        variable bias_resistance
-        variable bypass_capacitance
-        variable cascode_bypass_ratio
-        set entries [dict get $design entries]
-        set cascode [device [corner tt] [dict get $entries designer gate_length] [dict get $entries designer m2_width] [dict get $design i1] cascode]
-        set ratio [dict get $design m1 ratio]
-        set branch [expr {[dict get $design i1] / $ratio}]
-        set gain [expr {$branch / $reference_current}]
-        set best {}
-        for {set units 1} {$units <= 8} {incr units} {
-            set error [expr {abs(double(max(1, round($gain * $units))) / $units / $gain - 1)}]
-            if {$best eq "" || $error < [lindex $best 0] - 1e-12} {
-                set best [list $error $units [expr {max(1, round($gain * $units))}]]
-            }
-            if {$error <= 0.01} {
-                break
-            }
-        }
-        lassign $best - diode output
-        set feed $reference_current
-        set unit [expr {$reference_current / $diode}]
-        set sink [expr {max(1, round([dict get $design buffer reference] / $unit))}]
-        set replica [expr {round([dict get $entries designer m2_width] * $feed / [dict get $design i1] / 5e-9) * 5e-9}]
-        dict create \
-            reference $reference_current diode_units $diode output_units $output feed_units $diode sink_units $sink \
-            buffer_current [expr {$sink * $unit * $sink_ratio}] \
-            i1 [expr {$ratio * $reference_current * $output / $diode}] feed $feed replica_width $replica \
-            r_drop [resistor r_drop rppd [expr {$drain_voltage / $feed}] 1e-6 0] \
-            r_bias [resistor r_bias rhigh $bias_resistance 1e-6 0] \
-            c_bias [capacitor c_bias $bypass_capacitance] \
-            c_vb2 [capacitors c_vb2 [expr {$cascode_bypass_ratio * [dict get $cascode c_gg]}]]
-    }
-
     # the load of R_LOAD ohm at typ and L_LOAD henry
     proc load_values {entries r_load inductor} {
         dict create \
@@ -835,7 +788,7 @@ namespace eval lysq::sizing {
             omega_t $omega_t a_v $gain r_fm $r_fm \
             q_nb [lysq::paper::q_nb $source $omega_t [dict get $design ls] $omega0 [dict get $device cgs]] \
             q_wb [lysq::paper::q_wb $source $omega_t [dict get $design ls] [dict get $design lg] $r_fm $omega0 [dict get $device cgs]]]
-        dict set design temporary_bias [temporary_bias $design]
+        dict set design bias_circuit [lysq::bias::size $design]
         dict set design predictions [predict $design]
         return $design
     }

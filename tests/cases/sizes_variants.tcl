@@ -5,8 +5,8 @@ set sizes_variants {
     garbled         {cut 200}
     no_cells        {replace {"cells" :} {"cell" :}}
     no_finger_width {replace {"finger_width" : 4.25,} {}}
-    text_width      {replace {"w"            : 416.5,} {"w"            : "416.5u",}}
-    wide_finger     {replace {"w"            : 416.5,} {"w"            : 494.9,} replace {"finger_width" : 4.25,} {"finger_width" : 5.05,}}
-    finger_sum      {replace {"ng"           : 98,} {"ng"           : 99,}}
+    text_width      {replace {"w"            : 399.5,} {"w"            : "399.5u",}}
+    wide_finger     {replace {"w"            : 399.5,} {"w"            : 474.7,} replace {"finger_width" : 4.25,} {"finger_width" : 5.05,}}
+    finger_sum      {replace {"ng"           : 94,} {"ng"           : 95,}}
     other_model     {replace {"model"        : "sg13_lv_nmos",} {"model"        : "sg13_lv_pmos",}}
 }

@@ -1,0 +1,72 @@
+#!/bin/sh
+set -eu
+study=$(cd "$(dirname "$0")" && pwd)
+root=$(cd "$study/../../.." && pwd)
+figures=$root/build/studies/op_mismatch/figures.txt
+. "$study/../../study.sh"
+
+design_cells
+
+# the ss_hot sample of the highest core current at code 12, from the
+# mismatch study of the op bench
+if [ ! -e "$figures" ]; then
+  echo "no $figures; run studies/bias/op_mismatch/run.sh first" >&2
+  exit 1
+fi
+highest=$(awk '$1 == "ss_hot" && $2 == 12 && $3 > 0 && ($4 > most || most == "") { most = $4; sample = $3 } END { print sample }' "$figures")
+if [ -z "$highest" ]; then
+  echo "$figures holds no ss_hot sample at code 12" >&2
+  exit 1
+fi
+
+# The im3 deck at ss_hot for trim CODE and SAMPLE, as signoff writes it;
+# sample 0 is the nominal one.
+deck() {
+  folder=ss_hot_code$1_sample$2
+  mkdir -p "$folder"
+  cp .spiceinit "$folder/"
+  if [ "$2" -eq 0 ]; then
+    mismatch=
+    seed=
+  else
+    mismatch=_mismatch
+    seed=".option seed=$2"
+  fi
+  bits=$(echo "$1" | awk '{ for (bit = 0; bit < 4; bit++) printf "%d ", int($1 / 2 ^ bit) % 2 }')
+  {
+    echo "im3 bench of lna_uwb at ss_hot, code $1, sample $2"
+    echo ".lib cornerMOSlv.lib mos_ss$mismatch"
+    echo ".lib cornerMOShv.lib mos_ss$mismatch"
+    echo ".lib cornerRES.lib res_wcs$mismatch"
+    echo ".lib cornerCAP.lib cap_wcs$mismatch"
+    echo ".lib cornerHBT.lib hbt_typ$mismatch"
+    echo ".lib cornerDIO.lib dio_ss"
+    echo ".include sg13g2_bondpad.lib"
+    echo "$seed"
+    echo ".temp 85"
+    echo ".param vdd=1.14"
+    echo ".param topmetal1_sheet=0.021"
+    echo ".param topmetal2_sheet=0.015"
+    echo ".include $root/models/package.spice"
+    echo ".include $root/models/inductor2.lib"
+    echo ".include $run/cells.spice"
+    sed -e 1d -e '/^vtrim[0-3] /d' "$root/benches/im3.sp" | awk -v bits="$bits" '
+      BEGIN { split(bits, bit, " ") }
+      /^iiref / { print; for (b = 0; b < 4; b++) print "vtrim" b " trim" b " 0 " (bit[b + 1] ? "{vdd}" : "0"); next }
+      { print }'
+  } > "$folder/run.cir"
+  (cd "$folder" && ngspice -b run.cir > run.log 2>&1 < /dev/null) || {
+    echo "ngspice failed on $run/$folder/run.cir" >&2
+    exit 1
+  }
+  SIGNOFF_DIR="$run/$folder" tclsh "$root/benches/im3.tcl" > "$folder/post.log" 2>&1 || {
+    echo "the im3 post script failed on $run/$folder, see post.log" >&2
+    exit 1
+  }
+  printf '%-5s %-7s %s\n' "$1" "$2" "$(awk '$1 == "iip3_dbm" || $1 == "iip3_at_ghz" { printf "%s %s  ", $1, $3 }' "$folder/post.log")"
+}
+
+echo "IIP3 at ss_hot in dBm, the worst tone pair"
+printf '%-5s %-7s %s\n' code sample figures
+deck 12 "$highest"
+deck 15 0

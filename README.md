@@ -2,7 +2,7 @@
 
 Lysq is a Tcl sizing tool for the resistive shunt-feedback cascode low-noise amplifier of "An Ultra-Wideband CMOS Low Noise Amplifier for 3–5-GHz UWB System" (Kim et al.), retargeted to IHP SG13G2. From a design specification it sizes each device, realises every resistor and capacitor in the kit's devices, writes the schematic as SPICE subcircuits, and drives the KLayout generator that draws the layout from the same sizes. The first release is one LNA, `lna_uwb`, for 3.1 to 5 GHz at 1.2 V that passes `signoff run` after extraction.
 
-The block is a schematic of seven cells: the gain core (`lna_core`, the cascode M1 and M2 with the bias replica of M1 and its cascode), the feedback network (`lna_feedback`, R_f in rppd and C_f in cap_cmim), the load (`lna_load`, R_load and an inductor2), the 50 ohm source-follower buffer (`lna_buffer`), the damped decoupling of each supply (`lna_decoupling`) and a temporary bias (`lna_bias`). The gain core and the feedback network are drawn and pass drc, lvs and pex. Lysq sizes the whole block from gm/ID tables of the kit's transistor, predicts the input Q, S11, S21 and the gain budget stage by stage, and compares them with ngspice. It models the kit's resistors and MIM capacitors, derives a lumped model of the kit's inductor2 PCell, which the kit leaves without one, and writes the package model with its coupled bond wires. The sp bench measures S11, S21, the band edges, S22, S12 and mu on the schematic at every corner, and mu and S21 over mismatch samples. The noise bench measures the noise figure and the im3 bench the input third-order intercept, both on the schematic at every corner. Every part and row that is not built or not met stands in signoff/pending with its reason.
+The block is a schematic of seven cells: the gain core (`lna_core`, the cascode M1 and M2 with the bias replica of M1 and its cascode), the feedback network (`lna_feedback`, R_f in rppd and C_f in cap_cmim), the load (`lna_load`, R_load and an inductor2), the 50 ohm source-follower buffer (`lna_buffer`), the damped decoupling of each supply (`lna_decoupling`) and the bias (`lna_bias`), a binary trim mirror of iref with the triode Vb2 branch. The gain core and the feedback network are drawn and pass drc, lvs and pex. Lysq sizes the whole block from gm/ID tables of the kit's transistor, predicts the input Q, S11, S21 and the gain budget stage by stage, and compares them with ngspice. It models the kit's resistors and MIM capacitors, derives a lumped model of the kit's inductor2 PCell, which the kit leaves without one, and writes the package model with its coupled bond wires. The sp bench measures S11, S21, the band edges, S22, S12 and mu on the schematic at every corner, and mu and S21 over mismatch samples. The noise bench measures the noise figure and the im3 bench the input third-order intercept, both on the schematic at every corner. The op bench measures the core and buffer currents and the saturation margins of M1 and M2, at every corner and over mismatch samples. Every part and row that is not built or not met stands in signoff/pending with its reason.
 
 ## Set-up
 
@@ -29,11 +29,12 @@ Lysq uses tcllib's json::write for sizes.json. The plan also names tcllib's cmdl
 
 | command | result |
 |---|---|
-| `bin/lysq size designs/lna_uwb/spec.tcl` | sizes the block, prints the size table, the paper's Q_NB and Q_WB, the predicted input Q, S11 and S21 at 11 points of the band at every corner, the load, buffer and decoupling, and the gain budget, and writes build/lna_uwb/sizes.json |
+| `bin/lysq size designs/lna_uwb/spec.tcl` | sizes the block, prints the size table, the paper's Q_NB and Q_WB, the predicted input Q, S11 and S21 at 11 points of the band at every corner, the load, buffer and decoupling, the gain budget, and the bias with I1 from the mirror's ratios at trim codes 0, 12 and 15, and writes build/lna_uwb/sizes.json |
 | `bin/lysq verify designs/lna_uwb/spec.tcl` | simulates the sized network in ngspice at every corner with an ideal bias and prints the simulated Q, S11 and S21 beside the prediction; it exits non-zero when Q or S11 misses the stated error |
 | `signoff sim signoff/lna_uwb.toml sp --schematic` | runs the sp bench on the schematic at every corner and prints its figures |
 | `signoff sim signoff/lna_uwb.toml noise --schematic` | runs the noise bench on the schematic at every corner and prints the worst noise figure in the band and its frequency |
 | `signoff sim signoff/lna_uwb.toml im3 --schematic` | runs the im3 bench on the schematic at every corner and prints IIP3 for each side of each tone pair with the level it was read at and the steps down taken, and the worst IIP3 with its tone pair |
+| `signoff sim signoff/lna_uwb.toml op --schematic` | runs the op bench on the schematic at every corner and over 20 mismatch samples at each, and prints the core and buffer currents and the saturation margins of M1 and M2 |
 | `bin/lysq characterize` | sweeps sg13_lv_nmos at every corner of signoff/lna_uwb.limits.toml and writes the gm/ID tables into data/ |
 | `bin/lysq netlist designs/lna_uwb/spec.tcl` | writes one SPICE subcircuit a cell into netlist/ |
 | `bin/lysq package designs/lna_uwb/spec.tcl` | writes the package model into models/package.spice |
@@ -50,7 +51,7 @@ After sizing, `bin/lysq size` holds its own prediction to the specification. The
 | band_low, band_high, s22, s12, stability, s21_mismatch, stability_mismatch | the sp bench |
 | nf | the noise bench |
 | iip3 | the im3 bench |
-| core_current, buffer_current, m1_saturation, m2_saturation | the op bench, not built yet |
+| core_current, buffer_current, core_current_mismatch, buffer_current_mismatch, m1_saturation, m2_saturation | the op bench and its post script |
 | trim_steps, trim_range, trim_max_current, trim_max_current_mismatch | the trim bench, not built yet |
 | track_s11, track_q | the track bench, not built yet |
 
@@ -70,15 +71,15 @@ The committed schematics under netlist/, designs/lna_uwb/sizes.json and models/p
 | path | contents |
 |---|---|
 | bin/lysq | command-line entry |
-| lib/lysq/ | the Tcl package: the paper's equations, the specification reader, the kit's passives, the gm/ID tables, the input model and its sizing, the ngspice comparison, cell sizing, the netlist writer, reports, the package model, the inductor2 model and the two-tone measurement of the im3 bench |
+| lib/lysq/ | the Tcl package: the paper's equations, the specification reader, the kit's passives, the gm/ID tables, the input model and its sizing, the ngspice comparison, the bias, cell sizing, the netlist writer, reports, the package model, the inductor2 model, the two-tone measurement of the im3 bench and the saturation margins of the op bench |
 | data/ | the gm/ID tables, one a corner and bias (generated by `bin/lysq characterize`) |
 | models/ | inductor2.lib and package.spice (generated), which every bench includes through signoff/lna_uwb.toml |
-| benches/ | sp.sp, the sp bench (doc/sp_bench.rst), noise.sp, the noise bench (doc/noise_bench.rst), and im3.sp, the im3 bench, with its post script im3.tcl (doc/im3_bench.rst) |
+| benches/ | sp.sp, the sp bench (doc/sp_bench.rst), noise.sp, the noise bench (doc/noise_bench.rst), im3.sp, the im3 bench, with its post script im3.tcl (doc/im3_bench.rst), and op.sp, the op bench, with its post script op.tcl (doc/op_bench.rst) |
 | designs/lna_uwb/ | spec.tcl (inputs) and sizes.json (generated) |
 | netlist/ | the schematic of each cell (generated) |
 | layout/ | the KLayout generator of the cells |
 | signoff/ | lna_uwb.toml, the locked limits lna_uwb.limits.toml and the open items in pending |
 | tests/ | all.tcl, the *.test files, cases/ (inputs written here, among them the sizing cases of the tracking test), fixtures/ (taken from elsewhere), faults/ (deliberate test bugs, applied to copies only) and misses (cases known to fail) |
-| doc/ | design.rst (the block, its cells, gain budget and schematic figures), sizing.rst (the tables, the sizing and the model), tracking.rst (the model against ngspice), sp_bench.rst, noise_bench.rst, im3_bench.rst, inductor_model.rst, package_model.rst and design_review.rst (the review findings and the rules they set) |
-| studies/ | stand-in testbenches behind the second review's cases, the operating point of the temporary bias, the runs that found and mended the stability loop of the third review, and studies/crossings/, the runs of the benches at the crossings of the specification's ranges |
+| doc/ | design.rst (the block, its cells, gain budget and schematic figures), sizing.rst (the tables, the sizing and the model), tracking.rst (the model against ngspice), sp_bench.rst, noise_bench.rst, im3_bench.rst, op_bench.rst, inductor_model.rst, package_model.rst and design_review.rst (the review findings and the rules they set) |
+| studies/ | stand-in testbenches behind the second review's cases, the runs that found and mended the stability loop of the third review, studies/crossings/, the runs of the benches at the crossings of the specification's ranges, and studies/bias/, the op bench over 200 mismatch samples and at the crossings, the im3 bench on the bias's extremes and the mirror's unit devices |
 | .ci/run | CI |
