@@ -27,6 +27,35 @@ design_cells() {
     "$netlist"/lna_uwb.spice > cells.spice
 }
 
+# The corner as signoff's header writes it, for PROCESS, PASSIVES (res and
+# cap), TEMP, VDD, the TopMetal1 and TopMetal2 sheets and SAMPLE, with
+# sample 0 the nominal one, followed by the package, the inductor model and
+# the joined cells.
+header() {
+  if [ "$7" -eq 0 ]; then
+    mismatch=
+  else
+    mismatch=_mismatch
+  fi
+  echo ".lib cornerMOSlv.lib mos_$1$mismatch"
+  echo ".lib cornerMOShv.lib mos_$1$mismatch"
+  echo ".lib cornerRES.lib res_$2$mismatch"
+  echo ".lib cornerCAP.lib cap_$2$mismatch"
+  echo ".lib cornerHBT.lib hbt_typ$mismatch"
+  echo ".lib cornerDIO.lib dio_$1"
+  echo ".include sg13g2_bondpad.lib"
+  if [ "$7" -ne 0 ]; then
+    echo ".option seed=$7"
+  fi
+  echo ".temp $3"
+  echo ".param vdd=$4"
+  echo ".param topmetal1_sheet=$5"
+  echo ".param topmetal2_sheet=$6"
+  echo ".include $(cd "$study/../../.." && pwd)/models/package.spice"
+  echo ".include $(cd "$study/../../.." && pwd)/models/inductor2.lib"
+  echo ".include $run/cells.spice"
+}
+
 # One ngspice run of DECK into LOG and its result line, which must hold
 # COUNT figures, each printed as it stands or in FORMAT when one is given.
 result() {

@@ -257,17 +257,11 @@ namespace eval lysq::table {
     proc at {table length density} {
         positive "table: [dict get $table path]" "current density" $density
         set rows [length_rows $table $length]
-        set pair [Bracket $rows 2 $density]
-        if {![llength $pair]} {
+        set point [Between $rows 2 $density logarithm]
+        if {![dict size $point]} {
             fail [format "table: %.4g A/m is outside the densities of %s at L = %g um (%.4g to %.4g A/m)" $density \
                 [dict get $table path] [expr {$length * 1e6}] [lindex $rows 0 2] [lindex $rows end 2]]
         }
-        lassign $pair below above
-        if {$below eq $above} {
-            return [Point $above]
-        }
-        set share [expr {log(double($density) / [lindex $below 2]) / log(double([lindex $above 2]) / [lindex $below 2])}]
-        set point [Blend $below $above $share]
         dict set point id_w [expr {double($density)}]
         return $point
     }
@@ -277,44 +271,44 @@ namespace eval lysq::table {
     proc at_voltage {table length vgs} {
         number "table: [dict get $table path]" "gate voltage" $vgs
         set rows [length_rows $table $length]
-        set pair [Bracket $rows 1 $vgs]
-        if {![llength $pair]} {
+        set point [Between $rows 1 $vgs linear]
+        if {![dict size $point]} {
             fail [format "table: V_GS of %.4g V is outside %s at L = %g um (%.4g to %.4g V)" $vgs \
                 [dict get $table path] [expr {$length * 1e6}] [lindex $rows 0 1] [lindex $rows end 1]]
         }
-        lassign $pair below above
-        if {$below eq $above} {
-            return [Point $above]
-        }
-        Blend $below $above [expr {($vgs - [lindex $below 1]) / double([lindex $above 1] - [lindex $below 1])}]
+        return $point
     }
 
-    # The rows on either side of VALUE in the column INDEX, which rises,
-    # the same row twice where one holds it, or nothing outside the rows.
-    proc Bracket {rows index value} {
+    # Every column where the rising column INDEX reaches VALUE, interpolated
+    # between the two rows around it, linearly in that column or in its
+    # logarithm; an empty dict outside the rows.
+    proc Between {rows index value scale} {
+        variable columns
         set below {}
         foreach row $rows {
-            if {[lindex $row $index] == $value} {
-                return [list $row $row]
+            set reached [lindex $row $index]
+            if {$reached == $value} {
+                return [Point $row]
             }
-            if {[lindex $row $index] > $value} {
+            if {$reached > $value} {
                 if {$below eq ""} {
-                    return {}
+                    break
                 }
-                return [list $below $row]
+                set low [lindex $below $index]
+                if {$scale eq "logarithm"} {
+                    set share [expr {log(double($value) / $low) / log(double($reached) / $low)}]
+                } else {
+                    set share [expr {($value - $low) / double($reached - $low)}]
+                }
+                set point [dict create]
+                foreach name $columns first $below second $row {
+                    dict set point $name [expr {$first + $share * ($second - $first)}]
+                }
+                return $point
             }
             set below $row
         }
-        return {}
-    }
-
-    proc Blend {below above share} {
-        variable columns
-        set point [dict create]
-        foreach name $columns low $below high $above {
-            dict set point $name [expr {$low + $share * ($high - $low)}]
-        }
-        return $point
+        dict create
     }
 
     proc Point {row} {

@@ -25,31 +25,10 @@ deck() {
   folder=ss_hot_code$1_sample$2
   mkdir -p "$folder"
   cp .spiceinit "$folder/"
-  if [ "$2" -eq 0 ]; then
-    mismatch=
-    seed=
-  else
-    mismatch=_mismatch
-    seed=".option seed=$2"
-  fi
   bits=$(echo "$1" | awk '{ for (bit = 0; bit < 4; bit++) printf "%d ", int($1 / 2 ^ bit) % 2 }')
   {
     echo "im3 bench of lna_uwb at ss_hot, code $1, sample $2"
-    echo ".lib cornerMOSlv.lib mos_ss$mismatch"
-    echo ".lib cornerMOShv.lib mos_ss$mismatch"
-    echo ".lib cornerRES.lib res_wcs$mismatch"
-    echo ".lib cornerCAP.lib cap_wcs$mismatch"
-    echo ".lib cornerHBT.lib hbt_typ$mismatch"
-    echo ".lib cornerDIO.lib dio_ss"
-    echo ".include sg13g2_bondpad.lib"
-    echo "$seed"
-    echo ".temp 85"
-    echo ".param vdd=1.14"
-    echo ".param topmetal1_sheet=0.021"
-    echo ".param topmetal2_sheet=0.015"
-    echo ".include $root/models/package.spice"
-    echo ".include $root/models/inductor2.lib"
-    echo ".include $run/cells.spice"
+    header ss wcs 85 1.14 0.021 0.015 "$2"
     sed -e 1d -e '/^vtrim[0-3] /d' "$root/benches/im3.sp" | awk -v bits="$bits" '
       BEGIN { split(bits, bit, " ") }
       /^iiref / { print; for (b = 0; b < 4; b++) print "vtrim" b " trim" b " 0 " (bit[b + 1] ? "{vdd}" : "0"); next }

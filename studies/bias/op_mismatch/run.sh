@@ -17,30 +17,9 @@ deck() {
   folder=$1_code$8_sample$9
   mkdir -p "$folder"
   cp .spiceinit "$folder/"
-  if [ "$9" -eq 0 ]; then
-    mismatch=
-    seed=
-  else
-    mismatch=_mismatch
-    seed=".option seed=$9"
-  fi
   {
     echo "op bench of lna_uwb at $1, code $8, sample $9"
-    echo ".lib cornerMOSlv.lib mos_$2$mismatch"
-    echo ".lib cornerMOShv.lib mos_$2$mismatch"
-    echo ".lib cornerRES.lib res_$3$mismatch"
-    echo ".lib cornerCAP.lib cap_$3$mismatch"
-    echo ".lib cornerHBT.lib hbt_typ$mismatch"
-    echo ".lib cornerDIO.lib dio_$2"
-    echo ".include sg13g2_bondpad.lib"
-    echo "$seed"
-    echo ".temp $4"
-    echo ".param vdd=$5"
-    echo ".param topmetal1_sheet=$6"
-    echo ".param topmetal2_sheet=$7"
-    echo ".include $root/models/package.spice"
-    echo ".include $root/models/inductor2.lib"
-    echo ".include $run/cells.spice"
+    header "$2" "$3" "$4" "$5" "$6" "$7" "$9"
     sed -e 1d -e "s/^\.param code=12\$/.param code=$8/" -e '/^\.endc$/d' -e '/^\.end$/d' "$root/benches/op.sp"
     echo "let m1_device_mv = 1000 * (v(xdut.xcore.mid) - v(src) - @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss])"
     echo "let m2_device_mv = 1000 * (v(xdut.out) - v(xdut.xcore.mid) - @n.xdut.xcore.xm2.nsg13_lv_nmos[vdss])"

@@ -16,20 +16,7 @@ deck() {
   cp .spiceinit "$name/$bench/"
   {
     echo "$bench bench of lna_uwb at $name"
-    echo ".lib cornerMOSlv.lib mos_$3"
-    echo ".lib cornerMOShv.lib mos_$3"
-    echo ".lib cornerRES.lib res_$4"
-    echo ".lib cornerCAP.lib cap_$4"
-    echo ".lib cornerHBT.lib hbt_typ"
-    echo ".lib cornerDIO.lib dio_$3"
-    echo ".include sg13g2_bondpad.lib"
-    echo ".temp $5"
-    echo ".param vdd=$6"
-    echo ".param topmetal1_sheet=$7"
-    echo ".param topmetal2_sheet=$8"
-    echo ".include $root/models/package.spice"
-    echo ".include $root/models/inductor2.lib"
-    echo ".include $run/cells.spice"
+    header "$3" "$4" "$5" "$6" "$7" "$8" 0
     sed -e 1d "$root/benches/$bench.sp"
   } > "$name/$bench/run.cir"
 }
