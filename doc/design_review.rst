@@ -34,12 +34,12 @@ Findings of the first review
      - Trim code 15 takes the core current past 8 mA while the current row reads only the default code.
      - medium
      - I_B = G I_ref (22 + code)/34 with default code 12, and a row trim_max_current at code 15.
-     - The binary legs are in lna_bias, and Lysq prints I1 at codes 0, 12 and 15. studies/bias/op_mismatch gives the core current at code 15 a mean plus three sigma of 7.79 mA at tt and 7.55 mA at ss_hot over 200 samples. The trim bench and the trim_max_current row come with the trim register issue.
+     - The binary legs are in lna_bias, and Lysq prints I1 at codes 0, 12 and 15. studies/bias/op_mismatch gives the core current at code 15 a mean plus three sigma of 7.77 mA at tt and 7.53 mA at ss_hot over 200 samples. The trim bench and the trim_max_current row come with the trim register issue.
    * - R5
      - A Vb2 taken from diode-connected replicas puts M1's drain at its own V_GS and leaves M2 under 0.2 V, which costs 5 to 7 dB of S21 at the slow corners.
      - high
      - Vb2 comes from a wide-swing cascode bias and is bypassed by cap_cmim.
-     - The op bench prints the saturation margins of M1 and M2 at every corner for the rows m1_saturation and m2_saturation, over 20 mismatch samples at each. studies/bias/op_mismatch runs it at the four crossings, where M1's V_DS stays within 0.282 to 0.314 V and the least device margin of M2 is 193 mV.
+     - The op bench prints the saturation margins of M1 and M2 at every corner for the rows m1_saturation and m2_saturation, over 20 mismatch samples at each. studies/bias/op_mismatch runs it at the four crossings, where M1's V_DS stays within 0.282 to 0.316 V and the least device margin of M2 is 213 mV.
    * - R6
      - Plain MIM decoupling behind the 1 nH supply bond wire forms a tank near 1 GHz with a Q near 70, which drives mu below 1 and puts a false S21 peak below the band.
      - high
@@ -64,7 +64,7 @@ Findings of the first review
      - The gain budget had no source for its 13 dB schematic target, and unsized stand-ins gave 8.9 to 10.3 dB.
      - medium
      - A stage-by-stage budget, R_load at the headroom limit, a body-tied follower where needed, and the best figure recorded as pending after three attempts. Finding L1 later set the load by a gain target at ss_hot within the headroom.
-     - The s21 row at every corner after extraction. ``bin/lysq size`` prints the stage-by-stage budget at each corner beside V_DS of M2 (doc/design.rst, Gain budget), the tests budget-load-hand, follower-hand and follower-input-hand in tests/load.test hold its stages to hand values, and the tests ``tracking-default-*-s21`` hold Lysq's S21 to ngspice within 1 dB. The headroom holds R_load at its limit, and the prediction at ss_hot is 12.12 dB, within 0.5 dB of the gain target of 12.5 dB, which ``bin/lysq size`` now checks (finding D3 below). No body-tied follower is used, and the schematic gives at least 11.81 dB.
+     - The s21 row at every corner after extraction. ``bin/lysq size`` prints the stage-by-stage budget at each corner beside V_DS of M2 (doc/design.rst, Gain budget), the tests budget-load-hand, follower-hand and follower-input-hand in tests/load.test hold its stages to hand values, and the tests ``tracking-default-*-s21`` hold Lysq's S21 to ngspice within 1 dB. The headroom holds R_load at its limit, and the prediction at ss_hot is 12.00 dB, at the bound of 0.5 dB under the gain target of 12.5 dB, which ``bin/lysq size`` now checks (finding D3 below). No body-tied follower is used, and the schematic gives at least 11.69 dB.
    * - R11
      - A source resistor with temp=16.85 is simulated at 317 K, so NF reads 0.15 to 0.2 dB high.
      - medium
@@ -109,12 +109,12 @@ A second reading of the plan and the specification raised three cases without si
      - The Vb2 branch of the plan, a saturated M1 replica under a diode-connected M2 replica fed by a current, does not define Vb2. On the stand-in of run.sh of case2_vb2_branch, with the feed equal to I_B, it put Vb2 at 0.67 V and M1's V_DS at 59 mV. Tuned for 0.3 V at tt, 30 mismatch samples spread Vb2 over 808 to 1082 mV, put M1 in triode on 2 of 30 samples at tt and 3 of 30 at ss_hot, and lost up to 2.4 dB of gain. M2 kept its margin, because the feed runs out of headroom first, so only the M1 half of the case holds.
      - high
      - No bias branch puts two saturated devices in series under a current feed. Vb2 comes from a diode-connected M2 replica at M2's current density over an NMOS whose gate is tied to Vb2, so that it works in triode, sized for 0.3 V across M1. On the same stand-in this held Vb2 within a sigma of 12 mV and M1's V_DS within 276 to 326 mV. The headroom budget takes the load drop at I1 plus three sigma.
-     - The project's own rows s21_mismatch, m1_saturation and m2_saturation, each over 20 mismatch samples at every corner, in signoff/lna_uwb.toml. The triode device is at minimum length. On the schematic the least M1 margin is 91.9 mV at ff_cold sample 15, and over 200 samples in studies/bias/op_mismatch M1's V_DS has a sigma of 13.5 mV at tt and no less than 0.277 V. The rows stand in signoff/pending until they hold after extraction.
+     - The project's own rows s21_mismatch, m1_saturation and m2_saturation, each over 20 mismatch samples at every corner, in signoff/lna_uwb.toml. The triode device is at minimum length. On the schematic the least M1 margin is 92.8 mV at ff_cold sample 15, and over 200 samples in studies/bias/op_mismatch M1's V_DS has a sigma of 13.5 mV at tt and no less than 0.277 V. The rows stand in signoff/pending until they hold after extraction.
    * - S3
      - Code 15 raises I1 by 37/34 and the trim_max_current row reads it without mismatch. The plan's own figures give 7.4 to 7.9 mA at code 15 before mismatch. In run.sh of case3_trim_current, a stand-in binary mirror at L 0.13 um gave a sigma of 7.3 % on I1, not the 4 % of MB alone, and put 5 of 40 samples over 8 mA. Legs at L 0.5 um gave 4.8 %. A sigma of 1.5 % would need MB at 8.6 times its area and an I_B of 1.4 mA, which breaks the reference-branch budget. The plan's arithmetic also disagrees with its target, since 50 uA times G = 4 times N = 40 is 8.0 mA at code 12.
      - high
      - The mirror legs and the PMOS mirror use L of at least 0.5 um, and their drains sit at the diode's V_DS. Lysq sizes I1 so that the nominal code-15 core current is at most 8 mA/(1 + 3 sigma), which with a sigma of 4.4 % puts I1 at code 12 at most near 6.2 mA, and the gain cost of that current is checked in the gain budget.
-     - The mirror devices are at L 4 um (NMOS) and 1 um (PMOS), and studies/bias/mirror_units gives the NMOS unit 1.3 % more current per 0.1 V of V_DS. Lysq holds 0.2 mA of the budget back, so that code 15 plus three sigma is 7.79 mA at tt over 200 samples of studies/bias/op_mismatch. The project's own row trim_max_current_mismatch over 20 mismatch samples comes with the trim bench of the trim register issue.
+     - The mirror devices are at L 4 um (NMOS) and 1 um (PMOS), and studies/bias/mirror_units gives the NMOS unit 1.3 % more current per 0.1 V of V_DS. Lysq holds 0.2 mA of the budget back, so that code 15 plus three sigma is 7.77 mA at tt over 200 samples of studies/bias/op_mismatch. The project's own row trim_max_current_mismatch over 20 mismatch samples comes with the trim bench of the trim register issue.
 
 Faults of the third review
 --------------------------
@@ -148,8 +148,8 @@ A review of the landed schematic, tried as a new user would on a fresh clone, fo
    * - D4
      - The inductor2 model had no independent check. An EM-based reference of the same PCell differed from it by more than 10 % in L and 20 % in Q at four and five turns, and by more on a single turn.
      - medium
-     - A second calculation on the drawn geometry found two wrong terms. Lysq reads the kit's PCell as drawn into centre-line segments and sums Greenhouse's partial inductances on them, and solves the strip's cross-section in filaments for its AC resistance. The former model lay 12 to 21 % above the Greenhouse sum at 1 GHz, because its skin-effect section added up to 17 % of L below f0 and the modified Wheeler formula reads 5 to 7 % high at three and five turns. The filament solution supports the current on both faces of the strip, a factor of 1.60 at f0 against the one-face 2.36. The model now takes l0 from Greenhouse's sum on closed octagons with the leads, given to the SPICE form as an instance parameter, uses the two-face factor, and holds l0 at DC, and it lies within 1 % of the sum on the drawn spiral at 1 GHz. The load moved with it to w 5.5 um, d 100.22 um and 4 turns, and the sizing's load search now tries each inductor at the largest R_load that keeps the headroom (doc/inductor_model.rst, Independent check). The metal corners of the plan are not in the model yet.
-     - studies/inductor/check/run.sh gives the three geometries by both methods and the resistance factors. tests/inductor.test holds l0 within 2 % of Greenhouse's sum on the drawn spiral at one, three and five turns, the Tcl and SPICE forms together with l0 on the instance, and an instance without l0 to a stop. tests/spiral.test holds the reading of the drawn polygons (the flats at d and the outer diameter as the model has them) and a geometry the PCell refuses, tests/greenhouse.test the segment formulas against Neumann's integral at two points each, a square turn against Grover's closed form and pairs in both orders, and tests/filament.test the solver at DC, against the slab and in convergence. Grover's printed tables are not on this machine, so Neumann's integral stands in for them.
+     - A second calculation on the drawn geometry found two wrong terms. Lysq reads the kit's PCell as drawn into centre-line segments and sums Greenhouse's partial inductances on them, and solves the strip's cross-section in filaments for its AC resistance. The former model lay 12 to 21 % above the Greenhouse sum at 1 GHz, because its skin-effect section added up to 17 % of L below f0 and the modified Wheeler formula reads 5 to 7 % high at three and five turns. The filament solution supports the current on both faces of the strip, a factor of 1.60 at f0 against the one-face 2.36. The model now takes l0 from Greenhouse's sum on closed octagons with the leads, given to the SPICE form as an instance parameter, uses the two-face factor, and holds l0 at DC, and it lies within 1 % of the sum on the drawn spiral at 1 GHz. The load moved with it to w 5.5 um, d 100.22 um and 4 turns, and the sizing's load search now tries each inductor at the largest R_load that keeps the headroom (doc/inductor_model.rst, Independent check). The model then took the corners' TopMetal1 and TopMetal2 sheet resistances, with which the design's inductor has Q at f0 of 7.54 at tt, 5.49 at ss_hot and 11.34 at ff_cold, and the load was sized again with a peaking limit of 1.7 dB (doc/inductor_model.rst, Metal corners).
+     - studies/inductor/check/run.sh gives the three geometries by both methods and the resistance factors. tests/inductor.test holds l0 within 2 % of Greenhouse's sum on the drawn spiral at one, three and five turns, the Tcl and SPICE forms together with l0 on the instance and at ss_hot's metal, and an instance without l0 or a deck without the sheet parameters to a stop. The inductor's Q at the three corners, by both forms, is in the run of studies/inductor/check/run.sh. tests/spiral.test holds the reading of the drawn polygons (the flats at d and the outer diameter as the model has them) and a geometry the PCell refuses, tests/greenhouse.test the segment formulas against Neumann's integral at two points each, a square turn against Grover's closed form and pairs in both orders, and tests/filament.test the solver at DC, against the slab and in convergence. Grover's printed tables are not on this machine, so Neumann's integral stands in for them.
 
 Faults of the fourth review
 ---------------------------
@@ -169,12 +169,12 @@ A review of the fourth landing, tried on a fresh clone with an empty HOME on two
      - The faults undamped_decoupling and open_feedback_resistor stood in signoff/pending as rows that signoff could not take. signoff runs a [[fault]] against a row's schematic item while the block has no layout, and a copy with R_f's end floating gave S11 of -7.69 dB at tt.
      - high
      - Both are [[fault]] entries in signoff/lna_uwb.toml, each built by ``make schematic-update`` in its copy. tests/faults/open_feedback_resistor.patch moves R_f's upper end off out in the cell description of lib/lysq/cells.tcl, which the layout generator reads through sizes.json. Both pending rows are gone.
-     - The faults check of ``signoff run``, which .ci/run calls. On the inductor model's mend it caught undamped_decoupling by spec:stability with mu of 0.640 at ff_cold, and open_feedback_resistor by spec:s11 with -6.38 dB at ss_hot (doc/design.rst, Undamped decoupling and Open feedback resistor).
+     - The faults check of ``signoff run``, which .ci/run calls. On the committed schematic of the metal corners it caught undamped_decoupling by spec:stability with mu of 0.631 at ff_cold, and open_feedback_resistor by spec:s11 with -6.96 dB at ss_hot (doc/design.rst, Undamped decoupling and Open feedback resistor).
    * - F2
      - The row s21_mismatch ran its 20 samples at tt only, while the gain is thinnest at ss_hot, where the samples reach 11.42 dB against 11.79 dB nominal.
      - medium
      - The row runs at tt, ss_hot and ff_cold, on the same runs as stability_mismatch.
-     - spec:s21_mismatch of ``signoff run``, least 11.51 dB at ss_hot sample 1 on the schematic, which signoff/pending gives.
+     - spec:s21_mismatch of ``signoff run``, least 11.40 dB at ss_hot sample 1 on the schematic, which signoff/pending gives.
    * - F3
      - ``bin/lysq size`` printed a missed figure with two decimals, so a prediction of 9.996 dB read "10.00" on the line of a missed 10 dB row. Nothing told the user which rows Lysq leaves to the benches.
      - low

@@ -66,7 +66,7 @@ The PCell itself enlarges a d below its minimum without a message, while its LVS
 Elements
 --------
 
-The process data come from the "IHP SG13G2 open source Process Specification", Rev. 1.2, at the typical values.
+The process data come from the "IHP SG13G2 open source Process Specification", Rev. 1.2, at the typical values. The sheet resistances of TopMetal1 and TopMetal2 follow the corner (Metal corners below).
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +112,62 @@ Substrate. The substrate under the PWell block is taken as a half-space fed from
 Resistance at DC
 ----------------
 
-R1 alone is the DC resistance, and its temperature coefficient makes it follow the metal. ``bin/lysq inductor`` prints it at 27 C and 85 C for the geometry it chooses, and the headroom at ss_hot (finding C2 of the design review) counts the 85 C value. R2 carries half the coefficient, because the skin-effect resistance goes with the square root of the resistivity.
+R1 alone is the DC resistance, and its temperature coefficient makes it follow the metal. ``bin/lysq inductor`` prints it at 27 C and 85 C with the typical metal for the geometry it chooses, and the headroom at ss_hot (finding C2 of the design review) counts the 85 C value with ss_hot's metal. R2 carries half the coefficient, because the skin-effect resistance goes with the square root of the resistivity.
+
+Metal corners
+-------------
+
+The specification's corners carry the sheet resistances of TopMetal1 and TopMetal2 as the parameters topmetal1_sheet and topmetal2_sheet, which signoff's header writes as .param lines before the includes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - TopMetal1
+     - TopMetal2
+   * - tt
+     - 18 mohm
+     - 11 mohm
+   * - ss_hot
+     - 21 mohm
+     - 15 mohm
+   * - ff_cold
+     - 15 mohm
+     - 7 mohm
+
+models/inductor2.lib takes R1 and the skin-effect section from them, and the thickness, the width delta and the via resistance stay typical. The library holds no default for either parameter, because ngspice keeps the last .param of a name and a default included after the header would override the corner's. A deck without them stops. In lib/lysq/inductor.tcl the same two values come from the corner's params, or are the typical ones for a corner that has none, so that ``bin/lysq inductor`` and the choice of a geometry work on the typical metal. The sizing models the inductor at each corner with that corner's metal, and the headroom at ss_hot counts the DC resistance at 85 C with ss_hot's metal. Lysq's own decks, ``bin/lysq verify`` and the studies, write the corner's values as signoff does.
+
+The design's inductor at the three corners, from ``studies/inductor/check/run.sh`` on the committed design of this change. Q at f0 is given with the metal at 27 C, at the corner's temperature, and at the corner's temperature from the SPICE form in ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - temperature
+     - R at DC
+     - Q at f0, 27 C
+     - Q at f0
+     - Q at f0, ngspice
+   * - tt
+     - 27 C
+     - 6.148 ohm
+     - 7.54
+     - 7.54
+     - 7.54
+   * - ss_hot
+     - 85 C
+     - 9.122 ohm
+     - 6.36
+     - 5.49
+     - 5.49
+   * - ff_cold
+     - -40 C
+     - 3.593 ohm
+     - 9.33
+     - 11.34
+     - 11.34
+
+At 27 C the metal alone moves Q at f0 by -16 % at ss_hot and +24 % at ff_cold. The temperature, through the metal's coefficient of 3800 ppm/K, moves it by a further -14 % and +22 %. Q does not scale with the sheet, because a thinner skin depth in the lower resistance raises the skin-effect factor. The gain at ss_hot fell with the lower Q and the peak above the band at ff_cold rose with the higher one, so the sizing's peaking limit was raised from 1.5 to 1.7 dB to keep the gain target (doc/sizing.rst). The sp bench's figures at the three corners after the change are in doc/design.rst, Schematic figures.
 
 Choosing a geometry
 -------------------
@@ -146,7 +201,7 @@ Its elements are l0 3.074 nH, L1 2.861 nH, R1 6.148 ohm, R2 3.260 ohm, L2 0.213 
 Tests
 -----
 
-tests/inductor.test compares the Tcl and SPICE forms on L, Q and the self-resonance for one, three and five turns within 1 %, and on the DC resistance at 27 C and 85 C, with l0 from the Tcl form on the instance. An instance without l0 must stop ngspice. It holds l0 within 2 % of Greenhouse's sum on the spiral that the kit's PCell draws, at one, three and five turns of w 7 um, s 2.1 um and d 146.74 um. It checks the Wheeler formula and the DC resistance against hand calculations, the Wheeler value of the PCell's default geometry against the PCell's own estimate of 33.303 pH within 10 %, the skin factor on both faces by hand, the fit of R2 and L2 at its two frequencies, a self-resonance above 15 GHz for a geometry of 2 to 3 nH, and every limit above.
+tests/inductor.test compares the Tcl and SPICE forms on L, Q and the self-resonance for one, three and five turns within 1 %, and on the DC resistance at 27 C and 85 C, with l0 from the Tcl form on the instance. An instance without l0 must stop ngspice. It holds l0 within 2 % of Greenhouse's sum on the spiral that the kit's PCell draws, at one, three and five turns of w 7 um, s 2.1 um and d 146.74 um. At ss_hot's metal and 85 C the two forms must agree on the DC resistance and on Q at f0 within 1 %, and a deck without the sheet parameters must stop ngspice. The corners' sheets are read from a corner's params, taken as typical where it has none, and refused where one is not a number. Q at f0 must rise from ss_hot's metal to the typical and from the typical to ff_cold's, and a single turn, whose leads are TopMetal2 too, must double its DC resistance with TopMetal2's sheet. It checks the Wheeler formula and the DC resistance against hand calculations, the Wheeler value of the PCell's default geometry against the PCell's own estimate of 33.303 pH within 10 %, the skin factor on both faces by hand, the fit of R2 and L2 at its two frequencies, a self-resonance above 15 GHz for a geometry of 2 to 3 nH, and every limit above.
 
 Independent check
 -----------------
@@ -276,4 +331,4 @@ tests/spiral.test holds the reading of the drawn polygons on hand-made strips, b
 Limits of the model
 -------------------
 
-Nothing here has been compared with an EM solver or a measurement, since the machine has no EM solver and the kit's EM overview shows its inductor results only as figures. The independent check above compares it with a second calculation on the drawn geometry instead, which shares the model's low-frequency view of the spiral and its process data. The design's inductor has Q of 7.54 at f0, below the 10 to 17 at 4 GHz that the plan quotes for 2.25 to 2.5 nH, because the 200 um limit on its diameter leaves it 5.5 um wide on four turns once Greenhouse's sum sets its diameter. The two-face factor lies 15 % above the filament solution's mean of three strips, and the filament solution leaves out the field of the far side of the winding, so the model's AC resistance may read high or low. The substrate is a half-space, while the die has an epitaxial layer of 20 ohm cm over the bulk and ptap rings near the spiral, which both lower the substrate resistance. The lateral capacitance between turns is not modelled. The model has the typical process values only, while the Process Specification allows TopMetal2 a sheet resistance of up to 14.5 mohm, a third above the typical 11 mohm, and the specification's corners carry topmetal1_sheet and topmetal2_sheet, which the model does not read yet. The search ranks geometries on the modified Wheeler formula, which reads high, so a geometry that Greenhouse's sum would rank higher may be passed over.
+Nothing here has been compared with an EM solver or a measurement, since the machine has no EM solver and the kit's EM overview shows its inductor results only as figures. The independent check above compares it with a second calculation on the drawn geometry instead, which shares the model's low-frequency view of the spiral and its process data. The design's inductor has Q of 7.54 at f0, below the 10 to 17 at 4 GHz that the plan quotes for 2.25 to 2.5 nH, because the 200 um limit on its diameter leaves it 5.5 um wide on four turns once Greenhouse's sum sets its diameter. The two-face factor lies 15 % above the filament solution's mean of three strips, and the filament solution leaves out the field of the far side of the winding, so the model's AC resistance may read high or low. The substrate is a half-space, while the die has an epitaxial layer of 20 ohm cm over the bulk and ptap rings near the spiral, which both lower the substrate resistance. The lateral capacitance between turns is not modelled. The model follows the corners' sheet resistances, but not the metals' thickness, which sets the skin-effect factor besides the sheet. The search ranks geometries on the modified Wheeler formula, which reads high, so a geometry that Greenhouse's sum would rank higher may be passed over.

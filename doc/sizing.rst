@@ -94,9 +94,9 @@ Sizing steps
 5. The paper's figures are computed at f0 with the chosen values: the open-loop gain A_v from the model with R_f open, R_fM = R_f/(1 - A_v), Q_NB from equation (1) and Q_WB from equation (2). They are printed and written to sizes.json, and they are not gated.
 6. R_f, L_g and L_s are searched together on a grid of 25 values of R_f from 200 ohm to 20 kohm, 15 values of L_s from just above the src downbonds' inductance and 41 values of L_g from just above the rf_in wire's, and then on a finer grid around the best point. The choice meets an S11 of -13 dB at every point of the band at tt (3 dB under the limit, for the corners and the extraction, as the plan's Operating point sets it) with the most gain to the out node at the band's worst point. L_s never falls to the src downbonds' inductance. Where no point meets the target, Lysq stops with the best S11 reached and the R_f, L_g and L_s that gave it, and writes nothing.
 
-7. The load is R_load in rppd of the designer's load_resistor_width in series with an inductor2 to vdd. Lysq tries 11 values of L_load from 1.5 to 6 nH, each realised as the inductor2 of the best Q at f0 whose outer diameter lies within the designer's load_inductor_diameter and whose self-resonance is at least three times the upper band edge. That search ranks the geometries with the modified Wheeler formula in place of the spiral's low-frequency inductance, because Greenhouse's sum is too slow for its thousands of models. It then sets the inner diameter of the best one again with Greenhouse's sum, which the SPICE model takes as l0, and goes on down the ranking where the new diameter no longer fits or the self-resonance falls too low (doc/inductor_model.rst, Choosing a geometry). Each inductor is tried with 16 values of R_load from 0.3 to 1 times (vdd - 0.3 V)/I1 at ss_hot, about 8 % apart, and with the largest R_load that keeps the headroom, which a bisection finds to 0.1 ohm. That last value is there because an inductor whose peaking holds only near the headroom's limit would otherwise fall between two values of the grid. For each pair the model gives the least S21 in the band at ss_hot and the peaking, the most by which S21 from the lower band edge to twice the upper rises above the band's least at any corner. A pair is dropped where V_DS of M2 at ss_hot falls under 0.35 V with I1 three sigma high or under 0.3 V at code 15. This counts R_load at wcs and 85 C and the inductor's DC resistance at 85 C (finding C2 of the shared design review). For each R_load the inductor of most gain that peaks by at most 1.5 dB is kept, and of those the R_load whose least S21 comes nearest the designer's gain_target. A bisection within one step of the grid either side of the pick then brings R_load closer to the target, where neither the headroom nor the peaking limit stops it. Peaking above the band moves the lower -3 dB edge up and costs stability, and the most gain is not the aim, because the drain's swing limits IIP3 (finding L1). The IIP3 bench moves the load by that one entry, gain_target.
+7. The load is R_load in rppd of the designer's load_resistor_width in series with an inductor2 to vdd. Lysq tries 11 values of L_load from 1.5 to 6 nH, each realised as the inductor2 of the best Q at f0 whose outer diameter lies within the designer's load_inductor_diameter and whose self-resonance is at least three times the upper band edge. That search ranks the geometries with the modified Wheeler formula in place of the spiral's low-frequency inductance, because Greenhouse's sum is too slow for its thousands of models. It then sets the inner diameter of the best one again with Greenhouse's sum, which the SPICE model takes as l0, and goes on down the ranking where the new diameter no longer fits or the self-resonance falls too low (doc/inductor_model.rst, Choosing a geometry). Each inductor is tried with 16 values of R_load from 0.3 to 1 times (vdd - 0.3 V)/I1 at ss_hot, about 8 % apart, and with the largest R_load that keeps the headroom, which a bisection finds to 0.1 ohm. That last value is there because an inductor whose peaking holds only near the headroom's limit would otherwise fall between two values of the grid. For each pair the model gives the least S21 in the band at ss_hot and the peaking, the most by which S21 from the lower band edge to twice the upper rises above the band's least at any corner. A pair is dropped where V_DS of M2 at ss_hot falls under 0.35 V with I1 three sigma high or under 0.3 V at code 15. This counts R_load at wcs and 85 C and the inductor's DC resistance at 85 C with ss_hot's TopMetal sheets (finding C2 of the shared design review). The inductor takes each corner's TopMetal1 and TopMetal2 sheet resistances in the model at that corner (doc/inductor_model.rst, Metal corners). For each R_load the inductor of most gain that peaks by at most 1.7 dB is kept, and of those the R_load whose least S21 comes nearest the designer's gain_target. A bisection within one step of the grid either side of the pick then brings R_load closer to the target, where neither the headroom nor the peaking limit stops it. Peaking above the band moves the lower -3 dB edge up and costs stability, and the most gain is not the aim, because the drain's swing limits IIP3 (finding L1). The IIP3 bench moves the load by that one entry, gain_target.
 
-Steps 6 and 7 take turns, since the load sets the Miller capacitance and R_fM that the match sees and R_f sets the gain that the load is sized for. They stop once the input network sized for one load still meets the S11 target with the next, so that the load is the last choice, or after four rounds with a last input search. The default design stops after one round with the inductor of 3.000 nH and R_load at the headroom's limit. There S21 peaks by 1.35 dB, and the least S21 at ss_hot is 12.12 dB, 0.38 dB under the gain target.
+Steps 6 and 7 take turns, since the load sets the Miller capacitance and R_fM that the match sees and R_f sets the gain that the load is sized for. They stop once the input network sized for one load still meets the S11 target with the next, so that the load is the last choice, or after four rounds with a last input search. The default design stops after one round with the inductor of 3.000 nH and R_load at the headroom's limit. There S21 peaks by 1.65 dB at ff_cold, and the least S21 at ss_hot is 12.00 dB, 0.50 dB under the gain target and at the bound that the sizing holds it to. The peaking limit was 1.5 dB until the inductor model took the corners' metal. The low-end metal and the cold then raise the spiral's Q at ff_cold to 11.34 and its peak with it, while the high-end metal at ss_hot lowers the gain, and under 1.5 dB the best load reached 11.26 dB at ss_hot with 2.61 nH. doc/design.rst, Schematic figures, gives the lower band edge that the higher limit costs.
 
 8. R_f, R_load and every other resistor are realised in the kit's rppd, rsil or rhigh of a set width with the length that gives the value at typ and 27 C, on the 5 nm grid. Every capacitor is a square cap_cmim, or equal squares where one square of 75 um cannot hold the value. Each is checked against the kit's limits, and the model uses the values at each corner's res and cap corner and temperature.
 
@@ -158,27 +158,27 @@ Result
    * - N
      - 47
    * - R_f
-     - rppd 1 x 5.565 um, 1500 ohm at typ and 27 C
+     - rppd 1 x 5.85 um, 1573 ohm at typ and 27 C
    * - C1
      - cap_cmim 63.19 x 63.19 um, 6.000 pF
    * - L_g total
-     - 2.377 nH, the rf_in wire's 0.975 nH included
+     - 2.445 nH, the rf_in wire's 0.975 nH included
    * - L_s total
-     - 0.424 nH, the src downbonds' 0.159 nH included
+     - 0.466 nH, the src downbonds' 0.159 nH included
    * - R_load
-     - rppd 10 x 2.005 um, 59.1 ohm
+     - rppd 10 x 1.945 um, 57.5 ohm
    * - L_load
      - inductor2 of w 5.5 um, s 2.1 um, d 100.22 um and 4 turns, 3.000 nH and Q 7.54 at f0
    * - Q_NB, Q_WB at f0
-     - 0.895, 0.795
+     - 0.842, 0.755
    * - predicted Q at tt
-     - 0.513 at 3.889 GHz
+     - 0.508 at 3.873 GHz
    * - predicted worst S11 at tt
-     - -13.00 dB at 3.1 GHz
+     - -13.20 dB at 3.1 GHz
    * - predicted least S21 at ss_hot
-     - 12.12 dB at 3.1 GHz
+     - 12.00 dB at 3.1 GHz
 
 Known limits
 ------------
 
-The M2 tables are at one bias, V_DS of 0.45 V with the source 0.3 V above the bulk, while the cascode's V_DS follows the load, and the follower tables at one source voltage, while M3's source moves with the corner by about 0.13 V. The sigma of 4.8 % in step 3 is the plan's estimate, and the 200-sample run of the op bench gives 5.0 % for I1 at tt. The model holds I1 and the buffer's current at their design values at every corner, while the bias moves I1 by -1.3 % to +3.8 % from the sizing's value at ss_hot and ff_cold (doc/design.rst, Operating point). The mirror's output is a whole number of fingers, so I1 by the ratios may lie up to half a finger's share, about 2.5 % for the default design, from the sizing's value. The input search maximises the gain to the out node at tt, not S21 at every corner, and it does not read the gain target: R_f follows from the match and the load. The refinement moves R_load only, so a target between two inductors of the grid is met to within their step. The model returns the decoupling, M4 and the sink's bypass to an ideal ground, while the schematic returns them to the die's vss, which doc/design.rst names as the reverse path behind the stability dip. The peaking limit is checked on the model. On an earlier sizing of the change that brought the load's sizing, with 3.45 nH, the model's S21 peak above the band at ff_cold lay 0.3 dB under that of ``bin/lysq verify``, and the sp bench's, with the temporary bias of that time, lay 0.5 dB (Vb2 bypassed by 4 pF) to 1.3 dB (20 pF) above verify's.
+The M2 tables are at one bias, V_DS of 0.45 V with the source 0.3 V above the bulk, while the cascode's V_DS follows the load, and the follower tables at one source voltage, while M3's source moves with the corner by about 0.13 V. The sigma of 4.8 % in step 3 is the plan's estimate, and the 200-sample run of the op bench gives 5.0 % for I1 at tt. The model holds I1 and the buffer's current at their design values at every corner, while the bias moves I1 by -1.5 % to +3.5 % from the sizing's value at ss_hot and ff_cold (doc/design.rst, Operating point). The mirror's output is a whole number of fingers, so I1 by the ratios may lie up to half a finger's share, about 2.5 % for the default design, from the sizing's value. The input search maximises the gain to the out node at tt, not S21 at every corner, and it does not read the gain target: R_f follows from the match and the load. The refinement moves R_load only, so a target between two inductors of the grid is met to within their step. The model returns the decoupling, M4 and the sink's bypass to an ideal ground, while the schematic returns them to the die's vss, which doc/design.rst names as the reverse path behind the stability dip. The peaking limit is checked on the model. On an earlier sizing of the change that brought the load's sizing, with 3.45 nH, the model's S21 peak above the band at ff_cold lay 0.3 dB under that of ``bin/lysq verify``, and the sp bench's, with the temporary bias of that time, lay 0.5 dB (Vb2 bypassed by 4 pF) to 1.3 dB (20 pF) above verify's.

@@ -36,7 +36,7 @@ Cases
 Results
 -------
 
-The figures are from tests/tracking.test in the full test run of the inductor model's mend, with ngspice-45 on this machine. The test writes the same table into build/tracking/tracking.txt, beside its ngspice run folders. The S11 error is the largest of the 11 points, given with the point where it falls, and the S21 error the largest of the same points.
+The figures are from tests/tracking.test in the full test run of the change for the metal corners, with ngspice-45 on this machine. The test writes the same table into build/tracking/tracking.txt, beside its ngspice run folders. The S11 error is the largest of the 11 points, given with the point where it falls, and the S21 error the largest of the same points.
 
 .. list-table::
    :header-rows: 1
@@ -53,156 +53,156 @@ The figures are from tests/tracking.test in the full test run of the inductor mo
      - S21 error (dB)
    * - default
      - tt
-     - 0.50
+     - 1.28
      - 3.860
-     - -27.88
-     - -27.38
-     - 0.513
-     - 0.520
-     - 1.3
-     - 0.08
+     - -35.15
+     - -33.87
+     - 0.508
+     - 0.512
+     - 0.8
+     - 0.07
    * - default
      - ss_hot
-     - 0.63
+     - 1.73
      - 4.050
-     - -27.66
-     - -27.02
-     - 0.518
-     - 0.525
-     - 1.3
+     - -35.28
+     - -33.55
+     - 0.502
+     - 0.519
+     - 3.1
      - 0.28
    * - default
      - ff_cold
-     - 0.35
-     - 3.480
-     - -22.14
-     - -21.79
-     - 0.506
-     - 0.512
-     - 1.0
+     - 0.64
+     - 3.670
+     - -31.82
+     - -31.18
+     - 0.509
+     - 0.509
+     - 0.1
      - 0.08
    * - low_band
      - tt
-     - 2.02
-     - 2.600
-     - -33.96
-     - -31.94
-     - 0.452
-     - 0.455
-     - 0.5
+     - 1.97
+     - 2.720
+     - -32.02
+     - -34.00
+     - 0.461
+     - 0.463
+     - 0.4
      - 0.06
    * - low_band
      - ss_hot
-     - 1.67
+     - 1.39
      - 2.840
-     - -34.29
-     - -35.96
-     - 0.479
-     - 0.487
-     - 1.7
+     - -34.27
+     - -35.66
+     - 0.477
+     - 0.486
+     - 1.8
      - 0.22
    * - low_band
      - ff_cold
-     - 0.70
+     - 0.54
      - 2.600
-     - -26.29
-     - -26.99
-     - 0.473
-     - 0.473
+     - -25.00
+     - -25.54
+     - 0.490
+     - 0.490
      - 0.0
      - 0.08
    * - high_band
      - tt
-     - 0.33
+     - 0.27
      - 6.000
-     - -14.09
-     - -14.42
-     - 0.439
-     - 0.454
-     - 3.4
+     - -13.13
+     - -13.40
+     - 0.452
+     - 0.469
+     - 3.5
      - 0.09
    * - high_band
      - ss_hot
-     - 0.43
+     - 0.36
      - 6.000
-     - -14.11
-     - -14.54
-     - 0.430
-     - 0.441
-     - 2.6
+     - -12.97
+     - -13.33
+     - 0.449
+     - 0.447
+     - 0.4
      - 0.31
    * - high_band
      - ff_cold
-     - 0.33
+     - 0.29
      - 6.000
-     - -13.93
-     - -14.26
-     - 0.446
-     - 0.453
-     - 1.6
-     - 0.21
+     - -13.20
+     - -13.49
+     - 0.464
+     - 0.479
+     - 3.3
+     - 0.23
    * - source_75
      - tt
-     - 0.15
+     - 0.16
      - 3.670
-     - -15.45
-     - -15.30
-     - 0.393
-     - 0.400
-     - 1.7
-     - 0.08
+     - -15.70
+     - -15.54
+     - 0.398
+     - 0.402
+     - 1.0
+     - 0.07
    * - source_75
      - ss_hot
      - 0.17
      - 4.240
-     - -15.24
-     - -15.07
-     - 0.396
-     - 0.405
-     - 2.4
+     - -15.55
+     - -15.38
+     - 0.397
+     - 0.403
+     - 1.4
      - 0.27
    * - source_75
      - ff_cold
-     - 0.11
-     - 3.290
-     - -14.66
-     - -14.55
-     - 0.390
-     - 0.390
-     - 0.1
-     - 0.08
+     - 0.13
+     - 4.810
+     - -12.97
+     - -12.85
+     - 0.396
+     - 0.402
+     - 1.5
+     - 0.09
    * - tight_budget
      - tt
-     - 2.19
+     - 2.04
      - 4.050
-     - -34.35
-     - -36.54
-     - 0.462
-     - 0.468
-     - 1.3
+     - -33.77
+     - -35.81
+     - 0.470
+     - 0.473
+     - 0.7
      - 0.07
    * - tight_budget
      - ss_hot
-     - 3.86
+     - 3.27
      - 4.240
-     - -42.01
-     - -38.15
-     - 0.474
-     - 0.484
-     - 2.1
-     - 0.22
+     - -39.98
+     - -36.71
+     - 0.477
+     - 0.480
+     - 0.8
+     - 0.23
    * - tight_budget
      - ff_cold
-     - 3.93
+     - 2.26
      - 3.670
-     - -50.58
-     - -46.65
-     - 0.459
-     - 0.460
-     - 0.2
-     - 0.06
+     - -43.35
+     - -45.61
+     - 0.473
+     - 0.472
+     - 0.3
+     - 0.07
 
-Every run but four holds both figures, and each of the four misses the S11 bound at the case's S11 null. Since the inductor model's mend the tight_budget case puts its null inside the band at every corner. Lysq predicts -34.35, -42.01 and -50.58 dB there at tt, ss_hot and ff_cold, where ngspice gives -36.54, -38.15 and -46.65 dB, so the errors are 2.19, 3.86 and 3.93 dB. In the low band at tt the null falls on the point at 2.6 GHz, where Lysq predicts -33.96 dB and ngspice gives -31.94 dB, an error of 2.02 dB. All four points lie 22 to 40 dB under the row's limit. The cases tracking-tight_budget-tt-s11, tracking-tight_budget-ss_hot-s11, tracking-tight_budget-ff_cold-s11 and tracking-low_band-tt-s11 are listed misses in tests/misses. The low_band miss appeared when the bias change held 0.2 mA of the current budget back, which moved every case's I1. The next largest S11 error is 1.67 dB, in the low band at ss_hot at 2.84 GHz, where both figures lie near -35 dB, and the largest Q error 3.4 %, in the high band at tt. S21 lies within 0.31 dB of ngspice in every run, and the tests ``tracking-default-*-s21`` hold the default design within 1 dB at each corner. When the load sizing was written, one intermediate design's tight_budget case at ss_hot had already missed the S11 bound by 0.83 dB at a point near -40 dB.
+Every run but three holds both figures, and each of the three misses the S11 bound at the case's S11 null. Since the inductor model's mend the tight_budget case puts its null inside the band at every corner. Lysq predicts -33.77, -39.98 and -43.35 dB there at tt, ss_hot and ff_cold, where ngspice gives -35.81, -36.71 and -45.61 dB, so the errors are 2.04, 3.27 and 2.26 dB. The three points lie 24 to 36 dB under the row's limit. The cases tracking-tight_budget-tt-s11, tracking-tight_budget-ss_hot-s11 and tracking-tight_budget-ff_cold-s11 are listed misses in tests/misses. In the low band at tt the null lies at 2.72 GHz with an error of 1.97 dB, 0.03 dB inside the bound, so tracking-low_band-tt-s11, a listed miss since the bias change held 0.2 mA of the current budget back, passes again. The next largest S11 error is 1.73 dB, in the default design at ss_hot at 4.05 GHz, where both figures lie near -34 dB, and the largest Q error 3.5 %, in the high band at tt. S21 lies within 0.31 dB of ngspice in every run, and the tests ``tracking-default-*-s21`` hold the default design within 1 dB at each corner. When the load sizing was written, one intermediate design's tight_budget case at ss_hot had already missed the S11 bound by 0.83 dB at a point near -40 dB.
 
 Refinements
 -----------

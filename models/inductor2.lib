@@ -5,8 +5,12 @@
 * closed form holds it.
 .subckt inductor2 la lb sub w=2u s=2.1u d=15.48u nr_r=1 f0=4e9 l0=0
 
+* The deck sets topmetal1_sheet and topmetal2_sheet, as signoff's header
+* does from the corner. No default is held here, because ngspice keeps the
+* last .param of a name and a default would override the corner's.
+
 * process data
-.param sheet2=0.011 thick2=3.0e-6 delta2=-0.14e-6 sheet1=0.018 thick1=2.0e-6 delta1=-0.10e-6
+.param sheet2={topmetal2_sheet} thick2=3.0e-6 delta2=-0.14e-6 sheet1={topmetal1_sheet} thick1=2.0e-6 delta1=-0.10e-6
 .param rvia=1.1 height2=11.23e-6 top_oxide=2.8e-6 eps_ox=4.1 alpha=3.8e-3
 .param rho_sub=0.5 eps_si=11.9
 .param mu0=1.25663706212e-6 eps0=8.8541878128e-12 twopi=6.28318530717959

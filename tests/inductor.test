@@ -14,10 +14,16 @@ namespace eval inductor {
         five  {6e-6 3e-6 130e-6 5}
     }
 
+    proc metal {sheets} {
+        format ".param topmetal1_sheet=%g topmetal2_sheet=%g" [dict get $sheets top1_sheet] [dict get $sheets top2_sheet]
+    }
+    set typical [metal [sheets {}]]
+
     # the SPICE form, each geometry driven at la with lb and sub grounded
     proc simulate {geometries f0} {
         variable library
-        set lines [list "inductor2 against the Tcl model" ".include $library"]
+        variable typical
+        set lines [list "inductor2 against the Tcl model" $typical ".include $library"]
         set control {}
         dict for {name geometry} $geometries {
             lassign $geometry w s d turns
@@ -52,7 +58,7 @@ namespace eval inductor {
     }
 
     test forms-no-l0 {an instance without l0 stops ngspice} -body {
-        set deck [list "inductor2 without l0" ".include $library" \
+        set deck [list "inductor2 without l0" $typical ".include $library" \
             "V1 a 0 dc 0 ac 1" "X1 a 0 0 inductor2 w=7.5u s=2.1u d=122.24u nr_r=3 f0=$f0" \
             ".control" "ac lin 1 $f0 $f0" "let x = imag(v(a)/(-i(V1)))" "echo \"x = \$&x\"" ".endc" ".end"]
         ::ngspice inductor_no_l0 [join $deck \n]
@@ -76,7 +82,7 @@ namespace eval inductor {
     } -returnCodes error -result {inductance: estimate 'fasthenry' is neither greenhouse nor wheeler}
 
     test forms-dc {the SPICE form's DC resistance at 27 and 85 C is the Tcl value} -body {
-        set deck [list "inductor2 at DC" ".include $library" \
+        set deck [list "inductor2 at DC" $typical ".include $library" \
             "V1 a 0 dc 0.01" "X1 a 0 0 inductor2 w=7.5u s=2.1u d=122.24u nr_r=3 f0=$f0 l0=2.5n" \
             ".control" "op" "let r27 = 0.01/(-i(V1))" "echo \"r27 = \$&r27\"" \
             "set temp = 85" "op" "let r85 = 0.01/(-i(V1))" "echo \"r85 = \$&r85\"" ".endc" ".end"]
@@ -84,6 +90,47 @@ namespace eval inductor {
         set geometry [geometry 7.5e-6 2.1e-6 122.24e-6 3]
         list [near [dict get $spice r27] [dc_resistance $geometry 27] 0.01] [near [dict get $spice r85] [dc_resistance $geometry 85] 0.01]
     } -result {1 1}
+
+    # the metal corners
+
+    test forms-corner {at ss_hot's metal the SPICE form's R_dc at 85 C and Q at f0 are the Tcl values within 1 %} -body {
+        set corner [lysq::sizing::corner ss_hot]
+        set sheets [sheets $corner]
+        set model [at_corner [model 7.5e-6 2.1e-6 122.24e-6 3 $f0] $corner]
+        set l0 [dict get $model l0]
+        set deck [list "inductor2 at ss_hot's metal" [metal $sheets] ".include $library" ".temp 85" \
+            "V1 a 0 dc 0.01 ac 1" "X1 a 0 0 inductor2 w=7.5u s=2.1u d=122.24u nr_r=3 f0=$f0 l0=$l0" \
+            ".control" "op" "let r85 = 0.01/(-i(V1))" "echo \"r85 = \$&r85\"" \
+            "ac lin 1 $f0 $f0" "let z = v(a)/(-i(V1))" "let q = imag(z)/real(z)" "echo \"q = \$&q\"" ".endc" ".end"]
+        set spice [::ngspice inductor_corner [join $deck \n]]
+        list [near [dict get $spice r85] [dc_resistance [dict get $model geometry] 85 $sheets] 0.01] \
+            [near [dict get $spice q] [dict get [figures $model $f0 85] q] 0.01]
+    } -result {1 1}
+    test forms-no-metal {a deck without the sheet parameters stops ngspice} -body {
+        set deck [list "inductor2 without metal" ".include $library" \
+            "V1 a 0 dc 0.01" "X1 a 0 0 inductor2 w=7.5u s=2.1u d=122.24u nr_r=3 f0=$f0 l0=2.5n" \
+            ".control" "op" "let r = 0.01/(-i(V1))" "echo \"r = \$&r\"" ".endc" ".end"]
+        ::ngspice inductor_no_metal [join $deck \n]
+    } -returnCodes error -match glob -result {ngspice: *}
+    test sheets-typical {a corner without params takes the typical sheets} -body {
+        sheets {name tt process tt vdd 1.2 temp 27}
+    } -result {top1_sheet 0.018 top2_sheet 0.011}
+    test sheets-corner {a corner's params give its sheets} -body {
+        sheets {name x params {topmetal1_sheet 0.021 topmetal2_sheet 0.015}}
+    } -result {top1_sheet 0.021 top2_sheet 0.015}
+    test sheets-garbled {a sheet that is no number fails} -body {
+        sheets {name x params {topmetal1_sheet 0.021 topmetal2_sheet high}}
+    } -returnCodes error -result {sheets: topmetal2_sheet is 'high', not a number}
+    test sheets-order {the high-end metal lowers Q and the low-end raises it, about the typical} -body {
+        set typical_model [model 7.5e-6 2.1e-6 122.24e-6 3 $f0]
+        set q [lmap corner {ff_cold tt ss_hot} {dict get [figures [at_corner $typical_model [lysq::sizing::corner $corner]] $f0] q}]
+        list [expr {[lindex $q 0] > [lindex $q 1]}] [expr {[lindex $q 1] > [lindex $q 2]}]
+    } -result {1 1}
+    test sheets-resistance-hand {R_dc scales with TopMetal2's sheet on a single turn, whose leads are TopMetal2 too} -body {
+        set geometry [geometry 10e-6 2.1e-6 200e-6 1]
+        set ratio [expr {[resistance $geometry 0 {top1_sheet 0.018 top2_sheet 0.022}] / [resistance $geometry 0]}]
+        format %.4f $ratio
+    } -result 2.0000
 
     # hand calculations
 

@@ -114,7 +114,7 @@ namespace eval load {
     proc threshold {design} {
         set corner [lysq::sizing::corner ss_hot]
         set current [expr {[dict get $design i1] * 1.144}]
-        set inductor [lysq::inductor::dc_resistance [dict get $design load inductor model geometry] 85]
+        set inductor [lysq::inductor::dc_resistance [dict get $design load inductor model geometry] 85 [lysq::inductor::sheets $corner]]
         set total [expr {([dict get $corner vdd] - 0.3 - 0.35) / $current - $inductor}]
         set resistor [dict get $design load r_load]
         set ratio [expr {[lysq::kit::resistance rppd [dict get $resistor w] [dict get $resistor l] 0 wcs 85]
@@ -141,7 +141,7 @@ namespace eval load {
         set design [sized]
         set corner [lysq::sizing::corner ss_hot]
         set current [expr {[dict get $design i1] * 37 / 34.0}]
-        set inductor [lysq::inductor::dc_resistance [dict get $design load inductor model geometry] 85]
+        set inductor [lysq::inductor::dc_resistance [dict get $design load inductor model geometry] 85 [lysq::inductor::sheets $corner]]
         set resistor [dict get $design load r_load]
         set ratio [expr {[lysq::kit::resistance rppd [dict get $resistor w] [dict get $resistor l] 0 wcs 85]
             / [lysq::kit::resistance rppd [dict get $resistor w] [dict get $resistor l] 0 typ 27]}]
@@ -171,8 +171,8 @@ namespace eval load {
 
     # load choice
 
-    # Rows of R_load, L_load, least S21 and peaking, with the limit of
-    # 1.5 dB: at 55 ohm the 4 nH inductor gives the most gain but peaks by
+    # Rows of R_load, L_load, least S21 and peaking, with the limit set to
+    # 1.5 dB for them: at 55 ohm the 4 nH inductor gives the most gain but peaks by
     # 2.25 dB, so 3 nH is kept, and of the rows kept 55 ohm comes nearest
     # 12.5 dB. At 50 ohm every inductor peaks too much: the one that peaks
     # least is kept for it, and though it comes nearer 12.5 dB than b, it is
@@ -186,6 +186,8 @@ namespace eval load {
         {50.0 3e-9 12.4 1.8 f}
         {50.0 4e-9 13.4 3.0 g}
     }
+    set design_limit $lysq::sizing::peaking_limit
+    set lysq::sizing::peaking_limit 1.5
     test pick-forward {the inductor of most gain within the peaking limit for each R_load, then the R_load nearest the target} -body {
         lindex [lysq::sizing::pick_load $rows 12.5] 4
     } -result b
@@ -204,9 +206,10 @@ namespace eval load {
     test pick-none {no row to pick from stops the sizing} -body {
         lysq::sizing::pick_load {} 12.5
     } -returnCodes error -result {sizing: no load to pick from}
+    set lysq::sizing::peaking_limit $design_limit
 
     # One entry moves the load: a gain target of 11.3 dB gives that S21 at
-    # ss_hot, and the headroom holds. The default design reaches 12.12 dB
+    # ss_hot, and the headroom holds. The default design reaches 12.00 dB
     # of its 12.5 dB, where the headroom stops R_load.
     test gain-target-entry {a gain target of 11.3 dB lowers the least S21 at ss_hot to within 0.3 dB of it} -body {
         set lower [lysq::sizing::design [lysq::spec::read [::variant gain_lower {set gain_target 11.3}]]]

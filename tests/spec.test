@@ -65,14 +65,14 @@ namespace eval spec {
         lysq::spec::read [::variant band_inverted]
     } -returnCodes error -match glob -result {spec: * gives band_low 5.0e9 Hz, not below band_high 3.1e9 Hz}
 
-    test default-sizes {the default design is 94 fingers of 4.25 um at N = 47, MB two of them and R_f 5.565 um long} -body {
+    test default-sizes {the default design is 94 fingers of 4.25 um at N = 47, MB two of them and R_f 5.85 um long} -body {
         set design [sized]
         set cells [lysq::cells::size $design]
         set devices [dict get $cells lna_core devices]
         list [dict get $design m1 ratio] {*}[lmap name {m1 m2 mb mb_cascode dummy} {
             list $name [dict get $devices $name w] [dict get $devices $name ng] [dict get $devices $name finger_width]
         }] [lmap key {w l b} {dict get $cells lna_feedback devices r_f $key}]
-    } -result {47 {m1 399.5 94 4.25} {m2 240.0 48 5.0} {mb 8.5 2 4.25} {mb_cascode 5.11 2 2.555} {dummy 8.5 2 4.25} {1.0 5.565 0}}
+    } -result {47 {m1 399.5 94 4.25} {m2 240.0 48 5.0} {mb 8.5 2 4.25} {mb_cascode 5.11 2 2.555} {dummy 8.5 2 4.25} {1.0 5.85 0}}
     test replica-of-m1 {M1 holds the sizing's fingers, N groups of MB's replica_fingers} -body {
         set design [sized]
         set devices [dict get [lysq::cells::size $design] lna_core devices]

@@ -1,5 +1,5 @@
 namespace eval lysq::inductor {
-    namespace export geometry wheeler inductance skin resistance dc_resistance model impedance figures best choose
+    namespace export geometry wheeler inductance skin sheets resistance dc_resistance model at_corner impedance figures best choose
     namespace import ::lysq::check::*
 
     variable mu0 [expr {4e-7 * acos(-1)}]
@@ -206,14 +206,33 @@ namespace eval lysq::inductor {
         expr {$ratio / (1 - exp(-$ratio))}
     }
 
-    # series resistance at 27 C; frequency 0 gives the DC value
-    proc resistance {geometry frequency} {
+    # TopMetal1 and TopMetal2 sheet resistances of a corner, from its params
+    # topmetal1_sheet and topmetal2_sheet, the typical values where it has
+    # none
+    proc sheets {corner} {
         variable process
+        set params [expr {[dict exists $corner params] ? [dict get $corner params] : {}}]
+        set sheets {}
+        foreach {key name} {top1_sheet topmetal1_sheet top2_sheet topmetal2_sheet} {
+            if {[dict exists $params $name]} {
+                dict set sheets $key [positive sheets $name [dict get $params $name]]
+            } else {
+                dict set sheets $key [dict get $process $key]
+            }
+        }
+        return $sheets
+    }
+
+    # series resistance at 27 C with SHEETS from `sheets`, or the typical
+    # ones; frequency 0 gives the DC value
+    proc resistance {geometry frequency {sheets {}}} {
+        variable process
+        set data [dict merge $process $sheets]
         set width [dict get $geometry w]
-        set top2 [expr {[dict get $process top2_sheet] * [skin [dict get $process top2_sheet] [dict get $process top2_thickness] $frequency] \
-            / ($width + [dict get $process top2_width_delta])}]
-        set top1 [expr {[dict get $process top1_sheet] * [skin [dict get $process top1_sheet] [dict get $process top1_thickness] $frequency] \
-            / ($width + [dict get $process top1_width_delta])}]
+        set top2 [expr {[dict get $data top2_sheet] * [skin [dict get $data top2_sheet] [dict get $data top2_thickness] $frequency] \
+            / ($width + [dict get $data top2_width_delta])}]
+        set top1 [expr {[dict get $data top1_sheet] * [skin [dict get $data top1_sheet] [dict get $data top1_thickness] $frequency] \
+            / ($width + [dict get $data top1_width_delta])}]
         set winding [expr {$top2 * [dict get $geometry winding]}]
         set crossing [expr {sqrt(2.0) * ([dict get $geometry w] + [dict get $geometry s]) + $width}]
         set via [expr {[dict get $process via2_resistance] / [dict get $geometry vias]}]
@@ -226,10 +245,10 @@ namespace eval lysq::inductor {
         expr {$winding + $crossings + $leads}
     }
 
-    proc dc_resistance {geometry temperature} {
+    proc dc_resistance {geometry temperature {sheets {}}} {
         variable process
         number dc_resistance temperature $temperature
-        expr {[resistance $geometry 0] * (1 + [dict get $process metal_temperature_coefficient] * ($temperature - 27))}
+        expr {[resistance $geometry 0 $sheets] * (1 + [dict get $process metal_temperature_coefficient] * ($temperature - 27))}
     }
 
     # The lumped model at 27 C. The series branch is L, R_dc and R_x in
@@ -237,16 +256,16 @@ namespace eval lysq::inductor {
     # value at f0/sqrt(2) and f0 sqrt(2); L is the low-frequency inductance
     # l0 less L_x, so that the branch holds l0 at DC and loses inductance
     # with frequency, as the strip's internal inductance does.
-    proc model {w s d turns f0 {estimate greenhouse}} {
+    proc model {w s d turns f0 {estimate greenhouse} {sheets {}}} {
         variable process
         variable epsilon0
         positive model f0 $f0
         set geometry [geometry $w $s $d $turns]
 
-        set direct [resistance $geometry 0]
+        set direct [resistance $geometry 0 $sheets]
         set omega_low [expr {2 * acos(-1) * $f0 / sqrt(2.0)}]
-        set low [expr {[resistance $geometry [expr {$f0 / sqrt(2.0)}]] - $direct}]
-        set high [expr {[resistance $geometry [expr {$f0 * sqrt(2.0)}]] - $direct}]
+        set low [expr {[resistance $geometry [expr {$f0 / sqrt(2.0)}] $sheets] - $direct}]
+        set high [expr {[resistance $geometry [expr {$f0 * sqrt(2.0)}] $sheets] - $direct}]
         set ratio [expr {$high / $low}]
         if {$ratio <= 1 || $ratio >= 4} {
             fail "model: the skin-effect rise from f0/sqrt(2) to f0 sqrt(2) is $ratio, which one section cannot fit"
@@ -275,6 +294,7 @@ namespace eval lysq::inductor {
             geometry $geometry \
             f0 $f0 \
             estimate $estimate \
+            sheets [dict merge [dict filter $process key *_sheet] $sheets] \
             l0 $low_frequency \
             l [expr {$low_frequency - $skin_inductance}] \
             r $direct \
@@ -284,6 +304,18 @@ namespace eval lysq::inductor {
             cox [expr {$plate / 2}] \
             csi [expr {$epsilon0 * [dict get $process silicon_permittivity] * $spread}] \
             rsi [expr {[dict get $process substrate_resistivity] / $spread}]
+    }
+
+    # the same inductor with the metal of CORNER
+    proc at_corner {model corner} {
+        variable corners
+        set geometry [dict get $model geometry]
+        set sheets [sheets $corner]
+        set key [list [lmap name {w s d turns} {dict get $geometry $name}] [dict get $model f0] [dict get $model estimate] $sheets]
+        if {![info exists corners($key)]} {
+            set corners($key) [model {*}[lindex $key 0] [dict get $model f0] [dict get $model estimate] $sheets]
+        }
+        return $corners($key)
     }
 
     # The one-port impedance at la with lb and sub at ground. The resistors

@@ -211,8 +211,13 @@ namespace eval lysq::report {
         set i1 [dict get $design i1]
         set lines [list "Load, buffer and decoupling" \
             [format "  %-30s %9.1f ohm, %.1f ohm at %s" R_load [Value [dict get $load r_load]] $hot [dict get $corner name]] \
-            [format "  %-30s %9.3f nH, Q %.2f at f0, R_dc %.2f ohm at 85 C" L_load [expr {[dict get $inductor l] * 1e9}] \
-                [dict get $inductor q] [lysq::inductor::dc_resistance [dict get $inductor model geometry] 85]] \
+            [format "  %-30s %9.3f nH, Q %.2f at f0, R_dc %.2f ohm at %s" L_load [expr {[dict get $inductor l] * 1e9}] \
+                [dict get $inductor q] [lysq::inductor::dc_resistance [dict get $inductor model geometry] [dict get $corner temp] \
+                [lysq::inductor::sheets $corner]] [dict get $corner name]] \
+            [format "  %-30s %s" "Q of L_load at f0" [join [lmap name {tt ss_hot ff_cold} {
+                set metal [lysq::sizing::corner $name]
+                format "%.2f at %s" [dict get [lysq::inductor::figures [lysq::inductor::at_corner [dict get $inductor model] $metal] \
+                    [dict get $design f0] [dict get $metal temp]] q] $name}] ", "]] \
             [format "  %-30s %9.2f dB, least S21 in the band at %s" "gain target" [dict get $design entries designer gain_target] [dict get $corner name]] \
             [format "  %-30s %9.2f dB, peaking %.2f dB above the band's least at worst (limit %.1f dB)" "reached" [dict get $load gain] \
                 [dict get $load peaking] $lysq::sizing::peaking_limit] \

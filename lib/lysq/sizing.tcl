@@ -36,7 +36,7 @@ namespace eval lysq::sizing {
     variable load_inductances {1.5e-9 6e-9 11}
     variable load_steps 16
     variable load_span 0.3
-    variable peaking_limit 1.5
+    variable peaking_limit 1.7
     variable peaking_points 9
     variable load_refinements 7
     variable rounds 4
@@ -226,7 +226,7 @@ namespace eval lysq::sizing {
             key [lysq::load::key] \
             temperature $temperature \
             r_load [Resistance [dict get $load r_load] $res $temperature] \
-            inductor [dict get $load inductor model] \
+            inductor [lysq::inductor::at_corner [dict get $load inductor model] $corner] \
             supply [dict create \
                 wire_inductance [dict get $package supply_wire] \
                 wire_resistance [dict get $package supply_wire_resistance] \
@@ -525,13 +525,13 @@ namespace eval lysq::sizing {
     }
 
     # V_DS of M2 at a corner for a current, with R_load and the inductor's
-    # DC resistance at its temperature
+    # DC resistance at its temperature and metal
     proc cascode_voltage {design corner current} {
         variable drain_voltage
         set temperature [dict get $corner temp]
         set load [dict get $design load]
         set resistance [expr {[Resistance [dict get $load r_load] [dict get $corner res] $temperature]
-            + [lysq::inductor::dc_resistance [dict get $load inductor model geometry] $temperature]}]
+            + [lysq::inductor::dc_resistance [dict get $load inductor model geometry] $temperature [lysq::inductor::sheets $corner]]}]
         lysq::load::headroom [dict get $corner vdd] $current $resistance $drain_voltage
     }
 

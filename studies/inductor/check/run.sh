@@ -89,4 +89,48 @@ puts ""
 puts [format "the design's inductor2: w %g, s %g, d %g um, %d turns, l0 %.4f nH; at f0 L %.4f nH, R %.3f ohm, Q %.2f, self-resonance %.2f GHz" \
     [dict get \$device w] [dict get \$device space] [dict get \$device diameter] [dict get \$device turns] [expr {[dict get \$model l0] * 1e9}] \
     [expr {[dict get \$figures l] * 1e9}] [dict get \$figures r] [dict get \$figures q] [expr {[dict get \$figures srf] / 1e9}]]
+
+# the same inductor at each corner's metal and temperature, by the Tcl
+# model and by the SPICE form in ngspice
+set limits [file join "$root" signoff lna_uwb.limits.toml]
+set deck [list "the design's inductor2 at the corners" ".include [file join "$root" models inductor2.lib]" \
+    "vdrive la 0 dc 0 ac 1" \
+    [format "xinductor la 0 0 inductor2 w=%gu s=%gu d=%gu nr_r=%d f0=%g l0=%g" [dict get \$device w] [dict get \$device space] \
+        [dict get \$device diameter] [dict get \$device turns] \$f0 [dict get \$device l0]] \
+    ".control"]
+set rows {}
+foreach corner [lysq::spec::corners \$limits] {
+    set name [dict get \$corner name]
+    set sheets [lysq::inductor::sheets \$corner]
+    set metal [lysq::inductor::at_corner \$model \$corner]
+    set hot [lysq::inductor::figures \$metal \$f0 [dict get \$corner temp]]
+    set cool [lysq::inductor::figures \$metal \$f0]
+    lappend rows [list \$name [dict get \$corner temp] [dict get \$sheets top1_sheet] [dict get \$sheets top2_sheet] \
+        [lysq::inductor::dc_resistance [dict get \$model geometry] [dict get \$corner temp] \$sheets] [dict get \$cool q] [dict get \$hot q]]
+    lappend deck "alterparam topmetal1_sheet=[dict get \$sheets top1_sheet]" "alterparam topmetal2_sheet=[dict get \$sheets top2_sheet]" "reset" \
+        "set temp = [dict get \$corner temp]" "ac lin 1 \$f0 \$f0" "let z = v(la)/(-i(vdrive))" "let q = imag(z)/real(z)" "echo \"\$name \$&q\""
+}
+set typical [lysq::inductor::sheets {}]
+set deck [linsert \$deck 1 [format ".param topmetal1_sheet=%g topmetal2_sheet=%g" [dict get \$typical top1_sheet] [dict get \$typical top2_sheet]]]
+lappend deck ".endc" ".end"
+set path [file join "$run" corners.sp]
+set channel [open \$path w]
+puts \$channel [join \$deck \n]
+close \$channel
+set spice {}
+foreach line [split [exec ngspice -b \$path 2>@1] \n] {
+    if {[regexp {^(\S+) ([-+0-9.e]+)\s*\$} \$line -> name value]} {
+        dict set spice \$name \$value
+    }
+}
+puts ""
+puts "the design's inductor2 at the corners: corner, temperature C, TopMetal1 and TopMetal2 sheet in ohm, R_dc in ohm, Q at f0 at 27 C, at the corner's temperature, by ngspice at the corner's temperature"
+foreach row \$rows {
+    lassign \$row name temperature top1 top2 resistance cool hot
+    if {![dict exists \$spice \$name]} {
+        puts stderr "ngspice gave no Q at \$name"
+        exit 1
+    }
+    puts [format "%-8s %4d  %.3f  %.3f  %6.3f  %6.2f  %6.2f  %6.2f" \$name \$temperature \$top1 \$top2 \$resistance \$cool \$hot [dict get \$spice \$name]]
+}
 TCL

@@ -83,5 +83,5 @@ The committed schematics under netlist/, designs/lna_uwb/sizes.json and models/p
 | signoff/ | lna_uwb.toml, the locked limits lna_uwb.limits.toml and the open items in pending |
 | tests/ | all.tcl, the *.test files, cases/ (inputs written here, among them the sizing cases of the tracking test), fixtures/ (taken from elsewhere), faults/ (deliberate test bugs, applied to copies only, by signoff for the [[fault]] entries and by tests/register.test for the register's three) and misses (cases known to fail) |
 | doc/ | design.rst (the block, its cells, gain budget and schematic figures), sizing.rst (the tables, the sizing and the model), tracking.rst (the model against ngspice), sp_bench.rst, noise_bench.rst, im3_bench.rst, op_bench.rst, trim_bench.rst, inductor_model.rst, package_model.rst and design_review.rst (the review findings and the rules they set) |
-| studies/ | stand-in testbenches behind the second review's cases, the runs that found and mended the stability loop of the third review, studies/crossings/, the runs of the benches at the crossings of the specification's ranges, and studies/bias/, the op bench over 200 mismatch samples and at the crossings, the im3 bench on the bias's extremes, the trim bench at the crossings and over 200 samples, and the mirror's unit devices, and studies/inductor/check, the inductor2 model against the Greenhouse sum on the drawn spiral and the filament solution of its strip |
+| studies/ | stand-in testbenches behind the second review's cases, the runs that found and mended the stability loop of the third review, studies/crossings/, the runs of the benches at the crossings of the specification's ranges, and studies/bias/, the op bench over 200 mismatch samples and at the crossings, the im3 bench on the bias's extremes, the trim bench at the crossings and over 200 samples, and the mirror's unit devices, and studies/inductor/check, the inductor2 model against the Greenhouse sum on the drawn spiral and the filament solution of its strip, and the design's inductor at the corners' metal |
 | .ci/run | CI |

@@ -33,6 +33,6 @@ im3_extremes runs benches/im3.sp and its post script at ss_hot on two samples, w
 
 ## trim_bench
 
-trim_bench runs benches/trim.sp and its post script on the nominal sample at tt, ss_hot and ff_cold and at the four crossings, and on 200 mismatch samples at tt. SAMPLES sets the number of samples (200) and JOBS the number of parallel ngspice jobs (4). It writes figures.txt, a line for each run with the three figures, the currents at codes 0, 12 and 15 and the two codes of the least step, and prints the nominal lines and, over the samples, the least, mean, sigma and greatest of each figure with the count past its row's bound. It exits non-zero when a run or the post script fails, which includes a code that has not settled. Its run of 207 ngspice jobs took 142 s on five cores.
+trim_bench runs benches/trim.sp and its post script on the nominal sample at tt, ss_hot and ff_cold and at the four crossings, and on 200 mismatch samples at tt. SAMPLES sets the number of samples (200) and JOBS the number of parallel ngspice jobs (4). It writes figures.txt, a line for each run with the three figures, the currents at codes 0, 12 and 15 and the two codes of the least step, and prints the nominal lines and, over the samples, the least, mean, sigma and greatest of each figure with the count past its row's bound. It exits non-zero when a run or the post script fails, which includes a code that has not settled. Its run of 207 ngspice jobs on the committed schematic of the metal corners took 279 s on three cores.
 
 The figures of op_mismatch and im3_extremes, with the runs that made them, are in doc/design.rst under Operating point, and those of trim_bench under Trim.

@@ -18,6 +18,6 @@ sp_noise_im3 runs the sp, noise and im3 benches of benches/ on the committed sch
 | ss_hot_bcs | ss | bcs | 85 C | 1.14 V | 0.015 and 0.007 ohm |
 | ff_cold_wcs | ff | wcs | -40 C | 1.26 V | 0.021 and 0.015 ohm |
 
-The sheet resistances follow the passives. models/inductor2.lib does not read them yet, so they change nothing in these runs.
+The sheet resistances follow the passives. models/inductor2.lib reads them, so they set the inductor's resistance in each run.
 
-The runner uses studies/study.sh, as the other studies do. It needs PDK_ROOT, clears build/studies/sp_noise_im3, runs ngspice one job at a time with one thread, and exits non-zero when a run or the post script fails or a figure is missing. Each run has a folder of its own under the run folder, because the im3 bench writes its records beside its deck. The table it prints gives S11, S21, mu, NF and IIP3, the level each tone pair was read at, and the seconds of the noise run and of the im3 runs with the post script. Its 21 ngspice runs took 110 s on the development machine. The figures, with the run that made them, are in doc/design.rst under Crossings of the corners.
+The runner uses studies/study.sh, as the other studies do. It needs PDK_ROOT, clears build/studies/sp_noise_im3, runs ngspice one job at a time with one thread, and exits non-zero when a run or the post script fails or a figure is missing. Each run has a folder of its own under the run folder, because the im3 bench writes its records beside its deck. The table it prints gives S11, S21, mu, NF and IIP3, the level each tone pair was read at, and the seconds of the noise run and of the im3 runs with the post script. In the run on the committed schematic of the metal corners, its 21 ngspice runs and seven post scripts took 174 s on the development machine. The figures, with the run that made them, are in doc/design.rst under Crossings of the corners.
