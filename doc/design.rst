@@ -48,11 +48,15 @@ All sizes come from designs/lna_uwb/spec.tcl through ``bin/lysq size``, which pr
      - value
    * - M1
      - sg13_lv_nmos, L 0.13 um
-     - 399.5 um, 94 fingers of 4.25 um
-     - I1 5.944 mA at code 12 in the sizing
+     - 391 um, 92 fingers of 4.25 um in instances of 20, 52 and 20
+     - I1 5.753 mA at code 12 in the sizing, 5.750 mA by the mirror's ratios
+   * - MB
+     - sg13_lv_nmos, L 0.13 um
+     - two instances of one finger of 4.25 um
+     - M1 over MB N = 46
    * - M2
      - sg13_lv_nmos, L 0.13 um
-     - 240 um, 48 fingers of 5 um
+     - 240 um, 48 fingers of 5 um in instances of 10, 28 and 10
      - 
    * - R_f
      - rppd
@@ -68,8 +72,8 @@ All sizes come from designs/lna_uwb/spec.tcl through ``bin/lysq size``, which pr
      - 6.000 pF
    * - R_load
      - rppd
-     - 10 x 1.945 um
-     - 57.5 ohm, 62.8 ohm at ss_hot
+     - 10 x 2.03 um
+     - 59.7 ohm, 65.3 ohm at ss_hot
    * - L_load
      - inductor2 w 5.5 um, s 2.1 um, d 100.22 um, 4 turns, outer 156.9 um
      - 
@@ -108,7 +112,7 @@ All sizes come from designs/lna_uwb/spec.tcl through ``bin/lysq size``, which pr
      - G = 20/8 = 2.5
    * - Vb2 branch
      - sg13_lv_nmos, L 0.13 um
-     - replica of M2 2.02 um over a triode device of 0.39 um
+     - replica of M2 2.085 um over a triode device of 0.395 um
      - 50 uA at code 12
    * - R_B
      - rhigh
@@ -120,14 +124,16 @@ All sizes come from designs/lna_uwb/spec.tcl through ``bin/lysq size``, which pr
      - 4.000 pF
    * - Vb2 bypass
      - cap_cmim
-     - three of 63.055 um square
-     - 17.92 pF, 60 times M2's gate capacitance
+     - three of 62.98 um square
+     - 17.88 pF, 60 times M2's gate capacitance
 
-The off-chip L_g and L_s of the package model are 2.445 nH and 0.466 nH in total, the rf_in wire's 0.975 nH and the src downbonds' 0.159 nH included. The die's vss reaches the paddle through twelve downbonds, 0.078 nH together. The rules behind each value are in doc/sizing.rst.
+The off-chip L_g and L_s of the package model are 2.482 nH and 0.467 nH in total, the rf_in wire's 0.975 nH and the src downbonds' 0.159 nH included. The die's vss reaches the paddle through twelve downbonds, 0.078 nH together. The rules behind each value are in doc/sizing.rst.
 
 The load moved with the mend of the inductor model (doc/inductor_model.rst). The former load was inductor2 w 7 um, d 146.74 um and 3 turns with R_load of 61.5 ohm. Greenhouse's sum gives that spiral 2.671 nH at low frequency, where the former model read 3.000 nH at f0 (doc/inductor_model.rst, Independent check). With the mended model the sizing chose the spiral of four turns above, with R_load of 59.1 ohm and R_f of 1500 ohm.
 
 The load moved again when the model took the corners' TopMetal sheet resistances (doc/inductor_model.rst, Metal corners). At ss_hot the spiral's DC resistance rose from 7.50 to 9.12 ohm and its Q at f0 fell to 5.49, and at ff_cold its Q rose to 11.34. With the peaking limit at 1.5 dB the sizing could then reach only 11.26 dB at ss_hot with a spiral of 2.61 nH, under the target's lower bound of 12.0 dB, because the same spiral of 3 nH peaked by 1.65 dB at ff_cold. The limit is now 1.7 dB (Schematic figures below). The spiral stayed, and R_load came down to 57.5 ohm to keep M2's headroom, so that at ss_hot R_load and the spiral sum to 71.9 ohm against 72.0 ohm before. The input search then set R_f to 1573 ohm and the off-chip inductors to the values above. The least S21 that Lysq predicts at ss_hot fell from 12.12 to 12.00 dB. On the schematic, S21 at ss_hot went from 11.81 to 11.69 dB, the worst S11 from -11.80 dB at ss_hot to -11.87 dB at ff_cold, NF at ss_hot from 2.32 to 2.37 dB and IIP3 at ss_hot from -8.19 to -7.91 dBm.
+
+The bias moved with the fifth review's finding F4, the core current at trim code 15 over mismatch at ff_cold (doc/trim_bench.rst, Core current over mismatch). Lysq now predicts the core current's mean and sigma at every corner and code and lowers I1 until the mean plus three sigma fits 8 mA, and the schematic writes M1, M2, MB and MB's cascode as the instances that the layout draws. M1 went from 94 to 92 fingers, N from 47 to 46 and I1 by the mirror's ratios from 5.875 to 5.750 mA. With less current the headroom allowed R_load of 59.7 ohm, and the least S21 that Lysq predicts at ss_hot rose from 12.00 to 12.02 dB. On the schematic, S21 at ss_hot went from 11.69 to 11.72 dB, the worst S11 from -11.87 dB at ff_cold to -11.96 dB at ss_hot, NF at ss_hot from 2.37 to 2.41 dB and IIP3 at ss_hot from -7.91 to -7.99 dBm.
 
 Gain budget
 -----------
@@ -146,34 +152,34 @@ Gain budget
      - V_DS of M2
    * - tt
      - 3.10 GHz
-     - 41.9 mS
-     - 99.0 ohm
+     - 41.2 mS
+     - 100.9 ohm
      - 0.487
-     - 12.13 dB
-     - 0.522 V
+     - 12.14 dB
+     - 0.521 V
    * - ss_hot
      - 3.10 GHz
-     - 40.3 mS
-     - 104.3 ohm
+     - 39.6 mS
+     - 106.4 ohm
      - 0.474
-     - 12.00 dB
-     - 0.413 V
+     - 12.02 dB
+     - 0.412 V
    * - ff_cold
      - 3.10 GHz
-     - 43.5 mS
-     - 93.6 ohm
+     - 42.8 mS
+     - 95.2 ohm
      - 0.502
-     - 12.24 dB
-     - 0.627 V
+     - 12.25 dB
+     - 0.626 V
 
-At ss_hot with I1 three sigma high, V_DS of M2 is 0.351 V, and 0.375 V at code 15, against the plan's 0.35 V and 0.3 V. The headroom thus holds R_load at 57.5 ohm, and S21 reaches 12.00 dB at ss_hot, at the lower bound of the 12.5 dB target less 0.5 dB, which ``bin/lysq size`` checks. S21 peaks by at most 1.65 dB above the band's least at any corner, under the limit of 1.7 dB. The follower passes 0.47 to 0.50, under the plan's 0.6, because C_sf, C2, the drain resistor and the output bond wire each take a little and the 50 ohm termination is not far above 1/g_m of M3.
+At ss_hot with I1 three sigma high, V_DS of M2 is 0.351 V, and 0.374 V at code 15, against the plan's 0.35 V and 0.3 V. The headroom thus holds R_load at 59.7 ohm, and S21 reaches 12.02 dB at ss_hot, 0.02 dB inside the 12.5 dB target less 0.5 dB, which ``bin/lysq size`` checks. S21 peaks by at most 1.44 dB above the band's least at any corner, under the limit of 1.7 dB. The follower passes 0.47 to 0.50, under the plan's 0.6, because C_sf, C2, the drain resistor and the output bond wire each take a little and the 50 ohm termination is not far above 1/g_m of M3.
 
-``bin/lysq verify``, which runs the sized network in ngspice with an ideal bias, gives S21 within 0.28 dB of this prediction at every point and corner, in its run on the committed design of the metal corners (doc/tracking.rst).
+``bin/lysq verify``, which runs the sized network in ngspice with an ideal bias, gives S21 within 0.33 dB of this prediction at every point and corner, in its run on the committed design of the bias mend (doc/tracking.rst).
 
 Schematic figures
 -----------------
 
-The figures below are from ``signoff run signoff/lna_uwb.toml`` on the committed schematic of the metal corners, which runs the sp bench at each corner on the nominal sample and on 20 mismatch samples. The sp bench and its tests are described in doc/sp_bench.rst.
+The figures below are from ``signoff run signoff/lna_uwb.toml`` on the committed schematic of the bias mend, which runs the sp bench at each corner on the nominal sample and on 20 mismatch samples. The sp bench and its tests are described in doc/sp_bench.rst.
 
 .. list-table::
    :header-rows: 1
@@ -186,28 +192,28 @@ The figures below are from ``signoff run signoff/lna_uwb.toml`` on the committed
      - least margin
    * - s11
      - at most -10 dB
-     - -13.44
-     - -12.02
-     - -11.87
-     - 1.87 dB at ff_cold
+     - -13.41
+     - -11.96
+     - -12.03
+     - 1.96 dB at ss_hot
    * - s21
      - at least 10 dB
-     - 12.05
-     - 11.69
-     - 12.37
-     - 1.69 dB at ss_hot
+     - 12.08
+     - 11.72
+     - 12.39
+     - 1.72 dB at ss_hot
    * - band_low
      - at most 3.1 GHz
-     - 1.04
-     - 0.68
-     - 2.38
-     - 0.72 GHz at ff_cold
+     - 0.96
+     - 0.65
+     - 1.70
+     - 1.40 GHz at ff_cold
    * - band_high
      - at least 5.0 GHz
-     - 7.19
-     - 7.11
-     - 7.16
-     - 2.11 GHz at ss_hot
+     - 7.15
+     - 7.03
+     - 7.13
+     - 2.03 GHz at ss_hot
    * - stability (mu)
      - at least 1
      - 1.030
@@ -216,16 +222,16 @@ The figures below are from ``signoff run signoff/lna_uwb.toml`` on the committed
      - 0.022 at ff_cold, below 1 GHz
    * - s22 (stretch)
      - at most -10 dB
-     - -8.61
-     - -9.74
-     - -7.63
-     - missed by 2.37 dB at ff_cold
+     - -8.64
+     - -9.78
+     - -7.65
+     - missed by 2.35 dB at ff_cold
    * - s12 (stretch)
      - at most -25 dB
-     - -35.81
-     - -36.42
-     - -35.38
-     - 10.38 dB at ff_cold
+     - -35.95
+     - -36.57
+     - -35.51
+     - 10.51 dB at ff_cold
 
 Over the 20 mismatch samples of each corner, the figures spread as follows. The rows s21_mismatch and stability_mismatch read all three corners from the same runs.
 
@@ -237,25 +243,25 @@ Over the 20 mismatch samples of each corner, the figures spread as follows. The 
      - ss_hot
      - ff_cold
    * - S21, least in the band
-     - 11.69 to 12.22 dB
-     - 11.40 to 11.86 dB
-     - 11.98 to 12.53 dB
+     - 11.82 to 12.34 dB
+     - 11.49 to 11.97 dB
+     - 12.12 to 12.65 dB
    * - S11, worst in the band
-     - -13.53 to -12.76 dB
-     - -12.45 to -11.46 dB
-     - -12.09 to -11.61 dB
+     - -13.67 to -12.99 dB
+     - -12.20 to -11.63 dB
+     - -12.21 to -11.93 dB
    * - mu, least over the sweep
-     - 1.029 to 1.033
-     - 1.039 to 1.044
+     - 1.029 to 1.032
+     - 1.039 to 1.042
      - 1.021 to 1.024
    * - mu, least above 1 GHz
-     - 1.113 to 1.116
-     - 1.112 to 1.115
-     - 1.108 to 1.112
+     - 1.114 to 1.116
+     - 1.113 to 1.115
+     - 1.110 to 1.112
 
-Each of these rows stays in signoff/pending until it holds after extraction. S21 at ss_hot lies 0.31 dB under the prediction of 12.00 dB. ``bin/lysq verify``, with its ideal bias at the sizing's I1, differs from the prediction by up to 0.28 dB there, and the real bias carries I1 at 5.854 mA at ss_hot, 1.5 % under the sizing's 5.944 mA. The two were not taken apart. The least mu and its margin are discussed under Stability over mismatch below.
+Each of these rows stays in signoff/pending until it holds after extraction. S21 at ss_hot lies 0.30 dB under the prediction of 12.02 dB. ``bin/lysq verify``, with its ideal bias at the sizing's I1, differs from the prediction by up to 0.33 dB there, and the real bias carries I1 under the sizing's 5.753 mA at ss_hot (Operating point). The two were not taken apart. The least mu and its margin are discussed under Stability over mismatch below.
 
-An earlier sizing of the change that sized the load bypassed Vb2 with 4 pF, which the model does not see, since it holds M2's gate at AC ground. The schematic then gave S11 of -10.75 dB at ff_cold, and -12.2 dB with a bypass of 20 pF. The stiffer bypass also raised S21's peak above the band at ff_cold by about 0.8 dB, and with the load of that sizing (52.1 ohm and 3.45 nH, a peaking limit of 2 dB) the lower -3 dB edge rose to 3.8 GHz. Vb2's bypass is therefore 60 times M2's gate capacitance. The peaking limit was 1.5 dB until the inductor model took the corners' metal, which raised the spiral's Q at ff_cold to 11.34 and left no load of 12 dB at ss_hot within 1.5 dB. At 1.7 dB the lower -3 dB edge at ff_cold moved from 1.68 to 2.38 GHz, still 0.72 GHz under the row's 3.1 GHz, and mu at ff_cold stayed at 1.022. A limit of 2 dB picks the same load.
+An earlier sizing of the change that sized the load bypassed Vb2 with 4 pF, which the model does not see, since it holds M2's gate at AC ground. The schematic then gave S11 of -10.75 dB at ff_cold, and -12.2 dB with a bypass of 20 pF. The stiffer bypass also raised S21's peak above the band at ff_cold by about 0.8 dB, and with the load of that sizing (52.1 ohm and 3.45 nH, a peaking limit of 2 dB) the lower -3 dB edge rose to 3.8 GHz. Vb2's bypass is therefore 60 times M2's gate capacitance. The peaking limit was 1.5 dB until the inductor model took the corners' metal, which raised the spiral's Q at ff_cold to 11.34 and left no load of 12 dB at ss_hot within 1.5 dB. At 1.7 dB the lower -3 dB edge at ff_cold moved from 1.68 to 2.38 GHz, still 0.72 GHz under the row's 3.1 GHz, and mu at ff_cold stayed at 1.022. A limit of 2 dB picks the same load. After the bias mend the pick peaks by 1.44 dB and the edge lies at 1.70 GHz.
 
 Noise and linearity
 -------------------
@@ -273,23 +279,23 @@ NF and IIP3 below are from the same spec run, on the nominal sample. The benches
      - least margin
    * - nf
      - at most 4 dB
-     - 2.01
-     - 2.37
-     - 1.61
-     - 1.63 dB at ss_hot
+     - 2.04
+     - 2.41
+     - 1.64
+     - 1.59 dB at ss_hot
    * - iip3
      - at least -12 dBm
-     - -7.36
-     - -7.91
-     - -6.85
-     - 4.09 dB at ss_hot
+     - -7.42
+     - -7.99
+     - -6.86
+     - 4.01 dB at ss_hot
 
 NF is worst at 5 GHz at every corner. IIP3 is worst on the pair at 3.1 and 3.2 GHz at tt and ss_hot, and on the pair at 4.9 and 5.0 GHz at ff_cold. Every pair passed the slope gate at the first two levels, so every figure was read at -40 dBm and none stepped down. Both rows stay in signoff/pending until they hold after extraction.
 
 Crossings of the corners
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The specification's corners tie the process, the passives, the supply and the temperature together. ``studies/crossings/sp_noise_im3/run.sh`` (studies/crossings/README.md) runs the sp, noise and im3 benches as signoff writes them, on the nominal sample, at those three corners and at four crossings of their ranges. The TopMetal sheet resistances follow the passives, and models/inductor2.lib reads them, so each crossing's inductor carries the metal of its passives. In its run on the committed schematic of the metal corners, its first three lines repeat the signoff figures above to the last digit shown, for S11, S21, mu, NF and IIP3 as for the frequencies where NF and IIP3 are worst.
+The specification's corners tie the process, the passives, the supply and the temperature together. ``studies/crossings/sp_noise_im3/run.sh`` (studies/crossings/README.md) runs the sp, noise and im3 benches as signoff writes them, on the nominal sample, at those three corners and at four crossings of their ranges. The TopMetal sheet resistances follow the passives, and models/inductor2.lib reads them, so each crossing's inductor carries the metal of its passives. The figures below are from its run on the committed schematic of the bias mend. The first three lines of that run repeat the signoff figures in build/signoff/lna_uwb/spec/values.csv, which the tables above give, to the last digit shown for S11, S21, mu, NF and IIP3. They also repeat the frequencies where signoff found NF and IIP3 worst.
 
 .. list-table::
    :header-rows: 1
@@ -309,65 +315,65 @@ The specification's corners tie the process, the passives, the supply and the te
      - wcs
      - -40 C
      - 1.14 V
-     - -13.71
-     - 12.90
+     - -13.61
+     - 12.94
      - 1.037
-     - 1.53
-     - -8.74
+     - 1.56
+     - -8.82
    * - ff_hot_low
      - ff
      - bcs
      - 85 C
      - 1.14 V
-     - -12.28
-     - 11.05
+     - -12.44
+     - 11.06
      - 1.025
-     - 2.49
-     - -6.51
+     - 2.52
+     - -6.50
    * - ss_hot_bcs
      - ss
      - bcs
      - 85 C
      - 1.14 V
-     - -12.89
-     - 10.87
+     - -12.91
+     - 10.89
      - 1.027
-     - 2.45
-     - -7.13
+     - 2.49
+     - -7.12
    * - ff_cold_wcs
      - ff
      - wcs
      - -40 C
      - 1.26 V
-     - -13.81
-     - 13.23
+     - -13.99
+     - 13.27
      - 1.033
-     - 1.57
-     - -7.43
+     - 1.59
+     - -7.51
 
-Every row that these benches hold is met at the crossings. The least margins there are S21 of 0.87 dB at ss_hot_bcs, NF of 1.51 dB at ff_hot_low, and IIP3 of 3.26 dB at ss_cold, on the pair at 3.1 GHz. Each is smaller than the least margin of its row at the three corners. S21 at ss_hot_bcs lies 0.82 dB under ss_hot, and IIP3 at ss_cold lies 0.83 dB under ss_hot. The study does not take the causes of either apart. S11 and mu are no worse at the crossings than at the corners, with the worst S11 of -12.28 dB and the least mu of 1.025, both at ff_hot_low. All IIP3 figures at the crossings were read at -40 dBm without a step-down. Since no row missed, the crossings gave no cause to move R_load or R_f under finding L1 of the shared design review.
+Every row that these benches hold is met at the crossings. The least margins there are S21 of 0.89 dB at ss_hot_bcs, NF of 1.48 dB at ff_hot_low, and IIP3 of 3.18 dB at ss_cold, on the pair at 3.1 GHz. Each is smaller than the least margin of its row at the three corners. S21 at ss_hot_bcs lies 0.83 dB under ss_hot, and IIP3 at ss_cold lies 0.83 dB under ss_hot. The study does not take the causes of either apart. S11 and mu are no worse at the crossings than at the corners, with the worst S11 of -12.44 dB and the least mu of 1.025, both at ff_hot_low. All IIP3 figures at the crossings were read at -40 dBm without a step-down. Since no row missed, the crossings gave no cause to move R_load or R_f under finding L1 of the shared design review.
 
 Bias
 ----
 
-lna_bias sets I1 from the 50 uA that the block sinks at iref. iref flows into a reference diode of 34 NMOS units, 0.3 um wide at L 4 um. Legs of the same unit, with their gates on iref, sum their currents into a PMOS diode: 22 units always on, and legs of 1, 2, 4 and 8 units, each behind an NMOS switch whose gate is its trim bit. The legs thus carry I_ref (22 + code)/34, which is I_ref at the default code 12. The PMOS diode has 8 fingers of 4 um at L 1 um, and its outputs of the same fingers feed MB's cascode (20 fingers), the Vb2 branch (8) and the buffer's sink diode M5 (12). MB is two of M1's fingers, so with N = 94/2 = 47 and G = 20/8 = 2.5, the mirror's ratios give
+lna_bias sets I1 from the 50 uA that the block sinks at iref. iref flows into a reference diode of 34 NMOS units, 0.3 um wide at L 4 um. Legs of the same unit, with their gates on iref, sum their currents into a PMOS diode: 22 units always on, and legs of 1, 2, 4 and 8 units, each behind an NMOS switch whose gate is its trim bit. The legs thus carry I_ref (22 + code)/34, which is I_ref at the default code 12. The PMOS diode has 8 fingers of 4 um at L 1 um, and its outputs of the same fingers feed MB's cascode (20 fingers), the Vb2 branch (8) and the buffer's sink diode M5 (12). MB is two of M1's fingers, so with N = 92/2 = 46 and G = 20/8 = 2.5, the mirror's ratios give
 
 I1 = N G I_ref (22 + code)/34,
 
-which is 3.801 mA at code 0, 5.875 mA at code 12 and 6.393 mA at code 15. ``bin/lysq size`` prints these three figures under Bias. The sizing asks for 5.944 mA at code 12, and the nearest whole ratio of fingers is 1.2 % under it. The buffer's sink, fed from the same diode, scales with the code too.
+which is 3.721 mA at code 0, 5.750 mA at code 12 and 6.257 mA at code 15. ``bin/lysq size`` prints these three figures under Bias. The sizing asks for 5.753 mA at code 12, and the nearest whole ratio of fingers is 0.05 % under it. The buffer's sink, fed from the same diode, scales with the code too.
 
-Every mirror device has L of at least 0.5 um. The legs' drains sit on the PMOS diode's drain, not at the reference diode's V_DS, so the NMOS units run in strong inversion at L 4 um, where ``studies/bias/mirror_units/run.sh`` gives 1.3 % more current per 0.1 V of V_DS near 0.5 V, against 4.8 % at L 0.5 um. The PMOS fingers put the diode's drain 105 mV above the reference diode at tt, 63 mV under it at ss_hot and 274 mV above it at ff_cold (studies/bias/op_mismatch, code 12). MB's cascode and the buffer's sink see V_SD within about 0.1 V of the diode's. Each leg and the reference diode carry a switch of 0.5 um a unit, the always-on ones gated by vdd, so that every unit drops alike.
+Every mirror device has L of at least 0.5 um. The legs' drains sit on the PMOS diode's drain, not at the reference diode's V_DS, so the NMOS units run in strong inversion at L 4 um, where ``studies/bias/mirror_units/run.sh`` gives 1.3 % more current per 0.1 V of V_DS near 0.5 V, against 4.8 % at L 0.5 um. The PMOS fingers put the diode's drain 105 mV above the reference diode at tt, 63 mV under it at ss_hot and 274 mV above it at ff_cold (studies/bias/op_mismatch on the committed schematic of the bias mend, code 12). MB's cascode and the buffer's sink see V_SD within about 0.1 V of the diode's. Each leg and the reference diode carry a switch of 0.5 um a unit, the always-on ones gated by vdd, so that every unit drops alike.
 
-The Vb2 branch is a diode-connected replica of M2, 2.02 um wide at M2's density, over a triode device of minimum length with its gate on Vb2, which drops 0.3 V and so sets M1's V_DS. The triode device's width comes from a table of 0.3 um fingers at V_DS of 0.3 V (data/CORNER_triode.csv), because a finger that narrow carries 23 % less per um than the 4.25 um fingers of M1's table. The feed's V_SD cannot match the diode's. It is vdd less Vb2, and Vb2 is M1's V_DS plus M2's V_GS, about 0.95 V, so the feed works at 0.26 V at tt and 0.16 V at ss_hot, at the edge of saturation, and carries 48.5 uA and 43.9 uA against the diode's 50 uA. The branch corrects itself, since less feed lowers both the replica's V_GS and the triode drop, and on the nominal sample M1's V_DS stays within 0.282 to 0.316 V at every corner and crossing of the op_mismatch study, at codes 12 and 15.
+The Vb2 branch is a diode-connected replica of M2, 2.085 um wide at M2's density, over a triode device of minimum length with its gate on Vb2, which drops 0.3 V and so sets M1's V_DS. The triode device's width comes from a table of 0.3 um fingers at V_DS of 0.3 V (data/CORNER_triode.csv), because a finger that narrow carries 23 % less per um than the 4.25 um fingers of M1's table. The feed's V_SD cannot match the diode's. It is vdd less Vb2, and Vb2 is M1's V_DS plus M2's V_GS, about 0.95 V, so the feed works at 0.26 V at tt and 0.16 V at ss_hot, at the edge of saturation, and carries 48.5 uA and 44.2 uA against the diode's 50 uA. The branch corrects itself, since less feed lowers both the replica's V_GS and the triode drop, and on the nominal sample M1's V_DS stays within 0.281 to 0.314 V at every corner and crossing of the op_mismatch study, at codes 12 and 15.
 
-R_B is 10 kohm of rhigh from MB's gate to M1's gate, MB's gate is bypassed by 4 pF and Vb2 by 17.92 pF, so that the mirror's noise does not reach the input and M2's gate stays near AC ground. The bias branches, iref, the PMOS diode and its three outputs, draw 0.376 mA at code 15, under the 0.4 mA that the sizing leaves them.
+R_B is 10 kohm of rhigh from MB's gate to M1's gate, MB's gate is bypassed by 4 pF and Vb2 by 17.88 pF, so that the mirror's noise does not reach the input and M2's gate stays near AC ground. The bias branches, iref, the PMOS diode and its three outputs, draw 0.376 mA at code 15, under the 0.4 mA that the sizing leaves them.
 
-The first sizing of this bias held no margin in the current budget, and I1 came out at 6.125 mA by the ratios. ``studies/bias/op_mismatch/run.sh`` with 30 samples then gave the core current at code 15 a mean of 7.066 mA and a sigma of 0.321 mA at tt, so the mean plus three sigma reached 8.03 mA, over the row's 8 mA. The op bench reads I1 1.6 % above the ratios at tt, because the legs and MB's cascode work at V_DS a little above their diodes'. The sizing now holds 0.2 mA of the budget back (current_margin in lib/lysq/sizing.tcl), which moved M1 from 98 to 94 fingers and the whole design with it.
+The first sizing of this bias held no margin in the current budget, and I1 came out at 6.125 mA by the ratios. ``studies/bias/op_mismatch/run.sh`` with 30 samples then gave the core current at code 15 a mean of 7.066 mA and a sigma of 0.321 mA at tt, so the mean plus three sigma reached 8.03 mA, over the row's 8 mA. The op bench read I1 1.6 % above the ratios at tt, because the legs and MB's cascode work at V_DS a little above their diodes'. The sizing then held 0.2 mA of the budget back, which moved M1 from 98 to 94 fingers and the whole design with it. It no longer holds that margin. Its first pass takes the plan's sigma of 4.8 % without a margin, and later passes lower I1 until Lysq's prediction of the core current over mismatch fits 8 mA at every corner and code (doc/sizing.rst), which moved M1 to 92 fingers.
 
 Operating point
 ---------------
 
-benches/op.sp (doc/op_bench.rst) gives the operating point at every corner. The figures below are the nominal rows at code 12 of ``studies/bias/op_mismatch/run.sh`` on the committed schematic of the metal corners. The op bench of ``signoff run signoff/lna_uwb.toml`` gives the same currents and margins, and the table margins are the ones that signoff judges.
+benches/op.sp (doc/op_bench.rst) gives the operating point at every corner. The figures below are the nominal rows at code 12 of ``studies/bias/op_mismatch/run.sh`` on the committed schematic of the bias mend. The op bench of ``signoff run signoff/lna_uwb.toml`` gives the same currents and margins, and the table margins are the ones that signoff judges.
 
 .. list-table::
    :header-rows: 1
@@ -380,35 +386,35 @@ benches/op.sp (doc/op_bench.rst) gives the operating point at every corner. The 
      - M1 margin
      - M2 margin
    * - tt
-     - 6.335 mA
-     - 5.983 mA
-     - 3.137 mA
-     - 0.302 V
-     - 129.9 mV
-     - 305.1 mV
-   * - ss_hot
-     - 6.198 mA
+     - 6.206 mA
      - 5.854 mA
+     - 3.137 mA
+     - 0.301 V
+     - 128.8 mV
+     - 303.1 mV
+   * - ss_hot
+     - 6.071 mA
+     - 5.728 mA
      - 2.910 mA
      - 0.309 V
-     - 127.0 mV
-     - 185.4 mV
+     - 126.6 mV
+     - 182.8 mV
    * - ff_cold
-     - 6.516 mA
-     - 6.155 mA
+     - 6.385 mA
+     - 6.024 mA
      - 3.385 mA
-     - 0.286 V
-     - 122.8 mV
-     - 428.2 mV
+     - 0.285 V
+     - 121.8 mV
+     - 426.2 mV
 
-Lysq's ratios give I1 within 5 % of the op bench at tt at codes 0, 12 and 15, which the tests i1-bench-0, i1-bench-12 and i1-bench-15 of tests/bias.test hold: the bench reads 3.973 mA, 5.983 mA and 6.476 mA there, 4.5 %, 1.8 % and 1.3 % above the ratios. The figures at codes 12 and 15 are op_mismatch's, and the one at code 0 is from a copy of its nominal deck at tt set to code 0, run once and not kept. At code 0 the PMOS diode carries least, so its drain, and with it the legs' drains, lies furthest above the reference diode, and the error comes within 0.5 % of the test's bound.
+Lysq's ratios give I1 within 5 % of the op bench at tt at codes 0, 12 and 15, which the tests i1-bench-0, i1-bench-12 and i1-bench-15 of tests/bias.test hold: the bench reads 3.887 mA, 5.854 mA and 6.337 mA there, 4.5 %, 1.8 % and 1.3 % above the ratios. The figures at codes 12 and 15 are op_mismatch's, and the one at code 0 is from a copy of its nominal deck at tt set to code 0, run once and not kept. At code 0 the PMOS diode carries least, so its drain, and with it the legs' drains, lies furthest above the reference diode, and the error comes within about 0.5 % of the test's bound.
 
 Over mismatch
 ~~~~~~~~~~~~~
 
-``signoff run signoff/lna_uwb.toml --only spec`` runs the op bench on 20 mismatch samples at each corner for the rows core_current_mismatch, buffer_current_mismatch, m1_saturation and m2_saturation, and at tt for the locked row core_current. In ``signoff run signoff/lna_uwb.toml`` on the committed schematic of the metal corners, the highest core current is 6.988 mA at ff_cold sample 15, the highest buffer current 3.653 mA at ff_cold sample 3, the least M1 margin 92.8 mV at ff_cold sample 15 and the least M2 margin 157.6 mV at ss_hot sample 14. Each of these rows stays in signoff/pending until it holds after extraction.
+``signoff run signoff/lna_uwb.toml --only spec`` runs the op bench on 20 mismatch samples at each corner for the rows core_current_mismatch, buffer_current_mismatch, m1_saturation and m2_saturation, and at tt for the locked row core_current. In ``signoff run signoff/lna_uwb.toml`` on the committed schematic of the bias mend, the highest core current is 6.782 mA at ff_cold sample 4, the highest buffer current 3.649 mA at ff_cold sample 8, the least M1 margin 90.7 mV at ff_cold sample 4 and the least M2 margin 160.0 mV at ss_hot sample 14. Each of these rows stays in signoff/pending until it holds after extraction.
 
-``studies/bias/op_mismatch/run.sh`` (studies/bias/README.md) runs the op bench on 200 mismatch samples at tt and ss_hot, at codes 12 and 15. The table below is from its run on the committed schematic of the metal corners, whose 814 ngspice jobs took 152 s on three cores. The margins in the table are the device's own, V_DS less the kit's vdss. The post script's margins from the tables lie within 19 mV of them (doc/op_bench.rst), and their least over these samples are 98.1 mV for M1 and 89.4 mV for M2, both at ss_hot and code 15.
+``studies/bias/op_mismatch/run.sh`` (studies/bias/README.md) runs the op bench on 200 mismatch samples at tt and ss_hot, at codes 12 and 15. The table below is from its run on the committed schematic of the bias mend, whose 814 ngspice jobs took 130 s on three cores. The margins in the table are the device's own, V_DS less the kit's vdss. The post script's margins from the tables lie within 18.3 mV of them (doc/op_bench.rst), and their least over these samples are 83.3 mV for M1, at tt and code 12, and 88.8 mV for M2, at ss_hot and code 15.
 
 .. list-table::
    :header-rows: 1
@@ -423,40 +429,40 @@ Over mismatch
      - least M2 margin (sample)
    * - tt
      - 12
-     - 6.313 mA
-     - 0.299 mA
-     - 7.070 mA (181)
-     - 7.208 mA
-     - 96.8 mV (15)
-     - 261.8 mV (112)
+     - 6.206 mA
+     - 0.258 mA
+     - 6.997 mA (116)
+     - 6.981 mA
+     - 78.1 mV (152)
+     - 259.5 mV (40)
    * - tt
      - 15
-     - 6.831 mA
-     - 0.314 mA
-     - 7.639 mA (181)
-     - 7.771 mA
-     - 100.4 mV (15)
-     - 215.0 mV (181)
+     - 6.716 mA
+     - 0.271 mA
+     - 7.542 mA (116)
+     - 7.530 mA
+     - 82.0 mV (152)
+     - 213.9 mV (40)
    * - ss_hot
      - 12
-     - 6.177 mA
-     - 0.272 mA
-     - 6.872 mA (107)
-     - 6.993 mA
-     - 99.9 mV (15)
-     - 148.7 mV (181)
+     - 6.070 mA
+     - 0.235 mA
+     - 6.784 mA (116)
+     - 6.777 mA
+     - 86.5 mV (152)
+     - 146.5 mV (40)
    * - ss_hot
      - 15
-     - 6.681 mA
-     - 0.284 mA
-     - 7.410 mA (107)
-     - 7.531 mA
-     - 97.6 mV (15)
-     - 106.8 mV (181)
+     - 6.565 mA
+     - 0.246 mA
+     - 7.305 mA (116)
+     - 7.303 mA
+     - 85.8 mV (152)
+     - 105.3 mV (40)
 
-Code 15 plus three sigma stays under 8 mA at both corners, by 0.23 mA at tt. Sigma of I1 is 5.0 % at tt and 4.7 % at ss_hot at code 12, near the plan's 4.8 %. V_DS of M1 has a sigma of 13.5 mV at tt and 10.5 mV at ss_hot, and its least over the samples is 0.277 V at tt.
+Code 15 plus three sigma stays under 8 mA at both corners, by 0.47 mA at tt. Sigma of I1 is 4.4 % at tt and 4.1 % at ss_hot at code 12, under the plan's 4.8 %. The run on the committed schematic of the metal corners gave 5.0 % at tt, before M1 and MB were written as the instances that the layout draws (doc/trim_bench.rst, Core current over mismatch). V_DS of M1 has a sigma of 13.1 mV at tt and 10.3 mV at ss_hot at code 12, and its least over the samples is 0.261 V, at tt and code 12 on sample 152, which also holds the least M1 margins.
 
-``studies/bias/im3_extremes/run.sh`` runs the im3 bench at ss_hot on the extremes that finding C2 of the shared design review names. Its run on the committed schematic of the metal corners took 47 s and gave the figures below.
+``studies/bias/im3_extremes/run.sh`` runs the im3 bench at ss_hot on the extremes that finding C2 of the shared design review names. Its run on the committed schematic of the bias mend took 54 s and gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -464,19 +470,19 @@ Code 15 plus three sigma stays under 8 mA at both corners, by 0.23 mA at tt. Sig
    * - case
      - IIP3
      - worst pair
-   * - code 12, sample 107, the highest core current at ss_hot
-     - -8.65 dBm
+   * - code 12, sample 116, the highest core current at ss_hot
+     - -8.62 dBm
      - 4.9 GHz
    * - code 15, nominal sample, the least V_DS of M2
-     - -8.44 dBm
+     - -8.47 dBm
      - 4.9 GHz
 
-They lie 0.74 dB and 0.53 dB under the nominal -7.91 dBm at ss_hot, and 3.35 dB and 3.56 dB over the row's -12 dBm.
+They lie 0.63 dB and 0.49 dB under the nominal -7.99 dBm at ss_hot of ``signoff run signoff/lna_uwb.toml``, and 3.38 dB and 3.53 dB over the row's -12 dBm.
 
 Crossings
 ~~~~~~~~~
 
-The same study runs the op bench on the nominal sample at ff_cold and at the four crossings of the crossings study. In its run on the committed schematic of the metal corners no row is missed there.
+The same study runs the op bench on the nominal sample at ff_cold and at the four crossings of the crossings study. In its run on the committed schematic of the bias mend no row is missed there.
 
 .. list-table::
    :header-rows: 1
@@ -491,70 +497,70 @@ The same study runs the op bench on the nominal sample at ff_cold and at the fou
      - feed V_SD and current
    * - ss_cold
      - 12
-     - 6.106 mA
-     - 0.282 V
-     - 125.3 mV
-     - 285.4 mV
+     - 5.983 mA
+     - 0.281 V
+     - 124.7 mV
+     - 282.0 mV
      - -62 mV
-     - 141 mV, 44.3 uA
+     - 144 mV, 44.5 uA
    * - ff_hot_low
      - 12
-     - 6.477 mA
-     - 0.309 V
-     - 113.1 mV
-     - 254.8 mV
-     - 161 mV
-     - 271 mV, 49.3 uA
+     - 6.345 mA
+     - 0.308 V
+     - 111.9 mV
+     - 252.8 mV
+     - 162 mV
+     - 274 mV, 49.3 uA
    * - ss_hot_bcs
      - 12
-     - 6.221 mA
-     - 0.314 V
-     - 128.4 mV
-     - 275.5 mV
+     - 6.095 mA
+     - 0.313 V
+     - 128.0 mV
+     - 272.8 mV
      - -63 mV
-     - 158 mV, 43.9 uA
+     - 161 mV, 44.2 uA
    * - ff_cold_wcs
      - 12
-     - 6.501 mA
-     - 0.283 V
-     - 115.9 mV
-     - 370.7 mV
+     - 6.369 mA
+     - 0.282 V
+     - 114.9 mV
+     - 367.4 mV
      - 274 mV
-     - 363 mV, 50.5 uA
+     - 366 mV, 50.5 uA
    * - ss_cold
      - 15
-     - 6.611 mA
+     - 6.478 mA
      - 0.283 V
-     - 123.4 mV
-     - 245.2 mV
+     - 123.0 mV
+     - 241.2 mV
      - -70 mV
-     - 130 mV, 46.8 uA
+     - 132 mV, 47.1 uA
    * - ff_hot_low
      - 15
-     - 7.005 mA
-     - 0.316 V
-     - 116.5 mV
-     - 213.1 mV
+     - 6.862 mA
+     - 0.314 V
+     - 115.3 mV
+     - 210.8 mV
      - 151 mV
-     - 252 mV, 53.2 uA
+     - 255 mV, 53.3 uA
    * - ss_hot_bcs
      - 15
-     - 6.730 mA
+     - 6.593 mA
      - 0.314 V
-     - 125.4 mV
-     - 241.1 mV
+     - 125.3 mV
+     - 237.9 mV
      - -73 mV
-     - 147 mV, 46.0 uA
+     - 149 mV, 46.3 uA
    * - ff_cold_wcs
      - 15
-     - 7.035 mA
-     - 0.290 V
-     - 119.1 mV
-     - 323.5 mV
+     - 6.893 mA
+     - 0.288 V
+     - 117.9 mV
+     - 319.9 mV
      - 266 mV
-     - 346 mV, 54.7 uA
+     - 349 mV, 54.8 uA
 
-The margins here are the device's own, since the crossings have no gm/ID tables. The highest core current of the nominal runs is 7.054 mA, at ff_cold and code 15.
+The margins here are the device's own, since the crossings have no gm/ID tables. The highest core current of the nominal runs is 6.911 mA, at ff_cold and code 15.
 
 Change from the temporary bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -566,7 +572,7 @@ Trim
 
 The trim code reaches lna_bias from the trim register, an XSPICE model in models/trim_register.lib of four shift stages and four holding stages behind a load strobe (doc/trim_bench.rst). It is part of the benches, not of the block. Every stage powers on at the parameter code, 12 by default, so the sp, noise, im3 and op benches see the default code at their operating point without a clock, and the op bench sets its code there. The register is written in XSPICE's d_dff and bridge devices rather than in Verilog through d_cosim, because eight flip-flops need no compiled model and work in every analysis that the benches run.
 
-benches/trim.sp loads the codes 0 to 15 in turn through the register's serial input and reads the core current once it has settled after each load. The figures below are from ``studies/bias/trim_bench/run.sh`` (studies/bias/README.md) on the committed schematic of the metal corners. The trim bench of ``signoff run signoff/lna_uwb.toml`` gave the same three figures at tt, ss_hot and ff_cold to the digits it prints.
+benches/trim.sp loads the codes 0 to 15 in turn through the register's serial input and reads the core current once it has settled after each load. The figures below are from ``studies/bias/trim_bench/run.sh`` (studies/bias/README.md) on the committed schematic of the bias mend. The trim bench of ``signoff run signoff/lna_uwb.toml`` gave the same three figures at tt, ss_hot and ff_cold to the digits it prints.
 
 .. list-table::
    :header-rows: 1
@@ -579,50 +585,50 @@ benches/trim.sp loads the codes 0 to 15 in turn through the register's serial in
      - code 15
    * - tt
      - 2.727 %
-     - 41.59 %
-     - 4.220 mA
-     - 6.335 mA
-     - 6.854 mA
+     - 41.58 %
+     - 4.134 mA
+     - 6.206 mA
+     - 6.715 mA
    * - ss_hot
      - 2.704 %
-     - 41.45 %
-     - 4.133 mA
-     - 6.198 mA
-     - 6.702 mA
+     - 41.44 %
+     - 4.049 mA
+     - 6.071 mA
+     - 6.565 mA
    * - ff_cold
      - 2.743 %
      - 41.74 %
-     - 4.333 mA
-     - 6.516 mA
-     - 7.054 mA
+     - 4.246 mA
+     - 6.385 mA
+     - 6.911 mA
    * - ss_cold
-     - 2.751 %
+     - 2.750 %
      - 41.94 %
-     - 4.050 mA
-     - 6.106 mA
-     - 6.611 mA
+     - 3.968 mA
+     - 5.983 mA
+     - 6.478 mA
    * - ff_hot_low
-     - 2.710 %
-     - 41.37 %
-     - 4.326 mA
-     - 6.477 mA
-     - 7.005 mA
+     - 2.709 %
+     - 41.36 %
+     - 4.238 mA
+     - 6.345 mA
+     - 6.862 mA
    * - ss_hot_bcs
      - 2.719 %
-     - 41.57 %
-     - 4.144 mA
-     - 6.221 mA
-     - 6.730 mA
+     - 41.56 %
+     - 4.060 mA
+     - 6.095 mA
+     - 6.593 mA
    * - ff_cold_wcs
      - 2.736 %
-     - 41.68 %
-     - 4.326 mA
-     - 6.501 mA
-     - 7.035 mA
+     - 41.67 %
+     - 4.239 mA
+     - 6.369 mA
+     - 6.893 mA
 
-The rows trim_steps (at least 1 %), trim_range (at least 40 %) and trim_max_current (at most 8 mA) hold at every corner and crossing. The least margin is that of trim_range, 1.37 points at ff_hot_low. On the nominal samples the step falls steadily with the code, from 0.179 mA between codes 0 and 1 to 0.173 mA between codes 14 and 15 at tt, so the least step lies at the top. The ratios alone would give a range of 15/34, 44.1 %. The fixed 50 uA of iref takes about 0.3 points of it, and the rest goes to the mirror's gain, which the op bench reads 4.5 % above the ratios at code 0 and 1.3 % above them at code 15. The currents at codes 0, 12 and 15 agree with the op bench's core current at tt to within 0.001 % (test trim-bench-op of tests/trim.test, which holds them within 1 %).
+The rows trim_steps (at least 1 %), trim_range (at least 40 %) and trim_max_current (at most 8 mA) hold at every corner and crossing. The least margin is that of trim_range, 1.36 points at ff_hot_low. On the nominal samples the step falls steadily with the code, from 0.175 mA between codes 0 and 1 to 0.169 mA between codes 14 and 15 at tt, so the least step lies at the top. The ratios alone would give a range of 15/34, 44.1 %. The fixed 50 uA of iref takes about 0.36 points of it, and the rest goes to the mirror's gain, which the op bench reads 4.5 % above the ratios at code 0 and 1.3 % above them at code 15. The currents at codes 0, 12 and 15 agree with the op bench's core current at tt to within 0.001 % (test trim-bench-op of tests/trim.test, which holds them within 1 %).
 
-Over mismatch the trim bench of ``signoff run signoff/lna_uwb.toml`` holds 20 samples at tt to trim_steps and to the project's row trim_max_current_mismatch. It reads a least step of 2.306 % at sample 5 and a largest current of 7.291 mA at sample 15, and the range spreads from 40.81 to 43.25 %. The study's 200 samples at tt give:
+Over mismatch the trim bench of ``signoff run signoff/lna_uwb.toml`` holds 20 samples at tt to trim_steps, and 20 samples at each corner to the project's rows trim_max_current_mismatch, trim_steps_mismatch and trim_range_mismatch. On the committed schematic of the bias mend it reads at tt a least step of 2.371 % at sample 19 and a largest current of 7.104 mA at sample 4, and the range spreads from 40.61 to 42.62 %. Over the three corners the largest current is 7.336 mA at ff_cold sample 4, the least step 2.308 % at ff_cold sample 19 and the least range 40.52 % at ss_hot sample 6. The study's 200 samples at tt give:
 
 .. list-table::
    :header-rows: 1
@@ -633,22 +639,22 @@ Over mismatch the trim bench of ``signoff run signoff/lna_uwb.toml`` holds 20 sa
      - sigma
      - greatest
    * - least step
-     - 2.194 %
-     - 2.585 %
+     - 2.131 %
+     - 2.562 %
      - 0.122 %
-     - 2.797 %
+     - 2.776 %
    * - range
-     - 40.10 %
-     - 41.67 %
-     - 0.65 %
-     - 43.30 %
+     - 39.86 %
+     - 41.59 %
+     - 0.58 %
+     - 42.99 %
    * - largest current
-     - 6.127 mA
-     - 6.831 mA
-     - 0.314 mA
-     - 7.639 mA
+     - 6.132 mA
+     - 6.716 mA
+     - 0.271 mA
+     - 7.542 mA
 
-No sample misses a row's bound. Over the samples the least step lies at the step from code 7 to code 8 on 51 samples, where the legs of 1, 2 and 4 units hand over to the leg of 8, and it never falls under 2.1 %. The largest current is the op_mismatch study's highest code-15 current, sample 181 at 7.639 mA. The range is the tightest figure. Its mean less three sigma is 39.72 %, under the row's 40 %, although the locked row trim_range judges the nominal sample alone (Known weaknesses).
+Two samples lie under the 40 % of trim_range, sample 152 at 39.86 % and sample 40 at 39.92 %, and none passes the bound of another row. Over the samples the least step lies at the step from code 7 to code 8 on 61 samples, where the legs of 1, 2 and 4 units hand over to the leg of 8, on as many at the step from code 11 to code 12, where the legs of 1 and 2 units hand over to the leg of 4, and on the rest at the top two steps. It never falls under 2.1 %. The largest current is the op_mismatch study's highest code-15 current, sample 116 at 7.542 mA. The range is the tightest figure. Its mean less three sigma is 39.84 %, under the row's 40 %. The locked row trim_range judges the nominal sample alone, and the project's row trim_range_mismatch 20 samples at each corner (Known weaknesses).
 
 Stability over mismatch
 -----------------------
@@ -846,7 +852,7 @@ In the probes of the change that sized the load, the follower gave 1 dB less tha
 Undamped decoupling
 -------------------
 
-tests/faults/undamped_decoupling.patch is a deliberate test bug that drops the damping resistor, so that all four capacitors of each supply sit plain behind the bond wire. The faults check of ``signoff run signoff/lna_uwb.toml`` on the committed schematic of the metal corners applies it to a copy, rewrites the copy's schematic and runs the sp bench on it, which gives:
+tests/faults/undamped_decoupling.patch is a deliberate test bug that drops the damping resistor, so that all four capacitors of each supply sit plain behind the bond wire. The faults check of ``signoff run signoff/lna_uwb.toml`` on the committed schematic of the bias mend applies it to a copy, rewrites the copy's schematic and runs the sp bench on it, which gives:
 
 .. list-table::
    :header-rows: 1
@@ -856,19 +862,19 @@ tests/faults/undamped_decoupling.patch is a deliberate test bug that drops the d
      - band_low
      - band_high
    * - tt
-     - 0.803
+     - 0.805
      - 1.00 GHz
      - 1.04 GHz
    * - ss_hot
-     - 1.004
+     - 1.005
      - 0.95 GHz
      - 0.99 GHz
    * - ff_cold
-     - 0.631
+     - 0.632
      - 1.06 GHz
      - 1.09 GHz
 
-The bond wire and 25 pF form a tank near 1 GHz whose false S21 peak the band measure locks onto, as in finding R6 of the shared design review. The patch fails the stability row at tt and ff_cold, and at ss_hot mu stays just over 1 while the band edges lock onto the false peak. The patch is the [[fault]] undamped_decoupling of signoff/lna_uwb.toml, which must fail spec:stability. While the block has no layout, signoff holds the patched copy's schematic to the row, and in that run it failed with mu of 0.631 at ff_cold.
+The bond wire and 25 pF form a tank near 1 GHz whose false S21 peak the band measure locks onto, as in finding R6 of the shared design review. The patch fails the stability row at tt and ff_cold, and at ss_hot mu stays just over 1 while the band edges lock onto the false peak. The patch is the [[fault]] undamped_decoupling of signoff/lna_uwb.toml, which must fail spec:stability. While the block has no layout, signoff holds the patched copy's schematic to the row, and in that run it failed with mu of 0.632 at ff_cold.
 
 Open feedback resistor
 ----------------------
@@ -882,21 +888,21 @@ tests/faults/open_feedback_resistor.patch is a deliberate test bug that moves R_
      - S11, worst in the band
      - S21, least in the band
    * - tt
-     - -7.04 dB
-     - 13.92 dB
+     - -7.09 dB
+     - 13.76 dB
    * - ss_hot
-     - -6.96 dB
-     - 12.83 dB
+     - -7.01 dB
+     - 12.66 dB
    * - ff_cold
-     - -7.27 dB
-     - 14.61 dB
+     - -7.33 dB
+     - 14.65 dB
 
-The least S21 at ss_hot is 1.14 dB above the committed design's 11.69 dB, so the fault shows in S11 alone. The patch is the [[fault]] open_feedback_resistor, which must fail spec:s11, and in that signoff run it failed with -6.96 dB at ss_hot. The layout generator does not draw an open R_f yet. With the patch it stops on the port out, which R_f no longer names, so the layout issue has to extend the patch to the drawn resistor.
+The least S21 at ss_hot is 0.94 dB above the committed design's 11.72 dB, so the fault shows in S11 alone. The patch is the [[fault]] open_feedback_resistor, which must fail spec:s11, and in that signoff run it failed with -7.01 dB at ss_hot. The layout generator does not draw an open R_f yet. With the patch it stops on the port out, which R_f no longer names, so the layout issue has to extend the patch to the drawn resistor.
 
 Swapped trim bits
 -----------------
 
-tests/faults/swapped_trim_bits.patch is a deliberate test bug that exchanges trim2 and trim3 where Lysq writes the schematic, so that trim2 switches the leg of 8 units and trim3 the leg of 4. The mirror still trims, but from code 7 to code 8 its legs fall from 11 units to 4, and from code 3 to code 4 they rise by 8 units. The patch is the [[fault]] swapped_trim_bits of signoff/lna_uwb.toml, which must fail spec:trim_steps. In ``signoff run signoff/lna_uwb.toml`` on the committed schematic of the metal corners the patched copy failed the schematic item of trim_steps on all 20 samples at tt, with a least step from -20.43 % (sample 10) to -18.94 %.
+tests/faults/swapped_trim_bits.patch is a deliberate test bug that exchanges trim2 and trim3 where Lysq writes the schematic, so that trim2 switches the leg of 8 units and trim3 the leg of 4. The mirror still trims, but from code 7 to code 8 its legs fall from 11 units to 4, and from code 3 to code 4 they rise by 8 units. The patch is the [[fault]] swapped_trim_bits of signoff/lna_uwb.toml, which must fail spec:trim_steps. In ``signoff run signoff/lna_uwb.toml`` on the committed schematic of the bias mend the patched copy failed the schematic item of trim_steps on all 20 samples at tt, with a least step from -20.21 % (sample 8) to -18.86 %.
 
 lna_core
 --------
@@ -952,7 +958,7 @@ R_f runs from out to the internal node feedback, which is C_f's Metal5 bottom pl
 Layout figures
 --------------
 
-The sizes are printed by the layout script. The areas and capacitances are from the ``signoff run signoff/lna_uwb.toml`` that ``make`` ran on the metal corners, whose extraction by Magic holds capacitance only. R_f grew from 5.565 to 5.85 um in that change within the same cell outline. The layout script measures lna_core on its ptap1 ring, 57.60 x 16.26 um, while signoff takes the whole drawn box, 57.66 x 16.32 um with the ring's pSD implant.
+The sizes are printed by the layout script. The areas and capacitances are from the ``signoff run signoff/lna_uwb.toml`` that ``make`` ran on the bias mend, whose extraction by Magic holds capacitance only. M1's row lost two fingers in that change, and the cell became 1.02 um narrower. The layout script measures lna_core on its ptap1 ring, 56.58 x 16.26 um, while signoff takes the whole drawn box with the ring's pSD implant, 924 um2. The layout draws M1 and M2 in the segments that sizes.json gives, which are the instances of the schematic, and each of MB's fingers as an island of its own.
 
 .. list-table::
    :header-rows: 1
@@ -963,10 +969,10 @@ The sizes are printed by the layout script. The areas and capacitances are from 
      - wiring capacitance (fF)
      - largest couplings (fF)
    * - lna_core
-     - 57.6 x 16.3
-     - 941
-     - 201
-     - mid to src 56, mid to out 35, gate to vss 21, vb2 to vss 14, gate to src 14
+     - 56.6 x 16.3
+     - 924
+     - 198
+     - mid to src 55, mid to out 35, gate to vss 20, vb2 to vss 14, gate to src 14
    * - lna_feedback
      - 45.7 x 37.7
      - 1723
@@ -976,8 +982,8 @@ The sizes are printed by the layout script. The areas and capacitances are from 
 Known weaknesses
 ----------------
 
-Each MB finger is a diffusion island of its own, while M1's fingers come in runs of 20 and 54, so the diffusion-edge stress of MB differs from M1's and the 1:47 ratio carries a systematic offset that this layout cannot remove. MB's source is tied to vss at the ring while M1's current flows through the src strap, whose drop was estimated at about 2 mV at its far end for the earlier row of 80 fingers, which lowers I1 by about 1 %. That estimate and the two below were made for the 80-finger row and are not redone for 94 fingers. The op bench measures the first two once it runs on the extracted block. The extraction holds no wire resistance, so the gate resistance (estimated at 0.6 ohm of strap and about 1 ohm of poly fingers contacted at one end) is not in the extracted netlist. M2's source stripes carry up to an estimated 0.29 mA at their root, 81 % of the process specification's limit for 0.16 um Metal1.
+Each MB finger is a diffusion island of its own, while M1's fingers come in runs of 20 and 52, so the diffusion-edge stress of MB differs from M1's and the 1:46 ratio carries a systematic offset that this layout cannot remove. MB's source is tied to vss at the ring while M1's current flows through the src strap, whose drop was estimated at about 2 mV at its far end for the earlier row of 80 fingers, which lowers I1 by about 1 %. That estimate and the two below were made for the 80-finger row and are not redone for 92 fingers. The op bench measures the first two once it runs on the extracted block. The extraction holds no wire resistance, so the gate resistance (estimated at 0.6 ohm of strap and about 1 ohm of poly fingers contacted at one end) is not in the extracted netlist. M2's source stripes carry up to an estimated 0.29 mA at their root, 81 % of the process specification's limit for 0.16 um Metal1.
 
-The bias has weaknesses of its own. The Vb2 feed works at 0.13 to 0.16 V of V_SD at the slow corners and crossings, at the edge of saturation, and carries up to 12 % less than its ratio. The branch corrects itself, but Vb2 then follows vdd more than a saturated feed would let it. At code 0 the op bench reads I1 4.5 % above the mirror's ratios at tt, within 0.5 % of the bound of the test that holds Lysq's arithmetic to the bench. The buffer's sink is fed from the trimmed diode, so the buffer's current follows the trim code as the core current does. The post script's V_DSsat reads M1's margin 3 to 6 mV above the kit's own, so a figure of m1_saturation under about 6 mV does not prove saturation. The sizing still budgets with the plan's sigma of 4.8 %, while the 200-sample run gives 5.0 % for I1 at tt, and the margin of 0.2 mA covers the difference. lna_bias has no layout yet, so the unit devices, the common-centroid placement of the reference and the legs, and their matching are not drawn.
+The bias has weaknesses of its own. The Vb2 feed works at 0.13 to 0.16 V of V_SD at the slow corners and crossings, at the edge of saturation, and carries up to 12 % less than its ratio at code 12 and 15 % less at code 15. The branch corrects itself, but Vb2 then follows vdd more than a saturated feed would let it. At code 0 the op bench reads I1 4.5 % above the mirror's ratios at tt, within about 0.5 % of the bound of the test that holds Lysq's arithmetic to the bench. The buffer's sink is fed from the trimmed diode, so the buffer's current follows the trim code as the core current does. The post script's V_DSsat reads M1's margin 3 to 6 mV above the kit's own on the nominal samples, and up to 7.6 mV above that of M1's middle instance over the samples of op_mismatch, so a figure of m1_saturation under about 8 mV does not prove saturation. The sizing's first pass takes the plan's sigma of 4.8 % without a margin, and later passes lower I1 on Lysq's prediction of the core current over mismatch (doc/sizing.rst). The 200-sample run of op_mismatch gives I1 a sigma of 4.4 % at tt. lna_bias has no layout yet, so the unit devices, the common-centroid placement of the reference and the legs, and their matching are not drawn.
 
-The trim range holds 40 % with 1.4 points to spare at the worst crossing, and over 200 mismatch samples at tt its mean less three sigma is 39.72 %. The locked row judges the nominal sample only, but on a normal spread of that mean and sigma about 0.5 % of dice would trim over less than 40 %. The range is lost to the mirror's gain, which the op bench reads 4.5 % above the ratios at code 0 and 1.3 % above them at code 15, since at code 0 the legs' drains lie furthest above the reference diode (Operating point). The trim bench's slot of 3 us is sized on the slowest settling seen, at ss_cold, and a bias with a larger R_B or C1 would need a longer one, which the settling check would report.
+The trim range holds 40 % with 1.4 points to spare at the worst crossing, and over 200 mismatch samples at tt its mean less three sigma is 39.84 %. Two of those samples trim over less than 40 %, and on a normal spread of that mean and sigma about 0.3 % of dice would. The locked row judges the nominal sample only, and the project's row trim_range_mismatch 20 samples at each corner, whose least is 40.52 % at ss_hot. The study runs tt alone, where the nominal range lies 0.14 points above that of ss_hot. The range is lost to the mirror's gain, which the op bench reads 4.5 % above the ratios at code 0 and 1.3 % above them at code 15, since at code 0 the legs' drains lie furthest above the reference diode (Operating point). The trim bench's slot of 3 us is sized on the slowest settling seen, at ss_cold, and a bias with a larger R_B or C1 would need a longer one, which the settling check would report.

@@ -19,27 +19,27 @@ Findings of the first review
      - The bias chain set I1 to 2.0 mA instead of 6.5 to 7 mA, since I_B was only the 50 uA reference at 1:40.
      - high
      - A PMOS mirror of gain near 4 between the trim mirror and MB, so that I_B is near 200 uA.
-     - The op bench runs at every corner and over 20 mismatch samples at each, for the rows core_current and core_current_mismatch. The tests i1-bench-0, i1-bench-12 and i1-bench-15 of tests/bias.test hold Lysq's I1 from the mirror's ratios within 5 % of the op bench at tt, where the bench reads 4.7 %, 2.0 % and 1.5 % above them (doc/design.rst, Operating point). The PMOS mirror has G = 2.5, because M1's 94 fingers give N = 47.
+     - The op bench runs at every corner and over 20 mismatch samples at each, for the rows core_current and core_current_mismatch. The tests i1-bench-0, i1-bench-12 and i1-bench-15 of tests/bias.test hold Lysq's I1 from the mirror's ratios within 5 % of the op bench at tt, where the bench reads 4.5 %, 1.8 % and 1.3 % above them on the committed schematic of the bias mend (doc/design.rst, Operating point). The PMOS mirror has G = 2.5, because M1's 92 fingers give N = 46.
    * - R2
      - MB with its drain at its gate (V_DS near 0.58 V) carries 18 % more current density than M1 at 0.3 V.
      - high
      - MB is cascoded by a replica of M2 on Vb2, so that its drain sits at M1's V_DS, and the gm/ID tables are taken at V_DS = 0.3 V.
-     - The cascode replica is in the lna_core schematic and layout of the issue "The LNA's gain core through layout and `signoff run` in CI". The tables come with "gm/ID tables and Lysq's input-network sizing with predicted Q and S11". The op bench and the tests i1-bench-* of tests/bias.test measure the current, and M1 carries 0.2 % more than N times MB at tt and code 12.
+     - The cascode replica is in the lna_core schematic and layout of the issue "The LNA's gain core through layout and `signoff run` in CI". The tables come with "gm/ID tables and Lysq's input-network sizing with predicted Q and S11". The op bench and the tests i1-bench-* of tests/bias.test measure the current, and M1 carries 0.4 % more than N times MB at tt and code 12, in a copy of the nominal deck of studies/bias/op_mismatch on the committed schematic of the bias mend.
    * - R3
      - A larger N makes MB one short finger, whose mismatch gives a sigma of 7.8 % on I1, so the 20-sample current row fails.
      - high
      - MB is built of full-width fingers of M1's width, N is near 40, and MB is interdigitated with M1 between dummies.
-     - lna_core draws MB as two 4.25 um fingers among M1's 94 (N = 47). The rows core_current (20 samples at tt) and core_current_mismatch (20 samples at each corner) run on the op bench. studies/bias/op_mismatch gives I1 a sigma of 5.0 % at tt over 200 samples.
+     - lna_core draws MB as two 4.25 um fingers among M1's 92 (N = 46). The rows core_current (20 samples at tt) and core_current_mismatch (20 samples at each corner) run on the op bench. studies/bias/op_mismatch gives I1 a sigma of 4.4 % at tt over 200 samples on the committed schematic of the bias mend.
    * - R4
      - Trim code 15 takes the core current past 8 mA while the current row reads only the default code.
      - medium
      - I_B = G I_ref (22 + code)/34 with default code 12, and a row trim_max_current at code 15.
-     - The binary legs are in lna_bias, and Lysq prints I1 at codes 0, 12 and 15. studies/bias/op_mismatch gives the core current at code 15 a mean plus three sigma of 7.77 mA at tt and 7.53 mA at ss_hot over 200 samples. The trim bench and the trim_max_current row come with the trim register issue.
+     - The binary legs are in lna_bias, and Lysq prints I1 at codes 0, 12 and 15. studies/bias/op_mismatch gives the core current at code 15 a mean plus three sigma of 7.53 mA at tt and 7.30 mA at ss_hot over 200 samples on the committed schematic of the bias mend. The trim bench holds the row trim_max_current at every corner, and the project's row trim_max_current_mismatch on 20 samples at each corner (finding F4 below).
    * - R5
      - A Vb2 taken from diode-connected replicas puts M1's drain at its own V_GS and leaves M2 under 0.2 V, which costs 5 to 7 dB of S21 at the slow corners.
      - high
      - Vb2 comes from a wide-swing cascode bias and is bypassed by cap_cmim.
-     - The op bench prints the saturation margins of M1 and M2 at every corner for the rows m1_saturation and m2_saturation, over 20 mismatch samples at each. studies/bias/op_mismatch runs it at the four crossings, where M1's V_DS stays within 0.282 to 0.316 V and the least device margin of M2 is 213 mV.
+     - The op bench prints the saturation margins of M1 and M2 at every corner for the rows m1_saturation and m2_saturation, over 20 mismatch samples at each. studies/bias/op_mismatch runs it at the four crossings, where on the committed schematic of the bias mend M1's V_DS stays within 0.281 to 0.314 V and the least device margin of M2 is 211 mV.
    * - R6
      - Plain MIM decoupling behind the 1 nH supply bond wire forms a tank near 1 GHz with a Q near 70, which drives mu below 1 and puts a false S21 peak below the band.
      - high
@@ -109,12 +109,12 @@ A second reading of the plan and the specification raised three cases without si
      - The Vb2 branch of the plan, a saturated M1 replica under a diode-connected M2 replica fed by a current, does not define Vb2. On the stand-in of run.sh of case2_vb2_branch, with the feed equal to I_B, it put Vb2 at 0.67 V and M1's V_DS at 59 mV. Tuned for 0.3 V at tt, 30 mismatch samples spread Vb2 over 808 to 1082 mV, put M1 in triode on 2 of 30 samples at tt and 3 of 30 at ss_hot, and lost up to 2.4 dB of gain. M2 kept its margin, because the feed runs out of headroom first, so only the M1 half of the case holds.
      - high
      - No bias branch puts two saturated devices in series under a current feed. Vb2 comes from a diode-connected M2 replica at M2's current density over an NMOS whose gate is tied to Vb2, so that it works in triode, sized for 0.3 V across M1. On the same stand-in this held Vb2 within a sigma of 12 mV and M1's V_DS within 276 to 326 mV. The headroom budget takes the load drop at I1 plus three sigma.
-     - The project's own rows s21_mismatch, m1_saturation and m2_saturation, each over 20 mismatch samples at every corner, in signoff/lna_uwb.toml. The triode device is at minimum length. On the schematic the least M1 margin is 92.8 mV at ff_cold sample 15, and over 200 samples in studies/bias/op_mismatch M1's V_DS has a sigma of 13.5 mV at tt and no less than 0.277 V. The rows stand in signoff/pending until they hold after extraction.
+     - The project's own rows s21_mismatch, m1_saturation and m2_saturation, each over 20 mismatch samples at every corner, in signoff/lna_uwb.toml. The triode device is at minimum length. On the committed schematic of the bias mend the least M1 margin is 90.7 mV at ff_cold sample 4, and over 200 samples in studies/bias/op_mismatch M1's V_DS has a sigma of 13.1 mV at tt and no less than 0.261 V. The rows stand in signoff/pending until they hold after extraction.
    * - S3
      - Code 15 raises I1 by 37/34 and the trim_max_current row reads it without mismatch. The plan's own figures give 7.4 to 7.9 mA at code 15 before mismatch. In run.sh of case3_trim_current, a stand-in binary mirror at L 0.13 um gave a sigma of 7.3 % on I1, not the 4 % of MB alone, and put 5 of 40 samples over 8 mA. Legs at L 0.5 um gave 4.8 %. A sigma of 1.5 % would need MB at 8.6 times its area and an I_B of 1.4 mA, which breaks the reference-branch budget. The plan's arithmetic also disagrees with its target, since 50 uA times G = 4 times N = 40 is 8.0 mA at code 12.
      - high
      - The mirror legs and the PMOS mirror use L of at least 0.5 um, and their drains sit at the diode's V_DS. Lysq sizes I1 so that the nominal code-15 core current is at most 8 mA/(1 + 3 sigma), which with a sigma of 4.4 % puts I1 at code 12 at most near 6.2 mA, and the gain cost of that current is checked in the gain budget.
-     - The mirror devices are at L 4 um (NMOS) and 1 um (PMOS), and studies/bias/mirror_units gives the NMOS unit 1.3 % more current per 0.1 V of V_DS. Lysq holds 0.2 mA of the budget back, so that code 15 plus three sigma is 7.77 mA at tt over 200 samples of studies/bias/op_mismatch. The project's own row trim_max_current_mismatch over 20 mismatch samples comes with the trim bench of the trim register issue.
+     - The mirror devices are at L 4 um (NMOS) and 1 um (PMOS), and studies/bias/mirror_units gives the NMOS unit 1.3 % more current per 0.1 V of V_DS. Lysq lowers I1 until its prediction of code 15 plus three sigma fits 8 mA at every corner (finding F4 below), and code 15 plus three sigma is 7.53 mA at tt over 200 samples of studies/bias/op_mismatch on the committed schematic of the bias mend. The project's own row trim_max_current_mismatch runs 20 mismatch samples at each corner, highest 7.336 mA at ff_cold sample 4.
 
 Faults of the third review
 --------------------------
@@ -169,14 +169,34 @@ A review of the fourth landing, tried on a fresh clone with an empty HOME on two
      - The faults undamped_decoupling and open_feedback_resistor stood in signoff/pending as rows that signoff could not take. signoff runs a [[fault]] against a row's schematic item while the block has no layout, and a copy with R_f's end floating gave S11 of -7.69 dB at tt.
      - high
      - Both are [[fault]] entries in signoff/lna_uwb.toml, each built by ``make schematic-update`` in its copy. tests/faults/open_feedback_resistor.patch moves R_f's upper end off out in the cell description of lib/lysq/cells.tcl, which the layout generator reads through sizes.json. Both pending rows are gone.
-     - The faults check of ``signoff run``, which .ci/run calls. On the committed schematic of the metal corners it caught undamped_decoupling by spec:stability with mu of 0.631 at ff_cold, and open_feedback_resistor by spec:s11 with -6.96 dB at ss_hot (doc/design.rst, Undamped decoupling and Open feedback resistor).
+     - The faults check of ``signoff run``, which .ci/run calls. On the committed schematic of the bias mend it caught undamped_decoupling by spec:stability with mu of 0.632 at ff_cold, and open_feedback_resistor by spec:s11 with -7.01 dB at ss_hot (doc/design.rst, Undamped decoupling and Open feedback resistor).
    * - F2
      - The row s21_mismatch ran its 20 samples at tt only, while the gain is thinnest at ss_hot, where the samples reach 11.42 dB against 11.79 dB nominal.
      - medium
      - The row runs at tt, ss_hot and ff_cold, on the same runs as stability_mismatch.
-     - spec:s21_mismatch of ``signoff run``, least 11.40 dB at ss_hot sample 1 on the schematic, which signoff/pending gives.
+     - spec:s21_mismatch of ``signoff run``, least 11.49 dB at ss_hot sample 5 on the schematic, which signoff/pending gives.
    * - F3
      - ``bin/lysq size`` printed a missed figure with two decimals, so a prediction of 9.996 dB read "10.00" on the line of a missed 10 dB row. Nothing told the user which rows Lysq leaves to the benches.
      - low
      - A missed figure is printed with as many places as it takes to stand past its bound. The README lists the rows that Lysq predicts and the bench that judges each other row.
      - tests/targets.test: describe-s21-under and describe-s11-over, 0.004 dB past each bound, describe-s21-fine a millionth of a dB past it, and describe-gain-under and describe-gain-over 0.504 dB either side of the gain target.
+
+Faults of the fifth review
+--------------------------
+
+A review after the bias, the trim register and the first part of the inductor's second method had landed drew new mismatch samples on copies and found one fault, recorded as F4 in the shared design review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F4
+     - The core current at trim code 15 left the budget over mismatch at ff_cold. The row trim_max_current_mismatch ran its 20 samples at tt only, and at ff_cold 200 samples gave a mean plus three sigma of 8.02 mA and two samples above 8 mA.
+     - high
+     - trim_max_current_mismatch and the project's new rows trim_steps_mismatch and trim_range_mismatch run 20 samples at tt, ss_hot and ff_cold. Lysq predicts the core current's mean and sigma at every corner and code from the kit's mismatch parameters, read from the kit's model files at run time, and lowers I1 until the mean plus three sigma fits 8 mA (doc/sizing.rst, Core current over mismatch). The schematic writes M1, M2, MB and MB's cascode as the instances that the layout draws. M1 went from 94 to 92 fingers and I1 by the ratios from 5.875 to 5.750 mA (doc/trim_bench.rst, Core current over mismatch).
+     - studies/bias/trim_mismatch on the committed design of the bias mend at ff_cold and code 15, seeds 1 to 200: mean 6.913 mA, sigma 0.301 mA, highest 7.840 mA, mean plus three sigma 7.816 mA. spec:trim_max_current_mismatch of ``signoff run`` at the three corners, highest 7.336 mA at ff_cold sample 4. tests/mismatch.test holds the prediction to a hand calculation, to 300 kit draws of one device and to the 200-sample run, and its miss line to 0.01 mA either side of the budget.

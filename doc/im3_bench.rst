@@ -60,7 +60,7 @@ Where a tone pair has no clean pair of levels, the script prints a line that nam
 Results
 -------
 
-The schematic of lna_uwb, as the change for the metal corners commits it, reads as follows in the im3 runs of ``signoff run signoff/lna_uwb.toml``. Every pair at every corner was clean at -30 and -40 dBm and was read at -40 dBm with no step down.
+The schematic of lna_uwb, as the bias mend commits it, reads as follows in the im3 runs of ``signoff run signoff/lna_uwb.toml``. Every pair at every corner was clean at -30 and -40 dBm and was read at -40 dBm with no step down.
 
 .. list-table::
    :header-rows: 1
@@ -69,13 +69,13 @@ The schematic of lna_uwb, as the change for the metal corners commits it, reads 
      - iip3_dbm
      - worst side
    * - tt, 1.2 V, 27 C
-     - -7.36 dBm
+     - -7.42 dBm
      - 3.1 GHz and its lower product
    * - ss_hot, 1.14 V, 85 C
-     - -7.91 dBm
+     - -7.99 dBm
      - 3.1 GHz and its lower product
    * - ff_cold, 1.26 V, -40 C
-     - -6.85 dBm
+     - -6.86 dBm
      - 5.0 GHz and its upper product, printed as 4.9 GHz
 
 Tests

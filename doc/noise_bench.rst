@@ -36,7 +36,7 @@ ngspice refers the output noise to the input by dividing by the gain squared, wh
 Results
 -------
 
-The schematic of lna_uwb, as the change for the metal corners commits it, reads as follows in the noise runs of ``signoff run signoff/lna_uwb.toml``. The worst point is at the top of the band at every corner.
+The schematic of lna_uwb, as the bias mend commits it, reads as follows in the noise runs of ``signoff run signoff/lna_uwb.toml``. The worst point is at the top of the band at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -45,13 +45,13 @@ The schematic of lna_uwb, as the change for the metal corners commits it, reads 
      - nf_max_db
      - frequency
    * - tt, 1.2 V, 27 C
-     - 2.01 dB
+     - 2.04 dB
      - 5 GHz
    * - ss_hot, 1.14 V, 85 C
-     - 2.37 dB
+     - 2.41 dB
      - 5 GHz
    * - ff_cold, 1.26 V, -40 C
-     - 1.61 dB
+     - 1.64 dB
      - 5 GHz
 
 Tests

@@ -64,7 +64,7 @@ The margins come from node voltages because the same script must judge the extra
 Comparison with the kit's saturation voltage
 --------------------------------------------
 
-The test op-schematic-vdss runs the bench on the schematic at tt and prints the kit's vdss and vds of M1 and M2 beside the nodes. It then runs the post script on the run folder and requires each margin to lie within 20 mV of vds less vdss. The test reports only whether each margin lies within that. The numbers below therefore come from ``studies/bias/op_mismatch/run.sh``, which runs the same deck and post script and also prints V_DS less the kit's vdss. They are from its run on the committed schematic of the metal corners, on the nominal sample at tt and code 12, where M1 and M2 carried 5.9827 mA.
+The test op-schematic-vdss runs the bench on the schematic at tt and prints the kit's vdss and vds of M1 and M2 beside the nodes. It then runs the post script on the run folder and requires each margin to lie within 20 mV of vds less vdss. The test reports only whether each margin lies within that. The numbers below therefore come from ``studies/bias/op_mismatch/run.sh``, which runs the same deck and post script and also prints V_DS less the kit's vdss. They are from its run on the committed schematic of the bias mend, on the nominal sample at tt and code 12, where M1 and M2 carried 5.8541 mA. The kit's vdss is that of the middle instance of each device, XM1_2 and XM2_2.
 
 .. list-table::
    :header-rows: 1
@@ -76,19 +76,19 @@ The test op-schematic-vdss runs the bench on the schematic at tt and prints the 
      - margin from the table
      - margin from vdss
    * - M1
-     - 302.49 mV
-     - 172.62 mV
-     - 178.03 mV
-     - 129.87 mV
-     - 124.45 mV
+     - 301.35 mV
+     - 172.60 mV
+     - 178.07 mV
+     - 128.75 mV
+     - 123.29 mV
    * - M2
-     - 513.15 mV
-     - 208.06 mV
-     - 195.40 mV
-     - 305.09 mV
-     - 317.75 mV
+     - 509.61 mV
+     - 206.50 mV
+     - 194.33 mV
+     - 303.11 mV
+     - 315.28 mV
 
-The table thus reads M1's margin 5.4 mV above the kit's and M2's 12.7 mV below it. The same run's nominal samples at ss_hot and ff_cold read M1's margin 3.1 and 3.9 mV above the kit's and M2's 14.9 and 13.9 mV below it. A margin of M1 under 5.4 mV therefore does not show saturation by the kit's measure, while M2's figure errs on the safe side.
+The table thus reads M1's margin 5.5 mV above the kit's and M2's 12.2 mV below it. The same run's nominal samples at ss_hot and ff_cold read M1's margin 3.1 and 3.9 mV above the kit's and M2's 14.1 and 13.6 mV below it. Over its mismatch samples at tt and ss_hot the table reads M1's margin from 1.0 mV below to 7.6 mV above the kit's and M2's 10.1 to 18.2 mV below it. A margin of M1 under 7.6 mV therefore does not show saturation by the kit's measure, while M2's figure errs on the safe side.
 
 Failures
 --------

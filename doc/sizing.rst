@@ -6,7 +6,7 @@ Lysq sizes lna_uwb from the band, the source resistance and the core current bud
 gm/ID tables
 ------------
 
-``bin/lysq characterize`` sweeps sg13_lv_nmos in ngspice at every corner of signoff/lna_uwb.limits.toml and writes one table a corner and bias into data/. The device has 100 fingers of 4.25 um, near M1's size, except for the triode tables below, and each table holds the lengths 0.13 um and 0.2 um from V_GS of 0.2 to 1.0 V in steps of 5 mV. The kit's model adds about 1.7 fF of gate capacitance per device and not per finger, so per-width figures from a device of 10 fingers overstated a 400 um device's C_gg by 3 %. The first line of each file names the command that wrote it, and the second line gives the device, the bias and the corner.
+``bin/lysq characterize`` sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice at every corner of signoff/lna_uwb.limits.toml and writes one table a corner and bias into data/. The device has 100 fingers of 4.25 um, near M1's size, except for the triode and mirror tables below, and each table holds the lengths 0.13 um and 0.2 um, or the mirror device's own length, from V_GS of 0.2 to 1.0 V in steps of 5 mV. The kit's model adds about 1.7 fF of gate capacitance per device and not per finger, so per-width figures from a device of 10 fingers overstated a 400 um device's C_gg by 3 %. The first line of each file names the command that wrote it, and the second line gives the device, the bias and the corner.
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +26,14 @@ gm/ID tables
    * - data/tt_triode.csv, data/ss_hot_triode.csv, data/ff_cold_triode.csv
      - V_DS 0.3 V, source on the bulk, fingers of 0.3 um
      - the triode device of the Vb2 branch, a finger that narrow carrying 23 % less per um than M1's at V_GS of 0.95 V
+   * - data/tt_mirror.csv, data/ss_hot_mirror.csv, data/ff_cold_mirror.csv
+     - V_DS 0.55 V, source on the bulk, fingers of 0.3 um at L 4 um
+     - the NMOS units of the bias mirror
+   * - data/tt_pmos.csv, data/ss_hot_pmos.csv, data/ff_cold_pmos.csv
+     - sg13_lv_pmos, V_SD 0.55 V, source on the bulk, fingers of 4 um at L 1 um
+     - the PMOS mirror, in magnitudes
 
-The columns are in SI units per metre of width, so that a density in A/m reads as uA/um.
+The columns are in SI units per metre of width, so that a density in A/m reads as uA/um. The last column, dlnid_dl, is d ln(I_D)/dL at a fixed bias in 1/m, from two more devices 1 nm shorter and 1 nm longer whose gates follow the swept one through a voltage-controlled source, so that they load none of the sources that the AC columns read. At L 0.13 um it is positive, about 1.3 % per nm near M1's density, because the halo implants lower the threshold of a longer device.
 
 .. list-table::
    :header-rows: 1
@@ -89,7 +95,7 @@ Sizing steps
 
 1. The specification is read in a safe interpreter (README, Using Lysq).
 2. f0 is the geometric centre of the band, 3.937 GHz for the default design.
-3. I1 at the default code 12 is the core current budget less the reference branch of 0.4 mA and a margin of 0.2 mA, divided by the top code's factor 37/34 and by three sigma of a 4.8 % mismatch spread (the plan's Operating point). The margin is there because the op bench reads I1 1.6 % above the mirror's ratios at tt, and without it the core current at code 15 reached 8.03 mA at the mean plus three sigma over 30 samples (doc/design.rst, Bias). The density is 0.7 of the least g3 null of all corners, divided by 37/34, so that M1 stays 30 % away from the null at every corner and trim code. M1's width is I1 over that density, rounded up to a whole number of MB's two fingers of 4.25 um. N is M1's fingers over MB's.
+3. I1 at the default code 12 is first the core current budget less the reference branch of 0.4 mA, divided by the top code's factor 37/34 and by three sigma of a 4.8 % mismatch spread (the plan's Operating point). Once the whole design is sized, Lysq predicts the core current's mean and sigma at code 15 at every corner (Core current over mismatch below). Where the mean plus three sigma at the worst corner lies above the budget, I1 is scaled down by the budget over that figure, each less the part of the current that does not follow I1, and the design is sized again, at most four times. The mirror's whole fingers and N move the current from the sizing's I1, so a pass may land on the same ratios or one group of M1's fingers lower. For the default design the first pass gives 6.105 mA and N = 49, whose prediction at ff_cold is 8.474 mA, and the second 5.753 mA and N = 46, which fits with 7.978 mA. The density is 0.7 of the least g3 null of all corners, divided by 37/34, so that M1 stays 30 % away from the null at every corner and trim code. M1's width is I1 over that density, rounded up to a whole number of MB's two fingers of 4.25 um. N is M1's fingers over MB's.
 4. The narrowband start takes L_s = R_s/omega_T with omega_T = g_m/C_gs, and L_g from the resonance of L_g + L_s with C1 in series with C_gs and the Miller C_gd (1 + g_m1/g_m2).
 5. The paper's figures are computed at f0 with the chosen values: the open-loop gain A_v from the model with R_f open, R_fM = R_f/(1 - A_v), Q_NB from equation (1) and Q_WB from equation (2). They are printed and written to sizes.json, and they are not gated.
 6. R_f, L_g and L_s are searched together on a grid of 25 values of R_f from 200 ohm to 20 kohm, 15 values of L_s from just above the src downbonds' inductance and 41 values of L_g from just above the rf_in wire's, and then on a finer grid around the best point. The choice meets an S11 of -13 dB at every point of the band at tt (3 dB under the limit, for the corners and the extraction, as the plan's Operating point sets it) with the most gain to the out node at the band's worst point. L_s never falls to the src downbonds' inductance. Where no point meets the target, Lysq stops with the best S11 reached and the R_f, L_g and L_s that gave it, and writes nothing.
@@ -104,9 +110,11 @@ Steps 6 and 7 take turns, since the load sets the Miller capacitance and R_fM th
 
    * M3 has the designer's m3_width at buffer_current, with its drain fed from vdd_buf through 10 ohm of rsil, 4 um wide, which carries the specification's largest buffer current of 4 mA at half the kit's 2 mA/um for rsil. The resistor isolates M3's drain from vdd_buf's decoupling, through which the follower's current returns to the vss downbonds that M1's body shares. With eight downbonds and no resistor, mu fell under 1 near 7.4 GHz on a mismatch sample at ff_cold, and the package now has twelve as well (doc/design.rst, Stability over mismatch). C_sf is 20 times M3's gate capacitance, M3's gate is biased from vdd_buf through 20 kohm of rhigh, and C2 has a reactance of 0.2 x 50 ohm at the lower band edge. The sink M4 at L 0.2 um runs at 15 A/m and mirrors a diode M5 of one fortieth of its width, whose gate is bypassed by 4 pF.
    * Each supply gets the designer's decoupling_capacitance plain and four times that behind sqrt(L_bond/C) of rsil, 2 um wide, with L_bond the supply bond wire's inductance. The Q of the tank that the bond wire forms with them is computed at every corner from the cubic of the die node's admittance, and Lysq stops where it exceeds 2 (finding R6).
-   * The bias (lib/lysq/bias.tcl) takes a reference diode of as many NMOS units as the legs hold at the default code, 22 + 12 = 34, so that the legs sum to I_ref there, each unit 0.3 um wide at L 4 um, and legs of 22 units always on and of 1, 2, 4 and 8 units behind switches of 0.5 um a unit at L 0.13 um. The PMOS diode has as many fingers of 4 um at L 1 um as carry I_ref at 6.25 uA each, eight, and the output into MB's cascode has the whole number of fingers nearest G = I1/(N I_ref) times the diode's, 20 for G of 2.529. The Vb2 branch takes the diode's current through its own eight fingers, and the buffer's sink the fingers nearest its reference current, twelve. The Vb2 branch's replica of M2 runs at M2's density, and its triode device has the width that carries the feed at 0.3 V of V_DS with its gate at Vb2, 0.3 V above the replica's V_GS, read from the triode tables at tt. Lysq stops where that width falls under the kit's 0.15 um, or where the branches (iref, the PMOS diode and its outputs) draw more than the reference branch of step 3 at code 15. It prints I1 from the ratios, I1 = N G I_ref (22 + code)/34, at codes 0, 12 and 15. R_B is 10 kohm of rhigh, MB's gate is bypassed by 4 pF, and Vb2 by 60 times M2's gate capacitance, 17.92 pF for the default design, so that M2's gate is near the AC ground that the model assumes.
+   * The bias (lib/lysq/bias.tcl) takes a reference diode of as many NMOS units as the legs hold at the default code, 22 + 12 = 34, so that the legs sum to I_ref there, each unit 0.3 um wide at L 4 um, and legs of 22 units always on and of 1, 2, 4 and 8 units behind switches of 0.5 um a unit at L 0.13 um. The PMOS diode has as many fingers of 4 um at L 1 um as carry I_ref at 6.25 uA each, eight, and the output into MB's cascode has the whole number of fingers nearest G = I1/(N I_ref) times the diode's, 20 for G of 2.501. The Vb2 branch takes the diode's current through its own eight fingers, and the buffer's sink the fingers nearest its reference current, twelve. The Vb2 branch's replica of M2 runs at M2's density, and its triode device has the width that carries the feed at 0.3 V of V_DS with its gate at Vb2, 0.3 V above the replica's V_GS, read from the triode tables at tt. Lysq stops where that width falls under the kit's 0.15 um, or where the branches (iref, the PMOS diode and its outputs) draw more than the reference branch of step 3 at code 15. It prints I1 from the ratios, I1 = N G I_ref (22 + code)/34, at codes 0, 12 and 15. R_B is 10 kohm of rhigh, MB's gate is bypassed by 4 pF, and Vb2 by 60 times M2's gate capacitance, 17.88 pF for the default design, so that M2's gate is near the AC ground that the model assumes.
 
-On this machine the whole sizing takes about 7 s for the default design and about 11 s for the case high_band of the tracking test, which takes two rounds.
+The schematic writes M1 and M2 as one instance for each segment of their rows, 20, 52 and 20 fingers of M1 and 10, 28 and 10 of M2 for the default design, and MB and its cascode as one instance a finger. The segments put MB's single fingers at M1's centroid with the spread of its positions, and the layout draws each segment as a diffusion run of its own from the segments in sizes.json. The kit draws a length and a width once for each instance, so the split lowers the sigma that those draws give I1.
+
+On this machine the whole sizing takes about 10 s for the default design, which takes two passes of step 3, and about 11 s for the case high_band of the tracking test, which takes two rounds.
 
 Input model
 -----------
@@ -141,10 +149,61 @@ The gate's shunt in this model is the paper's branch through C_gs and L_s, the M
 
 The predicted Q is read from the model's Zin by the same reactance-slope definition as the simulated one, on a sweep of 400 points from f0/3 to 3 f0. The predicted S11 and S21 are given at 11 points from band_low to band_high. S21 is twice the gain from the source's voltage to the out node, times the follower's gain. The model takes the vdd_buf node, behind which M3's drain resistor lies, and M4's gate as AC ground.
 
+Core current over mismatch
+--------------------------
+
+lib/lysq/mismatch.tcl predicts the core current's mean and sigma at a corner and trim code from the kit's mismatch parameters and the gm/ID tables. It reads the sigmas of sg13_lv_nmos and sg13_lv_pmos from sg13g2_moslv_mismatch.lib under PDK_ROOT each time it runs, and it checks that sg13g2_moslv_mod_mismatch.lib draws them as it assumes: the length and the width once an instance, and the threshold and the mobility factor over the root of m w l. A missing file, a missing parameter or another form stops Lysq with the file's name before anything is written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit parameter
+     - sg13_lv_nmos
+     - sg13_lv_pmos
+   * - threshold, sg13g2_lv_*_delvto_mm
+     - 3.9 mV um
+     - 2.2 mV um
+   * - mobility factor, sg13g2_lv_*_factuo_mm
+     - 0.5 % um
+     - 0.33 % um
+   * - width, sg13g2_lv_*_dw_mm
+     - 4 nm
+     - 4 nm
+   * - length, sg13g2_lv_*_dl_mm
+     - 2 nm
+     - 2 nm
+
+Each instance's current at a fixed bias then moves by gm/ID times its threshold draw, one to one with its mobility factor, by its width draw over its width and by dlnid_dl times its length draw, with gm/ID and dlnid_dl read from the tables at the instance's density. An instance of several fingers draws its length once, so that term does not fall with its area. The instances sum in quadrature, each weighted by its share of the device. Four groups make the sigma.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - devices
+     - moves
+   * - replica
+     - MB's two instances, and MB's cascode through MB's drain
+     - I1, one to one against M1
+   * - input
+     - M1's three instances, and M2 through M1's drain
+     - I1
+   * - nmos_mirror
+     - the reference diode and the legs that are on
+     - every output of the PMOS mirror
+   * - pmos_mirror
+     - the PMOS diode and each output
+     - the output's current, and the diode every output
+
+A change of I1 moves M2's source by I1 over M2's g_m + g_mb, and M1's drain with it, so I1 follows a change of M1's or MB's current by 1/(1 + g_ds1/(g_m2 + g_mb2)), 0.93 at ff_cold. A cascode's draw moves its device's drain by its current change over its g_m + g_mb, which the drain conductance turns into current. The switches and the Vb2 branch are left out.
+
+The mean is the mirror's ratios with the drift of the two mirrors' drain voltages. The legs' drains sit on the PMOS diode's gate, vdd less its V_SG, while the reference diode's drain sits at its V_GS, and the NMOS units follow that difference by their g_ds/I_D. MB's gate holds the output into MB's cascode at vdd less MB's V_GS, against the PMOS diode's V_SG. At ff_cold and code 12 the legs sit 280 mV above the reference diode, which the op bench reads as 274 mV, and the two drifts raise I1 by 3.7 and 2.0 %. The mean at every corner and code includes iref, the PMOS diode's current, MB's current, the Vb2 feed and the buffer's sink.
+
+``bin/lysq size`` prints the mean, the sigma, the mean plus three sigma and each group's sigma at codes 0, 12 and 15 at every corner, and a mean plus three sigma over the specification's core_current is a miss. For the default design the prediction at ff_cold and code 15 is a mean of 6.993 mA and a sigma of 0.329 mA, where the 200-sample run of studies/bias/trim_mismatch gives 6.913 mA and 0.301 mA (doc/trim_bench.rst, Core current over mismatch). Both lie above the run, the sigma by 9 %, and nothing more is held back from the budget.
+
 Result
 ------
 
-``bin/lysq size designs/lna_uwb/spec.tcl`` gives these sizes of the default design. doc/design.rst gives the rest of the block and the gain budget. The command then holds its prediction to the s11 and s21 rows at every corner and to the gain target within 0.5 dB, prints a line for each miss and exits with status 3 where there is one (README, Using Lysq). The default design meets all seven checks.
+``bin/lysq size designs/lna_uwb/spec.tcl`` gives these sizes of the default design. doc/design.rst gives the rest of the block and the gain budget. The command then holds its prediction to the s11 and s21 rows at every corner, to the gain target within 0.5 dB and to the core current's budget at codes 0, 12 and 15 at every corner, prints a line for each miss and exits with status 3 where there is one (README, Using Lysq). The default design meets all sixteen checks.
 
 .. list-table::
    :header-rows: 1
@@ -152,33 +211,35 @@ Result
    * - quantity
      - value
    * - I1 at code 12
-     - 5.944 mA, 5.875 mA by the mirror's ratios
+     - 5.753 mA, 5.750 mA by the mirror's ratios
    * - M1
-     - 399.5 um, 94 fingers of 4.25 um, 14.88 A/m
+     - 391 um, 92 fingers of 4.25 um in instances of 20, 52 and 20, 14.71 A/m
    * - N
-     - 47
+     - 46
    * - R_f
      - rppd 1 x 5.85 um, 1573 ohm at typ and 27 C
    * - C1
      - cap_cmim 63.19 x 63.19 um, 6.000 pF
    * - L_g total
-     - 2.445 nH, the rf_in wire's 0.975 nH included
+     - 2.482 nH, the rf_in wire's 0.975 nH included
    * - L_s total
-     - 0.466 nH, the src downbonds' 0.159 nH included
+     - 0.467 nH, the src downbonds' 0.159 nH included
    * - R_load
-     - rppd 10 x 1.945 um, 57.5 ohm
+     - rppd 10 x 2.03 um, 59.7 ohm
    * - L_load
      - inductor2 of w 5.5 um, s 2.1 um, d 100.22 um and 4 turns, 3.000 nH and Q 7.54 at f0
    * - Q_NB, Q_WB at f0
-     - 0.842, 0.755
+     - 0.862, 0.772
    * - predicted Q at tt
-     - 0.508 at 3.873 GHz
+     - 0.507 at 3.890 GHz
    * - predicted worst S11 at tt
-     - -13.20 dB at 3.1 GHz
+     - -13.01 dB at 3.1 GHz
    * - predicted least S21 at ss_hot
-     - 12.00 dB at 3.1 GHz
+     - 12.02 dB at 3.1 GHz
+   * - predicted core current at ff_cold and code 15
+     - 6.993 mA, sigma 0.329 mA, 7.978 mA with three sigma
 
 Known limits
 ------------
 
-The M2 tables are at one bias, V_DS of 0.45 V with the source 0.3 V above the bulk, while the cascode's V_DS follows the load, and the follower tables at one source voltage, while M3's source moves with the corner by about 0.13 V. The sigma of 4.8 % in step 3 is the plan's estimate, and the 200-sample run of the op bench gives 5.0 % for I1 at tt. The model holds I1 and the buffer's current at their design values at every corner, while the bias moves I1 by -1.5 % to +3.5 % from the sizing's value at ss_hot and ff_cold (doc/design.rst, Operating point). The mirror's output is a whole number of fingers, so I1 by the ratios may lie up to half a finger's share, about 2.5 % for the default design, from the sizing's value. The input search maximises the gain to the out node at tt, not S21 at every corner, and it does not read the gain target: R_f follows from the match and the load. The refinement moves R_load only, so a target between two inductors of the grid is met to within their step. The model returns the decoupling, M4 and the sink's bypass to an ideal ground, while the schematic returns them to the die's vss, which doc/design.rst names as the reverse path behind the stability dip. The peaking limit is checked on the model. On an earlier sizing of the change that brought the load's sizing, with 3.45 nH, the model's S21 peak above the band at ff_cold lay 0.3 dB under that of ``bin/lysq verify``, and the sp bench's, with the temporary bias of that time, lay 0.5 dB (Vb2 bypassed by 4 pF) to 1.3 dB (20 pF) above verify's.
+The M2 tables are at one bias, V_DS of 0.45 V with the source 0.3 V above the bulk, while the cascode's V_DS follows the load, and the follower tables at one source voltage, while M3's source moves with the corner by about 0.13 V. The first pass of step 3 uses the plan's sigma of 4.8 %, and the headroom rule of step 7 still does. The prediction of the core current leaves out the switches, the Vb2 branch and the buffer's own devices, takes the mobility factor one to one with the current, reads the drifts from tables at one V_DS and ignores the narrow-width effect of the 0.3 um units. The model holds I1 and the buffer's current at their design values at every corner, while the bias moves I1 by -1.5 % to +3.5 % from the sizing's value at ss_hot and ff_cold (doc/design.rst, Operating point). The mirror's output is a whole number of fingers, so I1 by the ratios may lie up to half a finger's share, about 2.5 % for the default design, from the sizing's value. The input search maximises the gain to the out node at tt, not S21 at every corner, and it does not read the gain target: R_f follows from the match and the load. The refinement moves R_load only, so a target between two inductors of the grid is met to within their step. The model returns the decoupling, M4 and the sink's bypass to an ideal ground, while the schematic returns them to the die's vss, which doc/design.rst names as the reverse path behind the stability dip. The peaking limit is checked on the model. On an earlier sizing of the change that brought the load's sizing, with 3.45 nH, the model's S21 peak above the band at ff_cold lay 0.3 dB under that of ``bin/lysq verify``, and the sp bench's, with the temporary bias of that time, lay 0.5 dB (Vb2 bypassed by 4 pF) to 1.3 dB (20 pF) above verify's.

@@ -36,7 +36,7 @@ Cases
 Results
 -------
 
-The figures are from tests/tracking.test in the full test run of the change for the metal corners, with ngspice-45 on this machine. The test writes the same table into build/tracking/tracking.txt, beside its ngspice run folders. The S11 error is the largest of the 11 points, given with the point where it falls, and the S21 error the largest of the same points.
+The figures are from tests/tracking.test in the full test run of the bias mend, with ngspice-45 on this machine. The test writes the same table into build/tracking/tracking.txt, beside its ngspice run folders. The S11 error is the largest of the 11 points, given with the point where it falls, and the S21 error the largest of the same points.
 
 .. list-table::
    :header-rows: 1
@@ -53,156 +53,156 @@ The figures are from tests/tracking.test in the full test run of the change for 
      - S21 error (dB)
    * - default
      - tt
-     - 1.28
+     - 2.27
      - 3.860
-     - -35.15
-     - -33.87
-     - 0.508
+     - -38.88
+     - -36.61
+     - 0.507
      - 0.512
-     - 0.8
-     - 0.07
+     - 1.0
+     - 0.11
    * - default
      - ss_hot
-     - 1.73
+     - 5.45
      - 4.050
-     - -35.28
-     - -33.55
+     - -42.47
+     - -37.02
      - 0.502
-     - 0.519
-     - 3.1
-     - 0.28
+     - 0.510
+     - 1.6
+     - 0.33
    * - default
      - ff_cold
-     - 0.64
+     - 1.42
      - 3.670
-     - -31.82
-     - -31.18
-     - 0.509
+     - -34.83
+     - -33.41
+     - 0.508
      - 0.509
      - 0.1
-     - 0.08
+     - 0.07
    * - low_band
      - tt
-     - 1.97
-     - 2.720
-     - -32.02
-     - -34.00
-     - 0.461
-     - 0.463
-     - 0.4
-     - 0.06
-   * - low_band
-     - ss_hot
-     - 1.39
-     - 2.840
-     - -34.27
-     - -35.66
-     - 0.477
-     - 0.486
-     - 1.8
-     - 0.22
-   * - low_band
-     - ff_cold
-     - 0.54
+     - 1.86
      - 2.600
-     - -25.00
-     - -25.54
-     - 0.490
-     - 0.490
-     - 0.0
+     - -37.71
+     - -35.85
+     - 0.483
+     - 0.484
+     - 0.2
+     - 0.05
+   * - low_band
+     - ss_hot
+     - 1.81
+     - 2.840
+     - -32.78
+     - -34.59
+     - 0.497
+     - 0.505
+     - 1.5
+     - 0.21
+   * - low_band
+     - ff_cold
+     - 0.24
+     - 2.600
+     - -23.52
+     - -23.77
+     - 0.511
+     - 0.511
+     - 0.1
      - 0.08
    * - high_band
      - tt
-     - 0.27
+     - 0.14
      - 6.000
-     - -13.13
-     - -13.40
-     - 0.452
-     - 0.469
-     - 3.5
-     - 0.09
+     - -13.11
+     - -13.25
+     - 0.454
+     - 0.458
+     - 0.9
+     - 0.13
    * - high_band
      - ss_hot
-     - 0.36
+     - 0.22
      - 6.000
-     - -12.97
-     - -13.33
-     - 0.449
-     - 0.447
-     - 0.4
-     - 0.31
+     - -12.96
+     - -13.18
+     - 0.450
+     - 0.455
+     - 1.1
+     - 0.40
    * - high_band
      - ff_cold
-     - 0.29
+     - 0.16
      - 6.000
-     - -13.20
-     - -13.49
-     - 0.464
-     - 0.479
-     - 3.3
-     - 0.23
+     - -13.17
+     - -13.32
+     - 0.462
+     - 0.466
+     - 0.9
+     - 0.14
    * - source_75
      - tt
-     - 0.16
-     - 3.670
+     - 0.28
+     - 4.050
+     - -15.98
      - -15.70
-     - -15.54
+     - 0.401
+     - 0.409
+     - 2.0
+     - 0.11
+   * - source_75
+     - ss_hot
+     - 0.29
+     - 4.240
+     - -15.88
+     - -15.59
+     - 0.398
+     - 0.404
+     - 1.5
+     - 0.33
+   * - source_75
+     - ff_cold
+     - 0.21
+     - 3.860
+     - -15.85
+     - -15.64
      - 0.398
      - 0.402
-     - 1.0
+     - 1.1
      - 0.07
-   * - source_75
-     - ss_hot
-     - 0.17
-     - 4.240
-     - -15.55
-     - -15.38
-     - 0.397
-     - 0.403
-     - 1.4
-     - 0.27
-   * - source_75
-     - ff_cold
-     - 0.13
-     - 4.810
-     - -12.97
-     - -12.85
-     - 0.396
-     - 0.402
-     - 1.5
-     - 0.09
    * - tight_budget
      - tt
-     - 2.04
+     - 1.84
      - 4.050
-     - -33.77
-     - -35.81
-     - 0.470
-     - 0.473
-     - 0.7
-     - 0.07
+     - -29.95
+     - -31.79
+     - 0.463
+     - 0.467
+     - 0.9
+     - 0.10
    * - tight_budget
      - ss_hot
-     - 3.27
+     - 1.52
      - 4.240
-     - -39.98
-     - -36.71
-     - 0.477
-     - 0.480
-     - 0.8
-     - 0.23
+     - -33.06
+     - -34.58
+     - 0.475
+     - 0.482
+     - 1.4
+     - 0.27
    * - tight_budget
      - ff_cold
-     - 2.26
+     - 1.88
      - 3.670
-     - -43.35
-     - -45.61
-     - 0.473
-     - 0.472
-     - 0.3
-     - 0.07
+     - -35.27
+     - -37.15
+     - 0.466
+     - 0.467
+     - 0.1
+     - 0.06
 
-Every run but three holds both figures, and each of the three misses the S11 bound at the case's S11 null. Since the inductor model's mend the tight_budget case puts its null inside the band at every corner. Lysq predicts -33.77, -39.98 and -43.35 dB there at tt, ss_hot and ff_cold, where ngspice gives -35.81, -36.71 and -45.61 dB, so the errors are 2.04, 3.27 and 2.26 dB. The three points lie 24 to 36 dB under the row's limit. The cases tracking-tight_budget-tt-s11, tracking-tight_budget-ss_hot-s11 and tracking-tight_budget-ff_cold-s11 are listed misses in tests/misses. In the low band at tt the null lies at 2.72 GHz with an error of 1.97 dB, 0.03 dB inside the bound, so tracking-low_band-tt-s11, a listed miss since the bias change held 0.2 mA of the current budget back, passes again. The next largest S11 error is 1.73 dB, in the default design at ss_hot at 4.05 GHz, where both figures lie near -34 dB, and the largest Q error 3.5 %, in the high band at tt. S21 lies within 0.31 dB of ngspice in every run, and the tests ``tracking-default-*-s21`` hold the default design within 1 dB at each corner. When the load sizing was written, one intermediate design's tight_budget case at ss_hot had already missed the S11 bound by 0.83 dB at a point near -40 dB.
+Every run but two holds both figures, and each of the two misses the S11 bound at the case's S11 null. Since the bias mend the default design puts its null on a point of the band at tt and ss_hot. Lysq predicts -38.88 dB at 3.86 GHz and -42.47 dB at 4.05 GHz there, where ngspice gives -36.61 and -37.02 dB, so the errors are 2.27 and 5.45 dB on points 27 to 32 dB under the row's limit. The cases tracking-default-tt-s11 and tracking-default-ss_hot-s11 are listed misses in tests/misses. The tight_budget case, whose nulls missed the bound at every corner from the inductor model's mend on, holds it again with errors of 1.52 to 1.88 dB, and its three cases left tests/misses. An error in dB at a null says little about the match, since both figures lie far under -10 dB, but the bound is the specification's stretch row track_s11 and stands. The next largest S11 error is 1.88 dB, in the tight_budget case at ff_cold at 3.67 GHz, and the largest Q error 2.0 %, in the source_75 case at tt. S21 lies within 0.40 dB of ngspice in every run, and the tests ``tracking-default-*-s21`` hold the default design within 1 dB at each corner. When the load sizing was written, one intermediate design's tight_budget case at ss_hot had already missed the S11 bound by 0.83 dB at a point near -40 dB.
 
 Refinements
 -----------

@@ -1,7 +1,7 @@
 trim bench
 ==========
 
-benches/trim.sp and its post script benches/trim.tcl measure how the trim code of lna_uwb sets its core current, with every code loaded through the trim register. Sign-off runs them at every corner for the rows trim_range and trim_max_current, and on 20 mismatch samples at tt for the row trim_steps and the project's row trim_max_current_mismatch.
+benches/trim.sp and its post script benches/trim.tcl measure how the trim code of lna_uwb sets its core current, with every code loaded through the trim register. Sign-off runs them at every corner for the rows trim_range and trim_max_current, on 20 mismatch samples at tt for the row trim_steps, and on 20 mismatch samples at every corner for the project's rows trim_max_current_mismatch, trim_steps_mismatch and trim_range_mismatch.
 
 Trim register
 -------------
@@ -84,15 +84,17 @@ Sign-off runs ``tclsh benches/trim.tcl`` in the project root with SIGNOFF_DIR na
      - rows
    * - min_step_pct
      - the least rise of core current from one code to the next, as a share of the current at code 12, in %
-     - trim_steps
+     - trim_steps, trim_steps_mismatch
    * - range_pct
      - current at code 15 less the current at code 0, as a share of the current at code 12, in %
-     - trim_range
+     - trim_range, trim_range_mismatch
    * - max_current_ma
      - the largest current of any code, in mA
      - trim_max_current, trim_max_current_mismatch
 
 max_current_ma is the current at code 15 on a monotonic mirror. Where a fault makes a lower code carry more, the figure takes that code instead.
+
+The rows trim_steps, trim_range and trim_max_current of the specification judge the nominal sample at the three corners, and trim_steps also 20 mismatch samples at tt. The project's rows trim_max_current_mismatch, trim_steps_mismatch and trim_range_mismatch judge 20 mismatch samples at tt, ss_hot and ff_cold, from the same runs.
 
 Method
 ------
@@ -102,3 +104,112 @@ The script splits the time steps into runs of one code, each ended by a change o
 A missing, empty or garbled trim_current.txt fails too. This covers a line of other than three fields, a field that is not a number, a code that is not a whole number from -1 to 15, a time that does not follow the one before, and a current that is not above zero.
 
 tests/trim.test holds the arithmetic to hand values on waveforms written from the current lists of tests/cases/trim_waveforms.tcl. The cases include figures just either side of 1 %, 40 % and 8 mA, the least step at either end of the codes, the largest current at code 7 and at code 15, a falling step, settling just either side of its bound and its count, and the garbled inputs above. The same file runs the bench on the schematic at tt and holds its currents at codes 0, 12 and 15 within 1 % of the op bench's core_current_ma at those codes.
+
+Core current over mismatch
+--------------------------
+
+The fifth review found the core current at code 15 over the budget at ff_cold, where the current is highest: 200 samples of the trim bench gave a mean of 7.003 mA and a sigma of 0.339 mA, a mean plus three sigma of 8.02 mA, while trim_max_current_mismatch ran at tt only (finding F4 of the shared design review). The row now runs at the three corners, and the bias was mended. ``studies/bias/trim_mismatch/run.sh`` (studies/bias/README.md) runs the op bench at ff_cold and code 15, sample N with seed N.
+
+The options below were run by that study, part options, on the schematic of commit e6033fa as it stood before the mend, 200 samples each. The kit draws each instance's mismatch in the netlist's order, so an option that adds instances draws other values for every device after them, and the options compare by their spread only. With 200 samples the sigma carries a sampling error near 5 %, about 0.017 mA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - option
+     - core mean
+     - core sigma
+     - core highest
+     - core mean + 3 sigma
+   * - as built, M1 one instance of 94 fingers, MB one of 2
+     - 7.028 mA
+     - 0.347 mA
+     - 7.932 mA
+     - 8.070 mA
+   * - MB and its cascode one instance a finger
+     - 7.049 mA
+     - 0.344 mA
+     - 8.034 mA
+     - 8.080 mA
+   * - M1 in the three runs that the layout draws, 20, 54 and 20 fingers
+     - 7.041 mA
+     - 0.323 mA
+     - 7.972 mA
+     - 8.011 mA
+   * - both splits
+     - 7.044 mA
+     - 0.300 mA
+     - 7.896 mA
+     - 7.945 mA
+   * - MB of four one-finger instances, N = 23.5, the PMOS output doubled
+     - 7.189 mA
+     - 0.261 mA
+     - 8.075 mA
+     - 7.972 mA
+   * - reference diode of 35 units instead of 34
+     - 6.847 mA
+     - 0.343 mA
+     - 7.730 mA
+     - 7.875 mA
+
+The kit draws the length and the width of sg13_lv_nmos once an instance, with sigmas of 2 nm and 4 nm, while the threshold's sigma falls with the root of the area. At M1's density a length draw moves the current by about 2.7 %, so a device of many fingers keeps that floor however large it is, and separate instances average it. The split of M1 takes 7 % off the sigma and both splits 14 %, at no current, and the schematic then holds the devices that the layout already drew, M1's runs and MB's single-finger islands. MB split alone changed nothing measurable, because MB's threshold draw over its area of 1.1 um2 is its largest term. A larger replica halved MB's terms but carried twice MB's current, 0.16 mA more at the mean, and in the sizing its bias branches drew 0.512 mA at code 15 against the 0.4 mA that the budget leaves them. A reference diode of 35 units lowers every code by 3 % and lowers the trim range with it, from 15/34 to 15/35 of the default current, 1.3 points, where the least range over the 20 mismatch samples of each corner is 40.5 % against the row's 40 %. Moving the default code to 13 with 21 units always on would keep the default current and the range and lower code 15 by 2.7 %, but it shrinks the trim above the default from 8.8 to 5.9 % and moves the register's power-on code and every bench's code. It was not run.
+
+The mend takes both splits, and Lysq's prediction of the core current sets I1 (doc/sizing.rst, Core current over mismatch). With both splits at N = 47 the prediction at ff_cold and code 15 is 8.144 mA at the mean plus three sigma, over the budget, and the sizing's second pass moved N to 46 and I1 by the ratios from 5.875 to 5.750 mA, where it predicts 7.978 mA. The gain held, since the lower current let R_load rise from 57.5 to 59.7 ohm.
+
+The design of the mend at ff_cold and code 15, part design of the study, seeds 1 to 200, beside Lysq's prediction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - current
+     - mean
+     - sigma
+     - highest
+     - mean + 3 sigma
+   * - core, 200 samples
+     - 6.913 mA
+     - 0.301 mA
+     - 7.840 mA, sample 116
+     - 7.816 mA
+   * - core, Lysq's prediction
+     - 6.993 mA
+     - 0.329 mA
+     - 
+     - 7.978 mA
+   * - buffer, 200 samples
+     - 3.663 mA
+     - 0.159 mA
+     - 4.035 mA, sample 30
+     - 4.139 mA
+
+The prediction reads the mean 1.2 % and the sigma 9 % above the run. The buffer's sink is fed from the trimmed PMOS diode, so the buffer's current at code 15 lies 9 % above its default and passes 4 mA on three samples of 200. The buffer's row judges the default code, where the highest of 20 samples at ff_cold is 3.649 mA in ``signoff run``, and the mend did not change the buffer.
+
+Where the sigma comes from, part contributors of the study, 40 samples each with the kit's mismatch left on one group of devices and mm_ok=0 on every other MOS instance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - devices
+     - sigma, 40 samples
+     - sigma, Lysq
+   * - replica
+     - MB and its cascode
+     - 0.250 mA
+     - 0.302 mA
+   * - input
+     - M1 and M2
+     - 0.098 mA
+     - 0.116 mA
+   * - nmos_mirror
+     - every NMOS of lna_bias
+     - 0.039 mA
+     - 0.043 mA
+   * - pmos_mirror
+     - every PMOS of lna_bias
+     - 0.034 mA
+     - 0.037 mA
+
+Lysq reads each group 10 to 20 % high. A sigma from 40 samples carries a sampling error near 11 %. The review's runs of the design before the mend, which gave 0.261 mA for MB and its cascode and 0.156 mA for M1 and M2, read 0.250 and 0.098 mA on the mended design.
+
+The signoff run of the mend holds the rows over mismatch at the three corners on the schematic. trim_max_current_mismatch reads at most 7.336 mA, at ff_cold sample 4, trim_steps_mismatch at least 2.308 %, at ff_cold sample 19, and trim_range_mismatch at least 40.52 %, at ss_hot sample 6, 0.52 points inside its row. Over 200 samples at tt, studies/bias/trim_bench on the mended design reads the range under 40 % on two samples, 39.86 % at the least, where the design before the mend read 40.10 % at the least. The locked row trim_range judges the nominal sample and the project's row 20 samples, so neither fails on that tail (doc/design.rst, Known weaknesses).
+

@@ -1,5 +1,4 @@
 import json
-import math
 import os
 import sys
 import time
@@ -41,6 +40,7 @@ def transistor(devices_, name, cell, count=False):
         "finger_width": float(field(record, "finger_width", where, (int, float))),
         "nets": {terminal: field(record, terminal, where, str) for terminal in ("d", "g", "s", "b")},
         "count": field(record, "count", where, int) if count else 1,
+        "segments": record.get("segments"),
     }
     if spec["model"] != "sg13_lv_nmos":
         raise SizesError(f"sizes.json: {where}.model is {spec['model']}; the layout draws sg13_lv_nmos only")
@@ -53,42 +53,17 @@ def transistor(devices_, name, cell, count=False):
     return spec
 
 
-def even(value):
-    return max(2, 2 * int(round(value / 2)))
-
-
-def split_input(fingers, replicas):
-    """Sizes of the input device's segments around single replica fingers, placed so that the replica
-    fingers share the input device's centroid and spread (mean and variance of position)."""
-    total = fingers + replicas
-    if replicas == 1:
-        positions = [total / 2]
-    else:
-        spacing = total / math.sqrt(replicas * replicas - 1)
-        positions = [total / 2 + (i - (replicas - 1) / 2) * spacing for i in range(replicas)]
-    before = []
-    for index, position in enumerate(positions):
-        mirror = replicas - 1 - index
-        if index < mirror:
-            before.append(2 * round((position - 0.5 - index) / 2))
-        elif index == mirror:
-            before.append(fingers // 2)
-        else:
-            before.append(fingers - before[mirror])
-    bounds = [0] + before + [fingers]
-    segments = [b - a for a, b in zip(bounds, bounds[1:])]
-    if any(size < 2 or size % 2 for size in segments):
-        raise SizesError(f"cannot split {fingers} input fingers into even segments around {replicas} replica fingers")
-    return segments
-
-
-def split_like(fingers, pattern):
-    share = sum(pattern)
-    segments = [even(fingers * size / share) for size in pattern]
-    middle = len(segments) // 2
-    segments[middle] += fingers - sum(segments)
-    if segments[middle] < 2:
-        raise SizesError(f"cannot split {fingers} cascode fingers like {pattern}")
+def segments_of(record, name, cell, count=None):
+    """The fingers of each instance that the schematic writes for a device, which the row draws as
+    diffusion runs of their own."""
+    segments = record["segments"]
+    where = f"cells.{cell}.devices.{name}.segments"
+    if segments is None:
+        raise SizesError(f"sizes.json: {where} is missing")
+    if sum(segments) != record["ng"] or any(size < 1 for size in segments):
+        raise SizesError(f"sizes.json: {where} {segments} does not split ng {record['ng']}")
+    if count is not None and len(segments) != count:
+        raise SizesError(f"sizes.json: {where} has {len(segments)} instances, not {count}")
     return segments
 
 
@@ -125,8 +100,13 @@ def draw_core(layout, spec):
     cell = layout.create_cell(cell_name)
     canvas = Canvas(layout, cell)
 
-    segments1 = split_input(m1["ng"], mb["ng"])
-    segments2 = split_like(m2["ng"], segments1)
+    segments1 = segments_of(m1, "m1", cell_name, mb["ng"] + 1)
+    segments2 = segments_of(m2, "m2", cell_name, len(segments1))
+    for record, name in ((mb, "mb"), (mc, "mb_cascode")):
+        if segments_of(record, name, cell_name) != [1] * record["ng"]:
+            raise SizesError(f"sizes.json: cells.{cell_name}.devices.{name}: each replica finger is an instance of its own")
+    if any(size % 2 for size in segments1 + segments2):
+        raise SizesError(f"sizes.json: cells.{cell_name}: the segments of m1 and m2 are not even")
 
     def item(tag, record, fingers, mirror=False):
         return (tag, record["model"], fingers, record["finger_width"], record["l"], mirror)

@@ -2,7 +2,7 @@
 * Each wire's inductor starts at its die pad, so the dots of every K element lie on the die edge.
 * The src downbonds land on a node of their own, not on the grounded paddle, so that the off-chip L_s can sit between them and ground.
 * ngspice knows no pi in expressions, so 2 pi is written as a number.
-.subckt package source load supply supply_buf rf_in src rf_out vdd vdd_buf vss lg=2.44482e-09 ls=4.65557e-10 f0=3.937e+09
+.subckt package source load supply supply_buf rf_in src rf_out vdd vdd_buf vss lg=2.48184e-09 ls=4.67369e-10 f0=3.937e+09
 Lg source lg_loss {lg-9.74999e-10}
 Rg lg_loss rf_in_lead {6.28319*f0*(lg-9.74999e-10)/30}
 Lrf_in rf_in rf_in_wire 9.74999e-10

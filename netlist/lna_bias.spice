@@ -16,11 +16,11 @@ XPD pmos_gate pmos_gate vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 XPB bias pmos_gate vdd vdd sg13_lv_pmos w=80u l=1u ng=20
 XPF vb2 pmos_gate vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 XPS sink_gate pmos_gate vdd vdd sg13_lv_pmos w=48u l=1u ng=12
-XMV vb2 vb2 vb2_low vss sg13_lv_nmos w=2.02u l=0.13u ng=1
-XMT vb2_low vb2 vss vss sg13_lv_nmos w=0.39u l=0.13u ng=1
+XMV vb2 vb2 vb2_low vss sg13_lv_nmos w=2.085u l=0.13u ng=1
+XMT vb2_low vb2 vss vss sg13_lv_nmos w=0.395u l=0.13u ng=1
 XRB bias gate vss rhigh w=1u l=6.655u b=0
 XCB bias vss cap_cmim w=51.585u l=51.585u
-XCV1 vb2 vss cap_cmim w=63.055u l=63.055u
-XCV2 vb2 vss cap_cmim w=63.055u l=63.055u
-XCV3 vb2 vss cap_cmim w=63.055u l=63.055u
+XCV1 vb2 vss cap_cmim w=62.98u l=62.98u
+XCV2 vb2 vss cap_cmim w=62.98u l=62.98u
+XCV3 vb2 vss cap_cmim w=62.98u l=62.98u
 .ends lna_bias

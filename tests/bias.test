@@ -42,13 +42,13 @@ namespace eval bias {
 
     # the mirror's arithmetic
 
-    # N = 94/2 = 47 and G = 20/8 = 2.5, so I1 = 47 x 2.5 x 50 uA x
-    # (22 + code)/34: 3.8015, 5.8750 and 6.3934 mA.
+    # N = 92/2 = 46 and G = 20/8 = 2.5, so I1 = 46 x 2.5 x 50 uA x
+    # (22 + code)/34: 3.7206, 5.7500 and 6.2574 mA.
     test i1-hand {I1 at codes 0, 12 and 15 against a hand calculation} -body {
         set circuit [circuit]
         list [dict get $circuit ratio] [dict get $circuit pmos diode] [dict get $circuit pmos output] [dict get $circuit diode_units] \
             {*}[lmap code {0 12 15} {format %.4f [expr {[lysq::bias::i1 $circuit $code] * 1e3}]}]
-    } -result {47 8 20 34 3.8015 5.8750 6.3934}
+    } -result {46 8 20 34 3.7206 5.7500 6.2574}
     test i1-printed {the I1 that Lysq prints at each code is the arithmetic's} -body {
         set circuit [circuit]
         dict for {code i1} [dict get $circuit i1_at] {

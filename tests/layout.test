@@ -56,9 +56,13 @@ namespace eval layout {
         garbled         {lna_uwb.py: *sizes_garbled.json is not JSON: *}
         no_cells        {lna_uwb.py: sizes.json: the top level has no field 'cells'}
         no_finger_width {lna_uwb.py: sizes.json: cells.lna_core.devices.m1 has no field 'finger_width'}
-        text_width      {lna_uwb.py: sizes.json: cells.lna_core.devices.m1.w is '399.5u', not a number}
+        text_width      {lna_uwb.py: sizes.json: cells.lna_core.devices.m1.w is '391.0u', not a number}
         wide_finger     {lna_uwb.py: sizes.json: cells.lna_core.devices.m1.finger_width 5.05 um is over 5 um}
-        finger_sum      {lna_uwb.py: sizes.json: cells.lna_core.devices.m1: ng 95 x finger_width 4.25 is not w 399.5}
+        finger_sum      {lna_uwb.py: sizes.json: cells.lna_core.devices.m1: ng 93 x finger_width 4.25 is not w 391.0}
+        segments_sum    {lna_uwb.py: sizes.json: cells.lna_core.devices.m1.segments \[20, 54, 20\] does not split ng 92}
+        segments_count  {lna_uwb.py: sizes.json: cells.lna_core.devices.m1.segments has 2 instances, not 3}
+        segments_odd    {lna_uwb.py: sizes.json: cells.lna_core: the segments of m1 and m2 are not even}
+        no_segments     {lna_uwb.py: sizes.json: cells.lna_core.devices.m1.segments is missing}
         other_model     {lna_uwb.py: sizes.json: cells.lna_core.devices.m1.model is sg13_lv_pmos; the layout draws sg13_lv_nmos only}
     } {
         test $name "a sizes.json with $name stops and writes nothing" -body {

@@ -37,13 +37,22 @@ namespace eval netlist {
         }
     }
 
+    # M1 and M2 are written in the segments of their rows, 20, 52 and 20
+    # fingers of 4.25 um and 10, 28 and 10 of 5 um, and MB and its cascode
+    # one finger an instance.
     test core-lines {the core's schematic lists each device with its nets and the sized values} -body {
         differing [lrange [split [lysq::netlist::subcircuit lna_core [cells] designs/lna_uwb/spec.tcl] \n] 1 end-1] [list \
             {.subckt lna_core gate src out vb2 bias vss} \
-            "XM1 mid gate src vss sg13_lv_nmos [written lna_core m1 {w l ng}]" \
-            "XM2 out vb2 mid vss sg13_lv_nmos [written lna_core m2 {w l ng}]" \
-            "XMB bias_mid bias vss vss sg13_lv_nmos [written lna_core mb {w l ng}]" \
-            "XMC bias vb2 bias_mid vss sg13_lv_nmos [written lna_core mb_cascode {w l ng}]" \
+            "XM1_1 mid gate src vss sg13_lv_nmos w=85u l=0.13u ng=20" \
+            "XM1_2 mid gate src vss sg13_lv_nmos w=221u l=0.13u ng=52" \
+            "XM1_3 mid gate src vss sg13_lv_nmos w=85u l=0.13u ng=20" \
+            "XM2_1 out vb2 mid vss sg13_lv_nmos w=50u l=0.13u ng=10" \
+            "XM2_2 out vb2 mid vss sg13_lv_nmos w=140u l=0.13u ng=28" \
+            "XM2_3 out vb2 mid vss sg13_lv_nmos w=50u l=0.13u ng=10" \
+            "XMB_1 bias_mid bias vss vss sg13_lv_nmos w=4.25u l=0.13u ng=1" \
+            "XMB_2 bias_mid bias vss vss sg13_lv_nmos w=4.25u l=0.13u ng=1" \
+            "XMC_1 bias vb2 bias_mid vss sg13_lv_nmos w=2.61u l=0.13u ng=1" \
+            "XMC_2 bias vb2 bias_mid vss sg13_lv_nmos w=2.61u l=0.13u ng=1" \
             "XMD1 vss vss vss vss sg13_lv_nmos [written lna_core dummy {w l ng}]" \
             "XMD2 vss vss vss vss sg13_lv_nmos [written lna_core dummy {w l ng}]" \
             {.ends lna_core}]

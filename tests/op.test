@@ -257,21 +257,21 @@ namespace eval op {
     # the schematic against the device's own saturation voltage
 
     # the bench on the schematic at tt, printing the kit's vdss and vds of
-    # M1 and M2 as well
+    # the middle segments of M1 and M2 as well
     proc schematic {} {
         set probes {}
         foreach device {m1 m2} {
             foreach parameter {vdss vds} {
-                lappend probes "let ${device}_$parameter = @n.xdut.xcore.x$device.nsg13_lv_nmos\[$parameter\]"
+                lappend probes "let ${device}_$parameter = @n.xdut.xcore.x${device}_2.nsg13_lv_nmos\[$parameter\]"
             }
         }
         set nodes "print gate_v src_v mid_v out_v vb2_v m1_current_a > op_nodes.txt"
         schematic_deck op tt [list $nodes [join [list $nodes {*}$probes "print m1_vdss m1_vds m2_vdss m2_vds"] \n]]
     }
 
-    # In the run that doc/op_bench.rst gives, M1 read V_DSsat of 172.7 mV
-    # from tt.csv against the kit's 178.1 mV, and M2 208.2 mV from
-    # tt_cascode.csv against 195.8 mV.
+    # In the run that doc/op_bench.rst gives, M1 read V_DSsat of 172.6 mV
+    # from tt.csv against the kit's 178.1 mV, and M2 206.5 mV from
+    # tt_cascode.csv against 194.3 mV.
     test op-schematic-vdss {on the schematic at tt each margin lies within 20 mV of V_DS less the kit's vdss} -body {
         set folder [file join [temporaryDirectory] spice_op_schematic]
         set output [lysq::spice::run $folder [schematic]]

@@ -6,10 +6,28 @@ namespace eval sizing {
     set pi [expr {acos(-1)}]
 
     # bias and density
-    test bias-hand {I1 is the budget less the 0.4 mA branch and the 0.2 mA margin over 37/34 and three sigma of 4.8 %} -body {
-        # (8 - 0.4 - 0.2) mA / (1.088235 x 1.144) = 5.9441 mA
-        format %.4f [expr {[dict get $design i1] * 1e3}]
-    } -result 5.9441
+    test bias-hand {the first pass's I1 is the budget less the 0.4 mA branch over 37/34 and three sigma of 4.8 %} -body {
+        # (8 - 0.4) mA / (1.088235 x 1.144) = 6.1047 mA
+        format %.4f [expr {[dict get [lysq::sizing::bias [dict get $design entries]] i1] * 1e3}]
+    } -result 6.1047
+    test bias-passes {the first pass predicts more than 8 mA at code 15 at ff_cold, the design's last pass at most 8 mA} -body {
+        set first [lysq::sizing::worst_current [lysq::sizing::Pass [dict get $design entries]] 15]
+        set last [lysq::sizing::worst_current $design 15]
+        list [dict get $first corner] [expr {[dict get $first mean] + 3 * [dict get $first sigma] > 8e-3}] \
+            [dict get $last corner] [expr {[dict get $last mean] + 3 * [dict get $last sigma] <= 8e-3}] \
+            [expr {[dict get $design i1] < [dict get [lysq::sizing::bias [dict get $design entries]] i1]}]
+    } -result {ff_cold 1 ff_cold 1 1}
+    test worst-corner {of the corners the one of the greatest mean plus three sigma is taken, whichever order they come in} -body {
+        set saved $lysq::sizing::limits
+        set forward [dict get [lysq::sizing::worst_current $design 15] corner]
+        set lysq::sizing::limits [file join [temporaryDirectory] limits_reversed.toml]
+        ::reverse_corners $saved $lysq::sizing::limits
+        set backward [dict get [lysq::sizing::worst_current $design 15] corner]
+        list $forward $backward
+    } -cleanup {
+        set lysq::sizing::limits $saved
+        file delete [file join [temporaryDirectory] limits_reversed.toml]
+    } -result {ff_cold ff_cold}
     test density-rule {at code 15, M1 runs at no more than 0.7 of the g3 null at every corner} -body {
         set scale [expr {37.0 / 34.0}]
         set density [expr {[dict get $design i1] / [dict get $design m1 width]}]
@@ -30,7 +48,7 @@ namespace eval sizing {
         list [expr {[dict get $m1 fingers] % 2}] [dict get $m1 ratio] \
             [expr {[dict get $design i1] / [dict get $m1 width] <= [dict get $design bias density]}] \
             [expr {[dict get $design i1] / ([dict get $m1 width] - 2 * 4.25e-6) > [dict get $design bias density]}]
-    } -result {0 47 1 1}
+    } -result {0 46 1 1}
 
     # input network
     test inductances-above-wires {L_s stays above the src downbonds and L_g above the rf_in wire} -body {

@@ -65,14 +65,32 @@ namespace eval spec {
         lysq::spec::read [::variant band_inverted]
     } -returnCodes error -match glob -result {spec: * gives band_low 5.0e9 Hz, not below band_high 3.1e9 Hz}
 
-    test default-sizes {the default design is 94 fingers of 4.25 um at N = 47, MB two of them and R_f 5.85 um long} -body {
+    test default-sizes {the default design is 92 fingers of 4.25 um at N = 46, MB two of them and R_f 5.85 um long} -body {
         set design [sized]
         set cells [lysq::cells::size $design]
         set devices [dict get $cells lna_core devices]
         list [dict get $design m1 ratio] {*}[lmap name {m1 m2 mb mb_cascode dummy} {
-            list $name [dict get $devices $name w] [dict get $devices $name ng] [dict get $devices $name finger_width]
+            list $name [dict get $devices $name w] [dict get $devices $name ng] [dict get $devices $name finger_width] \
+                [expr {[dict exists $devices $name segments] ? [dict get $devices $name segments] : "-"}]
         }] [lmap key {w l b} {dict get $cells lna_feedback devices r_f $key}]
-    } -result {47 {m1 399.5 94 4.25} {m2 240.0 48 5.0} {mb 8.5 2 4.25} {mb_cascode 5.11 2 2.555} {dummy 8.5 2 4.25} {1.0 5.85 0}}
+    } -result {46 {m1 391.0 92 4.25 {20 52 20}} {m2 240.0 48 5.0 {10 28 10}} {mb 8.5 2 4.25 {1 1}} {mb_cascode 5.22 2 2.61 {1 1}} {dummy 8.5 2 4.25 -} {1.0 5.85 0}}
+
+    # M1's segments around MB's fingers, by hand: for 94 fingers and two
+    # replicas the row holds 96 places, the replicas stand 96/sqrt(3) =
+    # 55.43 apart about its middle, so the first at 20.29, and the segment
+    # before it is 2 round((20.29 - 0.5)/2) = 20 fingers.
+    test segments-hand {94 input fingers about two replicas split 20, 54, 20} -body {
+        lysq::cells::input_segments 94 2
+    } -result {20 54 20}
+    test segments-one {one replica stands in the middle} -body {
+        lysq::cells::input_segments 92 1
+    } -result {46 46}
+    test segments-odd {an odd count that cannot split evenly stops} -body {
+        lysq::cells::input_segments 45 2
+    } -returnCodes error -result {cells: 45 input fingers do not split into even segments around 2 replica fingers}
+    test segments-like {48 cascode fingers split like 20, 52, 20 give 10, 28, 10} -body {
+        lysq::cells::like_segments 48 {20 52 20}
+    } -result {10 28 10}
     test replica-of-m1 {M1 holds the sizing's fingers, N groups of MB's replica_fingers} -body {
         set design [sized]
         set devices [dict get [lysq::cells::size $design] lna_core devices]

@@ -145,3 +145,20 @@ proc schematic_deck {bench name edits} {
     set body [string range $body [string first \n $body] end]
     replaced $bench.sp "[join $lines \n]\n$body" $edits
 }
+
+# the limits file FROM written to TO with its corners in reverse order
+proc reverse_corners {from to} {
+    set text [slurp $from]
+    set start [string first {[[corner]]} $text]
+    set end [string first {[[spec]]} $text]
+    if {$start < 0 || $end < $start} {
+        error "reverse_corners: $from has no corners before its rows"
+    }
+    set blocks {}
+    foreach block [lrange [split [string map [list {[[corner]]} \x01] [string range $text $start $end-1]] \x01] 1 end] {
+        lappend blocks "\[\[corner\]\][string trimright $block]\n\n"
+    }
+    set channel [open $to w]
+    puts -nonewline $channel "[string range $text 0 $start-1][join [lreverse $blocks] {}][string range $text $end end]"
+    close $channel
+}

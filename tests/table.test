@@ -94,6 +94,27 @@ namespace eval table {
         }
     }
 
+    # d ln(I_D)/dL of the tables from devices 2 nm shorter and longer, the
+    # kit's sigma of a length draw, where the tables step 1 nm
+    foreach corner [dict keys $points] {
+        test spice-$corner-dlnid_dl "dlnid_dl of the $corner table at its point is within 5 % of ngspice over 2 nm either side" -body {
+            variable root
+            variable width
+            variable points
+            lassign [dict get $points $corner] process temperature length density
+            set point [lysq::table::at [lysq::table::read [file join $root data $corner.csv]] $length $density]
+            set lines [list "* length step at $corner" ".lib cornerMOSlv.lib mos_$process" ".temp $temperature" \
+                "vg g 0 dc [format %.6f [dict get $point vgs]]"]
+            foreach name {shorter longer} change {-2e-9 2e-9} {
+                lappend lines "vd_$name d_$name 0 dc 0.3" \
+                    "x$name d_$name g 0 0 sg13_lv_nmos w=[format %g [expr {$width * 1e6}]]u l=[format %g [expr {($length + $change) * 1e6}]]u ng=100"
+            }
+            lappend lines .control op "let ratio = i(vd_longer) / i(vd_shorter)" {echo "ratio = $&ratio"} .endc .end
+            set ratio [dict get [::ngspice table_length_$corner [join $lines \n]] ratio]
+            near [dict get $point dlnid_dl] [expr {log($ratio) / 4e-9}] 0.05
+        } -result 1
+    }
+
     # The triode table's fingers are 0.3 um wide. One such finger at
     # V_GS of 0.95 V and V_DS of 0.3 V, simulated alone, carries the
     # table's density within 2 %.
@@ -104,6 +125,30 @@ namespace eval table {
             ".lib cornerMOSlv.lib mos_tt" ".temp 27" \
             "vg g 0 dc 0.95" "vd d 0 dc 0.3" "x1 d g 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1" \
             .control op "let density = -i(vd) / 0.3e-6" {echo "density = $&density"} .endc .end] \n]]
+        near [dict get $point id_w] [dict get $figures density] 0.02
+    } -result 1
+
+    # The mirror tables: one NMOS unit of 0.3 um at L 4 um, and one PMOS
+    # finger of 4 um at L 1 um with its source and bulk at 0.55 V above its
+    # gate and drain, simulated alone at tt.
+    test spice-mirror-density {the mirror table's density and gm/ID at 0.55 V at tt are within 2 % of one unit in ngspice} -body {
+        variable root
+        set point [lysq::table::at_voltage [lysq::table::read [file join $root data tt_mirror.csv]] 4e-6 0.55]
+        set figures [::ngspice table_mirror [join [list "* one unit of the mirror table" \
+            ".lib cornerMOSlv.lib mos_tt" ".temp 27" \
+            "vg g 0 dc 0.55" "vh h 0 dc 0.551" "vd d 0 dc 0.55" "vdh dh 0 dc 0.55" \
+            "x1 d g 0 0 sg13_lv_nmos w=0.3u l=4u ng=1" "x2 dh h 0 0 sg13_lv_nmos w=0.3u l=4u ng=1" \
+            .control op "let density = -i(vd) / 0.3e-6" "let gm_id = (i(vdh) - i(vd)) / 0.001 / i(vd)" \
+            {echo "density = $&density"} {echo "gm_id = $&gm_id"} .endc .end] \n]]
+        list [near [dict get $point id_w] [dict get $figures density] 0.02] [near [dict get $point gm_id] [dict get $figures gm_id] 0.02]
+    } -result {1 1}
+    test spice-pmos-density {the PMOS table's density at a V_SG of 0.55 V at tt is within 2 % of one finger in ngspice, its sign taken off} -body {
+        variable root
+        set point [lysq::table::at_voltage [lysq::table::read [file join $root data tt_pmos.csv]] 1e-6 0.55]
+        set figures [::ngspice table_pmos [join [list "* one finger of the PMOS table" \
+            ".lib cornerMOSlv.lib mos_tt" ".temp 27" \
+            "vs s 0 dc 0.55" "x1 0 0 s s sg13_lv_pmos w=4u l=1u ng=1" \
+            .control op "let density = -i(vs) / 4e-6" {echo "density = $&density"} .endc .end] \n]]
         near [dict get $point id_w] [dict get $figures density] 0.02
     } -result 1
 
@@ -131,16 +176,16 @@ namespace eval table {
     } -result {2e-07 0.5 20 2.25e+09 9.5e-10 5.2e-10 3.25 60}
     test small-on-row {4 A/m gives the middle row itself} -body {
         shown [lysq::table::at [lysq::table::read $small] 0.13e-6 4]
-    } -result {1.3e-07 0.5 4 16 5e+09 7e-10 4.2e-10 3 100 2 1e-09 -4e-10 -6e-10 -5e-10 6e-10 1e-10 -6e-10 -1e-11 9e-10}
+    } -result {1.3e-07 0.5 4 16 5e+09 7e-10 4.2e-10 3 100 2 1e-09 -4e-10 -6e-10 -5e-10 6e-10 1e-10 -6e-10 -1e-11 9e-10 1e+07}
     test small-at-lowest {1 A/m gives the first row, the least density that the table holds} -body {
         shown [lysq::table::at [lysq::table::read $small] 0.13e-6 1]
-    } -result {1.3e-07 0.4 1 20 1e+09 6e-10 4e-10 1 300 2 1e-09 -4e-10 -6e-10 -5e-10 6e-10 1e-10 -6e-10 -1e-11 9e-10}
+    } -result {1.3e-07 0.4 1 20 1e+09 6e-10 4e-10 1 300 2 1e-09 -4e-10 -6e-10 -5e-10 6e-10 1e-10 -6e-10 -1e-11 9e-10 1e+07}
     test small-below-lowest {0.999 A/m is below the table} -body {
         lysq::table::at [lysq::table::read $small] 0.13e-6 0.999
     } -returnCodes error -match glob -result {table: 0.999 A/m is outside the densities of */table_small.csv at L = 0.13 um (1 to 16 A/m)}
     test small-at-highest {16 A/m gives the last row, the greatest density that the table holds} -body {
         shown [lysq::table::at [lysq::table::read $small] 0.13e-6 16]
-    } -result {1.3e-07 0.6 16 10 2e+10 8e-10 4.6e-10 12 -100 2 1e-09 -4e-10 -6e-10 -5e-10 6e-10 1e-10 -6e-10 -1e-11 9e-10}
+    } -result {1.3e-07 0.6 16 10 2e+10 8e-10 4.6e-10 12 -100 2 1e-09 -4e-10 -6e-10 -5e-10 6e-10 1e-10 -6e-10 -1e-11 9e-10 1e+07}
     test small-above-highest {16.01 A/m is above the table} -body {
         lysq::table::at [lysq::table::read $small] 0.13e-6 16.01
     } -returnCodes error -match glob -result {table: 16.01 A/m is outside the densities of */table_small.csv at L = 0.13 um (1 to 16 A/m)}
@@ -272,55 +317,55 @@ namespace eval table {
             {1 "# device sg13_lv_nmos finger \{4.25e-06 fingers 10 vds 0.3 corner tt process tt temp 27"}
             {table: */line2-brace.csv line 2 is not the device line}
         columns-swapped {a column line with two columns swapped stops}
-            {2 "l,vgs,id_w,gm_id,ft,cgd_w,cgs_w,gds_w,g3_w,gmb_w,c_gg_w,c_gd_w,c_gs_w,c_dg_w,c_dd_w,c_ds_w,c_sg_w,c_sd_w,c_ss_w"}
-            {table: */columns-swapped.csv line 3 is 'l,vgs,id_w,gm_id,ft,cgd_w,cgs_w,gds_w,g3_w,gmb_w,c_gg_w,c_gd_w,c_gs_w,c_dg_w,c_dd_w,c_ds_w,c_sg_w,c_sd_w,c_ss_w', not the columns l,vgs,id_w,gm_id,ft,cgs_w,cgd_w,gds_w,g3_w,gmb_w,c_gg_w,c_gd_w,c_gs_w,c_dg_w,c_dd_w,c_ds_w,c_sg_w,c_sd_w,c_ss_w}
-        columns-extra {a column line with a twentieth column stops}
-            {2 "l,vgs,id_w,gm_id,ft,cgs_w,cgd_w,gds_w,g3_w,gmb_w,c_gg_w,c_gd_w,c_gs_w,c_dg_w,c_dd_w,c_ds_w,c_sg_w,c_sd_w,c_ss_w,extra_w"}
-            {table: */columns-extra.csv line 3 is 'l,vgs,id_w,gm_id,ft,cgs_w,cgd_w,gds_w,g3_w,gmb_w,c_gg_w,c_gd_w,c_gs_w,c_dg_w,c_dd_w,c_ds_w,c_sg_w,c_sd_w,c_ss_w,extra_w', not the columns l,vgs,id_w,gm_id,ft,cgs_w,cgd_w,gds_w,g3_w,gmb_w,c_gg_w,c_gd_w,c_gs_w,c_dg_w,c_dd_w,c_ds_w,c_sg_w,c_sd_w,c_ss_w}
-        row-short {a row of eighteen fields stops}
-            {4 "1.3e-07,0.5,4,16,5e+09,7e-10,4.2e-10,3,100,2,1e-09,-4e-10,-6e-10,-5e-10,6e-10,1e-10,-6e-10,-1e-11"}
-            {table: */row-short.csv line 5 has 18 fields, not 19}
-        row-long {a row of twenty fields stops}
-            {4 "1.3e-07,0.5,4,16,5e+09,7e-10,4.2e-10,3,100,2,1e-09,-4e-10,-6e-10,-5e-10,6e-10,1e-10,-6e-10,-1e-11,9e-10,0"}
-            {table: */row-long.csv line 5 has 20 fields, not 19}
+            {2 "l,vgs,id_w,gm_id,ft,cgd_w,cgs_w,gds_w,g3_w,gmb_w,c_gg_w,c_gd_w,c_gs_w,c_dg_w,c_dd_w,c_ds_w,c_sg_w,c_sd_w,c_ss_w,dlnid_dl"}
+            {table: */columns-swapped.csv line 3 is 'l,vgs,id_w,gm_id,ft,cgd_w,cgs_w,gds_w,g3_w,gmb_w,c_gg_w,c_gd_w,c_gs_w,c_dg_w,c_dd_w,c_ds_w,c_sg_w,c_sd_w,c_ss_w,dlnid_dl', not the columns l,vgs,id_w,gm_id,ft,cgs_w,cgd_w,gds_w,g3_w,gmb_w,c_gg_w,c_gd_w,c_gs_w,c_dg_w,c_dd_w,c_ds_w,c_sg_w,c_sd_w,c_ss_w,dlnid_dl}
+        columns-extra {a column line with a twenty-first column stops}
+            {2 "l,vgs,id_w,gm_id,ft,cgs_w,cgd_w,gds_w,g3_w,gmb_w,c_gg_w,c_gd_w,c_gs_w,c_dg_w,c_dd_w,c_ds_w,c_sg_w,c_sd_w,c_ss_w,dlnid_dl,extra_w"}
+            {table: */columns-extra.csv line 3 is 'l,vgs,id_w,gm_id,ft,cgs_w,cgd_w,gds_w,g3_w,gmb_w,c_gg_w,c_gd_w,c_gs_w,c_dg_w,c_dd_w,c_ds_w,c_sg_w,c_sd_w,c_ss_w,dlnid_dl,extra_w', not the columns l,vgs,id_w,gm_id,ft,cgs_w,cgd_w,gds_w,g3_w,gmb_w,c_gg_w,c_gd_w,c_gs_w,c_dg_w,c_dd_w,c_ds_w,c_sg_w,c_sd_w,c_ss_w,dlnid_dl}
+        row-short {a row of nineteen fields stops}
+            {4 "1.3e-07,0.5,4,16,5e+09,7e-10,4.2e-10,3,100,2,1e-09,-4e-10,-6e-10,-5e-10,6e-10,1e-10,-6e-10,-1e-11,9e-10"}
+            {table: */row-short.csv line 5 has 19 fields, not 20}
+        row-long {a row of twenty-one fields stops}
+            {4 "1.3e-07,0.5,4,16,5e+09,7e-10,4.2e-10,3,100,2,1e-09,-4e-10,-6e-10,-5e-10,6e-10,1e-10,-6e-10,-1e-11,9e-10,1e+07,0"}
+            {table: */row-long.csv line 5 has 21 fields, not 20}
         row-blank {a blank line among the rows stops}
             {4 ""}
-            {table: */row-blank.csv line 5 has 0 fields, not 19}
+            {table: */row-blank.csv line 5 has 0 fields, not 20}
         field-word {a word in a field stops}
-            {4 "1.3e-07,0.5,4,sixteen,5e+09,7e-10,4.2e-10,3,100,2,1e-09,-4e-10,-6e-10,-5e-10,6e-10,1e-10,-6e-10,-1e-11,9e-10"}
+            {4 "1.3e-07,0.5,4,sixteen,5e+09,7e-10,4.2e-10,3,100,2,1e-09,-4e-10,-6e-10,-5e-10,6e-10,1e-10,-6e-10,-1e-11,9e-10,1e+07"}
             {table: */field-word.csv line 5: gm_id is 'sixteen', not a number}
         field-empty {an empty field stops}
-            {4 "1.3e-07,0.5,4,16,5e+09,7e-10,4.2e-10,3,,2,1e-09,-4e-10,-6e-10,-5e-10,6e-10,1e-10,-6e-10,-1e-11,9e-10"}
+            {4 "1.3e-07,0.5,4,16,5e+09,7e-10,4.2e-10,3,,2,1e-09,-4e-10,-6e-10,-5e-10,6e-10,1e-10,-6e-10,-1e-11,9e-10,1e+07"}
             {table: */field-empty.csv line 5: g3_w is '', not a number}
         field-nan {a field of NaN stops}
-            {4 "1.3e-07,0.5,4,16,NaN,7e-10,4.2e-10,3,100,2,1e-09,-4e-10,-6e-10,-5e-10,6e-10,1e-10,-6e-10,-1e-11,9e-10"}
+            {4 "1.3e-07,0.5,4,16,NaN,7e-10,4.2e-10,3,100,2,1e-09,-4e-10,-6e-10,-5e-10,6e-10,1e-10,-6e-10,-1e-11,9e-10,1e+07"}
             {table: */field-nan.csv line 5: ft is 'NaN', not a number}
         field-unit {a field with a unit stops}
-            {4 "1.3e-07,0.5V,4,16,5e+09,7e-10,4.2e-10,3,100,2,1e-09,-4e-10,-6e-10,-5e-10,6e-10,1e-10,-6e-10,-1e-11,9e-10"}
+            {4 "1.3e-07,0.5V,4,16,5e+09,7e-10,4.2e-10,3,100,2,1e-09,-4e-10,-6e-10,-5e-10,6e-10,1e-10,-6e-10,-1e-11,9e-10,1e+07"}
             {table: */field-unit.csv line 5: vgs is '0.5V', not a number}
         vgs-equal {a vgs equal to the one above stops}
-            {4 "1.3e-07,0.4,4,16,5e+09,7e-10,4.2e-10,3,100,2,1e-09,-4e-10,-6e-10,-5e-10,6e-10,1e-10,-6e-10,-1e-11,9e-10"}
+            {4 "1.3e-07,0.4,4,16,5e+09,7e-10,4.2e-10,3,100,2,1e-09,-4e-10,-6e-10,-5e-10,6e-10,1e-10,-6e-10,-1e-11,9e-10,1e+07"}
             {table: */vgs-equal.csv line 5: vgs does not rise}
         vgs-falls {a vgs below the one above stops}
-            {4 "1.3e-07,0.35,4,16,5e+09,7e-10,4.2e-10,3,100,2,1e-09,-4e-10,-6e-10,-5e-10,6e-10,1e-10,-6e-10,-1e-11,9e-10"}
+            {4 "1.3e-07,0.35,4,16,5e+09,7e-10,4.2e-10,3,100,2,1e-09,-4e-10,-6e-10,-5e-10,6e-10,1e-10,-6e-10,-1e-11,9e-10,1e+07"}
             {table: */vgs-falls.csv line 5: vgs does not rise}
         id-equal {an id_w equal to the one above stops}
-            {4 "1.3e-07,0.5,1,16,5e+09,7e-10,4.2e-10,3,100,2,1e-09,-4e-10,-6e-10,-5e-10,6e-10,1e-10,-6e-10,-1e-11,9e-10"}
+            {4 "1.3e-07,0.5,1,16,5e+09,7e-10,4.2e-10,3,100,2,1e-09,-4e-10,-6e-10,-5e-10,6e-10,1e-10,-6e-10,-1e-11,9e-10,1e+07"}
             {table: */id-equal.csv line 5: id_w does not rise}
         id-falls {an id_w below the one above stops}
-            {4 "1.3e-07,0.5,0.5,16,5e+09,7e-10,4.2e-10,3,100,2,1e-09,-4e-10,-6e-10,-5e-10,6e-10,1e-10,-6e-10,-1e-11,9e-10"}
+            {4 "1.3e-07,0.5,0.5,16,5e+09,7e-10,4.2e-10,3,100,2,1e-09,-4e-10,-6e-10,-5e-10,6e-10,1e-10,-6e-10,-1e-11,9e-10,1e+07"}
             {table: */id-falls.csv line 5: id_w does not rise}
         id-negative {a negative id_w stops}
-            {3 "1.3e-07,0.4,-1,20,1e+09,6e-10,4e-10,1,300,2,1e-09,-4e-10,-6e-10,-5e-10,6e-10,1e-10,-6e-10,-1e-11,9e-10"}
+            {3 "1.3e-07,0.4,-1,20,1e+09,6e-10,4e-10,1,300,2,1e-09,-4e-10,-6e-10,-5e-10,6e-10,1e-10,-6e-10,-1e-11,9e-10,1e+07"}
             {table: */id-negative.csv line 4: id_w must be above zero, not -1}
         id-zero {an id_w of zero stops}
-            {3 "1.3e-07,0.4,0,20,1e+09,6e-10,4e-10,1,300,2,1e-09,-4e-10,-6e-10,-5e-10,6e-10,1e-10,-6e-10,-1e-11,9e-10"}
+            {3 "1.3e-07,0.4,0,20,1e+09,6e-10,4e-10,1,300,2,1e-09,-4e-10,-6e-10,-5e-10,6e-10,1e-10,-6e-10,-1e-11,9e-10,1e+07"}
             {table: */id-zero.csv line 4: id_w must be above zero, not 0}
         gm-negative {a negative gm_id stops}
-            {6 "2e-07,0.45,1,-25,5e+08,9e-10,5e-10,0.5,80,2,1e-09,-4e-10,-6e-10,-5e-10,6e-10,1e-10,-6e-10,-1e-11,9e-10"}
+            {6 "2e-07,0.45,1,-25,5e+08,9e-10,5e-10,0.5,80,2,1e-09,-4e-10,-6e-10,-5e-10,6e-10,1e-10,-6e-10,-1e-11,9e-10,1e+07"}
             {table: */gm-negative.csv line 7: gm_id must be above zero, not -25}
         cgd-zero {a cgd_w of zero stops}
-            {7 "2e-07,0.55,9,15,4e+09,1e-09,0,6,40,2,1e-09,-4e-10,-6e-10,-5e-10,6e-10,1e-10,-6e-10,-1e-11,9e-10"}
+            {7 "2e-07,0.55,9,15,4e+09,1e-09,0,6,40,2,1e-09,-4e-10,-6e-10,-5e-10,6e-10,1e-10,-6e-10,-1e-11,9e-10,1e+07"}
             {table: */cgd-zero.csv line 8: cgd_w must be above zero, not 0}
     } {
         test read-$name $description -body {
@@ -329,11 +374,11 @@ namespace eval table {
     }
 
     test read-length-restarts {the first row of a second length may lie below the last row of the first} -body {
-        set table [lysq::table::read [variant length_restarts {6 "2e-07,0.3,0.5,25,5e+08,9e-10,5e-10,0.5,80,2,1e-09,-4e-10,-6e-10,-5e-10,6e-10,1e-10,-6e-10,-1e-11,9e-10"}]]
+        set table [lysq::table::read [variant length_restarts {6 "2e-07,0.3,0.5,25,5e+08,9e-10,5e-10,0.5,80,2,1e-09,-4e-10,-6e-10,-5e-10,6e-10,1e-10,-6e-10,-1e-11,9e-10,1e+07"}]]
         lindex [dict get $table rows 2e-07] 0 2
     } -result 0.5
     test read-id-just-rising {an id_w just above the one above is allowed} -body {
-        set table [lysq::table::read [variant id_just_rising {4 "1.3e-07,0.5,1.000001,16,5e+09,7e-10,4.2e-10,3,100,2,1e-09,-4e-10,-6e-10,-5e-10,6e-10,1e-10,-6e-10,-1e-11,9e-10"}]]
+        set table [lysq::table::read [variant id_just_rising {4 "1.3e-07,0.5,1.000001,16,5e+09,7e-10,4.2e-10,3,100,2,1e-09,-4e-10,-6e-10,-5e-10,6e-10,1e-10,-6e-10,-1e-11,9e-10,1e+07"}]]
         lindex [dict get $table rows 1.3e-07] 1 2
     } -result 1.000001
 

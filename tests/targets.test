@@ -16,11 +16,15 @@ namespace eval targets {
     }
 
     # A design with a gain target of 12.5 dB that meets every row at every
-    # corner, with the bands of the corners given replaced.
+    # corner, with a core current of 6 mA and a sigma of 0.2 mA at each
+    # code, and with the bands of the corners given replaced.
     proc design {args} {
         set design [dict create entries [dict create designer [dict create gain_target 12.5]] predictions [dict create]]
         foreach corner {tt ss_hot ff_cold} {
             dict set design predictions $corner band [band {-15 12.6 -14 12.4 -16 12.5}]
+            foreach code {0 12 15} {
+                dict set design currents $corner $code [dict create mean 6e-3 sigma 0.2e-3]
+            }
         }
         foreach {corner pairs} $args {
             dict set design predictions $corner band [band $pairs]
@@ -152,14 +156,14 @@ namespace eval targets {
     test describe-gain-over {a least S21 0.504 dB over the gain target prints a figure more than 0.5 dB over it} -body {
         lysq::targets::describe [lindex [misses [design ss_hot {-15 13.004 -14 13.2}]] 0]
     } -result {gain target at ss_hot, predicted 13.004 dB, target 12.5 dB within 0.5 dB}
-    test summary-misses {the summary counts the misses among the six rows at corners and the gain target} -body {
+    test summary-misses {the summary counts the misses among the six rows at corners, the gain target and the nine core currents} -body {
         variable limits
         lysq::targets::summary [misses [design ss_hot {-15 9.93 -14 12.6}]] $limits
-    } -result {2 of the 7 checks miss, and the sizes written are for a look only}
+    } -result {2 of the 16 checks miss, and the sizes written are for a look only}
     test summary-none {with no miss the summary says that every checked row and the gain target are met} -body {
         variable limits
         lysq::targets::summary {} $limits
-    } -result {every checked row and the gain target are met, s11 and s21 at all 3 corners and the least S21 at ss_hot within 0.5 dB of the target}
+    } -result {every checked row and the gain target are met, s11 and s21 at all 3 corners, the least S21 at ss_hot within 0.5 dB of the target and the core current's mean plus three sigma at codes 0, 12 and 15}
 
     # missing and garbled inputs
 
@@ -206,7 +210,7 @@ namespace eval targets {
         list $code \
             [regexp -line {^miss: s21 at (tt|ss_hot|ff_cold), predicted -?[0-9.]+ dB, the specification's row needs at least 10 dB$} $output] \
             [regexp -line {^miss: gain target at ss_hot, predicted -?[0-9.]+ dB, target 12.5 dB within 0.5 dB$} $output] \
-            [regexp -line {^lysq size: [0-9]+ of the 7 checks miss} $output] \
+            [regexp -line {^lysq size: [0-9]+ of the 16 checks miss} $output] \
             [file isfile [file join $out sizes.json]]
     } -cleanup {
         file delete -force $out

@@ -74,6 +74,63 @@ namespace eval lysq::cells {
         return $entries
     }
 
+    proc Even {value} {
+        expr {max(2, 2 * int(round($value / 2.0)))}
+    }
+
+    # M1's fingers in the segments of its row, between which MB's single
+    # fingers stand so that they share M1's centroid and the spread of its
+    # positions. The layout draws each segment as a diffusion run of its
+    # own, and the schematic writes each as an instance, because the kit
+    # draws a length and a width once an instance.
+    proc input_segments {fingers replicas} {
+        set total [expr {$fingers + $replicas}]
+        set positions {}
+        if {$replicas == 1} {
+            lappend positions [expr {$total / 2.0}]
+        } else {
+            set spacing [expr {$total / sqrt($replicas * $replicas - 1)}]
+            for {set index 0} {$index < $replicas} {incr index} {
+                lappend positions [expr {$total / 2.0 + ($index - ($replicas - 1) / 2.0) * $spacing}]
+            }
+        }
+        set before {}
+        set index 0
+        foreach position $positions {
+            set mirror [expr {$replicas - 1 - $index}]
+            if {$index < $mirror} {
+                lappend before [expr {2 * int(round(($position - 0.5 - $index) / 2.0))}]
+            } elseif {$index == $mirror} {
+                lappend before [expr {$fingers / 2}]
+            } else {
+                lappend before [expr {$fingers - [lindex $before $mirror]}]
+            }
+            incr index
+        }
+        set bounds [list 0 {*}$before $fingers]
+        set segments {}
+        foreach low [lrange $bounds 0 end-1] high [lrange $bounds 1 end] {
+            set size [expr {$high - $low}]
+            if {$size < 2 || $size % 2} {
+                fail "cells: $fingers input fingers do not split into even segments around $replicas replica fingers"
+            }
+            lappend segments $size
+        }
+        return $segments
+    }
+
+    # the cascode's fingers split like PATTERN, the rest in the middle
+    proc like_segments {fingers pattern} {
+        set share [tcl::mathop::+ {*}$pattern]
+        set segments [lmap size $pattern {Even [expr {$fingers * $size / double($share)}]}]
+        set middle [expr {[llength $segments] / 2}]
+        lset segments $middle [expr {[lindex $segments $middle] + $fingers - [tcl::mathop::+ {*}$segments]}]
+        if {[lindex $segments $middle] < 2} {
+            fail "cells: $fingers cascode fingers do not split like $pattern"
+        }
+        return $segments
+    }
+
     # The cells from the sizing's DESIGN: M1 of the chosen fingers with MB
     # as its replica fingers, the cascodes, and R_f of the chosen length.
     proc size {design} {
@@ -93,18 +150,23 @@ namespace eval lysq::cells {
 
         # input pair and its bias replica
         set m1 [transistor m1 $m1_width $m1_finger_width $gate_length {d mid g gate s src b vss}]
-        set replica_width [expr {round([dict get $m1_design replica] * $m1_finger_width * 1000) / 1000.0}]
+        set replica [dict get $m1_design replica]
+        set input_segments [input_segments [dict get $m1 ng] $replica]
+        dict set m1 segments $input_segments
+        set replica_width [expr {round($replica * $m1_finger_width * 1000) / 1000.0}]
         set mb [transistor mb $replica_width $m1_finger_width $gate_length {d bias_mid g bias s vss b vss}]
+        dict set mb segments [lrepeat $replica 1]
         set dummy [transistor dummy [expr {$dummy_fingers * $m1_finger_width}] $m1_finger_width $gate_length {d vss g vss s vss b vss}]
         dict set dummy count 2
 
         # The cascode's replica has one finger over each of MB's, each of
         # M2's width over N spread across them, on the grid.
         set m2 [transistor m2 $m2_width $m2_finger_width $gate_length {d out g vb2 s mid b vss}]
-        set replica [dict get $m1_design replica]
+        dict set m2 segments [like_segments [dict get $m2 ng] $input_segments]
         set finger [expr {round($m2_width / $ratio / $replica / [dict get $limit grid]) * round([dict get $limit grid] * 1000) / 1000.0}]
         set cascode_width [expr {round($replica * $finger * 1000) / 1000.0}]
         set mb_cascode [transistor mb_cascode $cascode_width $finger $gate_length {d bias g vb2 s bias_mid b vss}]
+        dict set mb_cascode segments [lrepeat $replica 1]
 
         # feedback network
         set r_f [resistor r_f [dict get $design r_f] {plus out minus feedback bulk vss}]

@@ -6,7 +6,7 @@ namespace eval lysq {
     variable root [file dirname [file dirname $library]]
 }
 
-foreach part {check complex paper spec kit spice table track input load bias sizing verify cells netlist report targets package inductor filament greenhouse spiral im3 op trim} {
+foreach part {check complex paper spec kit spice table track input load bias mismatch sizing verify cells netlist report targets package inductor filament greenhouse spiral im3 op trim} {
     source [file join $lysq::library $part.tcl]
 }
 

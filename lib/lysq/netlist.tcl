@@ -15,9 +15,16 @@ namespace eval lysq::netlist {
     }
 
     # A device repeated COUNT times gets an index after its name, since a
-    # subcircuit takes no m=.
+    # subcircuit takes no m=, and one drawn as SEGMENTS an index after an
+    # underscore.
     proc Labels {prefix device} {
         set count [expr {[dict exists $device count] ? [dict get $device count] : 1}]
+        if {[dict exists $device segments]} {
+            set count [llength [dict get $device segments]]
+            if {$count > 1} {
+                set prefix ${prefix}_
+            }
+        }
         if {$count == 1} {
             return [list $prefix]
         }
@@ -35,12 +42,19 @@ namespace eval lysq::netlist {
         }
         set prefix [dict get $instance $name]
         set lines {}
-        foreach label [Labels $prefix $device] {
+        set segments [expr {[dict exists $device segments] ? [dict get $device segments] : {}}]
+        foreach label [Labels $prefix $device] fingers $segments {
             switch -- [dict get $device model] {
                 sg13_lv_nmos - sg13_lv_pmos {
+                    if {$fingers ne ""} {
+                        set width [expr {round($fingers * [dict get $device finger_width] * 1000) / 1000.0}]
+                    } else {
+                        set width [dict get $device w]
+                        set fingers [dict get $device ng]
+                    }
                     lappend lines [format "%s %s %s %s %s %s w=%s l=%s ng=%d" $label \
                         [dict get $device d] [dict get $device g] [dict get $device s] [dict get $device b] [dict get $device model] \
-                        [micro [dict get $device w]] [micro [dict get $device l]] [dict get $device ng]]
+                        [micro $width] [micro [dict get $device l]] $fingers]
                 }
                 rppd - rsil - rhigh {
                     lappend lines [format "%s %s %s %s %s w=%s l=%s b=%d" $label \

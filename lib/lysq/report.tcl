@@ -1,9 +1,12 @@
 namespace eval lysq::report {
-    variable order {model w l ng finger_width count space diameter turns f0 l0 d g s b plus minus bulk top bottom}
+    variable order {model w l ng finger_width segments count space diameter turns f0 l0 d g s b plus minus bulk top bottom}
 
     proc json_value {key value} {
         if {$key in {model d g s b plus minus top bottom bulk} && ![string is double -strict $value]} {
             return [json::write string $value]
+        }
+        if {$key eq "segments"} {
+            return [json::write array {*}$value]
         }
         return $value
     }
@@ -129,6 +132,9 @@ namespace eval lysq::report {
                 set finger [expr {[dict exists $device finger_width] ? [dict get $device finger_width] : "-"}]
                 if {[dict exists $device count]} {
                     set name "$name x[dict get $device count]"
+                }
+                if {[dict exists $device segments]} {
+                    set name "$name [join [dict get $device segments] +]"
                 }
                 lappend lines [format "%-15s %-14s %-13s %10s %8s %5s %9s %11s  %s" $cell $name [dict get $device model] \
                     [dict get $device w] $length $fingers $finger [value $device] [join $nets]]
@@ -290,6 +296,22 @@ namespace eval lysq::report {
         puts -nonewline $channel $text
         close $channel
         return $path
+    }
+
+    # Lysq's prediction of the core current at each corner and code, with
+    # the four groups of devices whose mismatch makes its sigma
+    proc currents {design} {
+        set lines [list "Core current over mismatch, predicted from the kit's mismatch parameters" \
+            [format "  %-8s %5s %10s %11s %16s  %s" corner code "mean (mA)" "sigma (mA)" "mean + 3 sigma" "sigma of each group (mA), largest first"]]
+        dict for {corner codes} [dict get $design currents] {
+            dict for {code prediction} $codes {
+                set groups [lsort -stride 2 -index 1 -real -decreasing [dict get $prediction groups]]
+                lappend lines [format "  %-8s %5s %10.3f %11.3f %16.3f  %s" $corner $code [expr {[dict get $prediction mean] * 1e3}] \
+                    [expr {[dict get $prediction sigma] * 1e3}] [expr {([dict get $prediction mean] + 3 * [dict get $prediction sigma]) * 1e3}] \
+                    [join [lmap {group sigma} $groups {format "%s %.3f" $group [expr {$sigma * 1e3}]}] ", "]]
+            }
+        }
+        join $lines \n
     }
 
     proc inductor {best f0} {

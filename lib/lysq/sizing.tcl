@@ -7,18 +7,18 @@ namespace eval lysq::sizing {
     # the corners and the extraction (the plan's Operating point).
     variable s11_target -13.0
 
-    # The core current at the top trim code plus three sigma of its
-    # mismatch, and the reference branch, must fit in the budget. The sigma
-    # is the plan's estimate, and the bias step stops where its branches
-    # draw more than reference_branch. current_margin is held back besides,
-    # because the mirror's V_DS differences put the op bench's I1 1.6 %
-    # above the mirror's ratios at tt, and without it the top code plus
-    # three sigma reached 8.03 mA over 30 samples.
+    # The first pass fits the core current at the top trim code plus three
+    # sigma of the plan's estimate, and the reference branch, in the budget.
+    # The bias step stops where its branches draw more than
+    # reference_branch. Later passes lower I1 until Lysq's prediction of the
+    # mean plus three sigma fits the budget at every corner. Nothing more is
+    # held back, because the prediction reads both the mean and the sigma
+    # above a 200-sample run at ff_cold and code 15 (doc/trim_bench.rst).
     variable default_code 12
     variable top_code 15
     variable mismatch_sigma 0.048
     variable reference_branch 0.4e-3
-    variable current_margin 0.2e-3
+    variable current_passes 4
 
     # M1 runs at no more than this share of the g3-null density.
     variable null_share 0.7
@@ -141,16 +141,15 @@ namespace eval lysq::sizing {
     proc bias {entries} {
         variable mismatch_sigma
         variable reference_branch
-        variable current_margin
         variable null_share
         variable top_code
         variable tables
         variable limits
         set budget [dict get $entries spec core_current]
         set length [dict get $entries designer gate_length]
-        set i1 [expr {($budget - $reference_branch - $current_margin) / ([trim_scale $top_code] * (1 + 3 * $mismatch_sigma))}]
+        set i1 [expr {($budget - $reference_branch) / ([trim_scale $top_code] * (1 + 3 * $mismatch_sigma))}]
         if {$i1 <= 0} {
-            fail "sizing: core_current $budget A leaves nothing for I1 after the reference branch of $reference_branch A and the margin of $current_margin A"
+            fail "sizing: core_current $budget A leaves nothing for I1 after the reference branch of $reference_branch A"
         }
         set nulls {}
         foreach corner [lysq::spec::corners $limits] {
@@ -732,7 +731,61 @@ namespace eval lysq::sizing {
     # search take turns, since R_f moves the gain that the load is sized for
     # and the load moves the Miller capacitance and R_fM that the match
     # sees.
+    # The sizing with I1 from the budget's rule, then again with I1 lowered
+    # while Lysq's prediction of the core current at the top code, its mean
+    # plus three sigma at the worst corner, lies above the budget. The
+    # mirror's whole-finger ratios move the current that the bias gives from
+    # the sizing's I1, so it may take more than one pass.
     proc design {entries} {
+        variable current_passes
+        variable top_code
+        set design [Pass $entries]
+        set allowed [dict get $entries spec core_current]
+        for {set pass 1} {$pass <= $current_passes} {incr pass} {
+            set worst [worst_current $design $top_code]
+            set excess [expr {[dict get $worst mean] + 3 * [dict get $worst sigma]}]
+            if {$excess <= $allowed} {
+                break
+            }
+            set fixed [dict get $worst fixed]
+            set i1 [expr {[dict get $design i1] * ($allowed - $fixed) / ($excess - $fixed)}]
+            set design [Pass $entries $i1]
+        }
+        dict set design current_passes $pass
+        dict set design currents [currents $design]
+        return $design
+    }
+
+    # the prediction at CODE of the corner where mean plus three sigma is greatest
+    proc worst_current {design code} {
+        variable limits
+        set worst {}
+        foreach corner [lysq::spec::corners $limits] {
+            set prediction [lysq::mismatch::predict $design $corner $code]
+            set figure [expr {[dict get $prediction mean] + 3 * [dict get $prediction sigma]}]
+            if {$worst eq "" || $figure > [dict get $worst mean] + 3 * [dict get $worst sigma]} {
+                set worst $prediction
+            }
+        }
+        return $worst
+    }
+
+    # Lysq's prediction of the core current at codes 0, the default and the
+    # top, at every corner
+    proc currents {design} {
+        variable limits
+        variable default_code
+        variable top_code
+        set currents {}
+        foreach corner [lysq::spec::corners $limits] {
+            foreach code [list 0 $default_code $top_code] {
+                dict set currents [dict get $corner name] $code [lysq::mismatch::predict $design $corner $code]
+            }
+        }
+        return $currents
+    }
+
+    proc Pass {entries {i1 ""}} {
         variable points
         variable pi
         variable rounds
@@ -751,6 +804,9 @@ namespace eval lysq::sizing {
         set frequencies [band $low $high $points]
 
         set bias [bias $entries]
+        if {$i1 ne ""} {
+            dict set bias i1 $i1
+        }
         set m1 [input_device $entries $bias]
         set package [package_values $entries]
         set design [dict create entries $entries f0 $f0 i1 [dict get $bias i1] bias $bias m1 $m1 package $package \

@@ -1,7 +1,7 @@
 namespace eval lysq::table {
     namespace import ::lysq::check::*
 
-    variable columns {l vgs id_w gm_id ft cgs_w cgd_w gds_w g3_w gmb_w c_gg_w c_gd_w c_gs_w c_dg_w c_dd_w c_ds_w c_sg_w c_sd_w c_ss_w}
+    variable columns {l vgs id_w gm_id ft cgs_w cgd_w gds_w g3_w gmb_w c_gg_w c_gd_w c_gs_w c_dg_w c_dd_w c_ds_w c_sg_w c_sd_w c_ss_w dlnid_dl}
     variable terminals {g d s}
     variable lengths {0.13e-6 0.2e-6}
     # The kit's model adds about 1.7 fF of gate capacitance per device, not
@@ -13,13 +13,20 @@ namespace eval lysq::table {
     # follower M3 with its gate on vdd_buf, so near 0.6 V on either side.
     # The triode device of the Vb2 branch drops 0.3 V at a width near
     # 0.3 um, where a finger carries 23 % less per um than M1's at 0.95 V, so
-    # its table has fingers of its own width.
+    # its table has fingers of its own width. The bias mirror's NMOS units
+    # and PMOS fingers have tables of their own size, with magnitudes for
+    # the PMOS.
     variable biases {
         input {vds 0.3 vsb 0}
         cascode {vds 0.45 vsb 0.3}
         follower {vds 0.6 vsb 0.6}
         triode {vds 0.3 vsb 0 finger 0.3e-6}
+        mirror {vds 0.55 vsb 0 finger 0.3e-6 lengths {4e-6}}
+        pmos {vds 0.55 vsb 0 finger 4e-6 lengths {1e-6} device sg13_lv_pmos}
     }
+    # dlnid_dl is d ln(I_D)/dL at fixed bias, from devices length_step
+    # shorter and longer beside the swept one.
+    variable length_step 1e-9
     variable first 0.2
     variable last 1.0
     variable step 0.005
@@ -44,28 +51,40 @@ namespace eval lysq::table {
         variable step
         variable frequency
         variable terminals
+        variable length_step
         set vds [dict get $biases $bias vds]
         set vsb [dict get $biases $bias vsb]
+        set model [Model $bias]
+        set sign [expr {$model eq "sg13_lv_pmos" ? -1 : 1}]
         set half [expr {$step / 2}]
-        set device "sg13_lv_nmos w=[format %.6g [expr {$fingers * $finger * 1e6}]]u l=[format %.6g [expr {$length * 1e6}]]u ng=$fingers"
+        set width "w=[format %.6g [expr {$fingers * $finger * 1e6}]]u"
+        set device "$model $width l=[format %.6g [expr {$length * 1e6}]]u ng=$fingers"
         set lines [list \
-            "gm/ID table of sg13_lv_nmos at [dict get $corner name], $bias bias" \
+            "gm/ID table of $model at [dict get $corner name], $bias bias" \
             ".lib cornerMOSlv.lib mos_[dict get $corner process]" \
             ".temp [dict get $corner temp]" \
             ".option reltol=1e-6 abstol=1e-12 vntol=1e-9" \
-            "vbulk bulk 0 dc [expr {-$vsb}]"]
+            "vbulk bulk 0 dc [expr {-$sign * $vsb}]"]
         foreach drive $terminals {
             foreach terminal $terminals bias [list $first $vds 0] {
-                lappend lines "v${terminal}_$drive ${terminal}_$drive 0 dc $bias[expr {$terminal eq $drive ? " ac 1" : ""}]"
+                lappend lines "v${terminal}_$drive ${terminal}_$drive 0 dc [expr {$sign * $bias}][expr {$terminal eq $drive ? " ac 1" : ""}]"
             }
             lappend lines "x$drive d_$drive g_$drive s_$drive bulk $device"
+        }
+
+        # The two devices of the length step take their gate from a copy of
+        # the swept one's, so that they load none of its sources.
+        lappend lines "e_side g_side 0 g_g 0 1"
+        foreach name {shorter longer} change [list [expr {-$length_step}] $length_step] {
+            lappend lines "vd_$name d_$name 0 dc [expr {$sign * $vds}]" \
+                "x$name d_$name g_side 0 bulk $model $width l=[format %.6g [expr {($length + $change) * 1e6}]]u ng=$fingers"
         }
         lappend lines \
             ".control" \
             "set numdgt = 12" \
-            [format "dc vg_g %.6g %.6g %.6g vd_g %.6g %.6g 0.01" [expr {$first - 2 * $half}] [expr {$last + 2.5 * $half}] $half \
-                [expr {$vds - 0.01}] [expr {$vds + 0.01}]] \
-            "wrdata dc.txt i(vd_g)"
+            [format "dc vg_g %.6g %.6g %.6g vd_g %.6g %.6g %.6g" [expr {$sign * ($first - 2 * $half)}] [expr {$sign * ($last + 2.5 * $half)}] \
+                [expr {$sign * $half}] [expr {$sign * ($vds - 0.01)}] [expr {$sign * ($vds + 0.01)}] [expr {$sign * 0.01}]] \
+            "wrdata dc.txt i(vd_g) i(vd_shorter) i(vd_longer)"
         set names {}
         foreach row $terminals {
             foreach column $terminals {
@@ -74,7 +93,7 @@ namespace eval lysq::table {
         }
         for {set index 0} {$first + $index * $step <= $last + 1e-9} {incr index} {
             set vgs [format %.4f [expr {$first + $index * $step}]]
-            lappend lines {*}[lmap drive $terminals {set drive "alter vg_$drive dc = $vgs"}] "ac lin 1 $frequency $frequency"
+            lappend lines {*}[lmap drive $terminals {set drive "alter vg_$drive dc = [expr {$sign * $vgs}]"}] "ac lin 1 $frequency $frequency"
             foreach row $terminals {
                 foreach column $terminals {
                     lappend lines "let c_$row$column = imag(-i(v${row}_$column))/(2*pi*$frequency)"
@@ -89,16 +108,21 @@ namespace eval lysq::table {
     }
 
     # rows of one length from the DC sweep and the AC points
-    proc rows {folder output length finger} {
+    proc rows {folder output length finger {sign 1}} {
         variable fingers
         variable step
         variable first
+        variable length_step
         set width [expr {$fingers * $finger}]
         set channel [open [file join $folder dc.txt] r]
         set currents {}
+        set shorter {}
+        set longer {}
         foreach line [split [::read $channel] \n] {
-            if {[llength $line] == 2} {
-                lappend currents [expr {-[lindex $line 1]}]
+            if {[llength $line] == 6} {
+                lappend currents [expr {-$sign * [lindex $line 1]}]
+                lappend shorter [expr {-$sign * [lindex $line 3]}]
+                lappend longer [expr {-$sign * [lindex $line 5]}]
             }
         }
         close $channel
@@ -129,9 +153,16 @@ namespace eval lysq::table {
                 - [lindex $middle $index-2]) / (12 * $half ** 3)}]
             set gds [expr {([lindex $high $index] - [lindex $low $index]) / 0.02}]
             set ft [expr {$gm / (2 * acos(-1) * $cgg)}]
+            set short_current [lindex $shorter $count+$index]
+            set long_current [lindex $longer $count+$index]
+            if {$short_current <= 0 || $long_current <= 0} {
+                fail "characterize: the devices beside the swept one carry no current at V_GS $vgs in $folder"
+            }
+            set sensitivity [expr {log($long_current / $short_current) / (2 * $length_step)}]
             lappend rows [list $length $vgs [expr {$current / $width}] [expr {$gm / $current}] $ft \
                 [expr {($cgg - $cgd) / $width}] [expr {$cgd / $width}] [expr {$gds / $width}] [expr {$g3 / $width}] \
-                [expr {$gmb / $width}] {*}[lmap value [list $c_gg $c_gd $c_gs $c_dg $c_dd $c_ds $c_sg $c_sd $c_ss] {expr {$value / $width}}]]
+                [expr {$gmb / $width}] {*}[lmap value [list $c_gg $c_gd $c_gs $c_dg $c_dd $c_ds $c_sg $c_sd $c_ss] {expr {$value / $width}}] \
+                $sensitivity]
         }
         if {![llength $rows]} {
             fail "characterize: ngspice printed no AC rows in $folder"
@@ -149,15 +180,17 @@ namespace eval lysq::table {
         foreach corner [lysq::spec::corners $limits] {
             dict for {bias values} $biases {
                 set width [expr {[dict exists $values finger] ? [dict get $values finger] : $finger}]
+                set model [Model $bias]
+                set sign [expr {$model eq "sg13_lv_pmos" ? -1 : 1}]
                 set rows {}
-                foreach length $lengths {
+                foreach length [expr {[dict exists $values lengths] ? [dict get $values lengths] : $lengths}] {
                     set run [file join $work [dict get $corner name]_${bias}_[format %g [expr {$length * 1e6}]]]
                     set output [lysq::spice::run $run [deck $corner $length $width $bias]]
-                    lappend rows {*}[rows $run $output $length $width]
+                    lappend rows {*}[rows $run $output $length $width $sign]
                 }
                 set lines [list "# generated by $command" \
-                    [format "# device sg13_lv_nmos finger %g fingers %d vds %g vsb %g corner %s process %s temp %g" \
-                        $width $fingers [dict get $values vds] [dict get $values vsb] \
+                    [format "# device %s finger %g fingers %d vds %g vsb %g corner %s process %s temp %g" \
+                        $model $width $fingers [dict get $values vds] [dict get $values vsb] \
                         [dict get $corner name] [dict get $corner process] [dict get $corner temp]] \
                     [join $columns ,]]
                 foreach row $rows {
@@ -170,6 +203,11 @@ namespace eval lysq::table {
             lappend written [lysq::report::save $path $text]
         }
         return $written
+    }
+
+    proc Model {bias} {
+        variable biases
+        expr {[dict exists $biases $bias device] ? [dict get $biases $bias device] : "sg13_lv_nmos"}
     }
 
     # A table as a dict: its device line, and for each length the rows as

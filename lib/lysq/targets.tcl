@@ -75,6 +75,26 @@ namespace eval lysq::targets {
         if {[Beyond $least within $target]} {
             lappend misses [dict create row gain_target corner $corner predicted $least bound $target sense within]
         }
+
+        # the core current's mean plus three sigma at each corner and code
+        set budget [lysq::spec::limit $limits core_current max]
+        if {[catch {dict size [dict get $design currents]}]} {
+            fail "targets: the design has no prediction of the core current"
+        }
+        foreach corner $corners {
+            if {![dict exists $design currents $corner]} {
+                fail "targets: the prediction of the core current has no corner $corner"
+            }
+            dict for {code prediction} [dict get $design currents $corner] {
+                set where "targets: the core current at $corner and code $code"
+                set mean [number $where mean [dict get $prediction mean]]
+                set sigma [nonnegative $where sigma [dict get $prediction sigma]]
+                set figure [expr {($mean + 3 * $sigma) * 1e3}]
+                if {[Beyond $figure max $budget]} {
+                    lappend misses [dict create row core_current corner $corner code $code predicted $figure bound $budget sense max]
+                }
+            }
+        }
         return $misses
     }
 
@@ -96,6 +116,10 @@ namespace eval lysq::targets {
         variable tolerance
         dict with miss {
             set shown [Shown $predicted $sense $bound]
+            if {$row eq "core_current"} {
+                return [format "core current at %s and code %s, predicted mean plus three sigma %s mA, the specification's row needs at most %s mA" \
+                    $corner $code $shown $bound]
+            }
             switch -- $sense {
                 max {
                     format "%s at %s, predicted %s dB, the specification's row needs at most %s dB" $row $corner $shown $bound
@@ -116,9 +140,9 @@ namespace eval lysq::targets {
         set corners [llength [lysq::spec::corners $limits]]
         set names [join [dict keys $rows] " and "]
         if {![llength $misses]} {
-            return "every checked row and the gain target are met, $names at all $corners corners and the least S21 at $lysq::sizing::gain_corner within $tolerance dB of the target"
+            return "every checked row and the gain target are met, $names at all $corners corners, the least S21 at $lysq::sizing::gain_corner within $tolerance dB of the target and the core current's mean plus three sigma at codes 0, $lysq::sizing::default_code and $lysq::sizing::top_code"
         }
-        set checked [expr {[dict size $rows] * $corners + 1}]
+        set checked [expr {([dict size $rows] + 3) * $corners + 1}]
         return "[llength $misses] of the $checked checks miss, and the sizes written are for a look only"
     }
 }

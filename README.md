@@ -30,14 +30,14 @@ Lysq uses tcllib's json::write for sizes.json. The plan also names tcllib's cmdl
 
 | command | result |
 |---|---|
-| `bin/lysq size designs/lna_uwb/spec.tcl` | sizes the block, prints the size table, the paper's Q_NB and Q_WB, the predicted input Q, S11 and S21 at 11 points of the band at every corner, the load, buffer and decoupling, the gain budget, and the bias with I1 from the mirror's ratios at trim codes 0, 12 and 15, and writes build/lna_uwb/sizes.json |
+| `bin/lysq size designs/lna_uwb/spec.tcl` | sizes the block, prints the size table, the paper's Q_NB and Q_WB, the predicted input Q, S11 and S21 at 11 points of the band at every corner, the load, buffer and decoupling, the gain budget, the bias with I1 from the mirror's ratios at trim codes 0, 12 and 15, and the predicted core current's mean and sigma over mismatch at those codes at every corner, and writes build/lna_uwb/sizes.json; it reads the kit's mismatch parameters under PDK_ROOT |
 | `bin/lysq verify designs/lna_uwb/spec.tcl` | simulates the sized network in ngspice at every corner with an ideal bias and prints the simulated Q, S11 and S21 beside the prediction; it exits non-zero when Q or S11 misses the stated error |
 | `signoff sim signoff/lna_uwb.toml sp --schematic` | runs the sp bench on the schematic at every corner and prints its figures |
 | `signoff sim signoff/lna_uwb.toml noise --schematic` | runs the noise bench on the schematic at every corner and prints the worst noise figure in the band and its frequency |
 | `signoff sim signoff/lna_uwb.toml im3 --schematic` | runs the im3 bench on the schematic at every corner and prints IIP3 for each side of each tone pair with the level it was read at and the steps down taken, and the worst IIP3 with its tone pair |
 | `signoff sim signoff/lna_uwb.toml op --schematic` | runs the op bench on the schematic at every corner and over 20 mismatch samples at each, and prints the core and buffer currents and the saturation margins of M1 and M2 |
-| `signoff sim signoff/lna_uwb.toml trim --schematic` | runs the trim bench on the schematic at every corner and over 20 mismatch samples at tt, and prints the least step, the range and the largest core current |
-| `bin/lysq characterize` | sweeps sg13_lv_nmos at every corner of signoff/lna_uwb.limits.toml and writes the gm/ID tables into data/ |
+| `signoff sim signoff/lna_uwb.toml trim --schematic` | runs the trim bench on the schematic at every corner and over 20 mismatch samples at each, and prints the least step, the range and the largest core current |
+| `bin/lysq characterize` | sweeps sg13_lv_nmos and sg13_lv_pmos at every corner of signoff/lna_uwb.limits.toml and writes the gm/ID tables into data/ |
 | `bin/lysq netlist designs/lna_uwb/spec.tcl` | writes one SPICE subcircuit a cell into netlist/ |
 | `bin/lysq package designs/lna_uwb/spec.tcl` | writes the package model into models/package.spice |
 | `bin/lysq inductor --l 2.4n --f0 3.94e9 --dmax 250u` | prints the inductor2 geometry with the best Q at f0 for that L within that outer diameter, with its L, R, Q, self-resonance and DC resistance |
@@ -45,16 +45,17 @@ Lysq uses tcllib's json::write for sizes.json. The plan also names tcllib's cmdl
 
 The specification is a Tcl file of `spec` entries (band edges in Hz, source resistance in ohm, supply in V, core current budget in A) and `designer` entries. These give the finger widths, the widths of the cascode and the follower, C1, C_f, R_f's and R_load's widths, the gain target in dB at ss_hot, the largest diameter of the load's inductor, the buffer's current, the plain decoupling capacitance, and the count, length and pitch of the src downbonds. Lysq chooses I1, M1's width, R_f, R_load, L_load, the totals of L_g and L_s and the rest of the block itself (doc/sizing.rst). The specification is run in a safe interpreter. A missing, garbled, zero or negative entry stops Lysq with a message that names the file, the line and the entry, and nothing is written. So does a band that no R_f, L_g and L_s can match, with the best S11 reached and the values that gave it.
 
-After sizing, `bin/lysq size` holds its own prediction to the specification. The s11 and s21 rows of signoff/lna_uwb.limits.toml are checked at every corner against the worst of the band's predicted points, and the least predicted S21 at ss_hot must lie within 0.5 dB of the gain target on either side. sizes.json is written first, so that the designer can look at the sizes of a design that misses. Then each miss is printed on a line of its own that begins with `miss:` and names the row, the corner, the predicted figure and the bound, and a summary line follows. A missed figure is printed with two decimal places, or with as many more as it takes to stand past its bound, so that 9.996 dB under a 10 dB row reads 9.996 and never 10.00. Lysq predicts only the s11 and s21 rows before ngspice runs. The other rows of the specification are left to the benches under `signoff run`, as the table below shows.
+After sizing, `bin/lysq size` holds its own prediction to the specification. The s11 and s21 rows of signoff/lna_uwb.limits.toml are checked at every corner against the worst of the band's predicted points, and the least predicted S21 at ss_hot must lie within 0.5 dB of the gain target on either side. The core current's predicted mean plus three sigma at codes 0, 12 and 15 must fit the core_current row at every corner, and the sizing lowers I1 until it does (doc/sizing.rst, Core current over mismatch). sizes.json is written first, so that the designer can look at the sizes of a design that misses. Then each miss is printed on a line of its own that begins with `miss:` and names the row, the corner, the predicted figure and the bound, and a summary line follows. A missed figure is printed with two decimal places, or with as many more as it takes to stand past its bound, so that 9.996 dB under a 10 dB row reads 9.996 and never 10.00. Lysq predicts only the s11 and s21 rows and the core current before ngspice runs. The other rows of the specification are left to the benches under `signoff run`, as the table below shows.
 
 | rows | judged by |
 |---|---|
 | s11, s21 and the gain target | Lysq's prediction at 11 points of the band at every corner, then the sp bench |
+| core_current at codes 0, 12 and 15 with three sigma | Lysq's prediction from the kit's mismatch parameters, then the op and trim benches |
 | band_low, band_high, s22, s12, stability, s21_mismatch, stability_mismatch | the sp bench |
 | nf | the noise bench |
 | iip3 | the im3 bench |
 | core_current, buffer_current, core_current_mismatch, buffer_current_mismatch, m1_saturation, m2_saturation | the op bench and its post script |
-| trim_steps, trim_range, trim_max_current, trim_max_current_mismatch | the trim bench and its post script |
+| trim_steps, trim_range, trim_max_current, trim_max_current_mismatch, trim_steps_mismatch, trim_range_mismatch | the trim bench and its post script |
 | track_s11, track_q | the track bench, not built yet |
 
 The exit status of `bin/lysq size` tells the cases apart.
@@ -73,7 +74,7 @@ The committed schematics under netlist/, designs/lna_uwb/sizes.json and models/p
 | path | contents |
 |---|---|
 | bin/lysq | command-line entry |
-| lib/lysq/ | the Tcl package: the paper's equations, the specification reader, the kit's passives, the gm/ID tables, the input model and its sizing, the ngspice comparison, the bias, cell sizing, the netlist writer, reports, the package model, the inductor2 model with the Greenhouse sum that gives its l0, and its independent check (the drawn spiral's centre line, Greenhouse's partial inductances and the strip's filament solution), the two-tone measurement of the im3 bench, the saturation margins of the op bench and the trim figures of the trim bench |
+| lib/lysq/ | the Tcl package: the paper's equations, the specification reader, the kit's passives, the gm/ID tables, the input model and its sizing, the ngspice comparison, the bias and the prediction of its current over mismatch, cell sizing, the netlist writer, reports, the package model, the inductor2 model with the Greenhouse sum that gives its l0, and its independent check (the drawn spiral's centre line, Greenhouse's partial inductances and the strip's filament solution), the two-tone measurement of the im3 bench, the saturation margins of the op bench and the trim figures of the trim bench |
 | data/ | the gm/ID tables, one a corner and bias (generated by `bin/lysq characterize`) |
 | models/ | inductor2.lib, package.spice (generated) and trim_register.lib, which every bench includes through signoff/lna_uwb.toml |
 | benches/ | sp.sp, the sp bench (doc/sp_bench.rst), noise.sp, the noise bench (doc/noise_bench.rst), im3.sp, the im3 bench, with its post script im3.tcl (doc/im3_bench.rst), op.sp, the op bench, with its post script op.tcl (doc/op_bench.rst), and trim.sp, the trim bench, with its post script trim.tcl (doc/trim_bench.rst) |

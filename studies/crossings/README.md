@@ -20,4 +20,4 @@ sp_noise_im3 runs the sp, noise and im3 benches of benches/ on the committed sch
 
 The sheet resistances follow the passives. models/inductor2.lib reads them, so they set the inductor's resistance in each run.
 
-The runner uses studies/study.sh, as the other studies do. It needs PDK_ROOT, clears build/studies/sp_noise_im3, runs ngspice one job at a time with one thread, and exits non-zero when a run or the post script fails or a figure is missing. Each run has a folder of its own under the run folder, because the im3 bench writes its records beside its deck. The table it prints gives S11, S21, mu, NF and IIP3, the level each tone pair was read at, and the seconds of the noise run and of the im3 runs with the post script. In the run on the committed schematic of the metal corners, its 21 ngspice runs and seven post scripts took 174 s on the development machine. The figures, with the run that made them, are in doc/design.rst under Crossings of the corners.
+The runner uses studies/study.sh, as the other studies do. It needs PDK_ROOT, clears build/studies/sp_noise_im3, runs ngspice one job at a time with one thread, and exits non-zero when a run or the post script fails or a figure is missing. Each run has a folder of its own under the run folder, because the im3 bench writes its records beside its deck. The table it prints gives S11, S21, mu, NF and IIP3, the level each tone pair was read at, and the seconds of the noise run and of the im3 runs with the post script. In the run on the committed schematic of the bias mend, its 21 ngspice runs and seven post scripts took 179 s on the development machine. The figures, with the run that made them, are in doc/design.rst under Crossings of the corners.
