@@ -14,9 +14,6 @@ namespace eval inductor {
         five  {6e-6 3e-6 130e-6 5}
     }
 
-    proc metal {sheets} {
-        format ".param topmetal1_sheet=%g topmetal2_sheet=%g" [dict get $sheets top1_sheet] [dict get $sheets top2_sheet]
-    }
     set typical [metal [sheets {}]]
 
     # the SPICE form, each geometry driven at la with lb and sub grounded

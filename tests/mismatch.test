@@ -12,9 +12,7 @@ namespace eval mismatch {
         file delete -force $path
         file mkdir $path
         foreach file {sg13g2_moslv_mismatch.lib sg13g2_moslv_mod_mismatch.lib} {
-            set channel [open [file join $models $file]]
-            set text [read $channel]
-            close $channel
+            set text [::slurp [file join $models $file]]
             if {$file eq $name} {
                 foreach {from to} $edits {
                     if {[string first $from $text] < 0} {

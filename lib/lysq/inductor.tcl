@@ -1,5 +1,5 @@
 namespace eval lysq::inductor {
-    namespace export geometry wheeler inductance skin sheets resistance dc_resistance model at_corner impedance figures best choose
+    namespace export geometry wheeler inductance skin sheets metal resistance dc_resistance model at_corner impedance figures best choose
     namespace import ::lysq::check::*
 
     variable mu0 [expr {4e-7 * acos(-1)}]
@@ -221,6 +221,11 @@ namespace eval lysq::inductor {
             }
         }
         return $sheets
+    }
+
+    # the .param line that models/inductor2.lib reads, for SHEETS from `sheets`
+    proc metal {sheets} {
+        format ".param topmetal1_sheet=%g topmetal2_sheet=%g" [dict get $sheets top1_sheet] [dict get $sheets top2_sheet]
     }
 
     # series resistance at 27 C with SHEETS from `sheets`, or the typical

@@ -89,44 +89,33 @@ namespace eval lysq::mismatch {
             mobility [dict get $draw mobility] \
             width [expr {[dict get $draw width] / $w}] \
             length [expr {abs([dict get $point dlnid_dl]) * [dict get $draw length]}]]
-        set sum 0.0
-        dict for {name term} $terms {
-            set sum [expr {$sum + $term ** 2}]
-        }
-        dict set terms total [expr {sqrt($sum)}]
+        dict set terms total [Root [dict values $terms]]
         return $terms
+    }
+
+    # the root of the sum of the squares of VALUES
+    proc Root {values} {
+        expr {sqrt([tcl::mathop::+ 0.0 {*}[lmap value $values {expr {$value ** 2}}]])}
     }
 
     # the root of the sum of squares of INSTANCES, each a width and a
     # relative sigma, weighted by its share of the whole width
     proc Shares {instances} {
-        set whole 0.0
-        foreach {width sigma} $instances {
-            set whole [expr {$whole + $width}]
-        }
-        set sum 0.0
-        foreach {width sigma} $instances {
-            set sum [expr {$sum + ($width / $whole * $sigma) ** 2}]
-        }
-        expr {sqrt($sum)}
+        set whole [tcl::mathop::+ 0.0 {*}[lmap {width sigma} $instances {set width}]]
+        Root [lmap {width sigma} $instances {expr {$width / $whole * $sigma}}]
     }
 
-    # The widths in metres of the instances of M1, M2, MB and MB's cascode,
-    # each instance drawing its length and width once: M1 and M2 in the
-    # segments of their rows and MB and its cascode one finger an
-    # instance, as lib/lysq/cells.tcl writes them.
+    # The widths in metres of the instances of M1, M2, MB and MB's cascode
+    # as lib/lysq/cells.tcl writes them, each instance drawing its length
+    # and width once.
     proc instances {design} {
-        set m1 [dict get $design m1]
-        set replica [dict get $m1 replica]
-        set finger [dict get $m1 finger]
-        set m2_width [dict get $design entries designer m2_width]
-        set m2_fingers [expr {int(round($m2_width / [dict get $design entries designer m2_finger_width]))}]
-        set segments [lysq::cells::input_segments [dict get $m1 fingers] $replica]
-        dict create \
-            m1 [lmap count $segments {expr {$count * $finger}}] \
-            m2 [lmap count [lysq::cells::like_segments $m2_fingers $segments] {expr {$count * $m2_width / $m2_fingers}}] \
-            mb [lrepeat $replica $finger] \
-            mb_cascode [lrepeat $replica [expr {$m2_width / [dict get $m1 ratio] / $replica}]]
+        set devices [dict get [lysq::cells::size $design] lna_core devices]
+        set instances {}
+        foreach name {m1 m2 mb mb_cascode} {
+            set device [dict get $devices $name]
+            dict set instances $name [lmap fingers [dict get $device segments] {expr {$fingers * [dict get $device finger_width] * 1e-6}}]
+        }
+        return $instances
     }
 
     # ratio over I_D of a table point
@@ -202,7 +191,7 @@ namespace eval lysq::mismatch {
                 lappend shares $width [expr {$drain * [dict get [device $kit nmos $width $length $cascode_point] total] / $cascode_gm}]
             }
             set moved [Shares $shares]
-            dict set groups $group [expr {$i1 * $follow * sqrt($own ** 2 + $moved ** 2)}]
+            dict set groups $group [expr {$i1 * $follow * [Root [list $own $moved]]}]
         }
 
         # NMOS mirror: the reference diode against the legs that are on
@@ -222,23 +211,18 @@ namespace eval lysq::mismatch {
         }
         set legs_sigma [Shares $shares]
         set diode_sigma [dict get [device $kit nmos [expr {$diode_units * $unit_width}] $unit_length $unit_point] total]
-        dict set groups nmos_mirror [expr {($mean - $reference) * sqrt($legs_sigma ** 2 + $diode_sigma ** 2)}]
+        dict set groups nmos_mirror [expr {($mean - $reference) * [Root [list $legs_sigma $diode_sigma]]}]
 
         # PMOS mirror: the diode moves every output, each output itself
         set finger_width [dict get $pmos_finger width]
         set finger_length [dict get $pmos_finger length]
-        set sum [expr {($outputs * [dict get [device $kit pmos [expr {[dict get $pmos diode] * $finger_width}] $finger_length $pmos_point] total]) ** 2}]
-        foreach {key current} [list output [expr {$i1 + $replica_current}] feed $feed sink $sink] {
-            set sigma [dict get [device $kit pmos [expr {[dict get $pmos $key] * $finger_width}] $finger_length $pmos_point] total]
-            set sum [expr {$sum + ($current * $sigma) ** 2}]
+        set terms {}
+        foreach {key current} [list diode $outputs output [expr {$i1 + $replica_current}] feed $feed sink $sink] {
+            lappend terms [expr {$current * [dict get [device $kit pmos [expr {[dict get $pmos $key] * $finger_width}] $finger_length $pmos_point] total]}]
         }
-        dict set groups pmos_mirror [expr {sqrt($sum)}]
+        dict set groups pmos_mirror [Root $terms]
 
-        set total 0.0
-        dict for {group sigma} $groups {
-            set total [expr {$total + $sigma ** 2}]
-        }
-        dict create corner $name code $code mean $mean sigma [expr {sqrt($total)}] groups $groups \
+        dict create corner $name code $code mean $mean sigma [Root [dict values $groups]] groups $groups \
             largest [Largest $groups] legs_drift $legs_drift pmos_drift $pmos_drift \
             fixed [expr {$reference + $legs * (1 + $legs_drift) + $feed + $sink}]
     }

@@ -41,7 +41,7 @@ namespace eval lysq::verify {
             ".lib cornerRES.lib res_[dict get $corner res]" \
             ".lib cornerCAP.lib cap_[dict get $corner cap]" \
             ".include $package" \
-            [format ".param topmetal1_sheet=%g topmetal2_sheet=%g" {*}[dict values [lysq::inductor::sheets $corner]]] \
+            [lysq::inductor::metal [lysq::inductor::sheets $corner]] \
             ".include [file join $::lysq::root models inductor2.lib]" \
             ".temp [dict get $corner temp]" \
             {*}$cells \

@@ -111,7 +111,7 @@ foreach corner [lysq::spec::corners \$limits] {
         "set temp = [dict get \$corner temp]" "ac lin 1 \$f0 \$f0" "let z = v(la)/(-i(vdrive))" "let q = imag(z)/real(z)" "echo \"\$name \$&q\""
 }
 set typical [lysq::inductor::sheets {}]
-set deck [linsert \$deck 1 [format ".param topmetal1_sheet=%g topmetal2_sheet=%g" [dict get \$typical top1_sheet] [dict get \$typical top2_sheet]]]
+set deck [linsert \$deck 1 [lysq::inductor::metal \$typical]]
 lappend deck ".endc" ".end"
 set path [file join "$run" corners.sp]
 set channel [open \$path w]
