@@ -727,10 +727,6 @@ namespace eval lysq::sizing {
         lindex $best 1
     }
 
-    # Steps 2 to 7 and 9 of the plan's Flow. The input search and the load
-    # search take turns, since R_f moves the gain that the load is sized for
-    # and the load moves the Miller capacitance and R_fM that the match
-    # sees.
     # The sizing with I1 from the budget's rule, then again with I1 lowered
     # while Lysq's prediction of the core current at the top code, its mean
     # plus three sigma at the worst corner, lies above the budget. The
@@ -751,7 +747,6 @@ namespace eval lysq::sizing {
             set i1 [expr {[dict get $design i1] * ($allowed - $fixed) / ($excess - $fixed)}]
             set design [Pass $entries $i1]
         }
-        dict set design current_passes $pass
         dict set design currents [currents $design]
         return $design
     }
@@ -785,6 +780,10 @@ namespace eval lysq::sizing {
         return $currents
     }
 
+    # Steps 2 to 7 and 9 of the plan's Flow, with I1 given or from step 3's
+    # rule. The input search and the load search take turns, since R_f moves
+    # the gain that the load is sized for and the load moves the Miller
+    # capacitance and R_fM that the match sees.
     proc Pass {entries {i1 ""}} {
         variable points
         variable pi
