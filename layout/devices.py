@@ -7,6 +7,7 @@ LAYERS = {
     "Metal1": 8, "Via1": 19, "Metal2": 10, "Via2": 29, "Metal3": 30,
     "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67,
     "TopVia1": 125, "TopMetal1": 126, "TopVia2": 133, "TopMetal2": 134,
+    "NWell": 31, "MIM": 36, "EXTBlock": 111,
     }
 TEXT = 25
 GRID = 0.005
@@ -124,7 +125,7 @@ def via_stack(canvas, x, y, bottom, top, columns=1, rows=1):
 
 
 class Finger:
-    """One placed nmos PCell: its Activ, poly stripes and the centres of its source and drain stripes."""
+    """One placed nmos or pmos PCell: its Activ, poly stripes and the centres of its source and drain stripes."""
 
     def __init__(self, canvas, pcell, x, y, mirror, tag):
         self.tag = tag
@@ -132,8 +133,9 @@ class Finger:
         self.activ = max(canvas.shapes_of(pcell, "Activ", self.trans), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
         self.polys = sorted(canvas.shapes_of(pcell, "GatPoly", self.trans))
         self.sources, self.drains = [], []
-        # the PCell draws the source first, so even stripes are sources whatever the mirror
-        for rank, box in enumerate(canvas.shapes_of(pcell, "Metal1")):
+        # the PCell draws the source first, so even stripes are sources whatever the mirror;
+        # the pmos PCell draws each stripe twice
+        for rank, box in enumerate(dict.fromkeys(canvas.shapes_of(pcell, "Metal1"))):
             centre = snap(pya.DBox(*box).transformed(self.trans).center().x)
             (self.sources if rank % 2 == 0 else self.drains).append(centre)
         self.sources.sort()
@@ -145,15 +147,18 @@ class Finger:
         return [snap((p[0] + p[2]) / 2) for p in self.polys]
 
 
-def nmos_pcell(canvas, model, fingers, finger_width, length):
-    if model != "sg13_lv_nmos":
-        raise RuntimeError(f"model {model} is not drawn; only sg13_lv_nmos is")
-    return canvas.pcell("nmos", w=um(fingers * finger_width), l=um(length), ng=fingers)
+PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+
+
+def mos_pcell(canvas, model, fingers, finger_width, length):
+    if model not in PCELLS:
+        raise RuntimeError(f"model {model} is not drawn; only {' and '.join(PCELLS)} are")
+    return canvas.pcell(PCELLS[model], w=um(fingers * finger_width), l=um(length), ng=fingers)
 
 
 def stripe_centres(canvas, pcell):
-    """Source and drain stripe centres of an unplaced nmos PCell."""
-    centres = [snap((b[0] + b[2]) / 2) for b in canvas.shapes_of(pcell, "Metal1")]
+    """Source and drain stripe centres of an unplaced nmos or pmos PCell."""
+    centres = [snap((b[0] + b[2]) / 2) for b in dict.fromkeys(canvas.shapes_of(pcell, "Metal1"))]
     return centres[0::2], centres[1::2]
 
 
@@ -162,18 +167,18 @@ def activ_width(canvas, pcell):
     return snap(activ[2] - activ[0])
 
 
-def nmos(canvas, model, fingers, finger_width, length, x, y, mirror=False, tag=""):
-    return Finger(canvas, nmos_pcell(canvas, model, fingers, finger_width, length), x, y, mirror, tag)
+def mos(canvas, model, fingers, finger_width, length, x, y, mirror=False, tag=""):
+    return Finger(canvas, mos_pcell(canvas, model, fingers, finger_width, length), x, y, mirror, tag)
 
 
 def row(canvas, items, y, gap=ACTIV_SPACE):
-    """Place nmos PCells left to right from x = 0 with their Activ gap apart.
+    """Place nmos or pmos PCells left to right from x = 0 with their Activ gap apart.
 
     items are (tag, model, fingers, finger_width, length, mirror); a mirrored one keeps its slot.
     """
     placed, x = [], 0.0
     for tag, model, fingers, finger_width, length, mirror in items:
-        pcell = nmos_pcell(canvas, model, fingers, finger_width, length)
+        pcell = mos_pcell(canvas, model, fingers, finger_width, length)
         width = activ_width(canvas, pcell)
         placed.append(Finger(canvas, pcell, x + width if mirror else x, y, mirror, tag))
         x = snap(x + width + gap)
@@ -241,3 +246,28 @@ def ptap_ring(canvas, x0, y0, x1, y1, width):
 
 def port(canvas, metal, x, y, name):
     canvas.label(metal, x, y, name)
+
+
+def capacitor(canvas, w, l, x, y):
+    """The kit's cmim with its MIM's lower-left corner at (x, y); returns its Metal5 bottom plate and
+    its TopMetal1 top plate."""
+    pcell = canvas.pcell("cmim", w=um(w), l=um(l))
+    trans = canvas.place(pcell, x, y)
+    return canvas.shapes_of(pcell, "Metal5", trans)[0], canvas.shapes_of(pcell, "TopMetal1", trans)[0]
+
+
+def resistor(canvas, model, w, l, x, y):
+    """A straight kit resistor (b 0) with its body's lower-left corner at (x, y); returns its lower and
+    upper Metal1 heads and its outline."""
+    pcell = canvas.pcell(model, w=um(w), l=um(l), b=0)
+    trans = canvas.place(pcell, x, y)
+    heads = canvas.shapes_of(pcell, "Metal1", trans)
+    outline = pcell.dbbox().transformed(trans)
+    return heads[0], heads[-1], (snap(outline.left), snap(outline.bottom), snap(outline.right), snap(outline.top))
+
+
+def tie(canvas, kind, x, y, w, l):
+    """A ptap1 or ntap1 with its lower-left corner at (x, y); returns its Metal1."""
+    pcell = canvas.pcell(kind, w=um(w), l=um(l))
+    trans = canvas.place(pcell, x, y)
+    return canvas.shapes_of(pcell, "Metal1", trans)[0]
