@@ -6,7 +6,7 @@ CELLS := lna_core lna_feedback
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all sizes schematics models layout signoff test schematic-update clean
+.PHONY: all sizes schematics models layout pictures signoff test schematic-update picture-update clean
 
 # bin/lysq size writes sizes.json before it exits 3 on a predicted miss, so
 # the target is deleted and the next make stops on the miss again.
@@ -35,7 +35,13 @@ $(CELLS:%=build/gds/%.gds) &: build/lna_uwb/sizes.json $(wildcard layout/*.py)
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	klayout -zz -r layout/lna_uwb.py -rd sizes=build/lna_uwb/sizes.json -rd out=build/gds
 
-signoff: sizes schematics models layout
+pictures: $(CELLS:%=build/pictures/%.svg)
+
+build/pictures/%.svg: build/gds/%.gds layout/picture.py
+	@mkdir -p build/pictures
+	klayout -zz -r layout/picture.py -rd gds=$< -rd out=$@
+
+signoff: sizes schematics models layout pictures
 	signoff run signoff/lna_uwb.toml
 
 # The committed schematics, sizes and package model are generated; this
@@ -44,6 +50,11 @@ schematic-update:
 	$(LYSQ) size $(SPEC) --out designs/lna_uwb
 	$(LYSQ) netlist $(SPEC) --out netlist
 	$(LYSQ) package $(SPEC) --out models
+
+# The committed pictures of the layouts are generated as well.
+picture-update: pictures
+	mkdir -p doc/layout
+	cp $(CELLS:%=build/pictures/%.svg) doc/layout/
 
 test:
 	tclsh tests/all.tcl
