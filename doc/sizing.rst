@@ -108,7 +108,7 @@ Steps 6 and 7 take turns, since the load sets the Miller capacitance and R_fM th
 
 9. The buffer, the decoupling and the bias:
 
-   * M3 has the designer's m3_width at buffer_current, with its drain fed from vdd_buf through 10 ohm of rsil, 4 um wide, which carries the specification's largest buffer current of 4 mA at half the kit's 2 mA/um for rsil. The resistor isolates M3's drain from vdd_buf's decoupling, through which the follower's current returns to the vss downbonds that M1's body shares. With eight downbonds and no resistor, mu fell under 1 near 7.4 GHz on a mismatch sample at ff_cold, and the package now has twelve as well (doc/design.rst, Stability over mismatch). C_sf is 20 times M3's gate capacitance, M3's gate is biased from vdd_buf through 20 kohm of rhigh, and C2 has a reactance of 0.2 x 50 ohm at the lower band edge. The sink M4 at L 0.2 um runs at 15 A/m and mirrors a diode M5 of one fortieth of its width, whose gate is bypassed by 4 pF.
+   * M3 has the designer's m3_width at buffer_current, with its drain fed from vdd_buf through 10 ohm of rsil. The process specification limits rsil by its contacts (section 2.7), and the kit's technology parameters give each head contact 0.11 mA. The resistor is therefore as wide as the head must be for the specification's buffer current of 4 mA at trim code 15 with three sigma of the plan's estimate, 4.98 mA, which takes 46 contacts and 15.6 um. It was 4 um wide, at half the 2 mA/um that the kit's rsil PCell states for the body, until the layout found that such a head holds 11 contacts, good for 1.21 mA. The resistor isolates M3's drain from vdd_buf's decoupling, through which the follower's current returns to the vss downbonds that M1's body shares. With eight downbonds and no resistor, mu fell under 1 near 7.4 GHz on a mismatch sample at ff_cold, and the package now has twelve as well (doc/design.rst, Stability over mismatch). C_sf is 20 times M3's gate capacitance, M3's gate is biased from vdd_buf through 20 kohm of rhigh, and C2 has a reactance of 0.2 x 50 ohm at the lower band edge. The sink M4 at L 0.2 um runs at 15 A/m and mirrors a diode M5 of one fortieth of its width, whose gate is bypassed by 4 pF.
    * Each supply gets the designer's decoupling_capacitance plain and four times that behind sqrt(L_bond/C) of rsil, 2 um wide, with L_bond the supply bond wire's inductance. The Q of the tank that the bond wire forms with them is computed at every corner from the cubic of the die node's admittance, and Lysq stops where it exceeds 2 (finding R6).
    * The bias (lib/lysq/bias.tcl) takes a reference diode of as many NMOS units as the legs hold at the default code, 22 + 12 = 34, so that the legs sum to I_ref there, each unit 0.3 um wide at L 4 um, and legs of 22 units always on and of 1, 2, 4 and 8 units behind switches of 0.5 um a unit at L 0.13 um. The PMOS diode has as many fingers of 4 um at L 1 um as carry I_ref at 6.25 uA each, eight, and the output into MB's cascode has the whole number of fingers nearest G = I1/(N I_ref) times the diode's, 20 for G of 2.501. The Vb2 branch takes the diode's current through its own eight fingers, and the buffer's sink the fingers nearest its reference current, twelve. The Vb2 branch's replica of M2 runs at M2's density, and its triode device has the width that carries the feed at 0.3 V of V_DS with its gate at Vb2, 0.3 V above the replica's V_GS, read from the triode tables at tt. Lysq stops where that width falls under the kit's 0.15 um, or where the branches (iref, the PMOS diode and its outputs) draw more than the reference branch of step 3 at code 15. It prints I1 from the ratios, I1 = N G I_ref (22 + code)/34, at codes 0, 12 and 15. R_B is 10 kohm of rhigh, MB's gate is bypassed by 4 pF, and Vb2 by 60 times M2's gate capacitance, 17.88 pF for the default design, so that M2's gate is near the AC ground that the model assumes.
 

@@ -7,7 +7,7 @@ LAYERS = {
     "Metal1": 8, "Via1": 19, "Metal2": 10, "Via2": 29, "Metal3": 30,
     "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67,
     "TopVia1": 125, "TopMetal1": 126, "TopVia2": 133, "TopMetal2": 134,
-    "NWell": 31, "MIM": 36, "EXTBlock": 111,
+    "NWell": 31, "MIM": 36, "EXTBlock": 111, "prBoundary": 189,
     }
 TEXT = 25
 GRID = 0.005
@@ -25,6 +25,10 @@ VIA = 0.19
 VIA_SPACE = 0.22
 VIA_ARRAY_SPACE = 0.29
 VIA_ENDCAP = 0.05
+TOP_VIA = 0.42
+TOP_VIA_SPACE = 0.42
+TOP_VIA_METAL5_ENCLOSURE = 0.1
+TOP_VIA_TOP_METAL_ENCLOSURE = 0.42
 
 
 def snap(value):
@@ -109,12 +113,56 @@ def vias(canvas, cut, x0, y0, x1, y1, margin=VIA_ENDCAP):
 
 
 def strap(canvas, bottom, top, x0, y0, x1, y1, margin=VIA_ENDCAP):
-    """Metal from bottom to top over one box, with via arrays between each pair."""
+    """Metal from bottom to top over one box, with via arrays between each pair; returns the count of
+    each cut."""
     low, high = METALS.index(bottom), METALS.index(top)
+    counts = {}
     for index in range(low, high + 1):
         canvas.box(METALS[index], x0, y0, x1, y1)
     for index in range(low, high):
-        vias(canvas, CUTS[(METALS[index], METALS[index + 1])], x0, y0, x1, y1, margin)
+        cut = CUTS[(METALS[index], METALS[index + 1])]
+        counts[cut] = vias(canvas, cut, x0, y0, x1, y1, margin)
+    return counts
+
+
+def top_vias(canvas, metal5, top_metal):
+    """TopVia1 in the overlap of a Metal5 box and a TopMetal1 box, held off both edges; returns the count."""
+    x0 = max(metal5[0] + TOP_VIA_METAL5_ENCLOSURE, top_metal[0] + TOP_VIA_TOP_METAL_ENCLOSURE)
+    y0 = max(metal5[1] + TOP_VIA_METAL5_ENCLOSURE, top_metal[1] + TOP_VIA_TOP_METAL_ENCLOSURE)
+    x1 = min(metal5[2] - TOP_VIA_METAL5_ENCLOSURE, top_metal[2] - TOP_VIA_TOP_METAL_ENCLOSURE)
+    y1 = min(metal5[3] - TOP_VIA_METAL5_ENCLOSURE, top_metal[3] - TOP_VIA_TOP_METAL_ENCLOSURE)
+    pitch = TOP_VIA + TOP_VIA_SPACE
+    nx = int((x1 - x0 + TOP_VIA_SPACE) / pitch + 1e-6)
+    ny = int((y1 - y0 + TOP_VIA_SPACE) / pitch + 1e-6)
+    if nx < 1 or ny < 1:
+        raise RuntimeError(f"no room for TopVia1 in {x1 - x0:.3f} x {y1 - y0:.3f} um")
+    sx = snap(x0 + (x1 - x0 - (nx * pitch - TOP_VIA_SPACE)) / 2)
+    sy = snap(y0 + (y1 - y0 - (ny * pitch - TOP_VIA_SPACE)) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            canvas.box("TopVia1", sx + i * pitch, sy + j * pitch, sx + i * pitch + TOP_VIA, sy + j * pitch + TOP_VIA)
+    return nx * ny
+
+
+def pad_stack(canvas, x0, y0, x1, y1):
+    """Metal1 to TopMetal1 over one pad; returns the count of each cut."""
+    counts = strap(canvas, "Metal1", "Metal5", x0, y0, x1, y1)
+    canvas.box("TopMetal1", x0, y0, x1, y1)
+    counts["TopVia1"] = top_vias(canvas, (x0, y0, x1, y1), (x0, y0, x1, y1))
+    return counts
+
+
+def head_stack(canvas, head, side, top, reach=0.44):
+    """Metal1 of a resistor head carried outward by reach (side -1 down, +1 up) and strapped to top;
+    returns the box and the count of each cut.
+
+    The default reach puts the first via row over the head's contacts and a second one beyond them."""
+    x0, y0, x1, y1 = head
+    if side < 0:
+        y0 = snap(y0 - reach)
+    else:
+        y1 = snap(y1 + reach)
+    return (x0, y0, x1, y1), strap(canvas, "Metal1", top, x0, y0, x1, y1)
 
 
 def via_stack(canvas, x, y, bottom, top, columns=1, rows=1):

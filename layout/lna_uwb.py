@@ -9,12 +9,18 @@ import pya
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import buffer
 import core
+import decoupling
 import feedback
+import load
 from records import SizesError, field
 
 
-DRAWERS = {"lna_core": core.draw, "lna_feedback": feedback.draw}
+DRAWERS = {
+    "lna_core": core.draw, "lna_feedback": feedback.draw, "lna_load": load.draw, "lna_buffer": buffer.draw,
+    "lna_decoupling": decoupling.draw,
+}
 
 
 def main():

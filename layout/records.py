@@ -68,6 +68,23 @@ def capacitor(devices_, name, cell):
     }
 
 
+def inductor(devices_, name, cell):
+    where = f"cells.{cell}.devices.{name}"
+    record = field(devices_, name, f"cells.{cell}.devices", dict)
+    if field(record, "model", where, str) != "inductor2":
+        raise SizesError(f"sizes.json: {where}.model is not inductor2")
+    spec = {
+        "w": float(field(record, "w", where, (int, float))),
+        "space": float(field(record, "space", where, (int, float))),
+        "diameter": float(field(record, "diameter", where, (int, float))),
+        "turns": field(record, "turns", where, int),
+        "nets": {terminal: field(record, terminal, where, str) for terminal in ("plus", "minus", "bulk")},
+    }
+    if spec["turns"] < 1:
+        raise SizesError(f"sizes.json: {where}.turns is {spec['turns']}")
+    return spec
+
+
 def ports_of(spec, cell, labels):
     """Check that the cell's ports are the nets that the drawing labels, and return them."""
     where = f"cells.{cell}"

@@ -70,6 +70,45 @@ namespace eval kit {
     test capacitor-sides-swapped {a 1.14 x 20 um MIM equals a 20 x 1.14 um one} -body {
         near [lysq::kit::capacitance cap_cmim 1.14e-6 20e-6 wcs 85] [lysq::kit::capacitance cap_cmim 20e-6 1.14e-6 wcs 85] 1e-12
     } -result 1
+    test head-contacts-hand {a 4 um head holds 11 contacts, (4 - 2 x 0.07 + 0.18)/0.34 rounded down} -body {
+        list [lysq::kit::head_contacts 4e-6] [lysq::kit::head_contacts 15.6e-6] [lysq::kit::head_contacts 15.59e-6] \
+            [lysq::kit::head_contacts 0.5e-6]
+    } -result {11 46 45 1}
+
+    test head-current-by-model {rsil's contacts carry 0.11 mA each, rppd's and rhigh's 0.30 mA, three on a 1 um head} -body {
+        list [format %.3f [expr {[lysq::kit::head_current rsil 4e-6] * 1e3}]] \
+            [format %.3f [expr {[lysq::kit::head_current rppd 4e-6] * 1e3}]] \
+            [format %.3f [expr {[lysq::kit::head_current rhigh 1e-6] * 1e3}]]
+    } -result {1.210 3.300 0.900}
+
+    test head-width-just-past {a current just past 46 rsil contacts takes the width of 47} -body {
+        set fits [lysq::kit::head_width rsil [expr {46 * 0.11e-3}]]
+        set past [lysq::kit::head_width rsil [expr {46 * 0.11e-3 + 1e-7}]]
+        list [format %.2f [expr {$fits * 1e6}]] [lysq::kit::head_contacts $fits] \
+            [format %.2f [expr {$past * 1e6}]] [lysq::kit::head_contacts $past]
+    } -result {15.60 46 15.94 47}
+
+    test head-garbled {an unknown model or a current that is no number stops} -body {
+        list [catch {lysq::kit::head_width nokit 1e-3} one] $one [catch {lysq::kit::head_width rsil abc} two] $two
+    } -match glob -result {1 {head_width: *nokit*} 1 {head_width: *abc*}}
+
+    # The kit's PCells read the same values from their technology file.
+    test head-from-kit {the head rule's values are the kit's technology parameters} -body {
+        package require json
+        set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout python sg13g2_pycell_lib sg13g2_tech.json]
+        set text [::slurp $path]
+        set values {}
+        foreach key {Cnt_d Cnt_a Cnt_b rsilG2_ikspec rppdG2_ikspec rhighG2_ikspec} {
+            if {![regexp "\"$key\": \"?(\[0-9.\]+)(m?)\"?" $text -> number milli]} {
+                error "$key is not in $path"
+            }
+            lappend values [expr {$milli eq "m" ? $number * 1e-3 : $number}]
+        }
+        lassign $values enclosure size space rsil rppd rhigh
+        list [expr {[dict create enclosure $enclosure size $size space $space] eq $lysq::kit::head}] \
+            [expr {$lysq::kit::contact_current eq [list rppd [format %.2fe-3 [expr {$rppd * 1e3}]] rsil [format %.2fe-3 [expr {$rsil * 1e3}]] rhigh [format %.2fe-3 [expr {$rhigh * 1e3}]]]}]
+    } -result {1 1}
+
     test check-resistor-passes {a resistor within the limits returns nothing} -body {
         lysq::kit::check_resistor r_f rppd 1e-6 3.6e-6 0
     } -result {}

@@ -54,6 +54,14 @@ namespace eval lysq::kit {
         cap_cmim {side {1.14 1000.0} area {1.3 5625.0}}
     }
 
+    # A resistor's head holds one row of contacts across its width, placed as
+    # the PCells place them (Cnt_d, Cnt_a and Cnt_b of the kit's technology
+    # parameters, in um). The process specification limits rsil by its
+    # contacts, and the kit's technology parameters give each head contact
+    # 0.11 mA on rsil and 0.30 mA on rppd and rhigh.
+    variable head {enclosure 0.07 size 0.16 space 0.18}
+    variable contact_current {rppd 0.30e-3 rsil 0.11e-3 rhigh 0.30e-3}
+
     # range of the temperature coefficients
     variable temperatures {-40 125}
 
@@ -87,6 +95,32 @@ namespace eval lysq::kit {
         Within $where "$model length" [expr {$l * 1e6}] " um" {*}[dict get $limit side]
         Within $where "$model area" [expr {$w * $l * 1e12}] " um2" {*}[dict get $limit area]
         return
+    }
+
+    proc head_contacts {w} {
+        variable head
+        number head_contacts w $w
+        dict with head {}
+        set count [expr {int(floor(($w * 1e6 - 2 * $enclosure + $space + 1e-9) / ($size + $space)))}]
+        expr {max($count, 1)}
+    }
+
+    proc head_current {model w} {
+        variable contact_current
+        Model head_current $model {rppd rsil rhigh}
+        expr {[head_contacts $w] * [dict get $contact_current $model]}
+    }
+
+    # the least width, on the 10 nm grid, whose heads carry CURRENT
+    proc head_width {model current} {
+        variable head
+        variable contact_current
+        Model head_width $model {rppd rsil rhigh}
+        number head_width current $current
+        dict with head {}
+        set contacts [expr {int(ceil($current / [dict get $contact_current $model] - 1e-9))}]
+        set w [expr {($contacts * ($size + $space) - $space + 2 * $enclosure) * 1e-6}]
+        expr {ceil($w * 1e8 - 1e-6) * 1e-8}
     }
 
     proc resistance {model w l b corner temperature} {

@@ -58,11 +58,10 @@ namespace eval lysq::sizing {
     # isolates it from vdd_buf's decoupling: the follower's current returns
     # through that decoupling and the vss downbonds that M1's body shares,
     # and with eight downbonds and no resistor this loop put mu under 1 near
-    # 7.4 GHz on a mismatch sample at ff_cold. The width carries the
-    # specification's largest buffer current at half the kit's 2 mA/um for
-    # rsil.
+    # 7.4 GHz on a mismatch sample at ff_cold. Its heads' contacts carry the
+    # specification's buffer current at the top trim code plus three sigma
+    # of the plan's estimate.
     variable drain_resistance 10.0
-    variable drain_width 4e-6
 
     # the side of the largest square cap_cmim
     variable largest_side 75e-6
@@ -438,7 +437,8 @@ namespace eval lysq::sizing {
         variable pi
         variable follower_gate_resistance
         variable drain_resistance
-        variable drain_width
+        variable top_code
+        variable mismatch_sigma
         variable coupling_ratio
         variable output_reactance
         variable sink_length
@@ -462,7 +462,8 @@ namespace eval lysq::sizing {
         set c_sf [capacitor c_sf [expr {$coupling_ratio * [dict get $m3 c_gg]}]]
         set c2 [capacitors c2 [expr {1.0 / (2 * $pi * [dict get $spec band_low] * $output_reactance * $termination)}]]
         set r_gate [resistor r_gate rhigh $follower_gate_resistance 1e-6 0]
-        set r_drain [resistor r_drain rsil $drain_resistance $drain_width 0]
+        set drain_current [expr {$ceiling * [trim_scale $top_code] * (1 + 3 * $mismatch_sigma)}]
+        set r_drain [resistor r_drain rsil $drain_resistance [lysq::kit::head_width rsil $drain_current] 0]
 
         set diode_fingers [expr {int(ceil($current / $sink_density / ($sink_ratio * $finger) - 1e-9))}]
         set diode_width [expr {$diode_fingers * $finger}]
