@@ -1,7 +1,7 @@
 SPEC := designs/lna_uwb/spec.tcl
 LYSQ := bin/lysq
 SOURCES := $(LYSQ) $(wildcard lib/lysq/*.tcl) $(wildcard data/*.csv)
-CELLS := lna_core lna_feedback lna_load lna_buffer lna_decoupling
+CELLS := lna_core lna_feedback lna_load lna_buffer lna_decoupling lna_bias
 
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

@@ -179,10 +179,10 @@ class Finger:
         self.tag = tag
         self.trans = canvas.place(pcell, x, y, mirror)
         self.activ = max(canvas.shapes_of(pcell, "Activ", self.trans), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
-        self.polys = sorted(canvas.shapes_of(pcell, "GatPoly", self.trans))
+        self.polys = sorted(dict.fromkeys(canvas.shapes_of(pcell, "GatPoly", self.trans)))
         self.sources, self.drains = [], []
         # the PCell draws the source first, so even stripes are sources whatever the mirror;
-        # the pmos PCell draws each stripe twice
+        # the pmos PCell draws each stripe and its first poly stripe twice
         for rank, box in enumerate(dict.fromkeys(canvas.shapes_of(pcell, "Metal1"))):
             centre = snap(pya.DBox(*box).transformed(self.trans).center().x)
             (self.sources if rank % 2 == 0 else self.drains).append(centre)

@@ -9,6 +9,7 @@ import pya
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import bias
 import buffer
 import core
 import decoupling
@@ -19,7 +20,7 @@ from records import SizesError, field
 
 DRAWERS = {
     "lna_core": core.draw, "lna_feedback": feedback.draw, "lna_load": load.draw, "lna_buffer": buffer.draw,
-    "lna_decoupling": decoupling.draw,
+    "lna_decoupling": decoupling.draw, "lna_bias": bias.draw,
 }
 
 

@@ -42,14 +42,14 @@ namespace eval layout {
         set out [file join [temporaryDirectory] layout_good]
         lassign [klayout $committed $out] code output
         set drawn {}
-        foreach cell {lna_core lna_feedback lna_load lna_buffer lna_decoupling} {
+        foreach cell {lna_core lna_feedback lna_load lna_buffer lna_decoupling lna_bias} {
             lappend drawn [expr {[file size [file join $out $cell.gds]] > 0}] \
                 [regexp "$cell: \\S+$cell.gds, \[0-9.\]+ x \[0-9.\]+ um" $output]
         }
         list $code $drawn
     } -cleanup {
         file delete -force $out
-    } -result {0 {1 1 1 1 1 1 1 1 1 1}}
+    } -result {0 {1 1 1 1 1 1 1 1 1 1 1 1}}
     test missing-sizes {a missing sizes.json stops and writes nothing} -body {
         set out [file join [temporaryDirectory] layout_missing]
         lassign [klayout [file join [temporaryDirectory] nowhere.json] $out] code output
@@ -68,6 +68,16 @@ namespace eval layout {
         segments_odd    {lna_uwb.py: sizes.json: cells.lna_core: the segments of m1 and m2 are not even}
         no_segments     {lna_uwb.py: sizes.json: cells.lna_core.devices.m1.segments is missing}
         other_model     {lna_uwb.py: sizes.json: cells.lna_core.devices.m1.model is sg13_lv_pmos; the layout draws sg13_lv_nmos only}
+        load_inductor   {lna_uwb.py: sizes.json: cells.lna_load.devices.l_load.model is not inductor2}
+        load_turns      {lna_uwb.py: sizes.json: cells.lna_load.devices.l_load.turns is 0}
+        load_series     {lna_uwb.py: sizes.json: cells.lna_load: l_load's plus is not r_load's minus (load_middle)}
+        buffer_drain    {lna_uwb.py: sizes.json: cells.lna_buffer.devices.r_drain.model is not rsil}
+        buffer_port     {lna_uwb.py: sizes.json: cells.lna_buffer.ports names bulk, which lna_buffer does not have}
+        damped_count    {lna_uwb.py: sizes.json: cells.lna_decoupling.devices.c_damped.count is 2; *}
+        decoupling_port {lna_uwb.py: sizes.json: cells.lna_decoupling.ports lacks vss}
+        bias_unit       {lna_uwb.py: sizes.json: cells.lna_bias.devices.always is not drawn in units of the reference's 0.3 x 2.0 um}
+        bias_drains     {lna_uwb.py: sizes.json: cells.lna_bias: the mirror's drains are not nets of their own}
+        bias_trim_gate  {lna_uwb.py: sizes.json: cells.lna_bias: two trim switches share a gate}
     } {
         test $name "a sizes.json with $name stops and writes nothing" -body {
             set out [file join [temporaryDirectory] layout_$name]
