@@ -1,7 +1,7 @@
 lna_uwb design
 ==============
 
-lna_uwb is the resistive shunt-feedback cascode LNA of the plan, for 3.1 to 5 GHz at 1.2 V on IHP SG13G2. The input transistor M1 under its cascode M2 drives a load of R_load in series with an inductor to vdd, R_f in series with C_f feeds the drain of M2 back to the gate of M1, and a source follower passes the out node to the 50 ohm rf_out port. Off-chip L_g and L_s, in the package model, complete the input match. The block is a schematic of seven cells, written by ``bin/lysq netlist``. Two of them are laid out and pass drc, lvs and pex in ``signoff run signoff/lna_uwb.toml``. The bias is the plan's binary trim mirror, set by the pins trim0 to trim3, which every bench drives from a model of the trim register. Every part and row that is not built or not met stands in signoff/pending.
+lna_uwb is the resistive shunt-feedback cascode LNA of the plan, for 3.1 to 5 GHz at 1.2 V on IHP SG13G2. The input transistor M1 under its cascode M2 drives a load of R_load in series with an inductor to vdd, R_f in series with C_f feeds the drain of M2 back to the gate of M1, and a source follower passes the out node to the 50 ohm rf_out port. Off-chip L_g and L_s, in the package model, complete the input match. The block is a schematic of seven cells, written by ``bin/lysq netlist``. The six cells under the top are laid out by layout/lna_uwb.py and pass drc and lvs in ``signoff run signoff/lna_uwb.toml``, and all but lna_load pass pex, which waits for the project's own extraction of the inductor. The block itself is not laid out yet. The bias is the plan's binary trim mirror, set by the pins trim0 to trim3, which every bench drives from a model of the trim register. Every part and row that is not built or not met stands in signoff/pending.
 
 Cells
 -----
@@ -20,16 +20,16 @@ Cells
      - laid out
    * - lna_load
      - R_load (rppd) at the out node and the inductor2 L_load between it and vdd
-     - schematic
+     - laid out
    * - lna_buffer
      - C_sf, M3's gate resistor (rhigh), the follower M3 with its drain resistor (rsil), its sink M4 mirrored from the diode M5, the sink's bypass, C2
-     - schematic
+     - laid out
    * - lna_decoupling
      - a plain cap_cmim and a second cap_cmim behind an rsil damping resistor, once on vdd and once on vdd_buf
-     - schematic
+     - laid out
    * - lna_bias
      - iref's NMOS diode, the 22 always-on legs and the legs of 1, 2, 4 and 8 units behind the trim switches, the PMOS diode with outputs to MB's cascode, the Vb2 branch and the buffer's sink, the Vb2 branch of an M2 replica over a triode device, R_B (rhigh) and the bypass capacitors of MB's gate and Vb2
-     - schematic
+     - laid out
    * - lna_uwb
      - C1 from rf_in to the gate and an instance of each cell, lna_decoupling twice
      - schematic
@@ -84,7 +84,7 @@ All sizes come from designs/lna_uwb/spec.tcl through ``bin/lysq size``, which pr
      - 3.0 mA
    * - R_drain
      - rsil, from vdd_buf to M3's drain
-     - 4 x 4.45 um
+     - 15.6 x 21.025 um
      - 10.0 ohm
    * - M4, M5
      - sg13_lv_nmos, L 0.2 um
@@ -135,6 +135,8 @@ The load moved again when the model took the corners' TopMetal sheet resistances
 
 The bias moved with the fifth review's finding F4, the core current at trim code 15 over mismatch at ff_cold (doc/trim_bench.rst, Core current over mismatch). Lysq now predicts the core current's mean and sigma at every corner and code and lowers I1 until the mean plus three sigma fits 8 mA, and the schematic writes M1, M2, MB and MB's cascode as the instances that the layout draws. M1 went from 94 to 92 fingers, N from 47 to 46 and I1 by the mirror's ratios from 5.875 to 5.750 mA. With less current the headroom allowed R_load of 59.7 ohm, and the least S21 that Lysq predicts at ss_hot rose from 12.00 to 12.02 dB. On the schematic, S21 at ss_hot went from 11.69 to 11.72 dB, the worst S11 from -11.87 dB at ff_cold to -11.96 dB at ss_hot, NF at ss_hot from 2.37 to 2.41 dB and IIP3 at ss_hot from -7.91 to -7.99 dBm.
 
+The drain resistor widened with the layout of lna_buffer. The process specification limits rsil by its contacts, and the kit's technology parameters give each head contact 0.11 mA, so the former resistor of 4 um, whose head holds 11 contacts, carried 1.21 mA where the buffer draws up to 4.14 mA. Lysq now makes R_drain as wide as the head must be for 4.98 mA (doc/sizing.rst), 15.6 um, and 21.025 um long for the same 10 ohm. The least S21 that Lysq predicts at ss_hot fell from 12.020 to 12.017 dB. In the ``signoff run signoff/lna_uwb.toml`` that ``make`` ran on the layout landing, S21 at ss_hot went from 11.72 to 11.71 dB and the worst S11 from -11.96 to -11.95 dB at ss_hot. Every other row of the schematic kept its figure at the digits of the tables below.
+
 Gain budget
 -----------
 
@@ -179,7 +181,7 @@ At ss_hot with I1 three sigma high, V_DS of M2 is 0.351 V, and 0.374 V at code 1
 Schematic figures
 -----------------
 
-The figures below are from ``signoff run signoff/lna_uwb.toml`` on the committed schematic of the bias mend, which runs the sp bench at each corner on the nominal sample and on 20 mismatch samples. The sp bench and its tests are described in doc/sp_bench.rst.
+The figures below are from ``signoff run signoff/lna_uwb.toml`` on the committed schematic of the layout landing, which runs the sp bench at each corner on the nominal sample and on 20 mismatch samples. They equal those of the bias mend but for S11 and S21 at ss_hot. The sp bench and its tests are described in doc/sp_bench.rst.
 
 .. list-table::
    :header-rows: 1
@@ -193,15 +195,15 @@ The figures below are from ``signoff run signoff/lna_uwb.toml`` on the committed
    * - s11
      - at most -10 dB
      - -13.41
-     - -11.96
+     - -11.95
      - -12.03
-     - 1.96 dB at ss_hot
+     - 1.95 dB at ss_hot
    * - s21
      - at least 10 dB
      - 12.08
-     - 11.72
+     - 11.71
      - 12.39
-     - 1.72 dB at ss_hot
+     - 1.71 dB at ss_hot
    * - band_low
      - at most 3.1 GHz
      - 0.96
@@ -259,7 +261,7 @@ Over the 20 mismatch samples of each corner, the figures spread as follows. The 
      - 1.113 to 1.115
      - 1.110 to 1.112
 
-Each of these rows stays in signoff/pending until it holds after extraction. S21 at ss_hot lies 0.30 dB under the prediction of 12.02 dB. ``bin/lysq verify``, with its ideal bias at the sizing's I1, differs from the prediction by up to 0.33 dB there, and the real bias carries I1 under the sizing's 5.753 mA at ss_hot (Operating point). The two were not taken apart. The least mu and its margin are discussed under Stability over mismatch below.
+Each of these rows stays in signoff/pending until it holds after extraction. S21 at ss_hot lies 0.31 dB under the prediction of 12.02 dB. ``bin/lysq verify``, with its ideal bias at the sizing's I1, differs from the prediction by up to 0.33 dB there, and the real bias carries I1 under the sizing's 5.753 mA at ss_hot (Operating point). The two were not taken apart. The least mu and its margin are discussed under Stability over mismatch below.
 
 An earlier sizing of the change that sized the load bypassed Vb2 with 4 pF, which the model does not see, since it holds M2's gate at AC ground. The schematic then gave S11 of -10.75 dB at ff_cold, and -12.2 dB with a bypass of 20 pF. The stiffer bypass also raised S21's peak above the band at ff_cold by about 0.8 dB, and with the load of that sizing (52.1 ohm and 3.45 nH, a peaking limit of 2 dB) the lower -3 dB edge rose to 3.8 GHz. Vb2's bypass is therefore 60 times M2's gate capacitance. The peaking limit was 1.5 dB until the inductor model took the corners' metal, which raised the spiral's Q at ff_cold to 11.34 and left no load of 12 dB at ss_hot within 1.5 dB. At 1.7 dB the lower -3 dB edge at ff_cold moved from 1.68 to 2.38 GHz, still 0.72 GHz under the row's 3.1 GHz, and mu at ff_cold stayed at 1.022. A limit of 2 dB picks the same load. After the bias mend the pick peaks by 1.44 dB and the edge lies at 1.70 GHz.
 
@@ -934,6 +936,8 @@ lna_core
 
 M1 and MB share one row between the two dummies, in the order dummy, M1 (20 fingers), MB, M1 (54), MB, M1 (20), dummy. The two MB fingers sit at equal distances either side of the row's centre, so that they share M1's centroid and spread. M2 stands in a second row above, split so that its source stripes lie straight over M1's drains, and each MC finger stands over its MB finger. The mid node is a Metal1 bar between the rows, joined by a Metal2 band. M1's gate is a poly bar with a contact on every finger under a Metal2 strap. The src and out straps are Metal3 and Metal4, fed by Metal2 strips that stay off the opposite stripes. A ptap1 ring surrounds both rows.
 
+.. image:: layout/lna_core.svg
+
 lna_feedback
 ------------
 
@@ -955,10 +959,137 @@ lna_feedback
 
 R_f runs from out to the internal node feedback, which is C_f's Metal5 bottom plate, and C_f's TopMetal1 top plate is the gate port. The bottom plate's capacitance to the substrate thus hangs behind R_f and not on the gate.
 
+.. image:: layout/lna_feedback.svg
+
+lna_load
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - net
+     - label
+   * - out
+     - R_load's far end, the cascode's drain in the block
+     - TopMetal1, bottom edge
+   * - vdd
+     - the spiral's second lead
+     - TopMetal1, bottom edge
+   * - vss
+     - the spiral's substrate terminal and R_load's bulk, through a ptap1
+     - Metal1, bottom edge
+
+The kit's inductor2 PCell draws the spiral with its underpass and fill exclusion, w 5.5 um, s 2.1 um, d 100.22 um and four turns, 156.88 um across its outer turn. A clear ring as wide as the spiral's diameter, 100.22 um, surrounds it, and only the spiral's two TopMetal1 leads cross it. load_mid is the PCell's LA lead, which runs down into R_load's upper head just outside the ring. R_load stands upright, and its lower head continues on TopMetal1, 10 um wide, to the bottom edge as out. The LB lead runs down to the bottom edge as vdd. Each head of R_load is a pad stacked from Metal1 to TopMetal1. The generator stops if any shape other than the leads falls inside the ring, and it marks the ring's box on prBoundary so that the block keeps it clear.
+
+.. image:: layout/lna_load.svg
+
+lna_buffer
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - net
+     - label
+   * - out
+     - C_sf's top plate, the cascode's drain in the block
+     - TopMetal1, top edge
+   * - rf_out
+     - C2's bottom plate
+     - TopMetal1, top edge
+   * - vdd_buf
+     - R_drain's and R_gate's far ends
+     - Metal3, bottom edge
+   * - sink_gate
+     - the gates of M4 and M5, the bias's sink output and C_sink's top plate
+     - TopMetal1, bottom edge
+   * - vss
+     - sources of M4 and M5, the ptap1 ring, the bulks
+     - Metal3, bottom edge
+
+The sink row holds, left to right, a dummy, 20 fingers of M4, the diode M5, the other 20 fingers of M4 and a dummy, every finger 5 um by 0.2 um in one orientation, so that M5 sees the same neighbours as M4. One poly bar joins their gates, and M5's drain drops into it. M3's 24 fingers stand in a row above, centred on M5, and the follower_source band between the rows joins M4's drains to M3's sources on Metal1 to Metal3. A ptap1 ring surrounds both rows. M3's gate is a poly bar over its row, stacked to Metal5 right under C_sf's bottom plate. C_sink, C_sf and C2 stand left, above and right of the ring. R_drain stands left of the ring with its upper head level with M3's drain strap, and R_gate beside it under C_sf. The RF path runs from out through C_sf to M3's gate, and from the band through a stack at the ring's right to C2's top plate.
+
+.. image:: layout/lna_buffer.svg
+
+lna_decoupling
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - net
+     - label
+   * - supply
+     - the plain capacitor's top plate and R_damping's far end
+     - TopMetal1, left edge
+   * - vss
+     - every bottom plate and the resistor's bulk
+     - Metal5, left edge
+
+The four capacitors stand in a square, the plain one at the lower left and the three damped ones in the other places, their Metal5 bottom plates joined into one vss sheet. TopMetal1 bridges join the damped top plates. R_damping stands in the room that the smaller plain capacitor leaves, between its top plate and the lower damped one, with a stack from Metal1 to TopMetal1 on each head. supply leaves on TopMetal1 as wide as the plain capacitor, right over vss on Metal5, so that the supply's return through each capacitor is short and wide. The block places the cell twice, on vdd and on vdd_buf.
+
+.. image:: layout/lna_decoupling.svg
+
+lna_bias
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - net
+     - label
+   * - iref
+     - the reference diode's drain through its switch, and every NMOS mirror gate
+     - Metal4, left edge
+   * - trim0 to trim3
+     - the gates of the leg switches
+     - Metal2, left edge
+   * - vss
+     - the NMOS sources and the ptap1 ring
+     - Metal1, left edge
+   * - vdd
+     - the PMOS sources, the NWell and the always-on switches' gates
+     - Metal4, bottom edge
+   * - gate
+     - R_B's far end, M1's gate in the block
+     - Metal2, bottom edge
+   * - bias
+     - the PMOS output, R_B and C_bias, MB's gate in the block
+     - Metal4, bottom edge
+   * - vb2
+     - the PMOS feed, the Vb2 branch and its bypass
+     - Metal4, bottom edge
+   * - sink_gate
+     - the PMOS sink output, the buffer's sink diode in the block
+     - Metal4, bottom edge
+
+The NMOS mirror is 71 unit devices of 0.3 um by 4 um, one finger each: 34 of the reference diode (R), 22 always-on (A) and 8, 4, 2 and 1 of the legs behind trim3 to trim0. They stand in three rows of 23, 25 and 23 units, padded with dummies (d) to 27 places, every dummy's terminals on vss. The single unit of trim0's leg sits at the array's centre, and every other group lies in pairs placed point-symmetrically about it, dealt along a path that snakes through one half of the array so that no group runs more than two units in a row. Top row first, the array reads as follows.
+
+.. code-block:: text
+
+   ddRAR3ARRA2RAR3RARAR1RAR3dd
+   dRARAR2RA3RAR0RAR3AR2RARARd
+   dd3RAR1RARAR3RAR2ARRA3RARdd
+
+The PMOS mirror is drawn in pairs of 4 um by 1 um fingers around one drain: the diode (D, 4 pairs), the output to MB (O, 10), the Vb2 feed (F, 4) and the buffer's sink feed (S, 6), in two rows of one NWell with dummy pairs (d) at the ends, point-symmetric about the array's centre.
+
+.. code-block:: text
+
+   dOSDOFOSODFSOd
+   dOSFDOSOFODSOd
+
+The layout script computes both patterns from the unit counts in sizes.json, prints them, and stops if any group's centroid lies off its array's centre. The gates of each row's units are joined by a poly bridge under a Metal2 iref line, and each group's drains reach a Metal2 track of their own that spans every row alike. The switches stand in one row each at the sizes' finger counts, left of the array, with trim0 to trim3 entering at the left edge. The Vb2 branch (the replica of M2 over the triode device) and R_B in rhigh stand at the right. C_bias and the three Vb2 bypass capacitors form a square above the devices, their bottom plates joined on Metal5 and tied to the ring through three stacks.
+
+.. image:: layout/lna_bias.svg
+
 Layout figures
 --------------
 
-The sizes are printed by the layout script. The areas and capacitances are from the ``signoff run signoff/lna_uwb.toml`` that ``make`` ran on the bias mend, whose extraction by Magic holds capacitance only. M1's row lost two fingers in that change, and the cell became 1.02 um narrower. The layout script measures lna_core on its ptap1 ring, 56.58 x 16.26 um, while signoff takes the whole drawn box with the ring's pSD implant, 924 um2. The layout draws M1 and M2 in the segments that sizes.json gives, which are the instances of the schematic, and each of MB's fingers as an island of its own.
+Each picture above is doc/layout/CELL.svg, drawn by layout/picture.py from the cell's GDS, which ``make picture-update`` renews and ``signoff run`` compares with the one that ``make`` has just drawn. The areas and wiring capacitances are from the ``signoff run signoff/lna_uwb.toml`` that ``make`` ran on the layout landing, whose extraction by Magic holds capacitance only. signoff takes each cell's whole drawn box, implants included, so its area can exceed the box that the layout script prints (lna_core measures 56.58 x 16.26 um on its ptap1 ring, and 924 um2 with the ring's pSD). lna_load's area is set by the inductor's clear ring, and its wiring capacitance waits for the project's own extraction. The layout draws M1 and M2 in the segments that sizes.json gives, which are the instances of the schematic, and each of MB's fingers as an island of its own.
 
 .. list-table::
    :header-rows: 1
@@ -967,23 +1098,160 @@ The sizes are printed by the layout script. The areas and capacitances are from 
      - size (um)
      - area (um2)
      - wiring capacitance (fF)
-     - largest couplings (fF)
+     - lvs
    * - lna_core
      - 56.6 x 16.3
      - 924
      - 198
-     - mid to src 55, mid to out 35, gate to vss 20, vb2 to vss 14, gate to src 14
+     - 12 devices and 6 ports match
    * - lna_feedback
      - 45.7 x 37.7
      - 1723
      - 25
-     - feedback to vss 15, gate to vss 5, gate to feedback 3
+     - 2 devices and 3 ports match
+   * - lna_load
+     - 357.3 x 368.4
+     - 131640
+     - not extracted
+     - 2 devices and 3 ports match, by the kit's KLayout deck
+   * - lna_buffer
+     - 171.1 x 75.2
+     - 12865
+     - 272
+     - 8 devices and 5 ports match
+   * - lna_decoupling
+     - 135.6 x 135.6
+     - 18395
+     - 53
+     - 5 devices and 2 ports match
+   * - lna_bias
+     - 129.2 x 147.9
+     - 19103
+     - 404
+     - 23 devices and 11 ports match
+
+The largest couplings of lna_core are mid to src 55 fF, mid to out 35 fF, gate to vss 20 fF, vb2 to vss 14 fF and gate to src 14 fF, and those of lna_feedback are feedback to vss 15 fF, gate to vss 5 fF and gate to feedback 3 fF. LVS merges parallel devices and drops dummies whose terminals are all on one net, so lna_bias's 71 mirror units compare as the schematic's six devices, M4's two halves as one, and the dummies of lna_buffer and lna_bias not at all.
+
+Current density
+---------------
+
+Every wire that carries DC current stays within the limits of the SG13G2 Process Specification, section 2.15, Maximum Current Densities, which hold for 11 years at 105 C and so cover 85 C. The resistor bodies are held to the same document's sections 2.7 to 2.9. rsil's current is limited by its contacts there, and the kit's technology parameters give a resistor head's contact 0.11 mA on rsil and 0.30 mA on rppd and rhigh. The kit's resistor PCells draw each head's contacts as one bar, which is counted as the contacts that the kit's own rule fits across the width. The currents are those at trim code 15 plus three sigma from the 200-sample study at ff_cold (doc/trim_bench.rst, Core current over mismatch): 7.82 mA of core current, all of which the load carries, and 4.14 mA in the buffer. The counts are those that the layout script prints. The table gives the item of each path that comes nearest its limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - wire
+     - layer, width or count
+     - current
+     - density
+     - limit
+   * - lna_load
+     - R_load's body
+     - rppd, 10 um
+     - 7.82 mA
+     - 0.78 mA/um
+     - 1.2 mA/um (section 2.8)
+   * - lna_load
+     - R_load's head contacts
+     - 29 a head
+     - 7.82 mA
+     - 0.27 mA a contact
+     - 0.30 mA
+   * - lna_load
+     - R_load's head and pad
+     - Metal1, 9.96 um
+     - 7.82 mA
+     - 0.79 mA/um
+     - 1 mA/um
+   * - lna_load
+     - pad stacks
+     - 105 of each of Via1 to Via4, 22 TopVia1
+     - 7.82 mA
+     - 0.074 and 0.36 mA a via
+     - 0.4 and 1.4 mA
+   * - lna_load
+     - spiral and its leads
+     - TopMetal2 and TopMetal1, 5.5 um
+     - 7.82 mA
+     - 1.42 mA/um
+     - 16 and 15 mA/um
+   * - lna_load
+     - spiral's via arrays
+     - 4 TopVia2 an array
+     - 7.82 mA
+     - 1.96 mA a via
+     - 10 mA
+   * - lna_buffer
+     - R_drain's body
+     - rsil, 15.6 um
+     - 4.14 mA
+     - 0.27 mA/um
+     - 2 mA/um (the kit's rsil PCell)
+   * - lna_buffer
+     - R_drain's head contacts
+     - 46 a head
+     - 4.14 mA
+     - 0.090 mA a contact
+     - 0.11 mA
+   * - lna_buffer
+     - R_drain's head stacks
+     - 76 each of Via1 and Via2
+     - 4.14 mA
+     - 0.054 mA a via
+     - 0.4 mA
+   * - lna_buffer
+     - M3's drain stripes
+     - Metal1, 0.21 um, under a Metal2 strip with a Via1 column
+     - 0.345 mA a stripe
+     - 96 % of the line's limit if it all left at one end
+     - 0.36 mA
+   * - lna_buffer
+     - follower_source band, worst sideways flow
+     - Metal1, Metal2 and Metal3, 1.2 um each
+     - 1.07 mA
+     - 0.89 mA/um if one layer carried it all
+     - 1 mA/um on Metal1
+   * - lna_buffer
+     - vss drop to the port
+     - Metal3, 3.0 um
+     - 4.14 mA
+     - 1.38 mA/um
+     - 2 mA/um
+   * - lna_buffer
+     - M4's drain stripes into the band
+     - Metal1, 0.16 um
+     - 0.21 mA a stripe
+     - 57 % of the line's limit
+     - 0.36 mA
+   * - lna_bias
+     - vdd port stub
+     - Metal4, 1 um
+     - 0.68 mA
+     - 0.68 mA/um
+     - 2 mA/um
+   * - lna_bias
+     - vdd stack
+     - 4 each of Via1 to Via3
+     - 0.68 mA
+     - 0.17 mA a via
+     - 0.4 mA
+   * - lna_bias
+     - Vb2 feed into the branch
+     - Metal1, 0.26 um
+     - 0.2 mA
+     - 56 % of the line's limit
+     - 0.36 mA
+
+lna_bias's currents are bounds: 0.2 mA for each PMOS output, where the ratios give 0.14 mA to MB, 0.05 mA to the Vb2 branch and 0.08 mA to the buffer's sink at code 15, and 0.68 mA in vdd. The NMOS legs and the reference carry about 55 uA together. lna_decoupling carries no DC current.
 
 Known weaknesses
 ----------------
 
 Each MB finger is a diffusion island of its own, while M1's fingers come in runs of 20 and 52, so the diffusion-edge stress of MB differs from M1's and the 1:46 ratio carries a systematic offset that this layout cannot remove. MB's source is tied to vss at the ring while M1's current flows through the src strap, whose drop was estimated at about 2 mV at its far end for the earlier row of 80 fingers, which lowers I1 by about 1 %. That estimate and the two below were made for the 80-finger row and are not redone for 92 fingers. The op bench measures the first two once it runs on the extracted block. The extraction holds no wire resistance, so the gate resistance (estimated at 0.6 ohm of strap and about 1 ohm of poly fingers contacted at one end) is not in the extracted netlist. M2's source stripes carry up to an estimated 0.29 mA at their root, 81 % of the process specification's limit for 0.16 um Metal1.
 
-The bias has weaknesses of its own. The Vb2 feed works at 0.13 to 0.16 V of V_SD at the slow corners and crossings, at the edge of saturation, and carries up to 12 % less than its ratio at code 12 and 15 % less at code 15. The branch corrects itself, but Vb2 then follows vdd more than a saturated feed would let it. At code 0 the op bench reads I1 4.5 % above the mirror's ratios at tt, within about 0.5 % of the bound of the test that holds Lysq's arithmetic to the bench. The buffer's sink is fed from the trimmed diode, so the buffer's current follows the trim code as the core current does. The post script's V_DSsat reads M1's margin 3 to 6 mV above the kit's own on the nominal samples, and up to 7.6 mV above that of M1's middle instance over the samples of op_mismatch, so a figure of m1_saturation under about 8 mV does not prove saturation. The sizing's first pass takes the plan's sigma of 4.8 % without a margin, and later passes lower I1 on Lysq's prediction of the core current over mismatch (doc/sizing.rst). The 200-sample run of op_mismatch gives I1 a sigma of 4.4 % at tt. lna_bias has no layout yet, so the unit devices, the common-centroid placement of the reference and the legs, and their matching are not drawn.
+The bias has weaknesses of its own. The Vb2 feed works at 0.13 to 0.16 V of V_SD at the slow corners and crossings, at the edge of saturation, and carries up to 12 % less than its ratio at code 12 and 15 % less at code 15. The branch corrects itself, but Vb2 then follows vdd more than a saturated feed would let it. At code 0 the op bench reads I1 4.5 % above the mirror's ratios at tt, within about 0.5 % of the bound of the test that holds Lysq's arithmetic to the bench. The buffer's sink is fed from the trimmed diode, so the buffer's current follows the trim code as the core current does. The post script's V_DSsat reads M1's margin 3 to 6 mV above the kit's own on the nominal samples, and up to 7.6 mV above that of M1's middle instance over the samples of op_mismatch, so a figure of m1_saturation under about 8 mV does not prove saturation. The sizing's first pass takes the plan's sigma of 4.8 % without a margin, and later passes lower I1 on Lysq's prediction of the core current over mismatch (doc/sizing.rst). The 200-sample run of op_mismatch gives I1 a sigma of 4.4 % at tt.
+
+The layouts of the other cells carry these weaknesses. The schematic writes the reference diode, the always-on legs and each binary leg as one instance with its fingers, and the kit's model draws length and width once an instance, while the layout draws 71 unit devices, which an extraction writes as 71 instances drawing apart. The mismatch rows judge the schematic's draws, which overstate the spread of the drawn mirror. signoff's LVS takes inductor2's two leads as interchangeable, so it would not see load_mid and vdd exchanged at the spiral. The layout script puts load_mid on LA, the model's first pin, and no check holds it there. The clear ring costs lna_load about 73 um and 80 um of TopMetal1 lead, about 0.5 ohm together at the typical sheet, which the schematic does not hold and the project's extraction must. The kit's resistor PCells draw each head's contacts as one bar, for which the process specification gives no current, so the current-density table counts the contacts that the kit's rule fits across the width. On that count R_load's heads carry 90 % of their limit, the nearest of any item, and M3's inner drain stripes would carry 96 % of theirs if all their current left at one end. Some bias paths of 0.1 to 0.2 mA use a single via, within its limit by two to four times. signoff runs no antenna rules, and none were checked. The largest case is M3's gate net, which holds C_sf's Metal5 plate of about 2000 um2 over 15.6 um2 of gate and no diffusion of its own.
 
 The trim range holds 40 % with 1.4 points to spare at the worst crossing, and over 200 mismatch samples at tt its mean less three sigma is 39.84 %. Two of those samples trim over less than 40 %, and on a normal spread of that mean and sigma about 0.3 % of dice would. The locked row judges the nominal sample only, and the project's row trim_range_mismatch 20 samples at each corner, whose least is 40.52 % at ss_hot. The study runs tt alone, where the nominal range lies 0.14 points above that of ss_hot. The range is lost to the mirror's gain, which the op bench reads 4.5 % above the ratios at code 0 and 1.3 % above them at code 15, since at code 0 the legs' drains lie furthest above the reference diode (Operating point). The trim bench's slot of 3 us is sized on the slowest settling seen, at ss_cold, and a bias with a larger R_B or C1 would need a longer one, which the settling check would report.

@@ -125,4 +125,22 @@ namespace eval layout {
         list $code [string match {picture.py: *picture_garbled.gds is not a layout: *} $output] [file exists $svg]
     } -result {1 1 0}
 }
+
+namespace eval layout {
+    # tests/layout_checks.py calls the bias cell's placement and its centroid check on cases of its own
+    test centroid-checks {the common-centroid placement and its check, just past and just inside the tolerance} -body {
+        lassign [::run env KLAYOUT_PATH=[file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout] \
+            klayout -zz -r [file join [testsDirectory] layout_checks.py]] code output
+        set results [dict create]
+        foreach line [split $output \n] {
+            dict set results [lindex [split $line] 0] [join [lrange [split $line] 1 end]]
+        }
+        list $code [dict get $results lengths] [string match {stop *no point-symmetric array of 3 rows holds 4 units} [dict get $results lengths_none]] \
+            [dict get $results pattern] [string match {stop *a, b have odd unit counts*} [dict get $results two_odd]] \
+            [dict get $results centred] [string match {stop *centroid of reference lies at (13.001, 1.000)*} [dict get $results moved_right]] \
+            [string match {stop *centroid of reference lies at (12.999, 1.000)*} [dict get $results moved_left]] \
+            [dict get $results moved_inside] [string match {stop *centroid of a lies*} [dict get $results uneven]] \
+            [string match {stop *centroid of b lies*} [dict get $results uneven_reversed]]
+    } -result {0 {ok [23, 25, 23]} 1 {ddRAR3ARRA2RAR3RARAR1RAR3dd / dRARAR2RA3RAR0RAR3AR2RARARd / dd3RAR1RARAR3RAR2ARRA3RARdd} 1 {ok (13.0, 1.0)} 1 1 {ok (13.0, 1.0)} 1 1}
+}
 namespace delete layout
