@@ -1075,7 +1075,7 @@ The NMOS mirror is 71 unit devices of 0.3 um by 4 um, one finger each: 34 of the
    dRARAR2RA3RAR0RAR3AR2RARARd
    dd3RAR1RARAR3RAR2ARRA3RARdd
 
-The PMOS mirror is drawn in pairs of 4 um by 1 um fingers around one drain: the diode (D, 4 pairs), the output to MB (O, 10), the Vb2 feed (F, 4) and the buffer's sink feed (S, 6), in two rows of one NWell with dummy pairs (d) at the ends, point-symmetric about the array's centre.
+The PMOS mirror is drawn in pairs of 4 um by 1 um fingers around one drain: the diode (D, 4 pairs), the output to MB (O, 10), the Vb2 feed (F, 4) and the buffer's sink feed (S, 6), in two rows of one NWell with a dummy finger (d) at each end, point-symmetric about the array's centre.
 
 .. code-block:: text
 

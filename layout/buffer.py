@@ -53,9 +53,6 @@ def draw(layout, spec):
         raise SizesError(f"sizes.json: {where}.devices.m4.ng is {m4['ng']}; m4 is drawn in two halves about m5")
     labelled = [net[key] for key in ("out", "rf_out", "vdd", "sink_gate", "vss")]
     ports = ports_of(spec, cell_name, labelled)
-    for name in labelled:
-        if name not in ports:
-            raise SizesError(f"sizes.json: {where}.ports lacks {name}")
 
     cell = layout.create_cell(cell_name)
     canvas = Canvas(layout, cell)
@@ -254,8 +251,6 @@ def draw(layout, spec):
         net["vss"]: ("Metal3", middle, edge_bottom + 0.1),
     }
     for name in ports:
-        if name not in labels:
-            raise SizesError(f"sizes.json: {where}.ports names {name}, which lna_buffer does not have")
         devices.port(canvas, *labels[name], name)
 
     return cell, {

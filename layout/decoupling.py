@@ -32,9 +32,6 @@ def draw(layout, spec):
         raise SizesError(f"sizes.json: {where}: c_plain is larger than one c_damped; "
                          "the drawing puts the damping resistor in the room that the smaller plain capacitor leaves")
     ports = ports_of(spec, cell_name, (supply, vss))
-    for name in (supply, vss):
-        if name not in ports:
-            raise SizesError(f"sizes.json: {where}.ports lacks {name}")
 
     cell = layout.create_cell(cell_name)
     canvas = Canvas(layout, cell)

@@ -48,9 +48,6 @@ def draw(layout, spec):
     if len({out, middle, vdd, vss}) != 4:
         raise SizesError(f"sizes.json: {where}: r_load and l_load do not join in series between {out} and {vdd}")
     ports = ports_of(spec, cell_name, (out, vdd, vss))
-    for name in (out, vdd, vss):
-        if name not in ports:
-            raise SizesError(f"sizes.json: {where}.ports lacks {name}")
 
     cell = layout.create_cell(cell_name)
     canvas = Canvas(layout, cell)

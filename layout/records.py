@@ -92,6 +92,9 @@ def ports_of(spec, cell, labels):
     for name in ports:
         if name not in labels:
             raise SizesError(f"sizes.json: {where}.ports names {name}, which {cell} does not have")
+    for name in labels:
+        if name not in ports:
+            raise SizesError(f"sizes.json: {where}.ports lacks {name}")
     return ports
 
 
