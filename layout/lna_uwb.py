@@ -24,10 +24,8 @@ DRAWERS = {
 }
 
 
-def main():
+def main(sizes_path, out_dir):
     started = time.time()
-    sizes_path = globals().get("sizes")
-    out_dir = globals().get("out")
     if not sizes_path or not out_dir:
         raise SizesError("give -rd sizes=PATH/sizes.json -rd out=FOLDER")
     if not os.path.isfile(sizes_path):
@@ -63,8 +61,9 @@ def main():
     print(f"done in {time.time() - started:.1f} s")
 
 
-try:
-    main()
-except (SizesError, RuntimeError) as error:
-    print(f"lna_uwb.py: {error}", file=sys.stderr)
-    sys.exit(1)
+if __name__ == "__main__":
+    try:
+        main(globals().get("sizes"), globals().get("out"))
+    except (SizesError, RuntimeError) as error:
+        print(f"lna_uwb.py: {error}", file=sys.stderr)
+        sys.exit(1)

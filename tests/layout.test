@@ -56,7 +56,9 @@ namespace eval layout {
         list $code $output [file exists $out]
     } -match glob -result {1 {lna_uwb.py: sizes.json not found: *nowhere.json} 0}
 
-    foreach {name message} {
+    # Every variant goes through the generator in one KLayout run, since KLayout takes seconds to load
+    # the kit's PCells.
+    variable expected {
         garbled         {lna_uwb.py: *sizes_garbled.json is not JSON: *}
         no_cells        {lna_uwb.py: sizes.json: the top level has no field 'cells'}
         no_finger_width {lna_uwb.py: sizes.json: cells.lna_core.devices.m1 has no field 'finger_width'}
@@ -78,13 +80,36 @@ namespace eval layout {
         bias_unit       {lna_uwb.py: sizes.json: cells.lna_bias.devices.always is not drawn in units of the reference's 0.3 x 2.0 um}
         bias_drains     {lna_uwb.py: sizes.json: cells.lna_bias: the mirror's drains are not nets of their own}
         bias_trim_gate  {lna_uwb.py: sizes.json: cells.lna_bias: two trim switches share a gate}
-    } {
-        test $name "a sizes.json with $name stops and writes nothing" -body {
-            set out [file join [temporaryDirectory] layout_$name]
-            lassign [klayout [variant $name] $out] code output
-            list $code [string match $message $output] [file exists $out]
-        } -result {1 1 0}
     }
+    set folder [file join [temporaryDirectory] layout_variants]
+    file delete -force $folder
+    file mkdir $folder
+    foreach name [dict keys $expected] {
+        file copy -force [variant $name] [file join $folder sizes_$name.json]
+    }
+    set variants_out [file join [temporaryDirectory] layout_variants_out]
+    lassign [::run env KLAYOUT_PATH=[file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout] \
+        klayout -zz -r [file join [testsDirectory] layout_variants.py] -rd variants=$folder -rd out=$variants_out] \
+        variants_code variants_output
+    variable results [dict create]
+    foreach line [split $variants_output \n] {
+        set fields [split $line \t]
+        if {[llength $fields] == 3} {
+            dict set results [lindex $fields 0] [lrange $fields 1 2]
+        }
+    }
+
+    dict for {name message} $expected {
+        test $name "a sizes.json with $name stops and writes nothing" -body {
+            variable results
+            if {![dict exists $results $name]} {
+                error "layout_variants.py printed nothing for $name (exit $variants_code): $variants_output"
+            }
+            lassign [dict get $results $name] written output
+            list $written [string match $message $output]
+        } -result {nothing 1}
+    }
+    file delete -force $folder $variants_out
 }
 
 namespace eval layout {
