@@ -51,6 +51,15 @@ namespace eval sizing {
     } -result {0 46 1 1}
 
     # input network
+    test drain-heads {R_drain's heads carry 4 mA x 37/34 x 1.144 = 4.98 mA, and a head one contact narrower would not} -body {
+        set drain [dict get $design buffer r_drain]
+        set needed [expr {4e-3 * 37 / 34.0 * 1.144}]
+        list [format %.2f [expr {[dict get $drain w] * 1e6}]] \
+            [expr {[lysq::kit::head_current rsil [dict get $drain w]] >= $needed}] \
+            [expr {[lysq::kit::head_current rsil [expr {[dict get $drain w] - 0.34e-6}]] < $needed}] \
+            [format %.1f [lysq::kit::resistance rsil [dict get $drain w] [dict get $drain l] 0 typ 27]]
+    } -result {15.60 1 1 10.0}
+
     test inductances-above-wires {L_s stays above the src downbonds and L_g above the rf_in wire} -body {
         list [expr {[dict get $design ls] > [dict get $design package bundle]}] \
             [expr {[dict get $design lg] > [dict get $design package wire]}]
