@@ -9,17 +9,88 @@ namespace eval tracking {
     file mkdir $work
     set corners [lmap corner [lysq::spec::corners [file join $root signoff lna_uwb.limits.toml]] {dict get $corner name}]
 
-    # each case sized once and simulated at every corner
+    # Runs each command of JOBS, a dict of names and commands, two at a time, since a sizing is seconds
+    # of Tcl and CI has two cores. Returns the exit code and output of each.
+    proc pool {jobs} {
+        variable pooled [dict create]
+        variable waiting [dict keys $jobs]
+        variable commands $jobs
+        variable outputs [dict create]
+        variable active 0
+        while {$active < 2 && [llength $waiting]} {
+            Start
+        }
+        while {$active > 0} {
+            vwait [namespace current]::active
+        }
+        return $pooled
+    }
+
+    proc Start {} {
+        variable waiting
+        variable commands
+        variable outputs
+        variable active
+        set waiting [lassign $waiting name]
+        set channel [open "|[dict get $commands $name] 2>@1"]
+        fconfigure $channel -blocking 0
+        dict set outputs $name ""
+        fileevent $channel readable [list [namespace current]::Collect $name $channel]
+        incr active
+    }
+
+    proc Collect {name channel} {
+        variable outputs
+        variable pooled
+        variable waiting
+        variable active
+        dict append outputs $name [read $channel]
+        if {![eof $channel]} {
+            return
+        }
+        fconfigure $channel -blocking 1
+        set code 0
+        set output [dict get $outputs $name]
+        if {[catch {close $channel} message options]} {
+            set status [dict get $options -errorcode]
+            if {[lindex $status 0] eq "CHILDSTATUS"} {
+                set code [lindex $status 2]
+            } else {
+                set code 1
+                append output $message
+            }
+        }
+        dict set pooled $name [list $code [string trimright $output \n]]
+        if {[llength $waiting]} {
+            Start
+        }
+        incr active -1
+    }
+
+    # each case sized once and simulated at every corner, the unmatched cases and the verify command beside them
+    set script [file join [testsDirectory] tracking_case.tcl]
+    set jobs [dict create]
+    dict for {name edits} $tracking_cases {
+        dict set jobs case_$name [list [info nameofexecutable] $script [::variant tracking_$name $edits] [file join $work $name]]
+    }
+    dict for {name edits} $unmatched_cases {
+        dict set jobs unmatched_$name [list $lysq size [::variant tracking_$name $edits] --out [file join [temporaryDirectory] unmatched_$name]]
+    }
+    dict set jobs verify [list $lysq verify $::default --corner tt --out [file join $work verify_command]]
+    set finished [pool $jobs]
+
     set results [dict create]
     set failures [dict create]
-    dict for {name edits} $tracking_cases {
-        if {[catch {
-            set design [lysq::sizing::design [lysq::spec::read [::variant tracking_$name $edits]]]
-            foreach result [lysq::verify::run $design [file join $work $name]] {
+    foreach name [dict keys $tracking_cases] {
+        lassign [dict get $finished case_$name] code output
+        if {$code} {
+            dict set failures $name "$script exited $code: $output"
+        } elseif {![regexp {(?:^|\n)results (.*)} $output -> tail] || [catch {lindex $tail 0} list]} {
+            dict set failures $name "no results from $script: $output"
+        } else {
+            foreach result $list {
                 dict set results $name [dict get $result corner] $result
             }
-        } message]} {
-            dict set failures $name $message
         }
     }
 
@@ -72,7 +143,7 @@ namespace eval tracking {
     foreach {name edits} $unmatched_cases {
         test tracking-$name-stops "$name cannot be matched, so lysq size stops with the best S11 and writes nothing" -body {
             set out [file join [temporaryDirectory] unmatched_$name]
-            lassign [::run $lysq size [::variant tracking_$name $edits] --out $out] code output
+            lassign [dict get $finished unmatched_$name] code output
             list $code [string match {lysq: sizing: no R_f, L_g and L_s meets S11 of -13.0 dB over the band; the best is -* dB with R_f * ohm, L_g * nH, L_s * nH} $output] \
                 [file exists [file join $out sizes.json]]
         } -result {1 1 0}
@@ -80,7 +151,7 @@ namespace eval tracking {
 
     # the verify command on the default design
     test verify-command {lysq verify prints both figures at one corner and says whether they hold} -body {
-        lassign [::run $lysq verify $::default --corner tt --out [file join $work verify_command]] code output
+        lassign [dict get $finished verify] code output
         list [regexp {input Q: Lysq [0-9.]+ at [0-9.]+ GHz, ngspice [0-9.]+ at [0-9.]+ GHz} $output] \
             [regexp -line {^lysq verify: (every figure is within the stated error|[1-3] of 3 figures miss the stated error)$} $output] \
             [llength [regexp -all -inline -line {^  [0-9.]+ +-[0-9.]+ +-[0-9.]+ +[0-9.]+$} $output]]
