@@ -1,7 +1,7 @@
 lna_uwb design
 ==============
 
-lna_uwb is the resistive shunt-feedback cascode LNA of the plan, for 3.1 to 5 GHz at 1.2 V on IHP SG13G2. The input transistor M1 under its cascode M2 drives a load of R_load in series with an inductor to vdd, R_f in series with C_f feeds the drain of M2 back to the gate of M1, and a source follower passes the out node to the 50 ohm rf_out port. Off-chip L_g and L_s, in the package model, complete the input match. The block is a schematic of seven cells, written by ``bin/lysq netlist``. The six cells under the top are laid out by layout/lna_uwb.py and pass drc and lvs in ``signoff run signoff/lna_uwb.toml``, and all but lna_load pass pex, which waits for the project's own extraction of the inductor. The block itself is not laid out yet. The bias is the plan's binary trim mirror, set by the pins trim0 to trim3, which every bench drives from a model of the trim register. Every part and row that is not built or not met stands in signoff/pending.
+lna_uwb is the resistive shunt-feedback cascode LNA of the plan, for 3.1 to 5 GHz at 1.2 V on IHP SG13G2. The input transistor M1 under its cascode M2 drives a load of R_load in series with an inductor to vdd, R_f in series with C_f feeds the drain of M2 back to the gate of M1, and a source follower passes the out node to the 50 ohm rf_out port. Off-chip L_g and L_s, in the package model, complete the input match. The block is a schematic of seven cells, written by ``bin/lysq netlist``. The six cells under the top are laid out by layout/lna_uwb.py and pass drc and lvs in ``signoff run signoff/lna_uwb.toml``, and all but lna_load pass pex. lna_load's pex runs on the project's own extraction, which signoff does not accept yet (Extraction of lna_load). The block itself is not laid out yet. The bias is the plan's binary trim mirror, set by the pins trim0 to trim3, which every bench drives from a model of the trim register. Every part and row that is not built or not met stands in signoff/pending.
 
 Cells
 -----
@@ -1089,7 +1089,7 @@ The layout script computes both patterns from the unit counts in sizes.json, pri
 Layout figures
 --------------
 
-Each picture above is doc/layout/CELL.svg, drawn by layout/picture.py from the cell's GDS, which ``make picture-update`` renews and ``signoff run`` compares with the one that ``make`` has just drawn. The areas and wiring capacitances are from the ``signoff run signoff/lna_uwb.toml`` that ``make`` ran on the layout landing, whose extraction by Magic holds capacitance only. signoff takes each cell's whole drawn box, implants included, so its area can exceed the box that the layout script prints (lna_core measures 56.58 x 16.26 um on its ptap1 ring, and 924 um2 with the ring's pSD). lna_load's area is set by the inductor's clear ring, and its wiring capacitance waits for the project's own extraction. The layout draws M1 and M2 in the segments that sizes.json gives, which are the instances of the schematic, and each of MB's fingers as an island of its own.
+Each picture above is doc/layout/CELL.svg, drawn by layout/picture.py from the cell's GDS, which ``make picture-update`` renews and ``signoff run`` compares with the one that ``make`` has just drawn. The areas and wiring capacitances are from the ``signoff run signoff/lna_uwb.toml`` that ``make`` ran on the layout landing, whose extraction by Magic holds capacitance only. signoff takes each cell's whole drawn box, implants included, so its area can exceed the box that the layout script prints (lna_core measures 56.58 x 16.26 um on its ptap1 ring, and 924 um2 with the ring's pSD). lna_load's area is set by the inductor's clear ring. The layout draws M1 and M2 in the segments that sizes.json gives, which are the instances of the schematic, and each of MB's fingers as an island of its own.
 
 .. list-table::
    :header-rows: 1
@@ -1112,7 +1112,7 @@ Each picture above is doc/layout/CELL.svg, drawn by layout/picture.py from the c
    * - lna_load
      - 357.3 x 368.4
      - 131640
-     - not extracted
+     - 31.5, the project's own extraction, with the spiral in the inductor2 model
      - 2 devices and 3 ports match, by the kit's KLayout deck
    * - lna_buffer
      - 171.1 x 75.2
@@ -1131,6 +1131,27 @@ Each picture above is doc/layout/CELL.svg, drawn by layout/picture.py from the c
      - 23 devices and 11 ports match
 
 The largest couplings of lna_core are mid to src 55 fF, mid to out 35 fF, gate to vss 20 fF, vb2 to vss 14 fF and gate to src 14 fF, and those of lna_feedback are feedback to vss 15 fF, gate to vss 5 fF and gate to feedback 3 fF. LVS merges parallel devices and drops dummies whose terminals are all on one net, so lna_bias's 71 mirror units compare as the schematic's six devices, M4's two halves as one, and the dummies of lna_buffer and lna_bias not at all.
+
+Extraction of lna_load
+----------------------
+
+Magic reads the inductor2 PCell's winding as one wire from LA to LB, so the extraction of a cell that holds it is the project's own, made by ``make extraction``. layout/strip_spiral.py writes a copy of the cell's GDS without the inductor2 instance, with all of its shapes, and lists the centres of its LA and LB lead pins and its geometry. layout/extract.tcl then extracts the copy with Magic, capacitance only, declares the schematic's ports in its order, and puts an inductor2 instance back between the nets that Magic finds at the two pins, with the substrate net and the model's parameters of the schematic's instance of the same geometry. It sets pre_layout=0 on every kit MOS and stops on a port that Magic did not write, an inductor2 that the schematic does not hold or a count that differs. The result is build/extracted/lna_load.spice, which signoff/lna_uwb.toml names as the cell's extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - capacitance to vss (fF)
+   * - load_mid, the LA lead and R_load's upper pad
+     - 12.4
+   * - vdd, the LB lead
+     - 9.1
+   * - out, R_load's lower pad and strap
+     - 5.0
+   * - R_load's body
+     - 2.0
+
+The netlist holds 31.5 fF of wiring in all, with the couplings across R_load. Magic, reading the spiral as one wire, finds 64.19 fF, of which 32.7 fF lie on the shorted winding. signoff counts the capacitors of the project's netlist but not those inside the inductor2 model, whose plate carries 77.2 fF, and asks for at least half of Magic's figure, so pex:lna_load stays in signoff/pending as a 'tool:' row. tests/extract.test checks the netlist's ports, the inductor's nets and parameters, the stops, and that the leads are two nets once the spiral is gone. Its comparison of the model's plate with Magic's capacitance of the spiral's metals alone is a listed miss (doc/inductor_model.rst, Limits of the model).
 
 Current density
 ---------------

@@ -331,4 +331,4 @@ tests/spiral.test holds the reading of the drawn polygons on hand-made strips, b
 Limits of the model
 -------------------
 
-Nothing here has been compared with an EM solver or a measurement, since the machine has no EM solver and the kit's EM overview shows its inductor results only as figures. The independent check above compares it with a second calculation on the drawn geometry instead, which shares the model's low-frequency view of the spiral and its process data. The design's inductor has Q of 7.54 at f0, below the 10 to 17 at 4 GHz that the plan quotes for 2.25 to 2.5 nH, because the 200 um limit on its diameter leaves it 5.5 um wide on four turns once Greenhouse's sum sets its diameter. The two-face factor lies 15 % above the filament solution's mean of three strips, and the filament solution leaves out the field of the far side of the winding, so the model's AC resistance may read high or low. The substrate is a half-space, while the die has an epitaxial layer of 20 ohm cm over the bulk and ptap rings near the spiral, which both lower the substrate resistance. The lateral capacitance between turns is not modelled. The model follows the corners' sheet resistances, but not the metals' thickness, which sets the skin-effect factor besides the sheet. The search ranks geometries on the modified Wheeler formula, which reads high, so a geometry that Greenhouse's sum would rank higher may be passed over.
+Nothing here has been compared with an EM solver or a measurement, since the machine has no EM solver and the kit's EM overview shows its inductor results only as figures. The independent check above compares it with a second calculation on the drawn geometry instead, which shares the model's low-frequency view of the spiral and its process data. The design's inductor has Q of 7.54 at f0, below the 10 to 17 at 4 GHz that the plan quotes for 2.25 to 2.5 nH, because the 200 um limit on its diameter leaves it 5.5 um wide on four turns once Greenhouse's sum sets its diameter. The two-face factor lies 15 % above the filament solution's mean of three strips, and the filament solution leaves out the field of the far side of the winding, so the model's AC resistance may read high or low. The substrate is a half-space, while the die has an epitaxial layer of 20 ohm cm over the bulk and ptap rings near the spiral, which both lower the substrate resistance. The lateral capacitance between turns is not modelled. Magic gives the design's spiral, drawn as its metals alone, 120.8 fF to the substrate: 101.9 fF for the TopMetal2 winding and 18.9 fF for the TopMetal1 underpass and leads. The model's plate is 77.2 fF and leaves the underpass out, 36 % under Magic's figure, outside the 30 % of the plan's check (tests/extract.test, spiral-capacitance, a listed miss). The model follows the corners' sheet resistances, but not the metals' thickness, which sets the skin-effect factor besides the sheet. The search ranks geometries on the modified Wheeler formula, which reads high, so a geometry that Greenhouse's sum would rank higher may be passed over.
