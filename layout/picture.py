@@ -7,6 +7,7 @@ sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from devices import LAYERS
+from gds import LayoutError, read_top
 
 # drawn bottom to top; cuts are left out, since at a cell's scale they only darken the metals
 STYLE = [
@@ -47,17 +48,7 @@ def main():
     out_path = globals().get("out")
     if not gds_path or not out_path:
         raise PictureError("give -rd gds=CELL.gds -rd out=CELL.svg")
-    if not os.path.isfile(gds_path):
-        raise PictureError(f"{gds_path} not found")
-    layout = pya.Layout()
-    try:
-        layout.read(gds_path)
-    except RuntimeError as error:
-        raise PictureError(f"{gds_path} is not a layout: {error}")
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise PictureError(f"{gds_path} has {len(tops)} top cells, not one")
-    top_cell = tops[0]
+    layout, top_cell = read_top(gds_path)
     box = top_cell.dbbox()
     if box.empty():
         raise PictureError(f"{gds_path}: {top_cell.name} is empty")
@@ -101,6 +92,6 @@ def main():
 
 try:
     main()
-except PictureError as error:
+except (PictureError, LayoutError) as error:
     print(f"picture.py: {error}", file=sys.stderr)
     sys.exit(1)

@@ -4,6 +4,9 @@ import sys
 import pya
 
 sys.dont_write_bytecode = True
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from gds import LayoutError, read_top
 
 # the inductor2 PCell's IND marker, lead pins and their names
 MARKER = (27, 0)
@@ -37,17 +40,7 @@ def main():
     for key in ("gds", "out", "inductors"):
         if not globals().get(key):
             raise StripError("give -rd gds=CELL.gds -rd out=STRIPPED.gds -rd inductors=LIST")
-    if not os.path.isfile(gds):
-        raise StripError(f"{gds} not found")
-    layout = pya.Layout()
-    try:
-        layout.read(gds)
-    except RuntimeError as error:
-        raise StripError(f"{gds} is not a layout: {error}")
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise StripError(f"{gds} has {len(tops)} top cells, not one")
-    top = tops[0]
+    layout, top = read_top(gds)
 
     # Every inductor2 instance goes, with all of its shapes: the spiral, its underpass and vias, its
     # markers and fill blocks. Magic would read the winding as one wire from LA to LB, and the model
@@ -79,6 +72,6 @@ def main():
 
 try:
     main()
-except StripError as error:
+except (StripError, LayoutError) as error:
     print(f"strip_spiral.py: {error}", file=sys.stderr)
     sys.exit(1)
