@@ -572,7 +572,7 @@ The real bias came with the margin in the budget, so the design moved as a whole
 Trim
 ----
 
-The trim code reaches lna_bias from the trim register, an XSPICE model in models/trim_register.lib of four shift stages and four holding stages behind a load strobe (doc/trim_bench.rst). It is part of the benches, not of the block. Every stage powers on at the parameter code, 12 by default, so the sp, noise, im3 and op benches see the default code at their operating point without a clock, and the op bench sets its code there. The register is written in XSPICE's d_dff and bridge devices rather than in Verilog through d_cosim, because eight flip-flops need no compiled model and work in every analysis that the benches run.
+The trim code reaches lna_bias from the trim register, an XSPICE model in models/trim_register.lib of four shift stages and four holding stages behind a load strobe (doc/trim_bench.rst). It is part of the benches, not of the block. Every stage powers on at the parameter code, 12 by default, so the sp, noise, im3 and op benches see the default code at their operating point without a clock, and the op bench sets its code there. The register is written in XSPICE's d_dff and bridge devices rather than in Verilog through d_cosim, because eight flip-flops need no compiled model and work in every analysis that the benches run. The rows of the sp, noise, im3 and op benches are judged at the default code 12, and the figures of those benches in this manual are those of code 12 unless they name another code. Lower codes lower I1 and the gain with it. A copy of benches/sp.sp with the register's code set to 0, run by ``signoff sim signoff/lna_uwb.toml sp --schematic`` on the committed schematic, gives a least S21 in the band of 9.74 dB at tt and 9.38 dB at ss_hot, which fail the s21 row, and 10.19 dB at ff_cold. S11 holds its row at every corner at code 0, with its worst of -10.10 dB at ss_hot, but the same run's 20 mismatch samples at ss_hot reach -9.77 dB.
 
 benches/trim.sp loads the codes 0 to 15 in turn through the register's serial input and reads the core current once it has settled after each load. The figures below are from ``studies/bias/trim_bench/run.sh`` (studies/bias/README.md) on the committed schematic of the bias mend. The trim bench of ``signoff run signoff/lna_uwb.toml`` gave the same three figures at tt, ss_hot and ff_cold to the digits it prints.
 
